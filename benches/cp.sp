@@ -1,0 +1,210 @@
+* bq_cp currents, compliance, code steps, bleed, preset taps and switching
+.param vs=0 vk=0 c0=0 c1=0 c2=0 c3=1 vp=0 p0=0 p1=0 pulsed=0 vf=0.6 rf=1
+
+vdd vdd 0 {vdd}
+xbias vdd 0 vdd ibcp ibvco ibd2 ibmmd ibobi ibobq ibmon bq_bias
+
+* inputs of the other bias consumers, as drawn
+xlvco ibvco ibvco vdd vdd sg13_lv_pmos w=14u l=0.3u ng=2
+xrd2 ibd2 nd2 0 rppd w=0.5u l=14u
+xld2 nd2 nd2 0 0 sg13_lv_nmos w=1u l=0.5u
+xrmmd ibmmd nmmd 0 rppd w=0.5u l=14u
+xlmmd nmmd nmmd 0 0 sg13_lv_nmos w=1u l=0.5u
+xlobi ibobi ibobi 0 0 sg13_lv_nmos w=5u l=1u
+xlobq ibobq ibobq 0 0 sg13_lv_nmos w=5u l=1u
+xlmon ibmon ibmon 0 0 sg13_lv_nmos w=4u l=1u
+
+* switch inputs from real inverters, static or pulsed like the PFD in lock
+vsin sin 0 pulse({vs*vdd} {pulsed*vdd} 2n 50p 50p 0.95n 8n)
+vkin kin 0 pulse({vk*vdd} {pulsed*vdd} 2n 50p 50p 0.15n 8n)
+rsin sin sin1 50
+rkin kin kin1 50
+xs1n srcb sin1 0 0 sg13_lv_nmos w=1u l=0.13u
+xs1p srcb sin1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xs2n src srcb 0 0 sg13_lv_nmos w=1u l=0.13u
+xs2p src srcb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xk1n snkb kin1 0 0 sg13_lv_nmos w=1u l=0.13u
+xk1p snkb kin1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xk2n snk snkb 0 0 sg13_lv_nmos w=1u l=0.13u
+xk2p snk snkb vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* code and preset from logic levels
+vi0 i0 0 {c0*vdd}
+vi1 i1 0 {c1*vdd}
+vi2 i2 0 {c2*vdd}
+vi3 i3 0 {c3*vdd}
+vpre pre 0 pwl(0 {vp*vdd} 3n {vp*vdd} 3.05n 0)
+vpt0 pt0 0 {p0*vdd}
+vpt1 pt1 0 {p1*vdd}
+
+xcp vdd 0 src srcb snk snkb ibcp i0 i1 i2 i3 pre pt0 pt1 out bq_cp
+
+* loop filter with 1 pF of varactor, and a probe that can force out
+vmeas out lpfin 0
+xlpf lpfin vtune 0 bq_lpf
+xvar vtune 0 cap_cmim w=25u l=25u
+vforce force 0 {vf}
+rforce force out {rf}
+
+.option method=trap
+.control
+op
+let vmid = v(vdd) / 2
+let vhi = v(vdd) - 0.3
+set vm = "$&vmid"
+set vh = "$&vhi"
+
+* static currents at code 8, out at 0.3 V, mid and vdd - 0.3 V
+set names = ( low mid high )
+foreach vo 0.3 $vm $vh
+  set name = $names[1]
+  shift names
+  alterparam vf = $vo
+  alterparam vs = 0
+  alterparam vk = 0
+  reset
+  op
+  let idle = i(vforce)
+  set idle_$name = "$&idle"
+  set idle_now = "$&idle"
+  alterparam vs = 1
+  reset
+  op
+  let cur = i(vforce) - $idle_now
+  set isrc_$name = "$&cur"
+  alterparam vs = 0
+  alterparam vk = 1
+  reset
+  op
+  let cur = $idle_now - i(vforce)
+  set isnk_$name = "$&cur"
+end
+let isrc = vector(3)
+let isnk = vector(3)
+let isrc[0] = 1e6 * $isrc_low
+let isrc[1] = 1e6 * $isrc_mid
+let isrc[2] = 1e6 * $isrc_high
+let isnk[0] = 1e6 * $isnk_low
+let isnk[1] = 1e6 * $isnk_mid
+let isnk[2] = 1e6 * $isnk_high
+let errs = vecmax(abs(isrc / isrc[1] - 1))
+let errk = vecmax(abs(isnk / isnk[1] - 1))
+let compliance_err_pct = 100 * max(errs, errk)
+let mismatch_pct = 200 * (isrc[1] - isnk[1]) / (isrc[1] + isnk[1])
+let bleed_pct = 200e6 * (-$idle_mid) / (isrc[1] + isnk[1])
+let isrc_low_ua = isrc[0]
+let isrc_mid_ua = isrc[1]
+let isrc_high_ua = isrc[2]
+let isnk_low_ua = isnk[0]
+let isnk_mid_ua = isnk[1]
+let isnk_high_ua = isnk[2]
+set isrc1 = "$&isrc_mid_ua"
+echo isrc_low_ua = $&isrc_low_ua
+echo isrc_mid_ua = $&isrc_mid_ua
+echo isrc_high_ua = $&isrc_high_ua
+echo isnk_low_ua = $&isnk_low_ua
+echo isnk_mid_ua = $&isnk_mid_ua
+echo isnk_high_ua = $&isnk_high_ua
+echo compliance_err_pct = $&compliance_err_pct
+echo mismatch_pct = $&mismatch_pct
+echo bleed_pct = $&bleed_pct
+
+* pump current at codes 0 and 15, out at mid
+alterparam vf = $vm
+alterparam vk = 0
+foreach code 0 15
+  if $code eq 0
+    alterparam c3 = 0
+  else
+    alterparam c0 = 1
+    alterparam c1 = 1
+    alterparam c2 = 1
+    alterparam c3 = 1
+  end
+  alterparam vs = 0
+  reset
+  op
+  let idle = i(vforce)
+  set idle_c = "$&idle"
+  alterparam vs = 1
+  reset
+  op
+  let cur = 1e6 * (i(vforce) - $idle_c)
+  set icp_$code = "$&cur"
+end
+let geo0 = abs($icp_0 / $isrc1 * 101.2359 / 60 - 1)
+let geo15 = abs($icp_15 / $isrc1 * 101.2359 / 160 - 1)
+let geo_err_pct = 100 * max(geo0, geo15)
+echo icp_c0_ua = $icp_0
+echo icp_c8_ua = $isrc1
+echo icp_c15_ua = $icp_15
+echo geo_err_pct = $&geo_err_pct
+
+* dump amplifier tracking with the pump parked, out forced
+alterparam c0 = 0
+alterparam c1 = 0
+alterparam c2 = 0
+alterparam vs = 0
+alterparam vp = 1
+set track = 0
+foreach vo 0.3 $vm $vh
+  alterparam vf = $vo
+  reset
+  op
+  let err = 1000 * abs(v(xcp.dump) - v(out))
+  let worst = max(err, $track)
+  set track = "$&worst"
+end
+echo dump_track_mv = $track
+
+* preset taps with out left free
+alterparam rf = 1e12
+alterparam vs = 0
+alterparam c0 = 0
+alterparam c1 = 0
+alterparam c2 = 0
+alterparam vp = 1
+set names = ( mid low high )
+set p0s = ( 0 1 0 )
+set fractions = ( 0.5 0.375 0.625 )
+set taperr = 0
+foreach p1 0 0 1
+  set name = $names[1]
+  set fraction = $fractions[1]
+  alterparam p0 = $p0s[1]
+  shift names
+  shift p0s
+  shift fractions
+  alterparam p1 = $p1
+  reset
+  op
+  let tap = v(out)
+  let err = 1000 * abs(tap - $fraction * v(vdd))
+  let worst = max(err, $taperr)
+  set taperr = "$&worst"
+  echo tap_$name = $&tap
+end
+echo tap_err_mv = $taperr
+
+* lock-like switching from mid, src 950 ps and snk 150 ps a cycle with the bleed on
+alterparam p1 = 0
+alterparam pulsed = 1
+reset
+tran 10p 50n
+let dumpmax = -1
+let dumpmin = 2
+meas tran qnet integ i(vmeas) from=10n to=50n
+meas tran dumpmax max v(xcp.dump) from=10n to=50n
+meas tran dumpmin min v(xcp.dump) from=10n to=50n
+meas tran outavg avg v(out) from=10n to=50n
+let lock_net_pct = 100 * qnet / (40n * $isrc1 * 1e-6)
+let dump_ripple_mv = 1000 * max(dumpmax - outavg, outavg - dumpmin)
+echo lock_net_pct = $&lock_net_pct
+echo dump_ripple_mv = $&dump_ripple_mv
+if dumpmax < 0 | dumpmin > 1.5
+  echo meas_ok = 0
+else
+  echo meas_ok = 1
+end
+.endc
+.end

@@ -1,0 +1,168 @@
+* MMD bench: bq_div2 drives bq_mmd through the ratio sequence 15, 16, 13, 16, 14, 16, 16, 15, 16
+.param fvco=3.68g swing=0.3
+
+* supplies, split to measure the dividers
+vdd vdd 0 {vdd}
+vdiv vdd_div 0 {vdd}
+vmmd vdd_mmd 0 {vdd}
+
+* bias and the loads of its other outputs
+xbias vdd 0 vdd ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_mon bq_bias
+xlcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=2u l=1u
+xlvco ib_vco ib_vco vdd vdd sg13_lv_pmos w=10u l=1u
+xlmon ib_mon ib_mon 0 0 sg13_lv_nmos w=2u l=1u
+
+* VCO stand-in, vdd/2 plus and minus 0.3 V with 40 ps edges through 50 ohm
+vckp vcp 0 pulse({vdd/2-swing} {vdd/2+swing} 0 40p 40p {0.5/fvco-40p} {1/fvco})
+vckn vcn 0 pulse({vdd/2+swing} {vdd/2-swing} 0 40p 40p {0.5/fvco-40p} {1/fvco})
+rckp vcp ckp 50
+rckn vcn ckn 50
+
+* dividers
+* The latch ring starts from its balanced DC point, so a 100 ps kick on ip sets its phase.
+xdiv vdd_div 0 ckp ckn ip in qp qn ib_div2 bq_div2
+ikick 0 ip pulse(0 100u 20p 10p 10p 100p 1)
+xmmd vdd_mmd 0 ip in n0 n1 n2 n3 n4 ib_mmd out bq_mmd
+cout out 0 5f
+
+* stand-ins for the bq_obuf inputs on I and Q, copies of its preamp
+* The whole buffers would add 90 devices and their 200 fF loads to a long run.
+xoid ib_obi ib_obi 0 0 sg13_lv_nmos w=5u l=1u
+xoit oti ib_obi 0 0 sg13_lv_nmos w=50u l=1u ng=4
+xoi1 oin ip oti 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xoi2 oip in oti 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xoir1 vdd oin 0 rppd w=0.5u l=5.8u
+xoir2 vdd oip 0 rppd w=0.5u l=5.8u
+xoqd ib_obq ib_obq 0 0 sg13_lv_nmos w=5u l=1u
+xoqt otq ib_obq 0 0 sg13_lv_nmos w=50u l=1u ng=4
+xoq1 oqn qp otq 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xoq2 oqp qn otq 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xoqr1 vdd oqn 0 rppd w=0.5u l=5.8u
+xoqr2 vdd oqp 0 rppd w=0.5u l=5.8u
+
+* ratio sequencer, clocked by out
+aclk [out] [out_d] out_bridge
+.model out_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+aseq [out_d] [w4 w3 w2 w1 w0] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["./mmd_sequence.vvp"] delay=100p
+aword [w4 w3 w2 w1 w0] [d4 d3 d2 d1 d0] word_bridge
+.model word_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=70p t_fall=70p)
+rw0 d0 n0 1k
+rw1 d1 n1 1k
+rw2 d2 n2 1k
+rw3 d3 n3 1k
+rw4 d4 n4 1k
+
+.option method=trap
+
+.control
+set num_threads=1
+* d_cosim would lower trtol to 1 for the whole deck. We keep the analog default,
+* since the word changes 1 ns away from any edge that is counted.
+set xtrtol=7
+shell iverilog -g2012 -o mmd_sequence.vvp $ROOT/benches/mmd_sequence.v
+tran 5p 168n
+
+* current of each divider after the first cycle
+meas tran div_avg avg i(vdiv) from=20n to=168n
+meas tran mmd_avg avg i(vmmd) from=20n to=168n
+let idd_div2_ma = -1000 * div_avg
+let idd_mmd_ma = -1000 * mmd_avg
+echo idd_div2_ma = $&idd_div2_ma
+echo idd_mmd_ma = $&idd_mmd_ma
+
+* I/Q spacing at the divider, Q carrying the copy of the MMD input stage
+meas tran i_rise when v(ip)=v(in) rise=280
+meas tran i_next when v(ip)=v(in) rise=281
+meas tran q_rise when v(qp)=v(qn) rise=1 td=i_rise
+let iq_spacing_deg = 360 * (q_rise - i_rise) / (i_next - i_rise)
+echo iq_spacing_deg = $&iq_spacing_deg
+
+* Walk the record on a 5 ps grid and note the time of every rising edge of ip and
+* out, and the word on n0..n4 at each edge of out.
+linearize v(ip) v(in) v(out) v(n0) v(n1) v(n2) v(n3) v(n4) v(vdd)
+let half = v(vdd)[0] / 2
+let di = v(ip) - v(in)
+let dout = v(out) - half
+let word = (v(n0) gt half) + 2 * (v(n1) gt half) + 4 * (v(n2) gt half) + 8 * (v(n3) gt half) + 16 * (v(n4) gt half)
+let points = length(di)
+let out_time = vector(64)
+let out_word = vector(64)
+let out_delay = vector(64)
+let i = 1
+let ip_edges = 0
+let ip_first = 0
+let ip_last = 0
+let out_edges = 0
+dowhile i < points
+  if di[i - 1] < 0
+    if di[i] ge 0
+      let ip_last = time[i - 1] + (time[i] - time[i - 1]) * di[i - 1] / (di[i - 1] - di[i])
+      if ip_edges eq 0
+        let ip_first = ip_last
+      end
+      let ip_edges = ip_edges + 1
+    end
+  end
+  if dout[i - 1] < 0
+    if dout[i] ge 0
+      if out_edges < 64
+        let out_time[out_edges] = time[i - 1] + (time[i] - time[i - 1]) * dout[i - 1] / (dout[i - 1] - dout[i])
+        let out_word[out_edges] = word[i]
+        let out_delay[out_edges] = out_time[out_edges] - ip_last
+      end
+      let out_edges = out_edges + 1
+    end
+  end
+  let i = i + 1
+end
+
+* Each period from out edge k to k + 1 must hold as many I periods as the word at
+* edge k. The I periods are counted from the span of the period, since at slow out
+* can land within a few ps of an ip edge, where a plain edge count is off by one.
+* The first cycle is start-up. The 18 words of the sequence follow it, and a period
+* that is missing or not a whole number of I periods counts as wrong.
+let period_ip = (ip_last - ip_first) / (ip_edges - 1)
+let k = 2
+let checked = 0
+let wrong = 0
+let phase_cos = 0
+let phase_sin = 0
+dowhile k < out_edges
+  let span = (out_time[k] - out_time[k - 1]) / period_ip
+  let count = floor(span + 0.5)
+  let checked = checked + 1
+  let phase_cos = phase_cos + cos(2 * pi * out_delay[k - 1] / period_ip)
+  let phase_sin = phase_sin + sin(2 * pi * out_delay[k - 1] / period_ip)
+  if abs(span - count) > 0.25
+    let wrong = wrong + 1
+    echo period ending at $&out_time[k] s is $&span I periods
+  else
+    if count ne out_word[k - 1]
+      let wrong = wrong + 1
+      echo period ending at $&out_time[k] s holds $&count I periods, ratio $&out_word[k - 1]
+    end
+  end
+  let k = k + 1
+end
+let missing = 18 - checked
+if missing < 0
+  let missing = 0
+end
+let period_errors = wrong + missing
+let periods_checked = checked
+* delay of out after the latest ip edge, averaged as a phase so that edges just
+* before and just after an ip edge do not average to half a period
+let phase = atan(phase_sin / phase_cos)
+if phase_cos < 0
+  let phase = phase + pi
+end
+if phase < 0
+  let phase = phase + 2 * pi
+end
+let delay_ps = 1e12 * period_ip * phase / (2 * pi)
+echo period_errors = $&period_errors
+echo periods_checked = $&periods_checked
+echo delay_ps = $&delay_ps
+.endc
+.end

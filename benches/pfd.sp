@@ -1,0 +1,119 @@
+* bq_pfd into bq_cp at five phase offsets
+.param off=0
+
+vdd vdd 0 {vdd}
+xbias vdd 0 vdd ibcp ibvco ibd2 ibmmd ibobi ibobq ibmon bq_bias
+
+* inputs of the other bias consumers, as drawn
+xlvco ibvco ibvco vdd vdd sg13_lv_pmos w=14u l=0.3u ng=2
+xrd2 ibd2 nd2 0 rppd w=0.5u l=14u
+xld2 nd2 nd2 0 0 sg13_lv_nmos w=1u l=0.5u
+xrmmd ibmmd nmmd 0 rppd w=0.5u l=14u
+xlmmd nmmd nmmd 0 0 sg13_lv_nmos w=1u l=0.5u
+xlobi ibobi ibobi 0 0 sg13_lv_nmos w=5u l=1u
+xlobq ibobq ibobq 0 0 sg13_lv_nmos w=5u l=1u
+xlmon ibmon ibmon 0 0 sg13_lv_nmos w=4u l=1u
+
+* reference through 50 ohm, divider edge from a CMOS driver standing in for the MMD output
+vref refs 0 pulse(0 {vdd} 6n 100p 100p 3.9n 8n)
+rref refs ref 50
+vdiv divs 0 pulse(0 {vdd} {6n + off} 100p 100p 3.9n 8n)
+rdiv divs divi 50
+xd1n divb divi 0 0 sg13_lv_nmos w=1u l=0.13u
+xd1p divb divi vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd2n div divb 0 0 sg13_lv_nmos w=1u l=0.13u
+xd2p div divb vdd vdd sg13_lv_pmos w=2u l=0.13u
+cw_mash div 0 5f
+
+xpfd vdd 0 ref div up upb dn dnb bq_pfd
+
+* pump at code 8, parked on mid until 3 ns, up pair on the sink as in bq_pll
+vi0 i0 0 0
+vi1 i1 0 0
+vi2 i2 0 0
+vi3 i3 0 {vdd}
+vpre pre 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+xcp vdd 0 dn dnb up upb ibcp i0 i1 i2 i3 pre 0 0 out bq_cp
+vmeas out lpfin 0
+xlpf lpfin vtune 0 bq_lpf
+xvar vtune 0 cap_cmim w=25u l=25u
+
+.option method=trap
+.control
+set meas_ok = 1
+set names = ( m1000 m100 0 p100 p1000 )
+set zero = ( 0 0 1 0 0 )
+foreach o -1n -0.1n 0 0.1n 1n
+  set name = $names[1]
+  set atzero = $zero[1]
+  shift names
+  shift zero
+  alterparam off = $o
+  reset
+  tran 5p 21n
+
+  * a failed meas keeps the value set here
+  let tref = -1
+  let tdiv = -1
+  let wup = -1
+  let wdn = -1
+  meas tran tref when v(ref)=0.6 rise=2
+  meas tran tdiv when v(div)=0.6 rise=2
+  meas tran wup trig v(up) val=0.6 rise=2 targ v(up) val=0.6 fall=2
+  meas tran wdn trig v(dn) val=0.6 rise=2 targ v(dn) val=0.6 fall=2
+  meas tran q integ i(vmeas) from=12n to=20n
+  if tref < 0 | tdiv < 0 | wup < 0 | wdn < 0
+    set meas_ok = 0
+  end
+  let wup_ps = wup * 1e12
+  let wdn_ps = wdn * 1e12
+  let x = (tdiv - tref) * 1e12
+  let err = wup_ps - wdn_ps - x
+  set err_$name = "$&err"
+  set x_$name = "$&x"
+  set q_$name = "$&q"
+  echo up_{$name}_ps = $&wup_ps
+  echo dn_{$name}_ps = $&wdn_ps
+  if $atzero = 1
+    let reset_ps = min(wup_ps, wdn_ps)
+    echo reset_ps = $&reset_ps
+    meas tran tupr when v(up)=0.6 rise=2
+    meas tran tupbf when v(upb)=0.6 fall=2
+    meas tran tupf when v(up)=0.6 fall=2
+    meas tran tupbr when v(upb)=0.6 rise=2
+    meas tran tdnr when v(dn)=0.6 rise=2
+    meas tran tdnbf when v(dnb)=0.6 fall=2
+    meas tran tdnf when v(dn)=0.6 fall=2
+    meas tran tdnbr when v(dnb)=0.6 rise=2
+    let sk = vector(4)
+    let sk[0] = tupbf - tupr
+    let sk[1] = tupbr - tupf
+    let sk[2] = tdnbf - tdnr
+    let sk[3] = tdnbr - tdnf
+    let skew_ps = 1e12 * vecmax(abs(sk))
+    echo skew_ps = $&skew_ps
+  end
+end
+
+* width difference against the offset at the pins, taken from the zero point
+let e = vector(5)
+let e[0] = $err_m1000 - $err_0
+let e[1] = $err_m100 - $err_0
+let e[2] = 0
+let e[3] = $err_p100 - $err_0
+let e[4] = $err_p1000 - $err_0
+let lin_err_ps = vecmax(abs(e))
+echo offset_ps = $err_0
+echo lin_err_ps = $&lin_err_ps
+
+* pump charge a cycle against offset, gain from the +-1 ns points
+let icp = -($q_p1000 - $q_m1000) / (($x_p1000 - $x_m1000) * 1e-12)
+let t1 = -($q_p100 - $q_0) / icp - ($x_p100 - $x_0) * 1e-12
+let t2 = -($q_m100 - $q_0) / icp - ($x_m100 - $x_0) * 1e-12
+let qlin_err_ps = 1e12 * max(abs(t1), abs(t2))
+let gain_ua = icp * 1e6
+echo gain_ua = $&gain_ua
+echo qlin_err_ps = $&qlin_err_ps
+echo meas_ok = $meas_ok
+.endc
+.end
