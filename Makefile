@@ -3,13 +3,16 @@ CONFIG := signoff/pll.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all loop check signoff ci gmid loop-full clean
+.PHONY: all loop check signoff ci gmid loop-full tuning clean
 
 all: loop
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
 	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+	mkdir -p doc/runs
+	{ echo "# Written by make at $$(git rev-parse --short HEAD): command.log of the loop bench at $(CORNER)"; \
+	  cat build/signoff/pll.sim.loop/spec/loop/$(CORNER)/command.log; } > doc/runs/loop_$(CORNER).log
 
 check:
 	$(PYTHON) -m pytest -q tests
@@ -19,12 +22,21 @@ signoff:
 
 ci: check signoff
 
+tuning:
+	signoff sim $(CONFIG) vco --corner tt,slow,fast -j 3 --out build/signoff/vco_plot
+	$(PYTHON) scripts/plot_tuning.py build/signoff/vco_plot/spec doc/plots/tuning.png
+
 gmid:
 	$(PYTHON) scripts/gmid.py --corner slow
 
+# The whole transistor loop at tt takes hours. Its log and plot are kept in doc/.
+FULL := build/signoff/loop_full_run
 loop-full:
-	signoff sim $(CONFIG) loop_full --corner tt -j 1
-	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop_full/spec/loop_full/tt doc/plots/lock_full_tt.png
+	signoff sim $(CONFIG) loop_full --corner tt -j 1 --out $(FULL)
+	$(PYTHON) scripts/plot_lock.py $(FULL)/spec/loop_full/tt doc/plots/lock_full_tt.png
+	mkdir -p doc/runs
+	{ echo "# Written by make loop-full at $$(git rev-parse --short HEAD): command.log of the loop_full bench at tt"; \
+	  cat $(FULL)/spec/loop_full/tt/command.log; } > doc/runs/loop_full_tt.log
 
 clean:
 	rm -rf build

@@ -1,10 +1,12 @@
 `timescale 1ps / 1ps
 
-// Behavioural MMD: one output edge every N rising edges of iclk, N registered on that output edge
+// Behavioural MMD: one output edge every N rising edges of iclk, N registered on that output edge, the output
+// high for HIGH edges (half of N when HIGH is 0)
 module bq_div_behav #(
     parameter int DELAY       = 300,
     parameter int RATIO_START = 14,
-    parameter int STAMP       = 0
+    parameter int STAMP       = 0,
+    parameter int HIGH        = 0
 ) (
     input  logic       iclk,
     input  logic [4:0] ratio,
@@ -22,7 +24,7 @@ module bq_div_behav #(
             div_early <= 1'b1;
         end else begin
             count <= count + 1;
-            if (count + 1 >= word / 2)
+            if (count + 1 >= (HIGH > 0 ? HIGH : word / 2))
                 div_early <= 1'b0;
         end
     end

@@ -67,7 +67,8 @@ module bq_mash11_div_cosim #(
     parameter int CLK_TO_OUT  = 1000,
     parameter int DELAY       = 300,
     parameter int RATIO_START = 14,
-    parameter int STAMP       = 0
+    parameter int STAMP       = 0,
+    parameter int HIGH        = 0
 ) (
     input  logic       iclk,
     input  logic [4:0] word,
@@ -80,7 +81,8 @@ module bq_mash11_div_cosim #(
     bq_div_behav #(
         .DELAY      (DELAY),
         .RATIO_START(RATIO_START),
-        .STAMP      (STAMP)
+        .STAMP      (STAMP),
+        .HIGH       (HIGH)
     ) divider (
         .iclk (iclk),
         .ratio(word),
@@ -104,7 +106,7 @@ module bq_mash11_div_cosim #(
 endmodule
 
 // The MASH and the bench's reference clock in one d_cosim instance, for the transistor loop. The reference
-// starts LEAD after the divider's first rising edge, less the d_cosim output delay that the deck states.
+// starts LEAD after the divider's first rising edge and steps by STEP after STEP_AFTER periods.
 module bq_mash11_ref_cosim #(
     parameter int FRAC       = 26214,
     parameter int NINT       = 14,
@@ -114,7 +116,9 @@ module bq_mash11_ref_cosim #(
     parameter int SEED       = 23'h1d2b5f,
     parameter int CLK_TO_OUT = 1000,
     parameter int LEAD       = 1300,
-    parameter int PERIOD     = 8000
+    parameter int PERIOD     = 8000,
+    parameter int STEP_AFTER = 0,
+    parameter int STEP       = 0
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -137,8 +141,10 @@ module bq_mash11_ref_cosim #(
     );
 
     bq_reference #(
-        .LEAD  (LEAD),
-        .PERIOD(PERIOD)
+        .LEAD      (LEAD),
+        .PERIOD    (PERIOD),
+        .STEP_AFTER(STEP_AFTER),
+        .STEP      (STEP)
     ) reference (
         .div      (clk),
         .ref_clock(ref_clock)

@@ -1,10 +1,12 @@
 `timescale 1ps / 1ps
 
-// Reference clock of the loop bench, started a set time after the divider's first rising edge
+// Reference clock of the loop bench. It starts LEAD after the divider's first rising edge and, after STEP_AFTER
+// periods, lengthens one period by STEP, a phase step of the reference.
 module bq_reference #(
-    parameter int LEAD   = 1300,
-    parameter int PERIOD = 8000,
-    parameter int HOLD   = 0
+    parameter int LEAD       = 1300,
+    parameter int PERIOD     = 8000,
+    parameter int STEP_AFTER = 0,
+    parameter int STEP       = 0
 ) (
     input  logic div,
     output logic ref_clock = 1'b0
@@ -12,15 +14,18 @@ module bq_reference #(
 
     bit started = 1'b0;
 
-    // The first divider edge after HOLD starts the clock, which then runs on its own
     always @(posedge div)
-        if (!started && $time >= HOLD) begin
+        if (!started) begin
             started = 1'b1;
             $display("reference_start %0d %0d", $time, $time + LEAD);
             fork
                 begin
                     #(LEAD);
-                    forever begin
+                    for (int cycle = 0; ; cycle++) begin
+                        if (STEP != 0 && cycle == STEP_AFTER) begin
+                            $display("reference_step %0d %0d", $time, STEP);
+                            #(STEP);
+                        end
                         ref_clock = 1'b1;
                         #(PERIOD / 2);
                         ref_clock = 1'b0;

@@ -1,5 +1,6 @@
-* bq_pfd into bq_cp at five phase offsets
-.param off=0
+* bq_pfd into bq_cp at five phase offsets, with narrow input pulses and a frequency-detection case
+.param off=0 narrow=0
+.param hi={vdd * narrow}
 
 vdd vdd 0 {vdd}
 xbias vdd 0 vdd ibcp ibvco ibd2 ibmmd ibobi ibobq ibmon bq_bias
@@ -15,10 +16,21 @@ xlobq ibobq ibobq 0 0 sg13_lv_nmos w=5u l=1u
 xlmon ibmon ibmon 0 0 sg13_lv_nmos w=4u l=1u
 
 * reference through 50 ohm, divider edge from a CMOS driver standing in for the MMD output
-vref refs 0 pulse(0 {vdd} 6n 100p 100p 3.9n 8n)
+vref refs refn pulse(0 {vdd - hi} 6n 100p 100p 3.9n 8n)
 rref refs ref 50
-vdiv divs 0 pulse(0 {vdd} {6n + off} 100p 100p 3.9n 8n)
+vdiv divs divn pulse(0 {vdd - hi} {6n + off} 100p 100p 3.9n 8n)
 rdiv divs divi 50
+
+* Edges of the narrow run, held at zero in the sweep. A 2.2 ns divider pulse leads a 4 ns reference by 1.5,
+* 2.5 and 3.5 ns, a 2.2 ns reference leads by as much, and then two divider edges, the second 0.3 ns wide,
+* fall in one reference period.
+vrefn refn 0 pwl(0 0 6n 0 6.1n {hi} 10n {hi} 10.1n 0 14n 0 14.1n {hi} 18n {hi} 18.1n 0 22n 0 22.1n {hi}
++ 26n {hi} 26.1n 0 30n 0 30.1n {hi} 32.2n {hi} 32.3n 0 38n 0 38.1n {hi} 40.2n {hi} 40.3n 0
++ 46n 0 46.1n {hi} 48.2n {hi} 48.3n 0 62n 0 62.1n {hi})
+vdivn divn 0 pwl(0 0 4.5n 0 4.6n {hi} 6.7n {hi} 6.8n 0 11.5n 0 11.6n {hi} 13.7n {hi} 13.8n 0
++ 18.5n 0 18.6n {hi} 20.7n {hi} 20.8n 0 31.5n 0 31.6n {hi} 35.5n {hi} 35.6n 0 40.5n 0 40.6n {hi}
++ 44.5n {hi} 44.6n 0 49.5n 0 49.6n {hi} 53.5n {hi} 53.6n 0 54.5n 0 54.6n {hi} 56.7n {hi} 56.8n 0
++ 58.5n 0 58.6n {hi} 58.8n {hi} 58.9n 0)
 xd1n divb divi 0 0 sg13_lv_nmos w=1u l=0.13u
 xd1p divb divi vdd vdd sg13_lv_pmos w=2u l=0.13u
 xd2n div divb 0 0 sg13_lv_nmos w=1u l=0.13u
@@ -114,6 +126,50 @@ let qlin_err_ps = 1e12 * max(abs(t1), abs(t2))
 let gain_ua = icp * 1e6
 echo gain_ua = $&gain_ua
 echo qlin_err_ps = $&qlin_err_ps
+
+* narrow run, each case measured after its own start
+* Steps of up to 20 ps do here, where the figures are tens of picoseconds, and more than halve the run.
+alterparam off = 0
+alterparam narrow = 1
+reset
+tran 5p 64n 0 20p
+set names = ( d15 d25 d35 r15 r25 r35 )
+let narrow_err_ps = 0
+foreach start 4n 11n 18n 29n 37n 45n
+  set name = $names[1]
+  shift names
+  let tref = -1
+  let tdiv = -1
+  let wup = -1
+  let wdn = -1
+  meas tran tref when v(ref)=0.6 rise=1 td=$start
+  meas tran tdiv when v(div)=0.6 rise=1 td=$start
+  meas tran wup trig v(up) val=0.6 rise=1 td=$start targ v(up) val=0.6 fall=1 td=$start
+  meas tran wdn trig v(dn) val=0.6 rise=1 td=$start targ v(dn) val=0.6 fall=1 td=$start
+  if tref < 0 | tdiv < 0 | wup < 0 | wdn < 0
+    set meas_ok = 0
+  end
+  let err = 1e12 * (wdn - wup - (tref - tdiv))
+  echo narrow_{$name}_err_ps = $&err
+  let narrow_err_ps = max(narrow_err_ps, abs(err))
+end
+echo narrow_err_ps = $&narrow_err_ps
+
+* dn holds through the second divider edge, and the reference edge resets both
+let dn_low = -9
+let up_after = -9
+let dn_after = -9
+meas tran dn_low min v(dn) from=55n to=61.9n
+meas tran up_after find v(up) at=63n
+meas tran dn_after find v(dn) at=63n
+if dn_low < -1 | up_after < -1 | dn_after < -1
+  set meas_ok = 0
+end
+if dn_low > 0.6 & up_after < 0.6 & dn_after < 0.6
+  echo freq_ok = 1
+else
+  echo freq_ok = 0
+end
 echo meas_ok = $meas_ok
 .endc
 .end

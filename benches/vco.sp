@@ -7,15 +7,14 @@ vmvco vdd vdd_vco 0
 xvco vdd_vco 0 outp outn vtune b0 b1 b2 ib bq_vco
 xcoil outp outn 0 bq_coil
 
-* bq_div2 clock inputs, 15 fF a side, stand-in until the divider cell exists
-xlp outp 0 cap_cmim w=3.1u l=3.1u
-xln outn 0 cap_cmim w=3.1u l=3.1u
+* next stage; the latch ring starts from its balanced DC point, so a 100 ps kick on ip sets its phase
+xdiv2 vdd 0 outp outn ip in qp qn idiv2 bq_div2
+ikick 0 ip pulse(0 100u 20p 10p 10p 100p 1)
 
 * bias, other outputs into consumer diodes
 xbias vdd 0 vdd icp ibias idiv2 immd iobi iobq imon bq_bias
 vmib ib ibias 0
 xlcp icp icp vdd vdd sg13_lv_pmos w=2u l=1u
-xldiv2 idiv2 idiv2 0 0 sg13_lv_nmos w=4u l=0.5u
 xlmmd immd immd 0 0 sg13_lv_nmos w=4u l=0.5u
 xlobi iobi iobi 0 0 sg13_lv_nmos w=4u l=0.5u
 xlobq iobq iobq 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -28,7 +27,7 @@ vb2 b2 0 {b2v*vdd}
 
 * Kick from near the running state: the tail node and the output common mode otherwise take
 * about 4 ns to fall from their rest values, which would pull the measured frequency.
-.ic v(outp)=0.41 v(outn)=0.37 v(xvco.top)=0.78
+.ic v(outp)=0.43 v(outn)=0.39 v(xvco.top)=0.83
 .option method=trap
 
 .control

@@ -21,8 +21,8 @@ now, or the bench that will cover it and why that bench does not run yet. Runs n
      - high
      - The PFD's up pair drives the pump's sink pair in ``bq_pll``, and the sign is carried in the model and logic.
      - The ``vco`` bench prints the frequency at both ends of the vtune window for every band code. ``loop.sign_ok``
-       checks that the pump correction shrinks a preset phase error over ten reference cycles on transistors. The
-       logic bench's negative-Kvco case waits for the logic.
+       checks that the loop shrinks a 1 ns reference phase step over ten reference cycles on transistors, at every
+       corner. The logic bench's negative-Kvco case waits for the logic.
    * - R2 phase margin below 50 degrees
      - C3 = 8 pF loads C1 = 15 pF. The first values (5 kohm, 230 pF, 15 pF, 5 kohm, 8 pF) give 49.9 degrees at
        100 uA, 200 MHz/V and a ratio of 28.8.
@@ -60,8 +60,9 @@ now, or the bench that will cover it and why that bench does not run yet. Runs n
      - A current mirrored from a constant-gm core is 2.7 to 3.3 mA at slow.
      - high
      - ``ib_vco`` and ``ib_cp`` come from a VDD-over-rppd leg, and the gm/ID script sizes the VCO at slow.
-     - The ``bias`` bench prints every bias current at every corner (rows ``bias_vco_current`` and
-       ``bias_cp_current``). ``vco_pn.core_ma`` waits for the phase-noise bench.
+     - The ``bias`` bench prints every bias current at every corner, with a window for ``ib_vco`` and ``ib_cp`` at
+       each corner (rows ``bias_vco_current_*`` and ``bias_cp_current_*``). The ``vco`` bench prints the core
+       current at every corner. ``vco_pn.core_ma`` waits for the phase-noise bench.
    * - R8 I/Q skew from the MMD loading I alone
      - 12 to 24 fF of MMD input on I and nothing on Q is 2.7 to 4.6 degrees at 1.84 GHz.
      - high

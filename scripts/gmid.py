@@ -15,6 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
+DESIGN_CORNER = "slow"
 
 # Frequency plan
 CARRIER = 3.6e9
@@ -98,12 +99,12 @@ def current_limited_amplitude(tail_current, r_tank):
 def coil_series_resistance(inductance, shunt, q_target=Q_COIL, frequency=CARRIER):
     """Series resistance of the pi model that gives the differential coil q_target at frequency,
     with each end's shunt capacitance to a grounded substrate."""
+    if not (inductance > 0 and shunt >= 0 and q_target > 0):
+        raise ValueError(f"need positive L and Q and a non-negative shunt, got {inductance}, {shunt}, {q_target}")
     omega = 2 * math.pi * frequency
 
     def quality(resistance):
-        series = resistance + 1j * omega * inductance
-        shunt_pair = 1 / (1j * omega * shunt / 2)
-        z = series * shunt_pair / (series + shunt_pair)
+        z = 1 / (1 / (resistance + 1j * omega * inductance) + 1j * omega * shunt / 2)
         return z.imag / z.real
 
     low, high = 1e-3, omega * inductance
@@ -341,7 +342,7 @@ class Design:
     total_dbc: float
     amplitude: float
     headroom: float
-    g_ds: float              # differential, at I_D
+    g_devices: float         # differential loss of the pair at balance
     c_padding: float         # fixed capacitance the bank and varactor leave over
     leeson_dbc: float
 
@@ -383,7 +384,7 @@ def explore(curves, corner, alpha, q_tuning, tune_ratio, tail_vsat, tail_db, tar
     noise = to_dbc(phase_noise_1f2(gamma, temp_k, q_tank, x, drain_current, CARRIER, OFFSET))
     # eq. 5 counts the pair alone; the tank's own loss adds 1 / (gamma alpha) of it
     total = noise + to_dbc(1 + 1 / (gamma * alpha)) + tail_db
-    amplitude = 4 / math.pi * 2 * drain_current / g_passive
+    amplitude = current_limited_amplitude(2 * drain_current, 1 / g_passive)
     headroom = corner.vdd - vgs_n - vsg_p
 
     # tuning: the bank and varactor must span the coverage within their capacitance ratio
@@ -410,7 +411,7 @@ def explore(curves, corner, alpha, q_tuning, tune_ratio, tail_vsat, tail_db, tar
         vgs_n=vgs_n[i, j], vsg_p=vsg_p[i, j], c_devices=c_devices[i, j], c_fixed=c_fixed[i, j],
         c_tank=c_tank[i, j], c_tuning=c_tuning[i, j], g_tank=g_tank[i, j], q_tank=q_tank[i, j],
         gamma=gamma[i, j], phase_noise_dbc=noise[i, j], total_dbc=total[i, j], amplitude=amplitude[i, j],
-        headroom=headroom[i, j], g_ds=d[i, j] * drain_current[i, j],
+        headroom=headroom[i, j], g_devices=d[i, j] * drain_current[i, j],
         c_padding=c_high[i, j] - spread / (tune_ratio - 1),
         leeson_dbc=to_dbc(leeson(1 + gamma[i, j], temp_k, q_tank[i, j], amplitude[i, j], r_tank,
                                  CARRIER, OFFSET)))
@@ -429,19 +430,28 @@ def check_deck(corner, code, vtune):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         lines.append(f".include {netlist}")
+        present = {"bq_bias", "bq_div2"}
     else:
-        for cell in ("bq_vco", "bq_coil", "bq_bias"):
+        present = set()
+        for cell in ("bq_vco", "bq_coil", "bq_bias", "bq_div2"):
             path = ROOT / "cells" / f"{cell}.sp"
             if path.is_file():
                 lines.append(f".include {path}")
-    have_bias = bool(netlist) or (ROOT / "cells" / "bq_bias.sp").is_file()
+                present.add(cell)
+    have_bias = "bq_bias" in present
     lines += [
         "vsup vdd 0 {vdd}",
         "vcore vdd vdd_vco 0",
         "xvco vdd_vco 0 outp outn vtune b0 b1 b2 ib bq_vco",
         "xcoil outp outn 0 bq_coil",
-        "xlp outp 0 cap_cmim w=3.1u l=3.1u",
-        "xln outn 0 cap_cmim w=3.1u l=3.1u",
+    ]
+    if have_bias and "bq_div2" in present:
+        # the divider's latch ring needs a kick to leave its balanced point
+        lines += ["xdiv2 vdd 0 outp outn ip in qp qn idiv2 bq_div2",
+                  "ikick 0 ip pulse(0 100u 20p 10p 10p 100p 1)"]
+    else:
+        lines += [f"xl{side} out{side} 0 cap_cmim w=3.1u l=3.1u" for side in ("p", "n")]
+    lines += [
         f"vtune vtune 0 {vtune}",
         f"vb0 b0 0 {{{bits[0]}*vdd}}",
         f"vb1 b1 0 {{{bits[1]}*vdd}}",
@@ -453,12 +463,12 @@ def check_deck(corner, code, vtune):
             "xbias vdd 0 vdd icp ibx idiv2 immd iobi iobq imon bq_bias",
             "xlcp icp icp vdd vdd sg13_lv_pmos w=2u l=1u",
         ]
-        lines += [f"xl{name} {name} {name} 0 0 sg13_lv_nmos w=4u l=0.5u"
-                  for name in ("idiv2", "immd", "iobi", "iobq", "imon")]
+        loads = ("immd", "iobi", "iobq", "imon") if "bq_div2" in present else ("idiv2", "immd", "iobi", "iobq", "imon")
+        lines += [f"xl{name} {name} {name} 0 0 sg13_lv_nmos w=4u l=0.5u" for name in loads]
     else:
         lines.append("iib ibx 0 50u")
     lines += [
-        ".ic v(outp)=0.41 v(outn)=0.37 v(xvco.top)=0.78",
+        ".ic v(outp)=0.43 v(outn)=0.39 v(xvco.top)=0.83",
         ".option method=trap",
         ".control",
         "tran 5p 9.6n 0 5p",
@@ -536,7 +546,7 @@ def alpha_at(curves, tail_current, drawn, q_tuning):
     return gm / (g_passive + gds)
 
 
-def report(corner, design, count, args, cells_n, cells_p, rs, shunt, measured, alpha_measured):
+def report(corner, curves, design, count, args, cells_n, cells_p, rs, shunt, measured, alpha_measured):
     print(f"gm/ID sizing of bq_vco at {corner.name} ({corner.process}, {corner.vdd} V, {corner.temp} C)")
     print(f"  constraints: alpha {args.alpha}, tuning Q {args.q_tuning}, tuning ratio {args.tune_ratio}, "
           f"tail saturation {args.tail_vsat} V, phase noise <= {args.target} dBc/Hz with {args.tail_db} dB for the tail, "
@@ -548,17 +558,23 @@ def report(corner, design, count, args, cells_n, cells_p, rs, shunt, measured, a
     print(f"  nMOS W = {design.width_n * 1e6:.1f} um, {cells_n} cells; pMOS W = {design.width_p * 1e6:.1f} um, "
           f"{cells_p} cells (cell {CELL * 1e6:.0f} um, ng={CELL_FINGERS}, L = {LENGTH * 1e6:.2f} um)")
     print(f"  I_D/(W/L): n {design.drain_current / (design.width_n / LENGTH) * 1e6:.2f} uA, "
-          f"p {design.drain_current / (design.width_p / LENGTH) * 1e6:.2f} uA")
+          f"p {design.drain_current / (design.width_p / LENGTH) * 1e6:.2f} uA; "
+          f"fT n {curves['n'].at(design.gm_over_id, 'ft') / 1e9:.1f} GHz, "
+          f"p {curves['p'].at(design.gm_over_id, 'ft') / 1e9:.1f} GHz")
     print(f"  tank {design.c_tank * 1e15:.0f} fF differential: devices {design.c_devices * 1e15:.0f}, "
           f"all fixed {design.c_fixed * 1e15:.0f}, left for varactor and bank {design.c_tuning * 1e15:.0f}")
-    print(f"  of that, about {design.c_padding * 1e15:.0f} fF is beyond the tuning span and goes to a fixed capacitor")
-    print(f"  g_tank {design.g_tank * 1e3:.2f} mS, tank Q {design.q_tank:.1f}, gamma {design.gamma:.2f}")
+    print(f"  the bank and varactor need at least {(design.c_tuning - design.c_padding) * 1e15:.0f} fF of it "
+          f"for the coverage; the rest is fixed capacitance")
+    print(f"  g_tank {design.g_tank * 1e3:.2f} mS, tank Q at balance {design.q_tank:.1f}, "
+          f"swing {design.amplitude:.3f} V, gamma {design.gamma:.2f}")
     print(f"  phase noise at 1 MHz: eq. 5 {design.phase_noise_dbc:.1f} dBc/Hz, with tank loss and tail "
           f"{design.total_dbc:.1f} dBc/Hz, Leeson {design.leeson_dbc:.1f} dBc/Hz")
     print(f"  coil pi model: L {design.inductance * 1e9:.2f} nH, Rs {rs:.3f} ohm, {shunt * 1e15:.1f} fF each end")
     if measured is None:
         return
     print("  prediction against ngspice (bq_vco + bq_coil, code 3, vtune 0.6 V):")
+    if corner.name != DESIGN_CORNER:
+        print(f"    (the cells come from the {DESIGN_CORNER} run; the predicted column is this corner's own optimum)")
     print(f"    {'figure':<26}{'predicted':>12}{'ngspice':>12}")
     print(f"    {'frequency (GHz)':<26}{CARRIER / 1e9:>12.3f}{measured['freq']:>12.3f}")
     print(f"    {'core current (mA)':<26}{design.tail_current * 1e3:>12.3f}{measured['core']:>12.3f}")
@@ -568,7 +584,7 @@ def report(corner, design, count, args, cells_n, cells_p, rs, shunt, measured, a
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="slow")
+    parser.add_argument("--corner", default=DESIGN_CORNER)
     parser.add_argument("--alpha", type=float, default=3.0)
     parser.add_argument("--q-tuning", type=float, default=30.0, help="Q of varactor and bank together")
     parser.add_argument("--tune-ratio", type=float, default=2.0, help="Cmax/Cmin of varactor and bank")
@@ -585,6 +601,10 @@ def main(argv=None):
             parser.error(f"--{name.replace('_', '-')} must be a positive number")
     if args.alpha < 2.5 and args.corner == "slow":
         parser.error("alpha must be at least 2.5 at the slow corner")
+    if args.tune_ratio <= 1:
+        parser.error("--tune-ratio must be above 1")
+    if not (math.isfinite(args.tail_db) and args.tail_db >= 0 and math.isfinite(args.target)):
+        parser.error("--tail-db must be zero or more and --target a number")
 
     corner = read_corner(args.corner)
     with tempfile.TemporaryDirectory(prefix="gmid_") as scratch:
@@ -600,7 +620,7 @@ def main(argv=None):
         if not args.no_check:
             measured = check(corner, folder)
             alpha_measured = alpha_at(curves, measured["core"] * 1e-3, drawn_values(drawn_text()), args.q_tuning)
-        report(corner, design, count, args, cells_n, cells_p, rs, shunt, measured, alpha_measured)
+        report(corner, curves, design, count, args, cells_n, cells_p, rs, shunt, measured, alpha_measured)
     return 0
 
 

@@ -33,16 +33,19 @@ TARGET = 2 * RATIO / TREF
 ICP_CODE = 8
 BLEED = 0.10
 OFFSET = BLEED * TREF
-PHASE_ERROR = 0.5e-9
+PHASE_ERROR = 1.0e-9
 SETTLE_CYCLES = 800
 TRANSISTOR_CYCLES = 10
+# Reference cycles of the transistor run before its phase step, for the start-up of the VCO and MMD to pass
+LEAD_CYCLES = 5
 VARACTOR_LOAD = "1p"
 CURVE_POINTS = 5
 CLOCK_TO_OUT_PS = 1000
 # d_cosim output delay: at 1 ps Icarus ran ahead of rejected time steps, from 100 ps on it did not
 COSIM_DELAY_PS = 100
 STAMP = 64
-# Preset for the transistor run: periods 14 14 15 13 16 13 15 15 13 16 from reset, two entries into 16
+# Preset for the transistor run (scripts/mash.py): periods 14 14 15 13 16 13 15 15 13 16 13 15 15 13 16 from
+# reset, so the ten cycles after the lead-in enter 16 twice
 ACC1_PRESET, ACC2_PRESET = 0, 39424
 # The bank plates and bias mirrors take some 40 ns to settle after start-up, so the transistor loop starts from
 # the quiet nodes of an open-loop warm-up run
@@ -208,11 +211,13 @@ class Settled:
     start_error: float
 
 
-def settle(corner, fit):
+def settle(corner, fit, divider_high):
+    """The settling run. divider_high is the MMD output's high time in I-clock periods, as the warm-up measured it."""
     vdd = corner.vdd
     control_volts, iclock_hz = fit.oscillator()
     compile_verilog(corner, "bq_mash11_div_cosim", "pair.vvp",
-                    dict(FRAC=FRAC, NINT=NINT, DITHER=1, DELAY=0, CLK_TO_OUT=CLOCK_TO_OUT_PS, STAMP=STAMP),
+                    dict(FRAC=FRAC, NINT=NINT, DITHER=1, DELAY=0, CLK_TO_OUT=CLOCK_TO_OUT_PS, STAMP=STAMP,
+                         HIGH=divider_high),
                     ["behav/bq_mash11_cosim.sv", "behav/bq_div_behav.sv", "rtl/bq_mash11.sv"])
     iclock_period = 1 / np.interp(vdd / 2, control_volts, iclock_hz)
     first_divider = NINT * iclock_period + COSIM_DELAY_PS * 1e-12
@@ -366,65 +371,78 @@ write {name}.raw
 """
 
 
-def compile_logic(corner, acc1, acc2, lead_ps):
+def compile_logic(corner, acc1, acc2, lead_ps, step_after=0, step_ps=0):
     compile_verilog(corner, "bq_mash11_ref_cosim", "logic.vvp",
                     dict(FRAC=FRAC, NINT=NINT, DITHER=1, ACC1=acc1, ACC2=acc2, CLK_TO_OUT=CLOCK_TO_OUT_PS,
-                         LEAD=lead_ps, PERIOD=round(TREF * 1e12)),
+                         LEAD=lead_ps, PERIOD=round(TREF * 1e12), STEP_AFTER=step_after, STEP=step_ps),
                     ["behav/bq_mash11_cosim.sv", "behav/bq_reference.sv", "rtl/bq_mash11.sv"])
 
 
 def warm_up(corner, band, vtune):
     """bq_pll with the loop open and vtune held, until its slow nodes settle. Returns the oscillator's frequency
     there and, as initial conditions, the quiet nodes (ripple under QUIET_RIPPLE over the last 5 ns) of the blocks
-    whose state does not depend on the open loop: bias, VCO, div2 and buffers. Nodes inside kit devices are left
-    out, since an .ic across a device's own series resistance makes an operating point that can't be met, and so
-    is the MMD, whose held logic nodes did the same."""
+    whose state does not depend on the open loop (bias, VCO, div2 and buffers), with the mean of every VCO node.
+    Nodes inside kit devices are left out, since an .ic across a device's own series resistance makes an operating
+    point that can't be met, and so is the MMD, whose held nodes did the same even where they sat mid-supply."""
     vdd = corner.vdd
     compile_logic(corner, 0, 0, 10 ** 9)
-    initial = {"xpll.vco_p": vdd / 2 + 0.1, "xpll.vco_n": vdd / 2 - 0.1, "xpll.ip": vdd - 0.05, "xpll.in": vdd - 0.35}
+    # No .ic on the divider's ring here: with the MMD attached, such an operating point failed at slow in the mmd
+    # bench. The ring starts from the tank's kick.
+    initial = {"xpll.vco_p": vdd / 2 + 0.1, "xpll.vco_n": vdd / 2 - 0.1}
     ngspice(corner, "warm", pll_deck(corner, band, "logic.vvp", initial, WARM_UP, "warm", "allv", open_loop_vtune=vtune,
                                      start=WARM_UP - 10e-9), every_point=False)
     data = rawfile.read(corner.folder / "warm.raw")
     frequency = frequency_of({"time": data["time"], "v(vco_p)": data["v(xpll.vco_p)"], "v(vco_n)": data["v(xpll.vco_n)"]},
                              WARM_UP - 10e-9)
+    rising = edges(data["time"], data["v(div)"], vdd / 2)
+    falling = edges(data["time"], data["v(div)"], vdd / 2, rising=False)
+    highs = [fall - rise for rise in rising for fall in falling[falling > rise][:1]]
+    if not highs:
+        raise SimulationError("warm: the MMD gave no whole output pulse in the last 10 ns")
+    divider_high = max(1, round(float(np.median(highs)) * frequency / 2))
     last = data["time"] > WARM_UP - 5e-9
     quiet = {}
     for name, values in data.items():
-        match = re.fullmatch(r"v\((xpll\.(?:x(?:bias|vco|coil|div2|obi|obq)\.\w+|ib_\w+))\)", name)
-        if match and np.ptp(values[last]) < QUIET_RIPPLE:
+        match = re.fullmatch(r"v\((xpll\.(?:x(bias|vco|div2|obi|obq)\.\w+|ib_\w+))\)", name)
+        if not match:
+            continue
+        # The VCO's plates, tail and varactor gates swing, and their means are what settles slowly
+        if match[2] == "vco" or np.ptp(values[last]) < QUIET_RIPPLE:
             quiet[match[1]] = float(np.mean(values[last]))
     print(f"warm_frequency_ghz = {frequency / 1e9:.5f}")
     print(f"warm_quiet_nodes = {len(quiet)}")
-    return frequency, quiet
+    print(f"mmd_high_periods = {divider_high}")
+    return frequency, quiet, divider_high
 
 
-def transistor_loop(corner, band, filter_nodes, quiet, lock_error, acc1, acc2, name, cycles):
+def transistor_loop(corner, band, filter_nodes, quiet, lock_error, acc1, acc2, name, lead_cycles, cycles):
     """The whole transistor loop from the quiet nodes and the given filter state. The reference starts lock_error
-    plus PHASE_ERROR after the divider's first edge, so the first PFD error is the lock error plus PHASE_ERROR."""
+    after the divider's first edge, and after lead_cycles it steps by PHASE_ERROR."""
     vdd = corner.vdd
-    lead_ps = round((lock_error + PHASE_ERROR) * 1e12) - COSIM_DELAY_PS - 50
-    compile_logic(corner, acc1, acc2, lead_ps)
+    lead_ps = round(lock_error * 1e12) - COSIM_DELAY_PS - 50
+    compile_logic(corner, acc1, acc2, lead_ps, lead_cycles, round(PHASE_ERROR * 1e12))
     initial = dict(quiet)
     initial.update({"vtune": filter_nodes["vtune"], "xpll.cp_out": filter_nodes["cp_out"],
-                    "xpll.xlpf.mid": filter_nodes["xlpf.mid"], "xpll.vco_p": vdd / 2 + 0.1, "xpll.vco_n": vdd / 2 - 0.1,
-                    "xpll.ip": vdd - 0.05, "xpll.in": vdd - 0.35})
-    stop = 12e-9 + lock_error + PHASE_ERROR + cycles * TREF
+                    "xpll.xlpf.mid": filter_nodes["xlpf.mid"], "xpll.vco_p": vdd / 2 + 0.1, "xpll.vco_n": vdd / 2 - 0.1})
+    stop = 12e-9 + lock_error + PHASE_ERROR + (lead_cycles + cycles) * TREF
     saved = "v(ref) v(div) v(xpll.ip) v(xpll.in) v(vtune) v(n0) v(n1) v(n2) v(n3) v(n4) i(vdd)"
     log = ngspice(corner, name, pll_deck(corner, band, "logic.vvp", initial, stop, name, saved))
-    if not re.search(r"(?m)^reference_start ", log):
-        raise SimulationError(f"{name}: the divider gave no edge to start the reference")
-    return rawfile.read(corner.folder / f"{name}.raw")
+    step = re.search(r"(?m)^reference_step (\d+) ", log)
+    if not step:
+        raise SimulationError(f"{name}: the reference never started or never stepped")
+    return rawfile.read(corner.folder / f"{name}.raw"), int(step[1]) * 1e-12
 
 
-def judge_cycles(data, vdd, lock_error):
+def judge_cycles(data, vdd, lock_error, step_time, cycles):
     """Counts of every MMD period against the word registered at its start, the MASH-corrected phase error of
-    every reference cycle, and the supply power."""
+    each reference cycle from the phase step on, and the supply power over those cycles."""
     time_axis = data["time"]
     reference = edges(time_axis, data["v(ref)"], vdd / 2)
     divider = edges(time_axis, data["v(div)"], vdd / 2)
     iclock = edges(time_axis, data["v(xpll.ip)"] - data["v(xpll.in)"])
-    if len(reference) < TRANSISTOR_CYCLES or len(divider) < TRANSISTOR_CYCLES + 1:
-        raise SimulationError(f"{len(reference)} reference and {len(divider)} divider edges in the transistor run")
+    judged = reference[reference > step_time][:cycles + 1]
+    if len(judged) < cycles + 1 or len(divider) < cycles + 1:
+        raise SimulationError(f"{len(judged)} reference edges after the step and {len(divider)} divider edges")
 
     # The word on n4..n0 just before edge k sets the period from k to k+1
     words = np.zeros(len(divider), dtype=int)
@@ -435,9 +453,10 @@ def judge_cycles(data, vdd, lock_error):
     count_errors = int(np.sum(counts != words[:-1]))
 
     # The modulator's own phase is taken out of each cycle's error before the trend is judged
-    period_i = (iclock[-1] - iclock[0]) / (len(iclock) - 1)
+    running = iclock[iclock > reference[0]]
+    period_i = (running[-1] - running[0]) / (len(running) - 1)
     corrected = []
-    for edge, error in zip(reference[:-1], cycle_errors(reference, divider)):
+    for edge, error in zip(judged[:-1], cycle_errors(judged, divider)):
         if np.isfinite(error):
             index = int(np.argmin(np.abs(divider - (edge - error))))
             corrected.append(error + np.sum(words[:index] - RATIO) * period_i)
@@ -447,7 +466,7 @@ def judge_cycles(data, vdd, lock_error):
     slope = np.polyfit(np.arange(len(corrected)), corrected, 1)[0]
     sign_ok = int(np.sign(slope) == -np.sign(PHASE_ERROR) and abs(corrected[-1]) < abs(corrected[0]))
 
-    window = (time_axis >= reference[0]) & (time_axis <= reference[-1])
+    window = (time_axis >= judged[0]) & (time_axis <= judged[-1])
     supply = -np.trapezoid(data["i(vdd)"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
     return dict(count_errors=count_errors, counts=counts, words=words[:-1], corrected=corrected, sign_ok=sign_ok,
                 power_mw=supply * vdd * 1e3, reference=reference, divider=divider, iclock=iclock)
@@ -481,36 +500,57 @@ def report_cycles(cycles):
     print(f"power_mw = {cycles['power_mw']:.3f}")
 
 
+def channel_vtune(fit):
+    """vtune where the fitted curve meets the channel frequency."""
+    roots = CubicSpline(fit.vtune, fit.frequency - TARGET).roots(extrapolate=False)
+    if len(roots) == 0:
+        raise SimulationError(f"band {fit.band} does not reach {TARGET / 1e9:.4f} GHz inside the vtune window")
+    return float(roots[0])
+
+
 def two_runs(corner):
+    print(f"# oscillator fit at {corner.name}: transistor VCO, coil, div2 and bias")
     fit = fit_oscillator(corner)
     report_fit(fit)
-    settled = settle(corner, fit)
+    target_vtune = channel_vtune(fit)
+    print(f"vtune_fit = {target_vtune:.4f}")
+
+    # The transistor loop held open at the fit's vtune for the channel: the frequency there, the settled nodes, and
+    # the MMD's output pulse, which the behavioural divider copies
+    print(f"# warm-up at {corner.name}: whole bq_pll on transistors, loop open, vtune held")
+    frequency, quiet, divider_high = warm_up(corner, fit.band, target_vtune)
+    shift = (TARGET - frequency) / fit.spline()(target_vtune, 1)
+    print(f"vtune_shift_mv = {shift * 1e3:.2f}")
+
+    print(f"# settling run at {corner.name}: transistor bias, PFD, pump and filter, behavioural oscillator and dividers")
+    settled = settle(corner, fit, divider_high)
     report_lock(settled.verdict)
     print(f"start_error_ps = {settled.start_error * 1e12:.1f}")
     print(f"vtune_lock = {settled.nodes['vtune']:.4f}")
     lock_error = settled.error_mean if np.isfinite(settled.error_mean) else OFFSET
 
-    # The transistor VCO at the settled vtune, then vtune moved by the fit's slope to the channel
-    frequency, quiet = warm_up(corner, fit.band, settled.nodes["vtune"])
-    shift = (TARGET - frequency) / fit.spline()(settled.nodes["vtune"], 1)
-    print(f"vtune_shift_mv = {shift * 1e3:.2f}")
-    nodes = {name: value + shift for name, value in settled.nodes.items()}
-    data = transistor_loop(corner, fit.band, nodes, quiet, lock_error, ACC1_PRESET, ACC2_PRESET, "cycles",
-                           TRANSISTOR_CYCLES)
-    cycles = judge_cycles(data, corner.vdd, lock_error)
+    # The settled filter state, moved so that the transistor VCO starts on the channel
+    move = target_vtune + shift - settled.nodes["vtune"]
+    nodes = {name: value + move for name, value in settled.nodes.items()}
+    print(f"# transistor run at {corner.name}: whole bq_pll on transistors with the MASH RTL, {LEAD_CYCLES} cycles, a "
+          f"{PHASE_ERROR * 1e12:.0f} ps reference step and {TRANSISTOR_CYCLES} judged cycles")
+    data, step_time = transistor_loop(corner, fit.band, nodes, quiet, lock_error, ACC1_PRESET, ACC2_PRESET, "cycles",
+                                      LEAD_CYCLES, TRANSISTOR_CYCLES)
+    cycles = judge_cycles(data, corner.vdd, lock_error, step_time, TRANSISTOR_CYCLES)
     report_cycles(cycles)
     print(f"sign_ok = {cycles['sign_ok']}")
 
 
 def full_run(corner):
-    """The whole transistor loop from the preset vtune at mid-window, as long as the settling run."""
-    fit = fit_oscillator(corner, bands_only=True)
+    """The whole transistor loop from the same start as the settling run: the band nearest the channel, vtune at
+    mid-window, the MASH reset and the reference PHASE_ERROR late against the bleed's offset."""
+    fit = fit_oscillator(corner)
     report_fit(fit)
     middle = corner.vdd / 2
-    frequency, quiet = warm_up(corner, fit.band, middle)
+    frequency, quiet, _ = warm_up(corner, fit.band, middle)
     nodes = {"vtune": middle, "cp_out": middle, "xlpf.mid": middle}
-    data = transistor_loop(corner, fit.band, nodes, quiet, OFFSET, 0, 0, "full", SETTLE_CYCLES)
-    cycles = judge_cycles(data, corner.vdd, OFFSET)
+    data, step_time = transistor_loop(corner, fit.band, nodes, quiet, OFFSET, 0, 0, "full", 0, SETTLE_CYCLES)
+    cycles = judge_cycles(data, corner.vdd, OFFSET, step_time, SETTLE_CYCLES)
     verdict = lockmeasure.judge(cycles["reference"], cycles["divider"], cycles["iclock"], TREF, RATIO, OFFSET)
     report_lock(verdict)
     report_cycles(cycles)
