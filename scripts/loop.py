@@ -36,6 +36,10 @@ OFFSET = BLEED * TREF
 PHASE_ERROR = 1.0e-9
 SETTLE_CYCLES = 800
 TRANSISTOR_CYCLES = 10
+# Reference cycles of the whole transistor run (make loop-full): the phase step's slow tail, set by the filter zero
+# (R2 C2 = 1.65 us, 206 cycles), is inside the lock measure's 20 ps a window after some 200 cycles, and the measure
+# then needs its two windows of 64. At about 35 s a cycle this is some three hours at tt.
+FULL_CYCLES = 320
 # Reference cycles of the transistor run before its phase step, for the start-up of the VCO and MMD to pass
 LEAD_CYCLES = 5
 VARACTOR_LOAD = "1p"
@@ -542,15 +546,23 @@ def two_runs(corner):
 
 
 def full_run(corner):
-    """The whole transistor loop from the same start as the settling run: the band nearest the channel, vtune at
-    mid-window, the MASH reset and the reference PHASE_ERROR late against the bleed's offset."""
+    """The whole transistor loop on the channel: the band nearest it, vtune where the transistor VCO meets it (the
+    fit's crossing moved by the open-loop warm-up's frequency error), the MASH reset and the reference PHASE_ERROR
+    late against the bleed's offset, for FULL_CYCLES reference cycles."""
+    print(f"# oscillator fit at {corner.name}: transistor VCO, coil, div2 and bias")
     fit = fit_oscillator(corner)
     report_fit(fit)
-    middle = corner.vdd / 2
-    frequency, quiet, _ = warm_up(corner, fit.band, middle)
-    nodes = {"vtune": middle, "cp_out": middle, "xlpf.mid": middle}
-    data, step_time = transistor_loop(corner, fit.band, nodes, quiet, OFFSET, 0, 0, "full", 0, SETTLE_CYCLES)
-    cycles = judge_cycles(data, corner.vdd, OFFSET, step_time, SETTLE_CYCLES)
+    target_vtune = channel_vtune(fit)
+    print(f"vtune_fit = {target_vtune:.4f}")
+    print(f"# warm-up at {corner.name}: whole bq_pll on transistors, loop open, vtune held")
+    frequency, quiet, _ = warm_up(corner, fit.band, target_vtune)
+    start = target_vtune + (TARGET - frequency) / fit.spline()(target_vtune, 1)
+    print(f"vtune_start = {start:.4f}")
+    print(f"# whole transistor run at {corner.name}: bq_pll on transistors with the MASH RTL, the reference "
+          f"{PHASE_ERROR * 1e12:.0f} ps late from the first cycle, {FULL_CYCLES} cycles")
+    nodes = {"vtune": start, "cp_out": start, "xlpf.mid": start}
+    data, step_time = transistor_loop(corner, fit.band, nodes, quiet, OFFSET, 0, 0, "full", 0, FULL_CYCLES)
+    cycles = judge_cycles(data, corner.vdd, OFFSET, step_time, FULL_CYCLES)
     verdict = lockmeasure.judge(cycles["reference"], cycles["divider"], cycles["iclock"], TREF, RATIO, OFFSET)
     report_lock(verdict)
     report_cycles(cycles)
