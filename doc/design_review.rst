@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete
-cases through it. Each finding below was answered in the plan. The last column names the test or run that covers it
-now, or the bench that will cover it and why that bench does not run yet. Runs named here are ``signoff sim`` or
-``signoff run`` of ``signoff/pll.toml`` unless a test file is named.
+The plan's design review found the cases below before any circuit was drawn, and each finding was answered in the
+plan. The last column names the test or run that covers it now, or the bench that will cover it and why that bench
+does not run yet. Runs named here are ``signoff sim`` or ``signoff run`` of ``signoff/pll.toml`` unless a test file
+is named.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ now, or the bench that will cover it and why that bench does not run yet. Runs n
 Second review
 -------------
 
-A second reading of the plan found one more case. It holds for the plan.
+The plan's second review gives one more case. It holds for the plan as written.
 
 .. list-table::
    :header-rows: 1

@@ -215,9 +215,42 @@ class Settled:
     start_error: float
 
 
-def settle(corner, fit, divider_high):
-    """The settling run. divider_high is the MMD output's high time in I-clock periods, as the warm-up measured it."""
+# The behavioural PFD and pump of the first rung: the pump's current at ICP_CODE and the PFD's reset pulse at tt,
+# from the cp and pfd benches (schematic)
+PUMP_CURRENT = 103e-6
+RESET_DELAY = 250e-12
+
+BEHAVIOURAL_PUMP = """* behavioural PFD and pump: two XSPICE flip-flops reset through a delayed AND, and a current source
+.model ff d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p)
+.model reset_and d_and(rise_delay={reset_delay} fall_delay=20p)
+aone [vdd] [one_d] adc_mid
+aref [ref] [ref_d] adc_mid
+apfd_up one_d ref_d null reset_d up_d null ff
+apfd_dn one_d div_d null reset_d dn_d null ff
+areset [up_d dn_d] reset_d reset_and
+apump [up_d dn_d] [up_a dn_a] dac_edge
+* up sinks and dn sources, as bq_pll wires the transistor pump for the negative Kvco, and the bleed sinks
+bpump cp_out 0 i={current:.4e} * (v(up_a) - v(dn_a)) / {vdd} + {bleed:.4e}
+xlpf cp_out vtune 0 bq_lpf
+cw_cp cp_out 0 10f
+cw_vtune vtune 0 20f
+"""
+
+TRANSISTOR_PUMP = """* transistors
+xbias vdd 0 en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_mon bq_bias
+xpfd vdd 0 ref div up upb dn dnb bq_pfd
+xcp vdd 0 dn dnb up upb ib_cp icp0 icp1 icp2 icp3 preset pt0 pt1 cp_out bq_cp
+xlpf cp_out vtune 0 bq_lpf
+cw_cp cp_out 0 10f
+cw_vtune vtune 0 20f
+"""
+
+
+def settle(corner, fit, divider_high, behavioural=False):
+    """The settling run. divider_high is the MMD output's high time in I-clock periods, as the warm-up measured it.
+    With behavioural the PFD and pump are behavioural too, and only the passive filter is the drawn cell."""
     vdd = corner.vdd
+    name = "settle_behavioural" if behavioural else "settle"
     control_volts, iclock_hz = fit.oscillator()
     compile_verilog(corner, "bq_mash11_div_cosim", "pair.vvp",
                     dict(FRAC=FRAC, NINT=NINT, DITHER=1, DELAY=0, CLK_TO_OUT=CLOCK_TO_OUT_PS, STAMP=STAMP,
@@ -227,6 +260,8 @@ def settle(corner, fit, divider_high):
     first_divider = NINT * iclock_period + COSIM_DELAY_PS * 1e-12
     first_reference = first_divider + OFFSET + PHASE_ERROR
     stop = first_reference + SETTLE_CYCLES * TREF
+    pump = (BEHAVIOURAL_PUMP.format(reset_delay=f"{RESET_DELAY * 1e12:.0f}p", current=PUMP_CURRENT, vdd=vdd,
+                                    bleed=BLEED * PUMP_CURRENT) if behavioural else TRANSISTOR_PUMP)
     # XSPICE devices cut trtol to 1. We keep that: 7 moved the PFD error by 17 ps in 60 cycles.
     deck = f"""
 .option method=trap xtrtol=1
@@ -245,14 +280,7 @@ vpreset preset 0 0
 vpt0 pt0 0 0
 vpt1 pt1 0 0
 
-* transistors
-xbias vdd 0 en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_mon bq_bias
-xpfd vdd 0 ref div up upb dn dnb bq_pfd
-xcp vdd 0 dn dnb up upb ib_cp icp0 icp1 icp2 icp3 preset pt0 pt1 cp_out bq_cp
-xlpf cp_out vtune 0 bq_lpf
-cw_cp cp_out 0 10f
-cw_vtune vtune 0 20f
-
+{pump}
 * behavioural oscillator and dividers, fitted at this corner
 cvaractor vtune 0 {VARACTOR_LOAD}
 aoscillator vtune ick_d oscillator
@@ -267,11 +295,11 @@ cw_div div 0 20f
 set filetype=binary
 save v(ref) v(div) v(vtune) v(cp_out) v(xlpf.mid)
 tran 10p {stop:.6e} 0 100p
-write settle.raw
+write {name}.raw
 .endc
 """
-    log = ngspice(corner, "settle", deck)
-    data = rawfile.read(corner.folder / "settle.raw")
+    log = ngspice(corner, name, deck)
+    data = rawfile.read(corner.folder / f"{name}.raw")
     reference = edges(data["time"], data["v(ref)"], vdd / 2)
     divider = edges(data["time"], data["v(div)"], vdd / 2)
     verdict = lockmeasure.judge(reference, divider, iclock_stamps(log), TREF, RATIO, OFFSET, iclock_step=STAMP)
@@ -280,10 +308,11 @@ write settle.raw
     # The filter's state a quarter period before the last reference edge, where the pump is quiet
     quiet = reference[-1] - TREF / 4
     nodes = {name: float(np.interp(quiet, data["time"], data[f"v({name})"])) for name in ("vtune", "cp_out", "xlpf.mid")}
-    np.savez(corner.folder / "lock.npz", time=data["time"][::20], vtune=data["v(vtune)"][::20],
-             cycle_time=reference[:-1], error=errors, error_mean=running_mean(errors), offset=OFFSET,
-             title=f"Settling run at {corner.name}: transistor bias, PFD, pump and filter; behavioural oscillator "
-                   f"and dividers fitted at {corner.name} (band {fit.band})")
+    if not behavioural:
+        np.savez(corner.folder / "lock.npz", time=data["time"][::20], vtune=data["v(vtune)"][::20],
+                 cycle_time=reference[:-1], error=errors, error_mean=running_mean(errors), offset=OFFSET,
+                 title=f"Settling run at {corner.name}: transistor bias, PFD, pump and filter; behavioural "
+                       f"oscillator and dividers fitted at {corner.name} (band {fit.band})")
     mean = verdict.error_means[1] if np.isfinite(verdict.error_means[1]) else np.nan
     return Settled(verdict, nodes, mean, errors[0] - OFFSET)
 
@@ -486,13 +515,13 @@ def report_fit(fit):
         print(f"fit_{int(round(value * 1000)):04d}mv_ghz = {frequency / 1e9:.5f}")
 
 
-def report_lock(verdict):
-    print(f"lock_verdict: {verdict.reason or 'locked'}")
-    print(f"locked = {int(verdict.locked)}")
-    print(f"error_mean_ps = {verdict.error_means[1] * 1e12:.2f}")
-    print(f"drift_ps = {verdict.drift * 1e12:.2f}")
-    print(f"offset_error_ps = {verdict.offset_error * 1e12:.2f}")
-    print(f"period_ppm = {verdict.period_ppm:.2f}")
+def report_lock(verdict, prefix=""):
+    print(f"{prefix}lock_verdict: {verdict.reason or 'locked'}")
+    print(f"{prefix}locked = {int(verdict.locked)}")
+    print(f"{prefix}error_mean_ps = {verdict.error_means[1] * 1e12:.2f}")
+    print(f"{prefix}drift_ps = {verdict.drift * 1e12:.2f}")
+    print(f"{prefix}offset_error_ps = {verdict.offset_error * 1e12:.2f}")
+    print(f"{prefix}period_ppm = {verdict.period_ppm:.2f}")
 
 
 def report_cycles(cycles):
@@ -525,6 +554,10 @@ def two_runs(corner):
     frequency, quiet, divider_high = warm_up(corner, fit.band, target_vtune)
     shift = (TARGET - frequency) / fit.spline()(target_vtune, 1)
     print(f"vtune_shift_mv = {shift * 1e3:.2f}")
+
+    # The first rung: the loop on behavioural blocks, with only the passive filter drawn
+    print(f"# behavioural run at {corner.name}: behavioural PFD, pump, oscillator and dividers, the drawn filter")
+    report_lock(settle(corner, fit, divider_high, behavioural=True).verdict, prefix="behavioural_")
 
     print(f"# settling run at {corner.name}: transistor bias, PFD, pump and filter, behavioural oscillator and dividers")
     settled = settle(corner, fit, divider_high)

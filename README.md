@@ -13,7 +13,10 @@ ref 125M ─► PFD ─► CP ─► LPF ─vtune─► VCO 3.6G ─► DIV2 (I,
                  MASH 1-1 ◄── logic (sequencer, band search, gain trim, lock detect, duty trim, registers)
 ```
 
-RESULTS_TABLE
+## Results
+
+<!-- results: begin -->
+<!-- results: end -->
 
 ## Sign-off
 
@@ -50,8 +53,8 @@ cause and fix.
 | bq_pfd | vdd vss ref div up upb dn dnb | Tri-state PFD of two edge-triggered dynamic flip-flops, each of which disarms its evaluate stack once set and holds its state until the reset, whatever its input does. The reset pulse is about 250 ps at tt (182 to 350 ps over the corners), long enough for the pump switches to deliver charge near zero phase error. |
 | bq_cp | vdd vss src srcb snk snkb ib icp0..icp3 preset pt0 pt1 out | Current-steering pump whose switches make before they break, with a dump node held at out by an nMOS and pMOS follower pair. The 4-bit code is the product of a fine and a coarse one-of-four mirror stage built of whole fingers, 61, 103 and 160 uA at codes 0, 8 and 15. A bleed of 10% from the same DAC sinks from out. preset parks the switches and ties out to an 8 x 2 kohm rppd ladder at 3/8, 1/2 or 5/8 of the supply. |
 | bq_lpf | in out vss | 5.5 kohm, 300 pF (twelve 25 pF cap_cmim), 15 pF, 2 kohm, 2 pF, designed from the exact impedance with C3 below C1/5. The zero is at 96.5 kHz. |
-| bq_vco | vdd vss outp outn vtune b0 b1 b2 ib | VCO_DESIGN |
-| bq_coil | p n sub | COIL_DESIGN |
+| bq_vco | vdd vss outp outn vtune b0 b1 b2 ib | Complementary cross-coupled core sized by `scripts/gmid.py` at slow: nMOS 150 um and pMOS 300 um at 0.13 um, each built of 10 um four-finger RF cells, at gm/ID near 13 and alpha 3. A 616 um pMOS tail mirrors ib_vco 44 to 1 (2.1 mA at tt, 1.8 mA at slow). The inversion-mode pMOS varactor has its gates on the tank and is split in two: a direct half (2 x 100 um) with source, drain and well on vtune, and a half (2 x 210 um) coupled through 0.45 pF with its gates on 2 kohm to ground, which turns on some 0.4 V lower in vtune, so Kvco stays near flat over the window. The 3-bit bank switches 94 fF cap_cmim units, one, two and four a side, through nMOS switches whose plates are held at vdd over 50 kohm when off. |
+| bq_coil | p n sub | Pi model of the tank coil, outside the VCO: 1.64 nH with 3.66 ohm in series, Q 10 at 3.6 GHz, and 32.8 fF from each end to the substrate. The inductance is the one for which `scripts/gmid.py` finds the least core current at slow that meets alpha and the phase-noise target. |
 | bq_div2 | vdd vss ckp ckn ip in qp qn ib | Two CML latches in a ring with 655 ohm rppd loads and 0.6 mA tails, clocked through 218 fF coupling capacitors whose gate bias tracks the tails. Q carries an exact copy of the MMD's input stage with its wire, so I and Q see the same load. |
 | bq_mmd | vdd vss ckp ckn n0..n4 ib out | CML input buffer and a CML first 2/3 cell, a coupled inverter into TSPC cells 2 to 4, and a static ratio register loaded on the rising edge of out. The output is cell 3's mod edge, so every swallow of a cycle follows it, and cell 4 is held at its post-mod state while n4 is low, so it restarts in step when the extension switches. The word registered at edge k sets the period from edge k to k+1. |
 | bq_obuf | vdd vss inp inn t0..t4 ib out | CML preamp (420 uA, 2 kohm loads) coupled into a self-biased inverter chain that drives 200 fF. The trim sinks a binary current from the first inverter's input against 16 fixed units, about 0.45% of duty a code. |
@@ -86,7 +89,7 @@ Lock means that over the last two windows of 64 reference cycles the mean PFD er
 within 200 ps of the bleed's offset, and that the mean I-clock period over those 128 cycles is within 100 ppm of
 Tref / N (`scripts/lockmeasure.py`).
 
-The `loop` bench (`scripts/loop.py`) runs at each corner in four steps.
+The `loop` bench (`scripts/loop.py`) runs at each corner in five steps.
 
 1. The transistor VCO with div2 and bias is scanned over the eight band codes at mid-window, and the band nearest
    3.6 GHz is measured at five vtune values over 40 ns runs, long enough for the bank plates and bias mirrors to
@@ -94,12 +97,16 @@ The `loop` bench (`scripts/loop.py`) runs at each corner in four steps.
 2. The whole `bq_pll` on transistors runs open-loop for 45 ns with vtune held where the fitted curve meets the
    channel. This gives the transistor VCO's frequency there, the settled node voltages, and the MMD's output pulse
    width in I-clock periods.
-3. The settling run keeps bias, PFD, pump and filter as transistors and replaces the VCO and dividers by a
+3. The behavioural run closes the loop on behavioural blocks: XSPICE flip-flops with a 250 ps reset for the PFD, a
+   current source of 103 uA with its 10% bleed for the pump, the oscillator and dividers of the next step, and only
+   the passive bq_lpf drawn. It prints `loop.behavioural_locked` and its lock figures, the first rung against which
+   the transistor blocks are swapped in.
+4. The settling run keeps bias, PFD, pump and filter as transistors and replaces the VCO and dividers by a
    behavioural oscillator on the fitted curve (an XSPICE d_osc at the I-clock frequency) and a behavioural MMD in
    Verilog with the MMD's pulse width, run with the MASH RTL in Icarus through d_cosim. It starts from vtune at
    mid-window, the MASH reset and the reference 1 ns late against the bleed's offset, runs 800 reference cycles, and
    prints `loop.locked`.
-4. The whole `bq_pll` on transistors then runs from the settled filter state, moved by the fit's slope so that the
+5. The whole `bq_pll` on transistors then runs from the settled filter state, moved by the fit's slope so that the
    transistor VCO starts on the channel, with the MASH RTL in the loop through d_cosim and the warm-up's node
    voltages as initial conditions. The reference starts from the divider's first edge at the settled lock offset.
    After five cycles, in which the VCO's and MMD's start-up passes, the reference steps 1 ns late, and ten cycles

@@ -8,7 +8,7 @@ The precharge devices are gone. Each evaluate stack now disarms itself once its 
 
 The pfd bench now adds a run with a 2.2 ns divider pulse leading a 4 ns reference by 1.5, 2.5 and 3.5 ns, the mirror cases with a 2.2 ns reference, and two divider edges (the second 0.3 ns wide) in one reference period. narrow_err_ps is the largest difference between the net pulse width and the phase offset at the pins, and it includes the PFD's constant offset of 8 to 18 ps.
 
-| Figure, pfd bench (schematic) | Before, tt / slow / fast | After, tt / slow / fast |
+| Figure, `signoff sim signoff/pll.toml pfd` at each corner (schematic) | Before, tt / slow / fast | After, tt / slow / fast |
 |---|---|---|
 | narrow_err_ps | 5378 / 5400 / 5362 | 13.6 / 8.9 / 16.8 |
 | freq_ok | 0 / 0 / 0 | 1 / 1 / 1 |
