@@ -2,6 +2,7 @@
 """Lock transient plot from the loop bench's record (lock.npz in its run folder)."""
 
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -24,7 +25,7 @@ def main(folder, output):
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
     bottom.legend(fontsize=7, loc="upper right")
-    top.set_title(str(record["title"]), fontsize=9)
+    top.set_title(textwrap.fill(str(record["title"]), 80), fontsize=9)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)

@@ -115,6 +115,14 @@ The `loop` bench (`scripts/loop.py`) runs at each corner in five steps.
    start, `loop.sign_ok` is 1 when the phase error of the ten cycles, less the MASH's own phase, shrinks, and
    `loop.power_mw` is the supply power over them with the outputs loaded.
 
+`make` ran the loop bench at tt at commit 0fdc115 (schematic; log in `doc/runs/loop_tt.log`). The behavioural run
+locked with its mean PFD error 767 ps against the bleed's 800 ps offset. The settling run locked at 843 ps, 6.3 ps of
+drift between its last two windows and 19 ppm of period error. The whole transistor run counted all 15 MMD periods
+right, shrank the corrected phase error from 1036 to 954 ps in the ten cycles after the 1 ns step (sign_ok 1), and
+drew 9.31 mW. The settling run's transient is below.
+
+![Settling run at tt](doc/plots/lock_tt.png)
+
 The whole transistor loop from preset to lock takes far more than 30 minutes a corner (about 10 to 20 ms a time
 point against some 1.3 million points), so CI uses the two runs above. `make loop-full` runs the whole transistor
 loop at tt from the same start. LOOP_FULL_RESULT
