@@ -93,7 +93,7 @@ is named.
 Second review
 -------------
 
-The plan's second review gives one more case. It holds for the plan as written.
+The plan's second review gives the cases below. Each holds for the plan as written, and S5 also for the built VCO.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +114,40 @@ The plan's second review gives one more case. It holds for the plan as written.
        the four windows is also within one.
      - A logic bench case sweeping the skew between the two clocks across the MASH spread. ``bq_lock`` is not built
        yet, so the case is listed in ``signoff/pending``.
+   * - S2 no duty reading or retrim in the field
+     - The monitor exists so that the link can check and trim its clocks in the field, but bq_duty only searches at
+       start-up. After a trim at -40 C and a warm-up to 125 C the link cannot read the duty, and running the search
+       on the live clock would step it by up to 6%.
+     - medium
+     - A read command holds the trim, scans the taps with the swap off and on and returns the averaged duty through
+       ``bq_regs``. A retrim command moves the live trim one code at a time.
+     - A logic bench case with a duty step after the trim. ``bq_duty`` and ``bq_regs`` are not built yet, so the
+       case is listed in ``signoff/pending``.
+   * - S3 a ratio write after lock keeps the old codes
+     - Locked at 3.60 GHz with vtune 0.15 V under mid-window, a write for 3.65 GHz goes straight to the MASH. At
+       -200 MHz/V vtune must fall to 0.20 V, out of the window, and the loop still holds, so lock stays reported
+       while pump current and Kvco are outside their budgets.
+     - medium
+     - Every accepted ratio change clears ready and runs band search and loop-gain trim again before lock is
+       reported.
+     - A logic bench case with a 50 MHz hop. ``bq_seq`` is not built yet, so the case is listed in
+       ``signoff/pending``.
+   * - S4 no hardware for the 2 ns PFD-error test
+     - Loss of lock is planned on a count off by two or a PFD error over 2 ns for 16 cycles, but the logic runs on
+       the 8 ns reference clock and no block measures 2 ns. A VCO held 0.05% off frequency at the end of the vtune
+       window slips half a count a window, so no single window is off by two, and the part reports lock while it
+       slips.
+     - high
+     - ``bq_lock`` also watches the total over the last 16 windows, which a locked loop keeps within one, and flags
+       loss of lock when it is off by two or more. The PFD-error test is dropped.
+     - A logic bench case with the VCO model held 0.05% off. ``bq_lock`` is not built yet, so the case is listed in
+       ``signoff/pending``.
+   * - S5 no vtune allowance for drift after calibration
+     - The code is picked at one temperature and the loop follows drift with vtune alone. The built VCO at tt, code
+       3, moves by -34 MHz from -40 to 125 C at a held vtune, which is 157 mV at -216 MHz/V. With the lock point
+       0.13 V off mid-window after the search, vtune leaves the window when the part warms.
+     - high
+     - Not fixed yet. A varactor gate bias that tracks the pMOS threshold, or a band search with the drift budgeted
+       and a window check that moves the code (``doc/notes/vco-temperature-drift.md``).
+     - The ``vco_drift`` bench at tt gives the drift. The case is listed in ``signoff/pending`` until the fix is
+       built and the bench gets its row.

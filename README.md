@@ -134,12 +134,12 @@ logic is planned as below and is not built yet.
 
 | Module | Function |
 |---|---|
-| bq_seq | Reset, bias settle, band search, loop-gain trim, loop closure, lock wait, duty trim, ready. Loss of lock restarts calibration, and two failed retries set a sticky cal_fail. |
+| bq_seq | Reset, bias settle, band search, loop-gain trim, loop closure, lock wait, duty trim, ready. Loss of lock restarts calibration, and two failed retries set a sticky cal_fail. Every accepted ratio change clears ready and runs band search and loop-gain trim again before lock is reported, because a hop of 50 MHz on the old bank code can leave vtune outside its window while the loop still holds. |
 | bq_band | Counts MMD edges over 2048 reference cycles with preset high, searches the bank code, then counts both neighbours and keeps the code nearest the target. |
 | bq_gain | Counts at the mid +-0.15 V taps and picks the pump code that holds Icp times Kvco within 8% of its target. |
-| bq_lock | Counts MMD edges over windows of 1024 reference cycles. Lock is declared when every one of four windows is within one count of the reference count and their total is also within one, because clock-tree skew lets the MASH move a count by one at a window boundary in a locked loop. Loss of lock follows a count off by two or a PFD error over 2 ns for 16 cycles. The lock wait times out after 16 windows. |
-| bq_duty | Searches the trim code where the monitor's decision flips with the swap off and on, and sets their mean. |
-| bq_regs | Register block on the reference clock. Out-of-range ratios are clamped and flagged. |
+| bq_lock | Counts MMD edges over windows of 1024 reference cycles. Lock is declared when every one of four windows is within one count of the reference count and their total is also within one, because clock-tree skew lets the MASH move a count by one at a window boundary in a locked loop. Loss of lock follows a window whose count is off by two, or a total over the last 16 windows off by two or more. In a locked loop that total stays within one, since only the two boundary samples can move it, while a VCO held off frequency at the end of the vtune window slips about half a count a window and never puts a single window off by two. No block measures a PFD error of 2 ns on the 8 ns logic clock, so the plan's PFD-error test is not used. The lock wait times out after 16 windows. |
+| bq_duty | Searches the trim code where the monitor's decision flips with the swap off and on, and sets their mean. In the field a read command holds the trim, scans the monitor taps with the swap off and on and returns the averaged duty, and a retrim command moves the live trim by one code at a time, so the link clock never steps by more than one code. |
+| bq_regs | Register block on the reference clock. Out-of-range ratios are clamped and flagged. It takes the duty read and retrim commands and returns the reading. |
 
 ## The loop
 
@@ -206,6 +206,7 @@ loop at tt from the same start. LOOP_FULL_RESULT
 | vco | benches/vco.sp | Frequency at both ends of the vtune window for every band code, coverage, overlap, Kvco and core current. |
 | mmd | benches/mmd.sp | bq_div2 driving bq_mmd at 3.68 GHz through the ratio sequence 15, 16, 13, 16, 14, 16, 16, 15, 16 from a Verilog sequencer in d_cosim, each period checked. |
 | obuf | benches/obuf.sp | Duty of the buffer driven by bq_div2 at 1.84 GHz into 200 fF at trim codes 0, 8, 16, 24 and 31, edges, current. |
+| vco_drift | benches/vco_drift.sp | Frequency of code 3 at vtune 0.45, 0.6 and 0.75 V at -40 and 125 C, the drift and the vtune it takes. No row uses it yet (doc/notes/vco-temperature-drift.md). |
 | loop | scripts/loop.py | The closed loop, as above. |
 
 The Python measurements (`scripts/lockmeasure.py`, `scripts/rawfile.py`, `scripts/loopfilter.py`, `scripts/mash.py`,
