@@ -208,7 +208,8 @@ loop at tt from the same start. LOOP_FULL_RESULT
 | obuf | benches/obuf.sp | Duty of the buffer driven by bq_div2 at 1.84 GHz into 200 fF at trim codes 0, 8, 16, 24 and 31, edges, current. |
 | vco_drift | benches/vco_drift.sp | Frequency of code 3 at vtune 0.45, 0.6 and 0.75 V at -40 and 125 C, the drift and the vtune it takes. No row uses it yet (doc/notes/vco-temperature-drift.md). |
 | loop | scripts/loop.py | The closed loop, as above. |
+| loop_full | scripts/loop.py --full | The whole transistor loop at tt for 320 reference cycles (`make loop-full`). No row uses it. |
 
 The Python measurements (`scripts/lockmeasure.py`, `scripts/rawfile.py`, `scripts/loopfilter.py`, `scripts/mash.py`,
-`scripts/gmid.py`) have tests in `tests/` with signals of known answer, worst-case picks in both orders and garbled
+`scripts/gmid.py`) and the results-table generator (`scripts/results_table.py`) have tests in `tests/` with signals of known answer, worst-case picks in both orders and garbled
 inputs. `tests/test_mash.py` runs the RTL in Icarus against the model and the d_cosim set-up in ngspice.
