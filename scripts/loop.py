@@ -36,9 +36,8 @@ OFFSET = BLEED * TREF
 PHASE_ERROR = 1.0e-9
 SETTLE_CYCLES = 800
 TRANSISTOR_CYCLES = 10
-# Reference cycles of the whole transistor run (make loop-full): the phase step's slow tail, set by the filter zero
-# (R2 C2 = 1.65 us, 206 cycles), is inside the lock measure's 20 ps a window after some 200 cycles, and the measure
-# then needs its two windows of 64. At about 35 s a cycle this is some three hours at tt.
+# Reference cycles of the whole transistor run (make loop-full), some three and a half hours at tt. The filter
+# zero's slow tail (R2 C2 = 1.65 us) still moved the mean PFD error by 23 ps a window at the end, where lock needs 20.
 FULL_CYCLES = 320
 # Reference cycles of the transistor run before its phase step, for the start-up of the VCO and MMD to pass
 LEAD_CYCLES = 5

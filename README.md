@@ -191,9 +191,18 @@ drew 9.31 mW. The settling run's transient is below.
 
 ![Settling run at tt](doc/plots/lock_tt.png)
 
-The whole transistor loop from preset to lock takes far more than 30 minutes a corner (about 10 to 20 ms a time
-point against some 1.3 million points), so CI uses the two runs above. `make loop-full` runs the whole transistor
-loop at tt from the same start. LOOP_FULL_RESULT
+The whole transistor loop takes 14 to 16 ms a time point and some 300 points a nanosecond, about 35 s a reference
+cycle, so a run from preset to lock would take many hours a corner and CI uses the runs above. `make loop-full` runs
+the whole transistor loop at tt for 320 reference cycles from the band and vtune where the transistor VCO meets the
+channel (steps 1 and 2), the MASH reset and the reference 1 ns late against the bleed's offset. It took 12,220 s at
+15.5 ms a point (run started at commit d3f6dba, schematic, log in `doc/runs/loop_full_tt.log`). All 320 MMD periods
+matched their words and the supply power was 9.28 mW. The 64-cycle mean PFD error fell from 1.62 ns to 681 ps at
+1.3 us and came back to 784 ps by the end, 39 ps from the bleed's offset with a period error of -57 ppm. It still
+moved 23.1 ps between the last two windows, against 20 ps for lock, so the run ends before the plan's lock
+definition is met (`locked = 0`). The slow tail is the filter zero's (R2 C2 = 1.65 us), the same that the settling
+run shows, and the settling run meets the definition within its 800 cycles.
+
+![Whole transistor loop at tt](doc/plots/lock_full_tt.png)
 
 ## Benches
 
