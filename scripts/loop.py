@@ -8,11 +8,9 @@ whole transistor loop runs from the mid-window preset instead, for as long as th
 """
 
 import argparse
-import os
 import re
 import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,10 +19,10 @@ from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lockmeasure  # noqa: E402
+from spicerun import ROOT, Corner, SimulationError, ngspice  # noqa: E402
 import mash  # noqa: E402
 import rawfile  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 TREF = 8e-9
 FRAC = mash.FRAC_14_4
 NINT = 14
@@ -56,27 +54,6 @@ WARM_UP = 45e-9
 QUIET_RIPPLE = 0.02
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        try:
-            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
-                       Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
-        except KeyError as missing:
-            raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
-
-
 @dataclass
 class Fit:
     band: int
@@ -94,27 +71,6 @@ class Fit:
         inside = np.clip(control, self.vtune[0], self.vtune[-1])
         frequency = spline(inside) + spline(inside, 1) * (control - inside)
         return control, frequency / 2
-
-
-def ngspice(corner, name, body, every_point=True):
-    """Run a deck in the corner's folder. Any ngspice error stops the bench. every_point says whether the
-    written rows are all the time points, as they are unless the analysis starts late."""
-    deck = corner.folder / f"{name}.sp"
-    deck.write_text(f"* badger-quad {name}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n")
-    started = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(log)
-    bad = [line.strip() for line in log.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|error:|time is behind", line)]
-    if done.returncode or bad:
-        raise SimulationError(f"{name}: ngspice failed ({bad[:2] or done.returncode}); see {deck.with_suffix('.log')}")
-    points = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log)
-    seconds = time.monotonic() - started
-    print(f"run_{name}_seconds = {seconds:.1f}")
-    if points and every_point:
-        print(f"run_{name}_ms_per_point = {seconds * 1e3 / sum(map(int, points)):.2f}")
-    return log
 
 
 def edges(time_axis, signal, level=0.0, rising=True):
