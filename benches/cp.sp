@@ -90,6 +90,7 @@ let isnk[2] = 1e6 * $isnk_high
 let errs = vecmax(abs(isrc / isrc[1] - 1))
 let errk = vecmax(abs(isnk / isnk[1] - 1))
 let compliance_err_pct = 100 * max(errs, errk)
+* mismatch, source less sink over their mean
 let mismatch_pct = 200 * (isrc[1] - isnk[1]) / (isrc[1] + isnk[1])
 let bleed_pct = 200e6 * (-$idle_mid) / (isrc[1] + isnk[1])
 let isrc_low_ua = isrc[0]
@@ -98,7 +99,6 @@ let isrc_high_ua = isrc[2]
 let isnk_low_ua = isnk[0]
 let isnk_mid_ua = isnk[1]
 let isnk_high_ua = isnk[2]
-set isrc1 = "$&isrc_mid_ua"
 echo isrc_low_ua = $&isrc_low_ua
 echo isrc_mid_ua = $&isrc_mid_ua
 echo isrc_high_ua = $&isrc_high_ua
@@ -109,36 +109,77 @@ echo compliance_err_pct = $&compliance_err_pct
 echo mismatch_pct = $&mismatch_pct
 echo bleed_pct = $&bleed_pct
 
-* pump current at codes 0 and 15, out at mid
+* every code with out at mid, idle, source and sink
+* The code and switch inputs are moved with alter, which needs no reset. Each op starts a new plot, so the
+* currents are carried in variables.
 alterparam vf = $vm
+alterparam vs = 0
 alterparam vk = 0
-foreach code 0 15
-  if $code eq 0
-    alterparam c3 = 0
-  else
-    alterparam c0 = 1
-    alterparam c1 = 1
-    alterparam c2 = 1
-    alterparam c3 = 1
-  end
-  alterparam vs = 0
-  reset
+reset
+op
+let supply = v(vdd)
+set supply = "$&supply"
+set sources = ( )
+set sinks = ( )
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit0 = $supply * ($code - 2 * floor($code / 2))
+  let bit1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
+  let bit2 = $supply * (floor($code / 4) - 2 * floor($code / 8))
+  let bit3 = $supply * floor($code / 8)
+  alter vi0 = $&bit0
+  alter vi1 = $&bit1
+  alter vi2 = $&bit2
+  alter vi3 = $&bit3
+  alter @vsin[pulse] = [ 0 0 2n 50p 50p 0.95n 8n ]
+  alter @vkin[pulse] = [ 0 0 2n 50p 50p 0.15n 8n ]
   op
   let idle = i(vforce)
-  set idle_c = "$&idle"
-  alterparam vs = 1
-  reset
+  set idle = "$&idle"
+  alter @vsin[pulse] = [ $supply 0 2n 50p 50p 0.95n 8n ]
   op
-  let cur = 1e6 * (i(vforce) - $idle_c)
-  set icp_$code = "$&cur"
+  let current = 1e6 * (i(vforce) - $idle)
+  set sources = ( $sources $&current )
+  echo isrc_code{$code}_ua = $&current
+  alter @vsin[pulse] = [ 0 0 2n 50p 50p 0.95n 8n ]
+  alter @vkin[pulse] = [ $supply 0 2n 50p 50p 0.15n 8n ]
+  op
+  let current = 1e6 * ($idle - i(vforce))
+  set sinks = ( $sinks $&current )
+  echo isnk_code{$code}_ua = $&current
 end
-let geo0 = abs($icp_0 / $isrc1 * 101.2359 / 60 - 1)
-let geo15 = abs($icp_15 / $isrc1 * 101.2359 / 160 - 1)
-let geo_err_pct = 100 * max(geo0, geo15)
-echo icp_c0_ua = $icp_0
-echo icp_c8_ua = $isrc1
-echo icp_c15_ua = $icp_15
+let isrc_code = vector(16)
+let isnk_code = vector(16)
+let k = 0
+foreach value $sources
+  let isrc_code[k] = $value
+  let k = k + 1
+end
+let k = 0
+foreach value $sinks
+  let isnk_code[k] = $value
+  let k = k + 1
+end
+
+* Code 8 at mid repeats the first points. An op that falls back to a transient op can settle elsewhere, and a
+* disagreement stops the run here.
+let source = isrc_code[8]
+let sink = isnk_code[8]
+set isrc_8 = "$&source"
+let again = max(abs(source / (1e6 * $isrc_mid) - 1), abs(sink / (1e6 * $isnk_mid) - 1))
+if again > 0.01
+  echo Error: code 8 at mid gives $&source and $&sink uA, away from the first points
+end
+
+* each code against the geometric step between codes 0 and 15
+let steps = vector(16) / 15
+let geo_src = isrc_code[0] * (isrc_code[15] / isrc_code[0]) ^ steps
+let geo_snk = isnk_code[0] * (isnk_code[15] / isnk_code[0]) ^ steps
+let err_src = vecmax(abs(isrc_code / geo_src - 1))
+let err_snk = vecmax(abs(isnk_code / geo_snk - 1))
+let geo_err_pct = 100 * max(err_src, err_snk)
 echo geo_err_pct = $&geo_err_pct
+alterparam vs = 0
+alterparam vk = 0
 
 * dump amplifier tracking with the pump parked, out forced
 alterparam c0 = 0
@@ -190,14 +231,19 @@ echo tap_err_mv = $taperr
 alterparam p1 = 0
 alterparam pulsed = 1
 reset
+* ngspice has no wall clock, so python3 times the run through the shell
+shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
 tran 10p 50n
+set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
+let ms_per_point = 1000 * $seconds / length(time)
+echo ms_per_point = $&ms_per_point
 let dumpmax = -1
 let dumpmin = 2
 meas tran qnet integ i(vmeas) from=10n to=50n
 meas tran dumpmax max v(xcp.dump) from=10n to=50n
 meas tran dumpmin min v(xcp.dump) from=10n to=50n
 meas tran outavg avg v(out) from=10n to=50n
-let lock_net_pct = 100 * qnet / (40n * $isrc1 * 1e-6)
+let lock_net_pct = 100 * qnet / (40n * $isrc_8 * 1e-6)
 let dump_ripple_mv = 1000 * max(dumpmax - outavg, outavg - dumpmin)
 echo lock_net_pct = $&lock_net_pct
 echo dump_ripple_mv = $&dump_ripple_mv

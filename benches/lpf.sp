@@ -1,28 +1,29 @@
 * bq_lpf zero against vtune
-.param vt=0.6
+* vtune at 0.3 V, vdd/2 and vdd - 0.3 V for point = 0, 1 and 2
+.param point=1
 xdut in out 0 bq_lpf
 iac 0 in dc 0 ac 1
 rbias in vb 1g
-vb vb 0 {vt}
+vb vb 0 {0.3 + point * (vdd / 2 - 0.3)}
 cvar out 0 1p
 
 .control
 let zero = vector(3)
-alterparam vt = 0.3
+alterparam point = 0
 reset
 ac dec 200 1k 100meg
 let vr = mag(v(in) - v(xdut.mid))
 let vc = mag(v(xdut.mid))
 meas ac fz when vr=vc
 let zero[0] = fz
-alterparam vt = 0.6
+alterparam point = 1
 reset
 ac dec 200 1k 100meg
 let vr = mag(v(in) - v(xdut.mid))
 let vc = mag(v(xdut.mid))
 meas ac fz when vr=vc
 let zero[1] = fz
-alterparam vt = 0.9
+alterparam point = 2
 reset
 ac dec 200 1k 100meg
 let vr = mag(v(in) - v(xdut.mid))

@@ -23,7 +23,17 @@ rckn vcn ckn 50
 xdiv vdd_div 0 ckp ckn ip in qp qn ib_div2 bq_div2
 ikick 0 ip pulse(0 100u 20p 10p 10p 100p 1)
 xmmd vdd_mmd 0 ip in n0 n1 n2 n3 n4 ib_mmd out bq_mmd
-cout out 0 5f
+
+* out loaded as in bq_pll: the wire, the PFD's div input and the MASH clock
+* The PFD has a 125 MHz reference of its own, so its div input switches as it does in the loop.
+cw_div out 0 15f
+cmash out 0 5f
+vref refs 0 pulse(0 {vdd} 3n 100p 100p 3.9n 8n)
+rref refs ref 50
+xpfd vdd 0 ref out up upb dn dnb bq_pfd
+* With out high at the operating point the dn flip-flop's armed node floats, and at slow no operating point was
+* found. The nodeset starts that node low.
+.nodeset v(xpfd.da)=0
 
 * stand-ins for the bq_obuf inputs on I and Q, copies of its preamp
 * The whole buffers would add 90 devices and their 200 fF loads to a long run.
@@ -61,7 +71,12 @@ set num_threads=1
 * since the word changes 1 ns away from any edge that is counted.
 set xtrtol=7
 shell iverilog -g2012 -o mmd_sequence.vvp $ROOT/benches/mmd_sequence.v
+* ngspice has no wall clock, so python3 times the run through the shell
+shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
 tran 5p 168n
+set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
+let ms_per_point = 1000 * $seconds / length(time)
+echo ms_per_point = $&ms_per_point
 
 * current of each divider after the first cycle
 meas tran div_avg avg i(vdiv) from=20n to=168n

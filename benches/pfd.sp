@@ -53,6 +53,8 @@ xvar vtune 0 cap_cmim w=25u l=25u
 .option method=trap
 .control
 set meas_ok = 1
+set spent = 0
+set points = 0
 set names = ( m1000 m100 0 p100 p1000 )
 set zero = ( 0 0 1 0 0 )
 foreach o -1n -0.1n 0 0.1n 1n
@@ -62,17 +64,26 @@ foreach o -1n -0.1n 0 0.1n 1n
   shift zero
   alterparam off = $o
   reset
+  * ngspice has no wall clock, so python3 times each run through the shell
+  shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
   tran 5p 21n
+  set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
+  let spent = $spent + $seconds
+  let points = $points + length(time)
+  set spent = "$&spent"
+  set points = "$&points"
+  let half = v(vdd)[0] / 2
+  set half = "$&half"
 
   * a failed meas keeps the value set here
   let tref = -1
   let tdiv = -1
   let wup = -1
   let wdn = -1
-  meas tran tref when v(ref)=0.6 rise=2
-  meas tran tdiv when v(div)=0.6 rise=2
-  meas tran wup trig v(up) val=0.6 rise=2 targ v(up) val=0.6 fall=2
-  meas tran wdn trig v(dn) val=0.6 rise=2 targ v(dn) val=0.6 fall=2
+  meas tran tref when v(ref)=$half rise=2
+  meas tran tdiv when v(div)=$half rise=2
+  meas tran wup trig v(up) val=$half rise=2 targ v(up) val=$half fall=2
+  meas tran wdn trig v(dn) val=$half rise=2 targ v(dn) val=$half fall=2
   meas tran q integ i(vmeas) from=12n to=20n
   if tref < 0 | tdiv < 0 | wup < 0 | wdn < 0
     set meas_ok = 0
@@ -89,14 +100,14 @@ foreach o -1n -0.1n 0 0.1n 1n
   if $atzero = 1
     let reset_ps = min(wup_ps, wdn_ps)
     echo reset_ps = $&reset_ps
-    meas tran tupr when v(up)=0.6 rise=2
-    meas tran tupbf when v(upb)=0.6 fall=2
-    meas tran tupf when v(up)=0.6 fall=2
-    meas tran tupbr when v(upb)=0.6 rise=2
-    meas tran tdnr when v(dn)=0.6 rise=2
-    meas tran tdnbf when v(dnb)=0.6 fall=2
-    meas tran tdnf when v(dn)=0.6 fall=2
-    meas tran tdnbr when v(dnb)=0.6 rise=2
+    meas tran tupr when v(up)=$half rise=2
+    meas tran tupbf when v(upb)=$half fall=2
+    meas tran tupf when v(up)=$half fall=2
+    meas tran tupbr when v(upb)=$half rise=2
+    meas tran tdnr when v(dn)=$half rise=2
+    meas tran tdnbf when v(dnb)=$half fall=2
+    meas tran tdnf when v(dn)=$half fall=2
+    meas tran tdnbr when v(dnb)=$half rise=2
     let sk = vector(4)
     let sk[0] = tupbf - tupr
     let sk[1] = tupbr - tupf
@@ -132,7 +143,13 @@ echo qlin_err_ps = $&qlin_err_ps
 alterparam off = 0
 alterparam narrow = 1
 reset
+shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
 tran 5p 64n 0 20p
+set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
+let spent = $spent + $seconds
+let points = $points + length(time)
+set spent = "$&spent"
+set points = "$&points"
 set names = ( d15 d25 d35 r15 r25 r35 )
 let narrow_err_ps = 0
 foreach start 4n 11n 18n 29n 37n 45n
@@ -142,10 +159,10 @@ foreach start 4n 11n 18n 29n 37n 45n
   let tdiv = -1
   let wup = -1
   let wdn = -1
-  meas tran tref when v(ref)=0.6 rise=1 td=$start
-  meas tran tdiv when v(div)=0.6 rise=1 td=$start
-  meas tran wup trig v(up) val=0.6 rise=1 td=$start targ v(up) val=0.6 fall=1 td=$start
-  meas tran wdn trig v(dn) val=0.6 rise=1 td=$start targ v(dn) val=0.6 fall=1 td=$start
+  meas tran tref when v(ref)=$half rise=1 td=$start
+  meas tran tdiv when v(div)=$half rise=1 td=$start
+  meas tran wup trig v(up) val=$half rise=1 td=$start targ v(up) val=$half fall=1 td=$start
+  meas tran wdn trig v(dn) val=$half rise=1 td=$start targ v(dn) val=$half fall=1 td=$start
   if tref < 0 | tdiv < 0 | wup < 0 | wdn < 0
     set meas_ok = 0
   end
@@ -165,11 +182,13 @@ meas tran dn_after find v(dn) at=63n
 if dn_low < -1 | up_after < -1 | dn_after < -1
   set meas_ok = 0
 end
-if dn_low > 0.6 & up_after < 0.6 & dn_after < 0.6
+if dn_low > $half & up_after < $half & dn_after < $half
   echo freq_ok = 1
 else
   echo freq_ok = 0
 end
+let ms_per_point = 1000 * $spent / $points
+echo ms_per_point = $&ms_per_point
 echo meas_ok = $meas_ok
 .endc
 .end
