@@ -33,3 +33,24 @@ def test_damaged_files_fail(tmp_path, damage):
         path.write_bytes(path.read_bytes().replace(b"Binary:", b"Values:"))
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(path)
+
+
+def test_complex_data_and_names_with_spaces(tmp_path):
+    frequency = np.array([1e3, 1e6])
+    gain = np.array([1 + 2j, -0.5j])
+    header = ["Title: test", "Date: none", "Plotname: AC Analysis", "Flags: complex", "No. Variables: 2",
+              "No. Points: 2", "Variables:", "\t0\tfrequency\tfrequency grid=3", "\t1\tonoise_n.x1_body 1/f noise\tvoltage"]
+    table = np.array([frequency.astype(complex), gain]).T
+    (tmp_path / "c.raw").write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<c16").tobytes())
+    data = rawfile.read(tmp_path / "c.raw")
+    assert list(data) == ["frequency", "onoise_n.x1_body 1/f noise"]
+    assert np.array_equal(data["onoise_n.x1_body 1/f noise"], gain)
+    assert np.array_equal(data["frequency"].real, frequency)
+
+
+def test_repeated_names_are_kept_in_order(tmp_path):
+    table = np.array([[1e6, 0.0, 3.0], [2e6, 0.0, 4.0]])
+    write(tmp_path / "d.raw", ["frequency", "onoise_m_flicker", "onoise_m_flicker"], table)
+    listed = rawfile.columns(tmp_path / "d.raw")
+    assert [name for name, _ in listed] == ["frequency", "onoise_m_flicker", "onoise_m_flicker"]
+    assert listed[2][1].tolist() == [3.0, 4.0]
