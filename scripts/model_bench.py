@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+"""The model bench at one corner: block fits, calibration of the loop model by the logic, and the loop figures."""
+
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+from scipy.signal.windows import flattop
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_model  # noqa: E402
+import loopfilter  # noqa: E402
+import mash  # noqa: E402
+import model_fit  # noqa: E402
+import model_params  # noqa: E402
+import noise_budget  # noqa: E402
+import pump_noise  # noqa: E402
+import rawfile  # noqa: E402
+import vco_noise  # noqa: E402
+import lockmeasure  # noqa: E402
+from spicerun import ROOT, Corner, SimulationError  # noqa: E402
+
+F_REF = 125e6
+FRAC = mash.FRAC_14_4
+NINT = 14
+RATIO = mash.mean_ratio(FRAC, NINT)
+HOLD_CYCLES = 8192
+# Reference cycles the logic may take from its start write to ready; it took about 50,000 at tt
+READY_LIMIT = 200000
+DRIFT_ENDS = (-40.0, 125.0)
+WINDOW_SHIFT = 0.25
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def gain_target():
+    """Icp times |Kvco| that bq_gain aims at, in uA MHz/V, from the RTL itself."""
+    text = (ROOT / "rtl" / "bq_gain.sv").read_text()
+    match = re.search(r"parameter\s+real\s+TARGET\s*=\s*([0-9.eE+-]+)", text)
+    if not match:
+        raise BenchError("rtl/bq_gain.sv has no TARGET parameter")
+    return float(match[1])
+
+
+def calibrate(params, folder, nint=NINT, frac=FRAC, hold=HOLD_CYCLES, record=None, name="ctrl"):
+    """bq_ctrl around the model from cold start to ready at the channel, then hold locked cycles, whose PFD errors
+    go to the record file if one is named."""
+    sources = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
+    vvp = loop_model.compile_model(folder, "bq_model_ctrl", f"{name}.vvp", {}, sources + ["benches/model_ctrl.sv"])
+    model_params.write_params(params, Path(folder) / f"{name}.params")
+    plusargs = [f"+params={name}.params", f"+hold={hold}", f"+limit={READY_LIMIT}", f"+nint={nint}", f"+frac={frac}"]
+    if record:
+        plusargs.append(f"+record={record}")
+    log, seconds = loop_model.run_model(folder, vvp, plusargs, count_assertions=True)
+    ready = re.search(r"ctrl_ready (\d) cal_fail (\d) cycles (\d+) band (\d+) icp (\d+) vtune ([0-9.eE+-]+)", log)
+    held = re.search(r"model_ctrl_done held (\d+) error_mean_ps ([0-9.eE+-]+) error_min_ps ([0-9.eE+-]+) "
+                     r"error_max_ps ([0-9.eE+-]+) vtune ([0-9.eE+-]+) lock (\d) ready (\d)", log)
+    errors = re.search(r"model_errors count (\d+) compliance (\d+) ratio (\d+) tap (\d+)", log)
+    if not ready:
+        raise BenchError("the calibration run printed no ready line")
+    if ready[1] != "1":
+        raise BenchError(f"the logic did not reach ready (cal_fail {ready[2]}) in {ready[3]} reference cycles")
+    if not held or not errors:
+        raise BenchError("the locked hold after ready printed no summary")
+    cycles = int(ready[3]) + int(held[1])
+    return {"ready_cycles": int(ready[3]), "band": int(ready[4]), "icp": int(ready[5]),
+            "error_mean": float(held[2]) * 1e-12, "error_min": float(held[3]) * 1e-12,
+            "error_max": float(held[4]) * 1e-12, "vtune": float(held[5]), "lock": int(held[6]),
+            "ready_after_hold": int(held[7]), "count_errors": int(errors[1]), "compliance_errors": int(errors[2]),
+            "ratio_errors": int(errors[3]), "tap_errors": int(errors[4]), "seconds": seconds,
+            "cycles_per_second": cycles / max(seconds, 1e-3)}
+
+
+# Fractional spur
+
+# Offsets below this belong to the loop's own settling and noise, not to a spur
+SPUR_FLOOR_HZ = 200e3
+
+
+def read_phase(path):
+    """Reference edge times (s) and the I clock's cycles since start at each, from the hold's record."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        parts = line.split()
+        try:
+            if len(parts) != 4:
+                raise ValueError
+            rows.append((float(parts[0]) * 1e-12, float(parts[3])))
+        except ValueError:
+            raise BenchError(f"{Path(path).name} line {number} is garbled: {line[:60]!r}") from None
+    if len(rows) < 256:
+        raise BenchError(f"{Path(path).name} holds {len(rows)} cycles, too few for a spectrum")
+    return np.array(rows).T
+
+
+def spur_dbc(times, cycles, reference_hz=F_REF):
+    """Largest sideband of the output phase, sampled at the reference edges, above SPUR_FLOOR_HZ and below half the
+    reference: (dBc, offset in Hz). The line through the phase is taken out first, and a tone of phase amplitude
+    a radians reads 20 log10(a / 2). Broadband noise in a bin reads as a spur too, so the figure can only be high."""
+    steps = np.diff(times)
+    if np.any(np.abs(steps - 1 / reference_hz) > 1e-12):
+        raise BenchError("the phase record is not sampled once a reference period")
+    index = np.arange(len(cycles))
+    phase = 2 * np.pi * (cycles - np.polyval(np.polyfit(index, cycles, 1), index))
+    # A flat-top window reads a tone between bins at its own level
+    window = flattop(len(phase))
+    spectrum = np.abs(np.fft.rfft(phase * window)) / np.sum(window)
+    frequency = np.fft.rfftfreq(len(phase), 1 / reference_hz)
+    band = frequency > SPUR_FLOOR_HZ
+    peak = np.argmax(np.where(band, spectrum, 0))
+    return 20 * np.log10(max(spectrum[peak], 1e-20)), float(frequency[peak])
+
+
+# Loop figures
+
+def drifted_frequency(params, band, vtune, celsius):
+    vco = params["vco"]
+    drift = np.polyval(np.asarray(vco["drift_poly"])[::-1], np.clip(vtune, vco["v_low"], vco["v_high"]))
+    return model_params.frequency(params, band, vtune) + drift * (celsius - params["temp"])
+
+
+def drifted_lock(params, band, frequency, celsius):
+    """vtune that holds the frequency at another temperature, and the Kvco there in Hz/V."""
+    error = lambda v: drifted_frequency(params, band, v, celsius) - frequency
+    low, high = -0.5, params["vdd"] + 0.5
+    if error(low) * error(high) > 0:
+        raise BenchError(f"band {band} cannot hold {frequency / 1e9:.4f} GHz at {celsius:g} C")
+    vtune = brentq(error, low, high, xtol=1e-7)
+    step = 1e-4
+    slope = (drifted_frequency(params, band, vtune + step, celsius)
+             - drifted_frequency(params, band, vtune - step, celsius)) / (2 * step)
+    return vtune, slope
+
+
+def loop_at(params, code, kvco, vtune, scale=1.0, ratio=2 * RATIO):
+    """(bandwidth in Hz, phase margin in degrees) with the pump and varactor at vtune."""
+    lpf = model_params.loop_filter(params, c_load=model_params.varactor_at(params, vtune))
+    icp = model_params.pump_current(params, code, vtune) * scale
+    margin, _ = loopfilter.phase_margin(lpf, icp, abs(kvco), ratio)
+    return loopfilter.bandwidth(lpf, icp, abs(kvco), ratio), margin
+
+
+def loop_figures(params, calibration):
+    """Rows at the lock point, at the drifted lock points and at mid-window plus and minus WINDOW_SHIFT."""
+    band, code, vtune = calibration["band"], calibration["icp"], calibration["vtune"]
+    kvco = model_params.kvco(params, band, vtune)
+    locked = model_params.frequency(params, band, vtune)
+    points = [("lock", vtune, kvco)]
+    for celsius in DRIFT_ENDS:
+        moved, slope = drifted_lock(params, band, locked, celsius)
+        points.append((f"drift_{celsius:+.0f}c", moved, slope))
+    middle = params["vdd"] / 2
+    for shift in (-WINDOW_SHIFT, WINDOW_SHIFT):
+        point = middle + shift
+        points.append((f"mid{shift:+.2f}v", point, model_params.kvco(params, band, point)))
+    result = []
+    for name, point, slope in points:
+        bandwidth, margin = loop_at(params, code, slope, point)
+        result.append((name, point, slope, bandwidth, margin))
+    return result, gain_errors(params, code, kvco, vtune)
+
+
+def gain_errors(params, code, kvco, vtune):
+    """(loop gain error, Icp |Kvco| error) in percent after the trim. The pump's reference follows 1/R2 by design,
+    so the loop gain is Icp R2 |Kvco|, held against bq_gain's target on the plan's R2; the product without R2 is
+    the figure that the trim itself aims at."""
+    product = model_params.pump_current(params, code, vtune) * 1e6 * abs(kvco) / 1e6
+    gain = product * params["lpf"]["r2"] / loopfilter.PLAN.r2
+    return 100 * (gain / gain_target() - 1), 100 * (product / gain_target() - 1)
+
+
+def jitter(params, calibration, vco, corner):
+    """The noise budget of the trimmed loop at its lock point."""
+    band, code, vtune = calibration["band"], calibration["icp"], calibration["vtune"]
+    pump = pump_noise.measure(corner, code, params["pfd"]["reset"])
+    loop = noise_budget.Loop(icp=model_params.pump_current(params, code, vtune),
+                             kvco=float(model_params.kvco(params, band, vtune)), ratio=2 * RATIO,
+                             lpf=model_params.loop_filter(params, c_load=model_params.varactor_at(params, vtune)))
+    return noise_budget.budget(loop, vco.noise, pump, corner.temp + 273.15)
+
+
+def main():
+    started = time.monotonic()
+    corner = Corner.from_environment()
+    pool = ThreadPoolExecutor(max_workers=1)
+    try:
+        # The VCO's noise runs beside the block fits, since it needs neither
+        noise = pool.submit(vco_noise.measure, corner)
+        print(f"# block fits at {corner.name}: schematic blocks through the corner's header and netlist")
+        params = model_fit.measure_and_fit(corner)
+        print("\n".join(model_fit.report(params)))
+        model_fit.write_json(params, corner.folder / "params.json")
+        model_fit.write_params(params, corner.folder / "params.txt")
+        fitted = time.monotonic()
+        print(f"fit_minutes = {(fitted - started) / 60:.2f}")
+
+        print(f"# calibration at {corner.name}: bq_ctrl RTL around the loop model fitted here, cold start to ready "
+              f"at {2 * RATIO * F_REF / 1e9:.4f} GHz, then {HOLD_CYCLES} locked cycles")
+        calibration = calibrate(params, corner.folder, record="hold.txt")
+        print(f"ready_us = {calibration['ready_cycles'] / F_REF * 1e6:.1f}")
+        print(f"band = {calibration['band']}")
+        print(f"icp_code = {calibration['icp']}")
+        print(f"vtune_lock = {calibration['vtune']:.4f}")
+        print(f"pfd_error_mean_ps = {calibration['error_mean'] * 1e12:.1f}")
+        print(f"pfd_error_min_ps = {calibration['error_min'] * 1e12:.1f}")
+        print(f"pfd_error_max_ps = {calibration['error_max'] * 1e12:.1f}")
+        print(f"model_count_errors = {calibration['count_errors']}")
+        print(f"model_compliance_errors = {calibration['compliance_errors']}")
+        print(f"model_ratio_errors = {calibration['ratio_errors']}")
+        print(f"model_tap_errors = {calibration['tap_errors']}")
+        print(f"hold_locked = {int(calibration['lock'] and calibration['ready_after_hold'])}")
+        # A failed assertion or a lost lock is a figure of the design, judged by its own row, so the loop rows
+        # are still printed
+        failures = (calibration["count_errors"] + calibration["ratio_errors"] + calibration["compliance_errors"]
+                    + calibration["tap_errors"] + (0 if calibration["lock"] and calibration["ready_after_hold"] else 1))
+        print(f"assertion_errors = {failures}")
+        print(f"model_cycles_per_second = {calibration['cycles_per_second']:.0f}")
+
+        print(f"# loop after the gain trim at {corner.name}: fitted pump, VCO curve and filter with the varactor "
+              f"load, exact impedance")
+        points, (gain_error, product_error) = loop_figures(params, calibration)
+        for name, vtune, kvco, bandwidth, margin in points:
+            print(f"# {name}: vtune {vtune:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V")
+            print(f"bw_mhz = {bandwidth / 1e6:.4f}")
+            print(f"pm_deg = {margin:.2f}")
+        print(f"product_error_pct = {product_error:.2f}")
+        print(f"gain_error_pct = {gain_error:.2f}")
+        print(f"# jitter at {corner.name}: {noise_budget.ESTIMATE}; VCO noise near 3.6 GHz, pump noise at code "
+              f"{calibration['icp']}, the loop above at its lock point")
+        vco = noise.result()
+        print(f"vco_pn_1mhz_dbc = {vco.pn_1mhz_dbc:.2f}")
+        result = jitter(params, calibration, vco, corner)
+        print("\n".join(result.lines()))
+        print(f"jitter_ps = {result.total * 1e12:.4f}")
+
+        print(f"# fractional spur at {corner.name}: output phase of the {HOLD_CYCLES} locked cycles, sampled at the "
+              f"reference edges")
+        level, offset = spur_dbc(*read_phase(corner.folder / "hold.txt"))
+        print(f"spur_offset_mhz = {offset / 1e6:.3f}")
+        print(f"spur_dbc = {level:.1f}")
+    except (SimulationError, model_fit.FitError, model_params.ParameterError, BenchError, ValueError,
+            rawfile.RawFileError, lockmeasure.RecordError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        pool.shutdown(wait=True)
+    print(f"total_minutes = {(time.monotonic() - started) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

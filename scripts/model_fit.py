@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Fit of the loop model's parameters to the block measurements at one corner."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_measure  # noqa: E402
+import model_params  # noqa: E402
+from model_params import MONITOR, VCO_START, ParameterError, check, write_json, write_params  # noqa: E402,F401
+from spicerun import Corner, SimulationError  # noqa: E402
+
+CHANNEL = 3.6e9
+HOT, COLD = model_measure.DRIFT_TEMPERATURES[1], model_measure.DRIFT_TEMPERATURES[0]
+
+
+class FitError(ValueError):
+    pass
+
+
+def fit_curves(vtune, curves):
+    """Cubic of each band's frequency against vtune, coefficients from the constant up."""
+    vtune = np.asarray(vtune, dtype=float)
+    curves = np.asarray(curves, dtype=float)
+    if len(vtune) < 5 or curves.ndim != 2 or curves.shape[1] != len(vtune):
+        raise FitError("each band needs its frequency at five vtune points or more")
+    if not np.all(np.isfinite(curves)) or np.any(curves <= 0):
+        raise FitError("the band frequencies must be positive numbers")
+    return [list(np.polyfit(vtune, row, 3)[::-1]) for row in curves]
+
+
+def fit_drift(vtune, cold, hot):
+    """Hz a degree at each vtune, and the quadratic through them."""
+    vtune, cold, hot = (np.asarray(values, dtype=float) for values in (vtune, cold, hot))
+    if not (len(vtune) == len(cold) == len(hot) == 3) or not np.all(np.isfinite(np.r_[cold, hot])):
+        raise FitError("the drift needs the frequency cold and hot at three vtune points")
+    per_degree = (hot - cold) / (HOT - COLD)
+    return per_degree, list(np.polyfit(vtune, per_degree, 2)[::-1])
+
+
+def fit_preset(sweep):
+    """Tap voltage and source resistance from a sweep of the current into a forced output: (volts, ohms)."""
+    sweep = np.asarray(sweep, dtype=float)
+    volts, current = sweep[:, 0], sweep[:, 1]
+    if len(volts) < 3:
+        raise FitError("the preset sweep needs three points or more")
+    where = np.nonzero(np.diff(np.sign(current)))[0]
+    if not len(where):
+        raise FitError("the preset tap lies outside the swept window")
+    k = where[0]
+    tap = volts[k] - current[k] * (volts[k + 1] - volts[k]) / (current[k + 1] - current[k])
+    near = np.abs(volts - tap) <= 0.05
+    if near.sum() < 2:
+        near = np.argsort(np.abs(volts - tap))[:2]
+    slope = np.polyfit(volts[near], current[near], 1)[0]
+    if slope >= 0:
+        raise FitError("the forced output draws more current as it rises above the tap; the sign is wrong")
+    return float(tap), float(-1 / slope)
+
+
+def filter_admittance(frequency, c1, r2, c2, c3, tau3):
+    s = 2j * np.pi * np.asarray(frequency)
+    return s * c1 + 1 / (r2 + 1 / (s * c2)) + s * c3 / (1 + s * tau3)
+
+
+def fit_filter(frequency, v_in, v_out):
+    """R2, C2, C1, R3 and C3 of the passive filter from its .ac with 1 A into in."""
+    frequency = np.asarray(frequency, dtype=float)
+    v_in, v_out = np.asarray(v_in), np.asarray(v_out)
+    if len(frequency) < 20 or not (len(v_in) == len(v_out) == len(frequency)):
+        raise FitError("the filter's .ac needs twenty points or more of v(in) and v(out)")
+    if not (np.all(np.isfinite(v_in)) and np.all(np.isfinite(v_out))) or np.any(np.abs(v_in) == 0):
+        raise FitError("the filter's .ac holds no usable numbers")
+    omega = 2 * np.pi * frequency
+
+    # v(out) / v(in) is 1 / (1 + s R3 C3), whatever the rest
+    excess = v_in / v_out - 1
+    usable = (np.abs(excess) > 1e-3) & (np.abs(excess) < 1e3)
+    if usable.sum() < 3:
+        raise FitError("the filter's output never separates from its input")
+    tau3 = float(np.median(excess.imag[usable] / omega[usable]))
+    if tau3 <= 0:
+        raise FitError("the R3 C3 time constant came out negative")
+
+    admittance = 1 / v_in
+    total = admittance.imag[0] / omega[0]
+    c1 = admittance.imag[-1] / omega[-1]
+    c3 = c1 / 5
+    c2 = max(total - c1 - c3, total / 10)
+    middle = np.argmin(np.abs(frequency - 10 / (2 * np.pi * 1e4 * c2)))
+    r2 = 1 / max(admittance.real[middle], 1e-9)
+
+    def residual(logs):
+        model = filter_admittance(frequency, *np.exp(logs), tau3)
+        error = (model - admittance) / np.abs(admittance)
+        return np.r_[error.real, error.imag]
+
+    solved = least_squares(residual, np.log([c1, r2, c2, c3]), method="lm", xtol=1e-12, ftol=1e-12)
+    c1, r2, c2, c3 = np.exp(solved.x)
+    worst = np.max(np.abs(residual(solved.x)))
+    if worst > 0.02:
+        raise FitError(f"the filter's .ac departs by {100 * worst:.1f}% from C1 across R2 and C2, then R3 and C3")
+    return {"r2": float(r2), "c2": float(c2), "c1": float(c1), "r3": float(tau3 / c3), "c3": float(c3),
+            "fit_error_pct": float(100 * worst)}
+
+
+def channel_band(vtune, curves, target=CHANNEL):
+    """Band whose frequency at mid-window lies nearest the target."""
+    middle = len(vtune) // 2
+    return int(np.argmin(np.abs(np.asarray(curves)[:, middle] - target)))
+
+
+def fit(raw, corner_name):
+    """The parameter set from the measurements of model_measure.measure."""
+    vdd = raw["vdd"]
+    vtune = np.asarray(raw["vtune"], dtype=float)
+    curves = np.asarray(raw["curves"], dtype=float)
+    per_degree, drift_poly = fit_drift(raw["drift_vtune"], raw["drift_cold"], raw["drift_hot"])
+    band = channel_band(vtune, curves)
+
+    # The varactor's load near mid-window, from the two steps beside it in the channel's band
+    steps = np.asarray(raw["step_capacitance"], dtype=float)[band]
+    middle = len(vtune) // 2
+    load = float(np.mean(steps[middle - 1:middle + 1]))
+    if not 0.1e-12 < load < 20e-12:
+        raise FitError(f"the varactor's load came out at {load * 1e12:.3g} pF")
+
+    taps, resistances = zip(*(fit_preset(sweep) for sweep in raw["preset_sweeps"]))
+    source = np.asarray(raw["cp_source"], dtype=float)
+    sink = np.asarray(raw["cp_sink"], dtype=float)
+    bleed = np.asarray(raw["cp_bleed"], dtype=float)
+    if np.any(source <= 0) or np.any(sink <= 0) or np.any(bleed <= 0):
+        raise FitError("a pump code gave no source, sink or bleed current")
+    lpf = fit_filter(raw["filter_frequency"], raw["filter_in"], raw["filter_out"])
+
+    params = {
+        "corner": corner_name, "vdd": vdd, "temp": raw["temp"], "vco_start": VCO_START,
+        "vco": {"vtune": list(vtune), "freq": curves.tolist(), "poly": fit_curves(vtune, curves),
+                "v_low": float(vtune[0]), "v_high": float(vtune[-1]), "channel_band": band,
+                "drift_band": model_measure.DRIFT_BAND, "drift_vtune": list(raw["drift_vtune"]),
+                "drift_cold": list(raw["drift_cold"]), "drift_hot": list(raw["drift_hot"]),
+                "drift_hz_per_c": list(per_degree), "drift_poly": drift_poly,
+                "step_capacitance": steps.tolist()},
+        "cp": {"volts": list(raw["cp_volts"]), "source": source.tolist(), "sink": sink.tolist(),
+               "bleed": bleed.tolist(), "preset_r": float(np.mean(resistances)), "taps": list(taps)},
+        "pfd": {"reset": raw["pfd_reset"]},
+        "lpf": lpf,
+        "varactor_c": load,
+        "mmd": {"delay": raw["mmd_delay"], "high": raw["mmd_high"]},
+        "obuf": {"codes": list(raw["obuf_codes"]), "duty": list(raw["obuf_duty"])},
+        "monitor": dict(MONITOR),
+    }
+    check(params)
+    return params
+
+
+def measure_and_fit(corner):
+    return fit(model_measure.measure(corner), corner.name)
+
+
+def report(params):
+    """Fitted figures as bench lines."""
+    vco, cp, lpf = params["vco"], params["cp"], params["lpf"]
+    lines = [f"channel_band = {vco['channel_band']}"]
+    middle = (vco["v_low"] + vco["v_high"]) / 2
+    for band in range(8):
+        lines.append(f"band{band}_mid_ghz = {model_params.frequency(params, band, middle) / 1e9:.5f}")
+    band = vco["channel_band"]
+    lines.append(f"kvco_mid_mhz_per_v = {model_params.kvco(params, band, middle) / 1e6:.2f}")
+    lines.append(f"drift_mhz = {(vco['drift_hot'][1] - vco['drift_cold'][1]) / 1e6:.2f}")
+    lines.append(f"varactor_pf = {params['varactor_c'] * 1e12:.3f}")
+    lines.append(f"icp_code0_ua = {model_params.pump_current(params, 0) * 1e6:.2f}")
+    lines.append(f"icp_code8_ua = {model_params.pump_current(params, 8) * 1e6:.2f}")
+    lines.append(f"icp_code15_ua = {model_params.pump_current(params, 15) * 1e6:.2f}")
+    lines.append(f"bleed_code8_pct = {100 * cp['bleed'][8] / model_params.pump_current(params, 8):.2f}")
+    lines.append(f"preset_kohm = {cp['preset_r'] / 1e3:.3f}")
+    lines.append(f"pfd_reset_ps = {params['pfd']['reset'] * 1e12:.1f}")
+    lines += [f"lpf_r2_kohm = {lpf['r2'] / 1e3:.3f}", f"lpf_c2_pf = {lpf['c2'] * 1e12:.2f}",
+              f"lpf_c1_pf = {lpf['c1'] * 1e12:.3f}", f"lpf_r3_kohm = {lpf['r3'] / 1e3:.3f}",
+              f"lpf_c3_pf = {lpf['c3'] * 1e12:.3f}", f"lpf_fit_error_pct = {lpf['fit_error_pct']:.3f}"]
+    lines.append(f"mmd_delay_ps = {params['mmd']['delay'] * 1e12:.1f}")
+    lines.append(f"mmd_high_periods = {params['mmd']['high']:.2f}")
+    for code, duty in zip(params["obuf"]["codes"], params["obuf"]["duty"]):
+        lines.append(f"obuf_duty_code{code}_pct = {duty:.2f}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--json", help="write the parameter set here as well")
+    parser.add_argument("--params", help="write the model's text file here as well")
+    arguments = parser.parse_args()
+    corner = Corner.from_environment()
+    try:
+        params = measure_and_fit(corner)
+    except (SimulationError, FitError, ParameterError) as error:
+        print(f"model fit failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report(params)))
+    write_json(params, arguments.json or corner.folder / "params.json")
+    write_params(params, arguments.params or corner.folder / "params.txt")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,451 @@
+"""Block measurements for the loop model at one corner, through the corner's header and netlist."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+import lockmeasure
+import rawfile
+from spicerun import SimulationError, ngspice_many
+
+CODES = 16
+BANDS = 8
+CURVE_POINTS = 5
+# The bank plates and bias mirrors settle some 40 ns after start-up; later vtune steps settle in a few ns
+SETTLE = 40e-9
+HOLD = 8e-9
+MEASURE = 5e-9
+DRIFT_BAND = 3
+DRIFT_TEMPERATURES = (-40, 125)
+TRIM_CODES = (0, 8, 16, 24, 31)
+MMD_WORD = 14
+MMD_CLOCK = 3.6e9
+
+
+class MeasureError(SimulationError):
+    pass
+
+
+# Instances by port name, so that a block that gains a port still fits the decks
+
+def ports(netlist_text, cell):
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+((?:[^\n]*\n\+)*[^\n]*)", netlist_text)
+    if not match:
+        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    return match[1].replace("\n+", " ").split()
+
+
+def instance(netlist_text, cell, name, **nets):
+    """Instance line with the named nets (a trailing underscore stands for a keyword, in_ for in); ports left out
+    get a node of their own, name_port."""
+    nets = {port.rstrip("_"): net for port, net in nets.items()}
+    names = ports(netlist_text, cell)
+    unknown = set(nets) - set(names)
+    if unknown:
+        raise MeasureError(f"{cell} has no port {sorted(unknown)}")
+    return f"x{name} " + " ".join(nets.get(port, f"{name}_{port}") for port in names) + f" {cell}"
+
+
+def bias(netlist_text, **nets):
+    """bq_bias with every output that the deck leaves free loaded by a diode like its consumer's."""
+    lines = [instance(netlist_text, "bq_bias", "bias", **{"vdd": "vdd", "vss": "0", "en": "vdd", **nets})]
+    for port in ports(netlist_text, "bq_bias"):
+        if port.startswith("ib_") and port not in nets:
+            node = f"bias_{port}"
+            if port in ("ib_cp", "ib_vco"):
+                lines.append(f"xload_{port} {node} {node} vdd vdd sg13_lv_pmos w=4u l=1u")
+            else:
+                lines.append(f"xload_{port} {node} {node} 0 0 sg13_lv_nmos w=4u l=1u")
+    return "\n".join(lines)
+
+
+def code_sources(prefix, bits, parameter, vdd):
+    """Static code bits from a deck parameter, each through 1 kohm."""
+    lines = []
+    for bit in range(bits):
+        level = f"{{{vdd} * (floor({parameter} / {2 ** bit}) - 2 * floor({parameter} / {2 ** (bit + 1)}))}}"
+        lines.append(f"v{prefix}{bit} {prefix}{bit}_q 0 {level}\nr{prefix}{bit} {prefix}{bit}_q {prefix}{bit} 1k")
+    return "\n".join(lines)
+
+
+def curve_vtune(vdd):
+    return np.round(np.linspace(0.3, vdd - 0.3, CURVE_POINTS), 4)
+
+
+def step_times(count):
+    """Start of each vtune step: the first after the settling time, the rest HOLD apart."""
+    return np.array([0.0] + [SETTLE + k * HOLD for k in range(count - 1)])
+
+
+def window_ends(count):
+    return SETTLE + np.arange(count) * HOLD
+
+
+# Decks
+
+def oscillator_deck(netlist, vdd, band, vtune, name, temperature=None):
+    """VCO with coil, divide-by-two and bias, vtune stepped through the given values."""
+    times = step_times(len(vtune))
+    points = []
+    for k, (start, value) in enumerate(zip(times, vtune)):
+        if k:
+            points.append(f"{start:.4e} {vtune[k - 1]:.4f} {start + 100e-12:.4e} {value:.4f}")
+        else:
+            points.append(f"0 {value:.4f}")
+    stop = window_ends(len(vtune))[-1]
+    # reset restores the corner's temperature, so the option follows it
+    temperature_line = f"reset\noption temp = {temperature}\n" if temperature is not None else ""
+    return f"""
+.option method=trap
+.param code={band}
+vdd vdd 0 {vdd}
+vtune vtune 0 pwl({' '.join(points)})
+{bias(netlist, ib_vco="ib_vco", ib_div2="ib_div2")}
+{instance(netlist, "bq_vco", "vco", vdd="vdd", vss="0", outp="vco_p", outn="vco_n", vtune="vtune", b0="b0", b1="b1",
+          b2="b2", ib="ib_vco")}
+{instance(netlist, "bq_coil", "coil", p="vco_p", n="vco_n", sub="0")}
+{instance(netlist, "bq_div2", "div2", vdd="vdd", vss="0", ckp="vco_p", ckn="vco_n", ip="ip", in_="in", qp="qp", qn="qn",
+          ib="ib_div2")}
+{code_sources("b", 3, "code", vdd)}
+.ic v(vco_p)={vdd / 2 + 0.1:.3f} v(vco_n)={vdd / 2 - 0.1:.3f} v(ip)={vdd - 0.05:.3f} v(in)={vdd - 0.35:.3f}
+.control
+set filetype=binary
+{temperature_line}tran 5p {stop:.4e} 0 5p
+write {name}.raw v(vco_p) v(vco_n) i(vtune)
+.endc
+"""
+
+
+def pump_deck(netlist, vdd, name):
+    """bq_cp at every code, source, sink and idle over the window, and the preset taps."""
+    middle = vdd / 2
+    sweep = f"dc vforce 0.3 {vdd - 0.3:.4f} {(vdd - 0.6) / 2:.4f}"
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for code in range(CODES):
+        control.append(f"alterparam code = {code}")
+        for state, (source, sink) in (("idle", (0, 0)), ("src", (1, 0)), ("snk", (0, 1))):
+            control += [f"alterparam vs = {source}", f"alterparam vk = {sink}", "reset", sweep,
+                        f"wrdata {name}_{state}{code}.txt i(vforce)"]
+    control += ["alterparam vs = 0", "alterparam vk = 0", "alterparam vp = 1"]
+    for tap, (p0, p1) in (("mid", (0, 0)), ("low", (1, 0)), ("high", (0, 1))):
+        control += [f"alterparam p0 = {p0}", f"alterparam p1 = {p1}", "reset",
+                    f"dc vforce 0.3 {vdd - 0.3:.4f} 0.01", f"wrdata {name}_tap{tap}.txt i(vforce)"]
+    return f"""
+.param vs=0 vk=0 code=8 vp=0 p0=0 p1=0
+vdd vdd 0 {vdd}
+{bias(netlist, ib_cp="ib_cp")}
+* switch inputs through logic inverters, as the PFD drives them
+vsin sin 0 {{vs * {vdd}}}
+vkin kin 0 {{vk * {vdd}}}
+xs1n srcb sin 0 0 sg13_lv_nmos w=1u l=0.13u
+xs1p srcb sin vdd vdd sg13_lv_pmos w=2u l=0.13u
+xs2n src srcb 0 0 sg13_lv_nmos w=1u l=0.13u
+xs2p src srcb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xk1n snkb kin 0 0 sg13_lv_nmos w=1u l=0.13u
+xk1p snkb kin vdd vdd sg13_lv_pmos w=2u l=0.13u
+xk2n snk snkb 0 0 sg13_lv_nmos w=1u l=0.13u
+xk2p snk snkb vdd vdd sg13_lv_pmos w=2u l=0.13u
+{code_sources("icp", 4, "code", vdd)}
+vpre pre 0 {{vp * {vdd}}}
+vpt0 pt0 0 {{p0 * {vdd}}}
+vpt1 pt1 0 {{p1 * {vdd}}}
+{instance(netlist, "bq_cp", "cp", vdd="vdd", vss="0", src="src", srcb="srcb", snk="snk", snkb="snkb", ib="ib_cp",
+          icp0="icp0", icp1="icp1", icp2="icp2", icp3="icp3", preset="pre", pt0="pt0", pt1="pt1", out="out")}
+vforce out 0 {middle:.4f}
+.control
+{chr(10).join(control)}
+.endc
+"""
+
+
+def pfd_deck(netlist, vdd, name):
+    """bq_pfd into the pump and filter with coincident edges, so both outputs last one reset pulse."""
+    return f"""
+.option method=trap
+vdd vdd 0 {vdd}
+{bias(netlist, ib_cp="ib_cp")}
+vref refs 0 pulse(0 {vdd} 6n 100p 100p 3.9n 8n)
+rref refs ref 50
+vdiv divs 0 pulse(0 {vdd} 6n 100p 100p 3.9n 8n)
+rdiv divs divi 50
+xd1n divb divi 0 0 sg13_lv_nmos w=1u l=0.13u
+xd1p divb divi vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd2n div divb 0 0 sg13_lv_nmos w=1u l=0.13u
+xd2p div divb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd3n refb ref 0 0 sg13_lv_nmos w=1u l=0.13u
+xd3p refb ref vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd4n refd refb 0 0 sg13_lv_nmos w=1u l=0.13u
+xd4p refd refb vdd vdd sg13_lv_pmos w=2u l=0.13u
+{instance(netlist, "bq_pfd", "pfd", vdd="vdd", vss="0", ref="refd", div="div", up="up", upb="upb", dn="dn", dnb="dnb")}
+{instance(netlist, "bq_cp", "cp", vdd="vdd", vss="0", src="dn", srcb="dnb", snk="up", snkb="upb", ib="ib_cp",
+          icp0="0", icp1="0", icp2="0", icp3="vdd", preset="0", pt0="0", pt1="0", out="out")}
+{instance(netlist, "bq_lpf", "lpf", in_="out", out="vtune", vss="0")}
+.ic v(out)={vdd / 2:.3f} v(vtune)={vdd / 2:.3f}
+.control
+set filetype=binary
+tran 5p 22n 0 5p
+write {name}.raw v(up) v(dn)
+.endc
+"""
+
+
+def filter_deck(netlist, vdd, name):
+    """.ac of bq_lpf alone, driven by a current at mid-window."""
+    return f"""
+iac 0 in dc 0 ac 1
+rbias in vb 1g
+vb vb 0 {vdd / 2:.4f}
+{instance(netlist, "bq_lpf", "lpf", in_="in", out="out", vss="0")}
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1k 100meg
+wrdata {name}.txt real(v(in)) imag(v(in)) real(v(out)) imag(v(out))
+.endc
+"""
+
+
+def mmd_deck(netlist, vdd, name):
+    """bq_div2 driving bq_mmd at a fixed word, from a clock at the channel with VCO-like levels."""
+    period = 1 / MMD_CLOCK
+    words = "\n".join(f"vn{bit} n{bit} 0 {vdd if MMD_WORD >> bit & 1 else 0}" for bit in range(5))
+    return f"""
+.option method=trap
+vdd vdd 0 {vdd}
+{bias(netlist, ib_div2="ib_div2", ib_mmd="ib_mmd")}
+vckp vcp 0 pulse({vdd / 2 - 0.3:.3f} {vdd / 2 + 0.3:.3f} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})
+vckn vcn 0 pulse({vdd / 2 + 0.3:.3f} {vdd / 2 - 0.3:.3f} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})
+rckp vcp ckp 50
+rckn vcn ckn 50
+{instance(netlist, "bq_div2", "div2", vdd="vdd", vss="0", ckp="ckp", ckn="ckn", ip="ip", in_="in", qp="qp", qn="qn",
+          ib="ib_div2")}
+ikick 0 ip pulse(0 100u 20p 10p 10p 100p 1)
+{instance(netlist, "bq_mmd", "mmd", vdd="vdd", vss="0", ckp="ip", ckn="in", n0="n0", n1="n1", n2="n2", n3="n3",
+          n4="n4", ib="ib_mmd", out="out")}
+{words}
+cout out 0 20f
+.control
+set filetype=binary
+tran 5p 30n 0 5p
+write {name}.raw v(ip) v(in) v(out)
+.endc
+"""
+
+
+def obuf_deck(netlist, vdd, name):
+    """bq_obuf driven by bq_div2 at 1.84 GHz into 200 fF, at several trim codes."""
+    period = 1 / 3.68e9
+    control = []
+    for code in TRIM_CODES:
+        control += [f"alterparam code = {code}", "reset", "tran 2.7p 11n 0 2.7p", f"write {name}_{code}.raw v(clk_i)"]
+    trims = "\n".join(f"vt{bit} t{bit} 0 {{{vdd} * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))}}"
+                      for bit in range(5))
+    return f"""
+.option method=trap
+.param code=16
+vdd vdd 0 {vdd}
+vckp ckp_src 0 pulse({vdd / 2 - 0.3:.3f} {vdd / 2 + 0.3:.3f} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})
+vckn ckn_src 0 pulse({vdd / 2 + 0.3:.3f} {vdd / 2 - 0.3:.3f} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})
+xrsp ckp_src ckp 0 rppd w=2u l=0.7u
+xrsn ckn_src ckn 0 rppd w=2u l=0.7u
+{bias(netlist, ib_div2="ib_div2", ib_obi="ib_obi", ib_obq="ib_obq")}
+{instance(netlist, "bq_div2", "div2", vdd="vdd", vss="0", ckp="ckp", ckn="ckn", ip="ip", in_="in", qp="qp", qn="qn",
+          ib="ib_div2")}
+{trims}
+{instance(netlist, "bq_obuf", "obi", vdd="vdd", vss="0", inp="ip", inn="in", t0="t0", t1="t1", t2="t2", t3="t3", t4="t4",
+          ib="ib_obi", out="clk_i")}
+{instance(netlist, "bq_obuf", "obq", vdd="vdd", vss="0", inp="qp", inn="qn", t0="0", t1="0", t2="0", t3="0", t4="vdd",
+          ib="ib_obq", out="clk_q")}
+xload_i clk_i 0 cap_cmim w=11.5u l=11.5u
+xload_q clk_q 0 cap_cmim w=11.5u l=11.5u
+.control
+set filetype=binary
+{chr(10).join(control)}
+.endc
+"""
+
+
+# Readers
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file with one scale column and a header line."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    rows = []
+    for line in lines[1:]:
+        if line.strip():
+            try:
+                rows.append([float(value) for value in line.split()])
+            except ValueError:
+                raise MeasureError(f"{path.name}: unreadable line {line.strip()[:60]!r}") from None
+    table = np.array(rows)
+    if table.ndim != 2 or table.shape[1] != columns + 1 or not len(table) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path.name}: expected rows of {columns + 1} finite numbers")
+    return table
+
+
+def frequency_between(time_axis, signal, start, stop):
+    """Mean frequency of a differential signal's rising zero crossings between start and stop."""
+    crossing = lockmeasure.crossings(time_axis, signal, 0.0, True)
+    crossing = crossing[(crossing >= start) & (crossing <= stop)]
+    if len(crossing) < 5:
+        raise MeasureError(f"{len(crossing)} oscillator cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return (len(crossing) - 1) / (crossing[-1] - crossing[0])
+
+
+def curve_from_record(data, count):
+    """Frequency over the last MEASURE of each vtune step."""
+    differential = data["v(vco_p)"] - data["v(vco_n)"]
+    ends = window_ends(count)
+    return np.array([frequency_between(data["time"], differential, end - MEASURE, end) for end in ends])
+
+
+def step_capacitance(data, vtune):
+    """Charge that the vtune source gives at each step: the varactor's large-signal capacitance. Each integral runs
+    over whole oscillator cycles, so the varactor's ripple current cancels."""
+    time_axis, current = data["time"], -data["i(vtune)"]
+    cycles = lockmeasure.crossings(time_axis, data["v(vco_p)"] - data["v(vco_n)"], 0.0, True)
+
+    def whole(start, stop):
+        inside = cycles[(cycles >= start) & (cycles <= stop)]
+        if len(inside) < 2:
+            raise MeasureError(f"no whole oscillator cycle between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+        grid = np.linspace(inside[0], inside[-1], 40 * (len(inside) - 1) + 1)
+        return np.trapezoid(np.interp(grid, time_axis, current), grid), inside[-1] - inside[0]
+
+    result = []
+    for k in range(1, len(vtune)):
+        edge = SETTLE + (k - 1) * HOLD
+        quiet, span = whole(edge - 3e-9, edge)
+        charge, length = whole(edge - 1e-9, edge + 5e-9)
+        result.append((charge - quiet / span * length) / (vtune[k] - vtune[k - 1]))
+    return np.array(result)
+
+
+def pulse_width(time_axis, signal, level, after):
+    rises = lockmeasure.crossings(time_axis, signal, level, True)
+    falls = lockmeasure.crossings(time_axis, signal, level, False)
+    rises = rises[rises > after]
+    if not len(rises):
+        raise MeasureError(f"no pulse after {after * 1e9:.1f} ns")
+    ends = falls[falls > rises[0]]
+    if not len(ends):
+        raise MeasureError("the pulse never ends")
+    return ends[0] - rises[0]
+
+
+def duty_of(time_axis, signal, level, after):
+    """Mean high time over whole periods after a settling time, in percent."""
+    rises = lockmeasure.crossings(time_axis, signal, level, True)
+    falls = lockmeasure.crossings(time_axis, signal, level, False)
+    rises = rises[rises > after]
+    if len(rises) < 3:
+        raise MeasureError(f"{len(rises)} output periods after {after * 1e9:.1f} ns")
+    high = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
+    return 100 * np.sum(high) / (rises[-1] - rises[0])
+
+
+def mmd_timing(data, vdd):
+    """Delay from the I-clock edge that ends a count to the output edge, and the output's high time in I periods."""
+    time_axis = data["time"]
+    iclock = lockmeasure.crossings(time_axis, data["v(ip)"] - data["v(in)"], 0.0, True)
+    rises = lockmeasure.crossings(time_axis, data["v(out)"], vdd / 2, True)
+    falls = lockmeasure.crossings(time_axis, data["v(out)"], vdd / 2, False)
+    rises = rises[rises > 5e-9]
+    if len(rises) < 3 or len(iclock) < 20:
+        raise MeasureError(f"{len(rises)} MMD output edges and {len(iclock)} I-clock edges")
+    period = np.median(np.diff(iclock[iclock > 5e-9]))
+    counts = [np.sum((iclock > a) & (iclock <= b)) for a, b in zip(rises[:-1], rises[1:])]
+    if any(count != MMD_WORD for count in counts):
+        raise MeasureError(f"MMD periods of {counts} I-clock edges at the word {MMD_WORD}")
+    delays = [rise - iclock[iclock < rise][-1] for rise in rises]
+    highs = [(falls[falls > rise][0] - rise) / period for rise in rises[:-1] if np.any(falls > rise)]
+    return float(np.median(delays)), float(np.median(highs))
+
+
+# All decks of a corner
+
+def measure(corner):
+    """Runs every deck and returns the raw figures that the fit needs."""
+    netlist = corner.netlist.read_text()
+    vdd = corner.vdd
+    vtune = curve_vtune(vdd)
+    drift_vtune = np.round(vdd / 2 + np.array([-0.15, 0.0, 0.15]), 4)
+    decks = {}
+    for band in range(BANDS):
+        decks[f"vco_band{band}"] = oscillator_deck(netlist, vdd, band, vtune, f"vco_band{band}")
+    for temperature in DRIFT_TEMPERATURES:
+        name = f"vco_drift{'cold' if temperature < 0 else 'hot'}"
+        decks[name] = oscillator_deck(netlist, vdd, DRIFT_BAND, drift_vtune, name, temperature)
+    decks["pump"] = pump_deck(netlist, vdd, "pump")
+    decks["pfd"] = pfd_deck(netlist, vdd, "pfd")
+    decks["filter"] = filter_deck(netlist, vdd, "filter")
+    decks["mmd"] = mmd_deck(netlist, vdd, "mmd")
+    decks["obuf"] = obuf_deck(netlist, vdd, "obuf")
+
+    # The longest decks first, so that the workers finish together
+    order = ["obuf"] + [name for name in decks if name.startswith("vco")] + ["mmd", "pfd", "pump", "filter"]
+    ngspice_many(corner, {name: decks[name] for name in order})
+    return read_results(corner.folder, vdd, corner.temp)
+
+
+def read_results(folder, vdd, temperature):
+    """The figures of the decks that measure() ran in folder."""
+    folder = Path(folder)
+    vtune = curve_vtune(vdd)
+    drift_vtune = np.round(vdd / 2 + np.array([-0.15, 0.0, 0.15]), 4)
+    result = {"vdd": vdd, "temp": temperature, "vtune": vtune, "drift_vtune": drift_vtune}
+    curves, loads = [], []
+    for band in range(BANDS):
+        data = rawfile.read(folder / f"vco_band{band}.raw")
+        curves.append(curve_from_record(data, len(vtune)))
+        loads.append(step_capacitance(data, vtune))
+    result["curves"] = np.array(curves)
+    result["step_capacitance"] = np.array(loads)
+    for label in ("cold", "hot"):
+        data = rawfile.read(folder / f"vco_drift{label}.raw")
+        result[f"drift_{label}"] = curve_from_record(data, len(drift_vtune))
+
+    volts = None
+    pump = {}
+    for state in ("idle", "src", "snk"):
+        rows = []
+        for code in range(CODES):
+            table = read_table(folder / f"pump_{state}{code}.txt", 1)
+            if len(table) != 3:
+                raise MeasureError(f"pump_{state}{code}.txt holds {len(table)} points, not 3")
+            volts = table[:, 0]
+            rows.append(table[:, 1])
+        pump[state] = np.array(rows)
+    # i(vforce) is the current into the source's plus terminal, which is what flows out of the pump's output
+    result["cp_volts"] = volts
+    result["cp_source"] = pump["src"] - pump["idle"]
+    result["cp_sink"] = pump["idle"] - pump["snk"]
+    result["cp_bleed"] = -pump["idle"][:, 1]
+    taps = []
+    for tap in ("mid", "low", "high"):
+        table = read_table(folder / f"pump_tap{tap}.txt", 1)
+        taps.append(table)
+    result["preset_sweeps"] = taps
+
+    data = rawfile.read(folder / "pfd.raw")
+    widths = [pulse_width(data["time"], data[f"v({node})"], vdd / 2, 10e-9) for node in ("up", "dn")]
+    result["pfd_reset"] = float(min(widths))
+
+    table = read_table(folder / "filter.txt", 4)
+    result["filter_frequency"] = table[:, 0]
+    result["filter_in"] = table[:, 1] + 1j * table[:, 2]
+    result["filter_out"] = table[:, 3] + 1j * table[:, 4]
+
+    result["mmd_delay"], result["mmd_high"] = mmd_timing(rawfile.read(folder / "mmd.raw"), vdd)
+
+    duties = []
+    for code in TRIM_CODES:
+        data = rawfile.read(folder / f"obuf_{code}.raw")
+        duties.append(duty_of(data["time"], data["v(clk_i)"], vdd / 2, 5e-9))
+    result["obuf_codes"] = list(TRIM_CODES)
+    result["obuf_duty"] = duties
+    return result

@@ -1,0 +1,225 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_fit  # noqa: E402
+import model_measure  # noqa: E402
+import model_params  # noqa: E402
+from model_synthetic import synthetic  # noqa: E402
+
+NETLIST = """* cells
+.subckt bq_bias vdd vss en ib_cp ib_vco ib_div2
++ ib_obi
+m1 a b c d nmos
+.ends
+.subckt bq_lpf in out vss
+r1 in out 1k
+.ends
+"""
+
+
+# Instances by port name
+
+def test_instance_follows_the_port_order_and_names_free_ports():
+    line = model_measure.instance(NETLIST, "bq_lpf", "lpf", out="vtune", in_="cp_out", vss="0")
+    assert line == "xlpf cp_out vtune 0 bq_lpf"
+    bias = model_measure.bias(NETLIST, ib_cp="icp")
+    assert bias.split("\n")[0] == "xbias vdd 0 vdd icp bias_ib_vco bias_ib_div2 bias_ib_obi bq_bias"
+    # pMOS diodes for the pump and VCO references, nMOS for the rest, none for a connected output
+    assert "xload_ib_vco bias_ib_vco bias_ib_vco vdd vdd sg13_lv_pmos" in bias
+    assert "xload_ib_obi bias_ib_obi bias_ib_obi 0 0 sg13_lv_nmos" in bias
+    assert "xload_ib_cp" not in bias
+
+
+def test_instance_refuses_a_missing_cell_or_port():
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.instance(NETLIST, "bq_vco", "vco")
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.instance(NETLIST, "bq_lpf", "lpf", tune="x")
+
+
+# Readers
+
+def test_frequency_of_a_sine_and_too_few_cycles():
+    time_axis = np.arange(0, 20e-9, 2e-12)
+    signal = np.sin(2 * np.pi * 3.6e9 * time_axis + 0.3)
+    assert model_measure.frequency_between(time_axis, signal, 5e-9, 15e-9) == pytest.approx(3.6e9, rel=1e-5)
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.frequency_between(time_axis, signal, 5e-9, 5.5e-9)
+
+
+def test_curve_reads_each_step_window():
+    vtune = np.array([0.3, 0.45, 0.6, 0.75, 0.9])
+    frequency = 3.7e9 - 220e6 * (vtune - 0.3)
+    ends = model_measure.window_ends(len(vtune))
+    time_axis = np.arange(0, ends[-1], 2e-12)
+    # Frequency held in each window, a phase that stays continuous
+    index = np.clip(np.searchsorted(ends, time_axis), 0, len(vtune) - 1)
+    phase = np.cumsum(frequency[index]) * 2e-12
+    data = {"time": time_axis, "v(vco_p)": np.sin(2 * np.pi * phase), "v(vco_n)": -np.sin(2 * np.pi * phase)}
+    assert model_measure.curve_from_record(data, len(vtune)) == pytest.approx(frequency, rel=1e-4)
+
+
+def test_step_capacitance_of_a_known_capacitor():
+    vtune = np.array([0.3, 0.45, 0.6])
+    time_axis = np.arange(0, model_measure.window_ends(3)[-1], 1e-12)
+    edges = model_measure.step_times(3)[1:]
+    volts = np.full_like(time_axis, vtune[0])
+    for edge, low, high in zip(edges, vtune[:-1], vtune[1:]):
+        volts = np.where(time_axis > edge, low + (high - low) * np.clip((time_axis - edge) / 100e-12, 0, 1), volts)
+    # 1.5 pF charged through the source, whose current into its plus terminal is the negative of it, with a
+    # ripple at the oscillator's second harmonic that whole cycles cancel
+    oscillator = np.sin(2 * np.pi * 3.6e9 * time_axis)
+    current = 1.5e-12 * np.gradient(volts, time_axis) + 2e-9 + 1e-3 * np.sin(4 * np.pi * 3.6e9 * time_axis)
+    data = {"time": time_axis, "i(vtune)": -current, "v(vco_p)": oscillator, "v(vco_n)": -oscillator}
+    assert model_measure.step_capacitance(data, vtune) == pytest.approx([1.5e-12, 1.5e-12], rel=0.01)
+    # the sign of the source's current matters
+    assert model_measure.step_capacitance({**data, "i(vtune)": current}, vtune)[0] < 0
+
+
+def test_duty_and_pulse_width_of_known_squares():
+    time_axis = np.arange(0, 12e-9, 1e-12)
+    period = 1 / 1.84e9
+    level = ((time_axis % period) < 0.45 * period).astype(float)
+    assert model_measure.duty_of(time_axis, level, 0.5, 2e-9) == pytest.approx(45.0, abs=0.2)
+    # A swapped level gives the complement, not the same
+    assert model_measure.duty_of(time_axis, 1 - level, 0.5, 2e-9) == pytest.approx(55.0, abs=0.2)
+    pulse = ((time_axis > 6e-9) & (time_axis < 6.25e-9)).astype(float)
+    assert model_measure.pulse_width(time_axis, pulse, 0.5, 5e-9) == pytest.approx(250e-12, abs=2e-12)
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.pulse_width(time_axis, pulse, 0.5, 7e-9)
+
+
+def test_mmd_timing_and_a_wrong_count():
+    period = 1 / 1.8e9
+    time_axis = np.arange(0, 30e-9, 1e-12)
+    iclock = np.sin(2 * np.pi * time_axis / period)
+    edges = np.arange(1, 200) * period
+    rises = edges[::model_measure.MMD_WORD] + 320e-12
+    level = np.zeros_like(time_axis)
+    for rise in rises:
+        level[(time_axis >= rise) & (time_axis < rise + 6 * period)] = 1.2
+    data = {"time": time_axis, "v(ip)": iclock, "v(in)": -iclock, "v(out)": level}
+    delay, high = model_measure.mmd_timing(data, 1.2)
+    assert delay == pytest.approx(320e-12, abs=3e-12)
+    assert high == pytest.approx(6.0, abs=0.02)
+    wrong = np.zeros_like(time_axis)
+    for rise in edges[::model_measure.MMD_WORD + 1] + 320e-12:
+        wrong[(time_axis >= rise) & (time_axis < rise + 6 * period)] = 1.2
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.mmd_timing({**data, "v(out)": wrong}, 1.2)
+
+
+def test_read_table_garbled_and_short(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("v-sweep i(vforce)\n 3.0e-01 1.0e-04\n 6.0e-01 1.1e-04\n")
+    assert model_measure.read_table(good, 1).shape == (2, 2)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("v-sweep i(vforce)\n 3.0e-01 nope\n")
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.read_table(bad, 1)
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.read_table(good, 2)
+    with pytest.raises(model_measure.MeasureError):
+        model_measure.read_table(tmp_path / "missing.txt", 1)
+
+
+# Fits
+
+def test_curve_fit_returns_the_cubic():
+    vtune = np.linspace(0.3, 0.9, 5)
+    truth = [3.8e9, -150e6, -120e6, 40e6]
+    curves = [np.polyval(truth[::-1], vtune)] * 8
+    poly = model_fit.fit_curves(vtune, curves)
+    assert poly[0] == pytest.approx(truth, rel=1e-6, abs=1.0)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_curves(vtune[:4], [row[:4] for row in curves])
+
+
+def test_drift_in_hz_a_degree_with_its_sign():
+    vtune = [0.45, 0.6, 0.75]
+    cold = np.array([3.62e9, 3.60e9, 3.58e9])
+    hot = cold - np.array([30e6, 33e6, 36e6])
+    per_degree, poly = model_fit.fit_drift(vtune, cold, hot)
+    assert per_degree == pytest.approx(-np.array([30e6, 33e6, 36e6]) / 165)
+    assert np.polyval(poly[::-1], 0.6) == pytest.approx(-33e6 / 165)
+    # cold and hot swapped give the opposite sign
+    assert model_fit.fit_drift(vtune, hot, cold)[0][1] == pytest.approx(33e6 / 165)
+
+
+def test_preset_tap_and_resistance():
+    volts = np.arange(0.3, 0.91, 0.01)
+    sweep = np.c_[volts, -(volts - 0.452) / 4.7e3]
+    tap, resistance = model_fit.fit_preset(sweep)
+    assert tap == pytest.approx(0.452, abs=1e-4)
+    assert resistance == pytest.approx(4.7e3, rel=1e-3)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_preset(np.c_[volts, (volts - 0.452) / 4.7e3])
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_preset(np.c_[volts, -(volts + 0.2) / 4.7e3])
+
+
+@pytest.mark.parametrize("c2", [300e-12, 30e-12])
+def test_filter_fit_finds_each_value(c2):
+    frequency = np.logspace(3, 8, 101)
+    values = dict(c1=15e-12, r2=5.5e3, c2=c2, c3=2e-12)
+    tau3 = 2e3 * 2e-12
+    admittance = model_fit.filter_admittance(frequency, tau3=tau3, **values)
+    v_in = 1 / admittance
+    s = 2j * np.pi * frequency
+    v_out = v_in / (1 + s * tau3)
+    lpf = model_fit.fit_filter(frequency, v_in, v_out)
+    assert lpf["c2"] == pytest.approx(c2, rel=1e-3)
+    assert lpf["r2"] == pytest.approx(5.5e3, rel=1e-3)
+    assert lpf["c1"] == pytest.approx(15e-12, rel=1e-3)
+    assert lpf["r3"] == pytest.approx(2e3, rel=1e-3)
+    assert lpf["c3"] == pytest.approx(2e-12, rel=1e-3)
+
+
+def test_filter_fit_refuses_another_topology():
+    frequency = np.logspace(3, 8, 101)
+    s = 2j * np.pi * frequency
+    v_in = 1 / (s * 300e-12) + 5e3
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_filter(frequency, v_in, v_in)
+
+
+def test_channel_band_nearest_the_target():
+    vtune = np.linspace(0.3, 0.9, 5)
+    curves = np.array([[3.8e9 - 60e6 * band] * 5 for band in range(8)])
+    assert model_fit.channel_band(vtune, curves) == 3
+    assert model_fit.channel_band(vtune, curves[::-1]) == 4
+
+
+# Parameter set
+
+def test_parameter_file_round_numbers_and_checks(tmp_path):
+    params = synthetic()
+    path = tmp_path / "params.txt"
+    model_params.write_params(params, path, header="generated here")
+    text = path.read_text().split("\n")
+    assert text[0] == "# generated here"
+    assert "lpf_c2 3e-10" in text
+    assert "cp_src 8 1 %.6g" % params["cp"]["source"][8][1] in text
+    broken = synthetic()
+    broken["cp"]["bleed"] = broken["cp"]["bleed"][:15]
+    with pytest.raises(model_params.ParameterError):
+        model_params.write_params(broken, path)
+    broken = synthetic()
+    del broken["lpf"]["c3"]
+    with pytest.raises(model_params.ParameterError):
+        model_params.write_params(broken, path)
+
+
+def test_frequency_and_kvco_of_the_fitted_curve():
+    params = synthetic()
+    assert model_params.frequency(params, 3, 0.6) == pytest.approx(3.6e9)
+    assert model_params.kvco(params, 3, 0.6) == pytest.approx(-220e6)
+    # straight beyond the window
+    assert model_params.frequency(params, 3, 1.0) == pytest.approx(3.6e9 - 220e6 * 0.4)
+    assert model_params.vtune_for(params, 3, 3.6e9 - 22e6) == pytest.approx(0.7, abs=1e-4)
+    assert model_params.vtune_for(params, 3, 4.0e9) is None
