@@ -6,7 +6,8 @@ module bq_div_behav #(
     parameter int DELAY       = 300,
     parameter int RATIO_START = 14,
     parameter int STAMP       = 0,
-    parameter int HIGH        = 0
+    parameter int HIGH        = 0,
+    parameter int WORDS       = 0
 ) (
     input  logic       iclk,
     input  logic [4:0] ratio,
@@ -51,8 +52,10 @@ module bq_div_behav #(
             clock_warned = 1'b1;
         end
 
-    // Ratio word
+    // Ratio word, printed with its edge when WORDS is set
     always @(posedge div) begin
+        if (WORDS != 0)
+            $display("div_word %0d %0d", $time, ratio);
         if ($isunknown(ratio))
             $display("bq_div_behav error: ratio word %b at %0t ps", ratio, $time);
         else if (ratio < 8)

@@ -68,7 +68,8 @@ module bq_mash11_div_cosim #(
     parameter int DELAY       = 300,
     parameter int RATIO_START = 14,
     parameter int STAMP       = 0,
-    parameter int HIGH        = 0
+    parameter int HIGH        = 0,
+    parameter int WORDS       = 0
 ) (
     input  logic       iclk,
     input  logic [4:0] word,
@@ -82,7 +83,8 @@ module bq_mash11_div_cosim #(
         .DELAY      (DELAY),
         .RATIO_START(RATIO_START),
         .STAMP      (STAMP),
-        .HIGH       (HIGH)
+        .HIGH       (HIGH),
+        .WORDS      (WORDS)
     ) divider (
         .iclk (iclk),
         .ratio(word),

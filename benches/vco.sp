@@ -1,6 +1,7 @@
-* bq_vco band codes, tuning range and gain
+* bq_vco band codes, tuning range, gain and gain flatness over the corner's vtune window
 
-.param b0v=0 b1v=0 b2v=0 vt=0.3
+* vtune is vdd/2 + side * (vdd/2 - 0.3) + dv, so side = -1 and 1 are the window's ends at any supply
+.param b0v=0 b1v=0 b2v=0 side=0 dv=0
 
 vsup vdd 0 {vdd}
 vmvco vdd vdd_vco 0
@@ -20,7 +21,7 @@ xlobi iobi iobi 0 0 sg13_lv_nmos w=4u l=0.5u
 xlobq iobq iobq 0 0 sg13_lv_nmos w=4u l=0.5u
 xlmon imon imon 0 0 sg13_lv_nmos w=4u l=0.5u
 
-vtune vtune 0 {vt}
+vtune vtune 0 {vdd / 2 + side * (vdd / 2 - 0.3) + dv}
 vb0 b0 0 {b0v*vdd}
 vb1 b1 0 {b1v*vdd}
 vb2 b2 0 {b2v*vdd}
@@ -31,13 +32,13 @@ vb2 b2 0 {b2v*vdd}
 .option method=trap
 
 .control
-* f_k<k>_lo_ghz is at vtune 0.3 V and f_k<k>_hi_ghz at 0.9 V. Kvco is negative, so _lo is the
-* higher frequency of a code.
+* f_k<k>_lo_ghz is at vtune 0.3 V and f_k<k>_hi_ghz at vdd - 0.3 V. Kvco is negative, so _lo is
+* the higher frequency of a code.
 let flo = vector(8)
 let fhi = vector(8)
-let fmid = vector(2)
-let icore = vector(2)
-let swing = vector(2)
+set meas_ok = 1
+set spent = 0
+set points = 0
 
 * 16 cycles from 4 ns, by zero crossings of the differential output
 foreach b2 0 1
@@ -48,15 +49,27 @@ foreach b2 0 1
       alterparam b0v = $b0
       alterparam b1v = $b1
       alterparam b2v = $b2
-      foreach tune 0.3 0.9
-        alterparam vt = $tune
+      foreach end -1 1
+        alterparam side = $end
+        alterparam dv = 0
         reset
+        shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
         tran 5p 9.6n 0 5p
+        set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
+        let spent = $spent + $seconds
+        let points = $points + length(time)
+        set spent = "$&spent"
+        set points = "$&points"
         let diff = v(outp) - v(outn)
+        let t1 = -1
+        let t2 = -1
         meas tran t1 when diff=0 rise=1 td=4n
         meas tran t2 when diff=0 rise=17 td=4n
+        if t1 < 0 | t2 <= t1
+          set meas_ok = 0
+        end
         let freq = 16 / (t2 - t1) / 1e9
-        if $tune < 0.6
+        if $end < 0
           let flo[$k] = freq
           echo f_k{$k}_lo_ghz = $&freq
         else
@@ -69,32 +82,90 @@ foreach b2 0 1
   end
 end
 
-* gain at mid-window, code 3, from 0.5 and 0.7 V
-alterparam b0v = 1
-alterparam b1v = 1
-alterparam b2v = 0
+* the code that holds 3.6 GHz, with its centre nearest the carrier when two do. Should no code
+* hold it, as in a bank with a gap, the code with the nearest centre stands in.
+let pick = -1
+let nearest = 1
+let pickany = -1
+let nearestany = 1
+foreach k 0 1 2 3 4 5 6 7
+  let away = abs((flo[$k] + fhi[$k]) / 2 - 3.6)
+  if flo[$k] >= 3.6 & fhi[$k] <= 3.6 & away < nearest
+    let pick = $k
+    let nearest = away
+  end
+  if away < nearestany
+    let pickany = $k
+    let nearestany = away
+  end
+end
+if pick < 0
+  echo vco bench: no code holds 3.6 GHz
+  let pick = pickany
+end
+echo carrier_code = $&pick
+let bit2 = floor(pick / 4)
+let bit1 = floor((pick - 4 * bit2) / 2)
+let bit0 = pick - 4 * bit2 - 2 * bit1
+alterparam b0v = $&bit0
+alterparam b1v = $&bit1
+alterparam b2v = $&bit2
+
+* mid-window +-0.3 V in 0.1 V steps at that code; at slow the outer points lie 30 mV outside
+* the window, so that the slopes centred on mid +-0.25 V span 0.1 V like the others
+let fstep = vector(7)
+let vstep = vector(7)
+let core_ma = vector(1)
+let swing_v = vector(1)
 let index = 0
-foreach tune 0.5 0.7
-  alterparam vt = $tune
+foreach offset -0.3 -0.2 -0.1 0 0.1 0.2 0.3
+  alterparam side = 0
+  alterparam dv = $offset
   reset
+  shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
   tran 5p 9.6n 0 5p
+  set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
+  let spent = $spent + $seconds
+  let points = $points + length(time)
+  set spent = "$&spent"
+  set points = "$&points"
   let diff = v(outp) - v(outn)
+  let t1 = -1
+  let t2 = -1
   meas tran t1 when diff=0 rise=1 td=4n
   meas tran t2 when diff=0 rise=17 td=4n
-  meas tran iall avg i(vmvco) from=t1 to=t2
-  meas tran iref avg i(vmib) from=t1 to=t2
-  meas tran dmax max diff from=t1 to=t2
-  meas tran dmin min diff from=t1 to=t2
+  if t1 < 0 | t2 <= t1
+    set meas_ok = 0
+  end
+  meas tran vnow avg v(vtune) from=t1 to=t2
   set j = "$&index"
-  let fmid[$j] = 16 / (t2 - t1)
-  let icore[$j] = iall - iref
-  let swing[$j] = (dmax - dmin) / 2
+  let fstep[$j] = 16 / (t2 - t1)
+  let vstep[$j] = vnow
+  if index = 3
+    meas tran iall avg i(vmvco) from=t1 to=t2
+    meas tran iref avg i(vmib) from=t1 to=t2
+    meas tran dmax max diff from=t1 to=t2
+    meas tran dmin min diff from=t1 to=t2
+    let core_ma[0] = (iall - iref) * 1e3
+    let swing_v[0] = (dmax - dmin) / 2
+  end
   let index = index + 1
   destroy all
 end
 
-* overlap of codes k and k+1 in steps: the top of k+1 (at 0.3 V) less the bottom of k (at 0.9 V),
-* over the distance between the two codes' mid-points; below zero is a gap
+* local gain centred on mid +-0.05, +-0.15 and +-0.25 V against the gain over mid +-0.1 V
+let slope = vector(6)
+foreach i 0 1 2 3 4 5
+  let next = $i + 1
+  let local = (fstep[next] - fstep[$i]) / (vstep[next] - vstep[$i]) / 1e6
+  let slope[$i] = local
+  echo kvco_local_{$i}_mhz_per_v = $&local
+end
+let kvco_mhz_per_v = (fstep[4] - fstep[2]) / (vstep[4] - vstep[2]) / 1e6
+let kvco_flatness_pct = 100 * vecmax(abs(slope / kvco_mhz_per_v - 1))
+
+* overlap of codes k and k+1 in steps: the top of k+1 (at 0.3 V) less the bottom of k (at
+* vdd - 0.3 V), over the distance between the two codes' mid-points; below zero is a gap
 let centre = (flo + fhi) / 2
 let overlap = vector(7)
 let step = vector(7)
@@ -107,15 +178,21 @@ let fmin_ghz = vecmin(fhi)
 let fmax_ghz = vecmax(flo)
 let overlap_steps = vecmin(overlap)
 let step_mhz = mean(step) * 1e3
-let kvco_mhz_per_v = (fmid[1] - fmid[0]) / 0.2 / 1e6
-let core_ma = mean(icore) * 1e3
-let swing_v = mean(swing)
-echo fmin_ghz = $&fmin_ghz
-echo fmax_ghz = $&fmax_ghz
-echo overlap_steps = $&overlap_steps
-echo step_mhz = $&step_mhz
-echo kvco_mhz_per_v = $&kvco_mhz_per_v
-echo core_ma = $&core_ma
-echo swing_v = $&swing_v
+let ms_per_point = 1000 * $spent / $points
+
+* figures only when every crossing was found, so that a lost one fails its rows
+if $meas_ok = 1
+  echo fmin_ghz = $&fmin_ghz
+  echo fmax_ghz = $&fmax_ghz
+  echo overlap_steps = $&overlap_steps
+  echo step_mhz = $&step_mhz
+  echo kvco_mhz_per_v = $&kvco_mhz_per_v
+  echo kvco_flatness_pct = $&kvco_flatness_pct
+  echo core_ma = $&core_ma
+  echo swing_v = $&swing_v
+else
+  echo vco bench: a zero crossing was not found
+end
+echo ms_per_point = $&ms_per_point
 .endc
 .end

@@ -14,23 +14,45 @@ xmn2 outn outp vss vss sg13_lv_nmos w=10u l=0.13u ng=4 m=15 rfmode=1   $ 150 um,
 xmp1 outp outn top top sg13_lv_pmos w=10u l=0.13u ng=4 m=30 rfmode=1   $ 300 um, same gm/ID and gm, own well at top
 xmp2 outn outp top top sg13_lv_pmos w=10u l=0.13u ng=4 m=30 rfmode=1   $ 300 um, same gm/ID and gm, own well at top
 
-* varactor in two halves, gates on the tank
-* The coupled half has its gates at 0 V through rg and its well on vtune, so it turns on about
-* 0.4 V lower in vtune than the direct half. Its coupling capacitor passes about half of the swing,
-* which narrows its tuning curve. The two curves overlap into a Kvco that stays within 4% over
-* mid-window +-0.15 V at tt and within 12% at slow and fast.
-xvap vtune outp vtune vdd sg13_lv_pmos w=10u l=0.26u ng=2 m=10 rfmode=1    $ direct half, upper part of the window
-xvan vtune outn vtune vdd sg13_lv_pmos w=10u l=0.26u ng=2 m=10 rfmode=1    $ direct half
-xccp outp gp cap_cmim w=17.2u l=17.2u                                      $ 0.45 pF, near the coupled half's own capacitance
-xccn outn gn cap_cmim w=17.2u l=17.2u                                      $ 0.45 pF
-xvbp vtune gp vtune vtune sg13_lv_pmos w=10u l=0.26u ng=2 m=21 rfmode=1  $ coupled half, lower part of the window
-xvbn vtune gn vtune vtune sg13_lv_pmos w=10u l=0.26u ng=2 m=21 rfmode=1  $ coupled half
-xrgp gp vss vss rppd w=0.5u l=3.8u                                         $ 2 kohm, see below
-xrgn gn vss vss rppd w=0.5u l=3.8u                                         $ 2 kohm
-* The gate resistors stay small. Their noise at the gate is then 4kTR, some 17 dB under the core's
-* at 1 MHz, their corner with the gate capacitance lies near 80 MHz, far above the loop bandwidth,
-* and the gate settles within a few ns of an amplitude change. They cost about 2% of the tank
-* conductance.
+* varactor gate bias
+* The varactor turns on at a vtune of its gate voltage plus the pMOS threshold, which falls by
+* about 0.75 mV/K. Both halves therefore take their gates from nMOS followers at low current
+* density, whose gate-source drop falls with temperature and with the process corner as the
+* threshold does, so that each half's curve stays put in vtune. The follower inputs are a flat
+* ladder voltage, 5 uA of the reference on rppd, so they follow the supply but not temperature.
+xma va_hi ib vdd vdd sg13_lv_pmos w=1.4u l=0.3u                 $ 5 uA, a tenth of the diode
+xr1 va_hi va_lo vss rppd w=0.5u l=171u                          $ 90 kohm, sets the offset between the halves
+xr2 va_lo vss vss rppd w=0.5u l=61u                             $ 32 kohm, puts glo near 20 mV at tt
+xcva_hi va_hi vss cap_cmim w=57u l=57u                          $ 5 pF, filters the ladder and mirror noise
+xcva_lo va_lo vss cap_cmim w=57u l=57u                          $ 5 pF
+xsflo vdd va_lo glo vss sg13_lv_nmos w=32u l=1u ng=8            $ 0.06 uA a square, gate-source drop near -0.9 mV/K
+xrlo glo vss vss rppd w=0.5u l=28.5u                            $ 15 kohm load
+xsfhi vdd va_hi ghi vss sg13_lv_nmos w=80u l=1u ng=16           $ same density at 5 uA
+xrhi ghi vss vss rppd w=0.5u l=148u                             $ 78 kohm load
+xcglo glo vss cap_cmim w=81.6u l=81.6u                          $ 10 pF, so the followers' noise is filtered below 1 MHz
+xcghi ghi vss cap_cmim w=81.6u l=81.6u                          $ 10 pF
+* glo cannot go below ground. Below about 0 C at tt and 70 C at ss the low half's follower runs
+* out of current and that half is left untracked, which the drift rows of the vco_drift bench
+* include.
+
+* varactor halves, gates on the tank through cap_cmim, source and drain on vtune
+* The low half has its well on vtune. The high half has its well on vdd, whose body effect sharpens
+* its turn-on as vtune rises, and a coupling capacitor large enough to pass most of the swing.
+xcclp outp glp cap_cmim w=17.2u l=17.2u                                 $ 0.45 pF, near the low half's own capacitance
+xccln outn gln cap_cmim w=17.2u l=17.2u                                 $ 0.45 pF
+xvlp vtune glp vtune vtune sg13_lv_pmos w=10u l=0.26u ng=2 m=23 rfmode=1  $ low half, lower part of the window
+xvln vtune gln vtune vtune sg13_lv_pmos w=10u l=0.26u ng=2 m=23 rfmode=1  $ low half
+xrlp glp glo vss rppd w=0.5u l=3.8u                                     $ 2 kohm, see below
+xrln gln glo vss rppd w=0.5u l=3.8u                                     $ 2 kohm
+xcchp outp ghp cap_cmim w=40u l=40u                                     $ 2.4 pF
+xcchn outn ghn cap_cmim w=40u l=40u                                     $ 2.4 pF
+xvhp vtune ghp vtune vdd sg13_lv_pmos w=10u l=0.26u ng=2 m=12 rfmode=1    $ high half, upper part of the window
+xvhn vtune ghn vtune vdd sg13_lv_pmos w=10u l=0.26u ng=2 m=12 rfmode=1    $ high half
+xrhp ghp ghi vss rppd w=0.5u l=3.8u                                     $ 2 kohm
+xrhn ghn ghi vss rppd w=0.5u l=3.8u                                     $ 2 kohm
+* The gate resistors stay small. Their noise at the gate is then 4kTR, their corner with the gate
+* capacitance lies far above the loop bandwidth, and the gates settle within a few ns of an
+* amplitude change.
 
 * bit inverters
 xi0n b0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u       $ logic

@@ -1,57 +1,109 @@
 #!/usr/bin/env python3
-"""The closed loop at one corner: oscillator fit, settling run, and ten reference cycles on transistors.
-
-The settling run keeps bias, PFD, pump and filter as transistors and puts a behavioural oscillator and dividers,
-fitted here at the same corner, in place of the rest. The transistor run has every block as transistors and the MASH
-RTL in the loop through d_cosim, for ten reference cycles started in lock with a preset phase error. With --full the
-whole transistor loop runs from the mid-window preset instead, for as long as the settling run.
-"""
+"""The closed loop at one corner: oscillator fit, settling run, ten reference cycles on transistors, and the model."""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+from scipy.signal import savgol_filter
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lockmeasure  # noqa: E402
-from spicerun import ROOT, Corner, SimulationError, ngspice  # noqa: E402
+from spicerun import ROOT, WORKERS, Corner, SimulationError, ngspice, ngspice_many  # noqa: E402
 import mash  # noqa: E402
 import rawfile  # noqa: E402
 
 TREF = 8e-9
-FRAC = mash.FRAC_14_4
 NINT = 14
-RATIO = NINT + (FRAC + 0.5) / 65536
+FRAC = mash.FRAC_14_4
+RATIO = mash.mean_ratio(FRAC, NINT)
 TARGET = 2 * RATIO / TREF
+# Ratios the MASH 1-1 can reach around NINT with words 13..16
+RATIO_RANGE = (14.0, 15.0)
 ICP_CODE = 8
 BLEED = 0.10
 OFFSET = BLEED * TREF
+# Start error of the behavioural run (from mid-window) and of the whole transistor run (make loop-full)
 PHASE_ERROR = 1.0e-9
+# Reference step of the settling run and of the transistor cycles. At 1 ns the ten cycles corrected only 40 ps at
+# slow, some ten times the corrected error's own scatter, so the step is grown rather than the cycles. The error
+# stays on the divider-leads side, inside the PFD's range, with only dn pulses.
+STEP = 3.0e-9
 SETTLE_CYCLES = 800
 TRANSISTOR_CYCLES = 10
+# Cycles after the step over which the settling run is held against the model
+SETTLE_COMPARED = 64
 # Reference cycles of the whole transistor run (make loop-full), some three and a half hours at tt. The filter
 # zero's slow tail (R2 C2 = 1.65 us) still moved the mean PFD error by 23 ps a window at the end, where lock needs 20.
 FULL_CYCLES = 320
-# Reference cycles of the transistor run before its phase step, for the start-up of the VCO and MMD to pass
+# Reference cycles before the step, for the start-up of the transistor VCO and MMD to pass. The VCO's frequency
+# before the step is measured from START_CYCLE on.
 LEAD_CYCLES = 5
+START_CYCLE = 2
 VARACTOR_LOAD = "1p"
 CURVE_POINTS = 5
 CLOCK_TO_OUT_PS = 1000
 # d_cosim output delay: at 1 ps Icarus ran ahead of rejected time steps, from 100 ps on it did not
 COSIM_DELAY_PS = 100
+# Bridge and 300 ohm into the PFD's div input, from the behavioural divider's edge in the settling deck
+DIVIDER_BRIDGE_PS = 30
+# Delay from the logic's reference start to the reference edge at the PFD, through d_cosim and the 100 ps bridge
+TRANSISTOR_REFERENCE_PATH_PS = COSIM_DELAY_PS + 50
 STAMP = 64
-# Preset for the transistor run (scripts/mash.py): periods 14 14 15 13 16 13 15 15 13 16 13 15 15 13 16 from
-# reset, so the ten cycles after the lead-in enter 16 twice
+# Preset for the transistor run at 14.4 (scripts/mash.py): periods 14 14 15 13 16 13 15 15 13 16 13 15 15 13 16
+# from reset, so the ten cycles after the lead-in enter 16 twice
 ACC1_PRESET, ACC2_PRESET = 0, 39424
 # The bank plates and bias mirrors take some 40 ns to settle after start-up, so the transistor loop starts from
 # the quiet nodes of an open-loop warm-up run
 WARM_UP = 45e-9
 QUIET_RIPPLE = 0.02
+# The model is held against runs whose correction is at least this many times the corrected error's own scatter
+RESOLUTION = 10.0
+# Savitzky-Golay trend of a corrected error: odd window in cycles and polynomial order
+TREND_WINDOW = 9
+TREND_ORDER = 3
+
+
+def set_ratio(text):
+    """Sets the MMD's mean ratio (BQ_LOOP_RATIO) and with it FRAC, RATIO and the channel."""
+    global FRAC, RATIO, TARGET
+    try:
+        wanted = float(text)
+    except (TypeError, ValueError):
+        raise SimulationError(f"ratio {text!r} is not a number") from None
+    if not RATIO_RANGE[0] <= wanted < RATIO_RANGE[1]:
+        raise SimulationError(f"ratio {wanted} is outside {RATIO_RANGE[0]} to {RATIO_RANGE[1]}")
+    FRAC = min(round((wanted - NINT) * mash.MODULUS), mash.MODULUS - 1)
+    RATIO = mash.mean_ratio(FRAC, NINT)
+    TARGET = 2 * RATIO / TREF
+
+
+def mash_preset():
+    """Accumulator preset of the transistor run: the one above at 14.4, else the first that crosses into 16 most
+    often in the lead-in and judged cycles."""
+    if FRAC == mash.FRAC_14_4:
+        return ACC1_PRESET, ACC2_PRESET
+    for crossings in (2, 1, 0):
+        found = mash.find_presets(FRAC, NINT, LEAD_CYCLES + TRANSISTOR_CYCLES, crossings)
+        if found:
+            return found[0][:2]
+    raise SimulationError(f"no MASH preset for FRAC {FRAC}")
+
+
+@contextmanager
+def step(name):
+    started = time.monotonic()
+    yield
+    print(f"step_{name}_minutes = {(time.monotonic() - started) / 60:.2f}", flush=True)
 
 
 @dataclass
@@ -132,28 +184,38 @@ vb2 b2 0 {{{vdd} * floor(code / 4)}}
 """
 
 
-def fit_oscillator(corner, bands_only=False):
+def groups(count, workers):
+    """Indices 0..count-1 dealt over the worker processes."""
+    return [list(range(count))[first::workers] for first in range(max(1, min(workers, count)))]
+
+
+def scan_decks(vdd, prefix, parameter, values, length, band, vtune, workers):
+    """One deck for each worker process, each stepping the parameter through its share of the values."""
+    decks = {}
+    for number, indices in enumerate(groups(len(values), workers)):
+        control = "\n.control\nset filetype=binary\n"
+        for index in indices:
+            control += (f"alterparam {parameter} = {values[index]}\nreset\ntran 5p {length} 0 5p\n"
+                        f"write {prefix}{index}.raw v(vco_p) v(vco_n)\n")
+        decks[f"fit_{prefix}{number}"] = oscillator_deck(vdd, band, vtune) + control + ".endc"
+    return decks
+
+
+def fit_oscillator(corner, workers=WORKERS):
     """Band nearest the channel, then the VCO's frequency against vtune in that band, loaded by div2."""
     vdd = corner.vdd
-    control = "\n.control\nset filetype=binary\n"
-    for code in range(8):
-        control += f"alterparam code = {code}\nreset\ntran 5p 10n 0 5p\nwrite band{code}.raw v(vco_p) v(vco_n)\n"
-    ngspice(corner, "fit_bands", oscillator_deck(vdd, 0, vdd / 2) + control + ".endc")
+    ngspice_many(corner, scan_decks(vdd, "band", "code", list(range(8)), "10n", 0, vdd / 2, workers), workers)
     bands = [frequency_of(rawfile.read(corner.folder / f"band{code}.raw"), 4e-9) for code in range(8)]
     band = int(np.argmin([abs(frequency - TARGET) for frequency in bands]))
-    if bands_only:
-        return Fit(band, bands, np.array([]), np.array([]))
 
     # The scan stops before the bank plates settle, which takes some 40 ns. The curve runs that long, and its
     # mid-window point moves the whole scan, which may move the choice by a code.
     vtune = np.round(np.linspace(0.3, vdd - 0.3, CURVE_POINTS), 4)
     tried = {}
     while band not in tried:
-        control = "\n.control\nset filetype=binary\n"
-        for index, value in enumerate(vtune):
-            control += f"alterparam vt = {value}\nreset\ntran 5p 40n 0 5p\nwrite curve{index}.raw v(vco_p) v(vco_n)\n"
-        ngspice(corner, f"fit_curve{band}", oscillator_deck(vdd, band, vdd / 2) + control + ".endc")
-        tried[band] = np.array([frequency_of(rawfile.read(corner.folder / f"curve{index}.raw"), 30e-9)
+        ngspice_many(corner, scan_decks(vdd, f"curve{band}_", "vt", list(vtune), "40n", band, vdd / 2, workers),
+                     workers)
+        tried[band] = np.array([frequency_of(rawfile.read(corner.folder / f"curve{band}_{index}.raw"), 30e-9)
                                 for index in range(len(vtune))])
         settled_scan = np.array(bands) + tried[band][len(vtune) // 2] - bands[band]
         band = int(np.argmin(np.abs(settled_scan - TARGET)))
@@ -167,7 +229,9 @@ class Settled:
     verdict: lockmeasure.Verdict
     nodes: dict
     error_mean: float
-    start_error: float
+    errors: np.ndarray
+    corrected: np.ndarray = None
+    start_frequency: float = np.nan
 
 
 # The behavioural PFD and pump of the first rung: the pump's current at ICP_CODE and the PFD's reset pulse at tt,
@@ -201,33 +265,38 @@ cw_vtune vtune 0 20f
 """
 
 
-def settle(corner, fit, divider_high, behavioural=False):
-    """The settling run. divider_high is the MMD output's high time in I-clock periods, as the warm-up measured it.
-    With behavioural the PFD and pump are behavioural too, and only the passive filter is the drawn cell."""
+def settle(corner, fit, divider_high, start, lock_error, step_ps=0, behavioural=False):
+    """The settling run from the filter state start, with the reference lock_error after the divider's first edge
+    and stepped late by step_ps after LEAD_CYCLES. divider_high is the MMD output's high time in I-clock periods,
+    as the warm-up measured it. With behavioural the PFD and pump are behavioural too, and only the passive filter
+    is the drawn cell."""
     vdd = corner.vdd
     name = "settle_behavioural" if behavioural else "settle"
     control_volts, iclock_hz = fit.oscillator()
-    compile_verilog(corner, "bq_mash11_div_cosim", "pair.vvp",
+    compile_verilog(corner, "bq_mash11_div_cosim", f"{name}.vvp",
                     dict(FRAC=FRAC, NINT=NINT, DITHER=1, DELAY=0, CLK_TO_OUT=CLOCK_TO_OUT_PS, STAMP=STAMP,
-                         HIGH=divider_high),
+                         HIGH=divider_high, WORDS=1),
                     ["behav/bq_mash11_cosim.sv", "behav/bq_div_behav.sv", "rtl/bq_mash11.sv"])
-    iclock_period = 1 / np.interp(vdd / 2, control_volts, iclock_hz)
-    first_divider = NINT * iclock_period + COSIM_DELAY_PS * 1e-12
-    first_reference = first_divider + OFFSET + PHASE_ERROR
-    stop = first_reference + SETTLE_CYCLES * TREF
+    # d_osc rises half a period in, so the divider's first edge is the NINT-th edge after that, plus d_cosim and
+    # the bridge into the PFD's input
+    first_divider = ((NINT - 0.5) / np.interp(start["vtune"], control_volts, iclock_hz)
+                     + (COSIM_DELAY_PS + DIVIDER_BRIDGE_PS) * 1e-12)
+    first_reference = first_divider + lock_error
+    step_time = first_reference + (LEAD_CYCLES - 0.5) * TREF
+    stop = first_reference + step_ps * 1e-12 + (SETTLE_CYCLES + 0.5) * TREF
     pump = (BEHAVIOURAL_PUMP.format(reset_delay=f"{RESET_DELAY * 1e12:.0f}p", current=PUMP_CURRENT, vdd=vdd,
                                     bleed=BLEED * PUMP_CURRENT) if behavioural else TRANSISTOR_PUMP)
     # XSPICE devices cut trtol to 1. We keep that: 7 moved the PFD error by 17 ps in 60 cycles.
     deck = f"""
 .option method=trap xtrtol=1
 {BRIDGES.format(half=vdd / 2, vdd=vdd)}
-.model pair_sim d_cosim simulation="ivlng" sim_args=["./pair.vvp"] delay={COSIM_DELAY_PS}p
+.model logic_sim d_cosim simulation="ivlng" sim_args=["./{name}.vvp"] delay={COSIM_DELAY_PS}p
 .model oscillator d_osc(cntl_array=[{' '.join(f'{value:.4f}' for value in control_volts)}]
 + freq_array=[{' '.join(f'{value:.6e}' for value in iclock_hz)}]
 + duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vref ref_source 0 pulse(0 {vdd} {first_reference - 50e-12:.6e} 100p 100p {TREF / 2 - 100e-12:.6e} {TREF:.6e})
+{reference_sources(vdd, first_reference, step_ps)}
 rref ref_source ref 50
 vrst rstn 0 pwl(0 0 0.5n 0 0.55n {vdd})
 {static_code("icp", ICP_CODE, 4, vdd)}
@@ -240,12 +309,12 @@ vpt1 pt1 0 0
 cvaractor vtune 0 {VARACTOR_LOAD}
 aoscillator vtune ick_d oscillator
 arst [rstn] [rstn_d] adc_mid
-alogic [ick_d r4_d r3_d r2_d r1_d r0_d div_d rstn_d] [div_d r4_d r3_d r2_d r1_d r0_d] pair_sim
+alogic [ick_d r4_d r3_d r2_d r1_d r0_d div_d rstn_d] [div_d r4_d r3_d r2_d r1_d r0_d] logic_sim
 adiv [div_d] [div_q] dac_edge
 rdiv div_q div 300
 cw_div div 0 20f
 
-.ic v(vtune)={vdd / 2:.4f} v(xlpf.mid)={vdd / 2:.4f} v(cp_out)={vdd / 2:.4f}
+.ic v(vtune)={start["vtune"]:.5f} v(xlpf.mid)={start["xlpf.mid"]:.5f} v(cp_out)={start["cp_out"]:.5f}
 .control
 set filetype=binary
 save v(ref) v(div) v(vtune) v(cp_out) v(xlpf.mid)
@@ -262,14 +331,61 @@ write {name}.raw
 
     # The filter's state a quarter period before the last reference edge, where the pump is quiet
     quiet = reference[-1] - TREF / 4
-    nodes = {name: float(np.interp(quiet, data["time"], data[f"v({name})"])) for name in ("vtune", "cp_out", "xlpf.mid")}
-    if not behavioural:
-        np.savez(corner.folder / "lock.npz", time=data["time"][::20], vtune=data["v(vtune)"][::20],
-                 cycle_time=reference[:-1], error=errors, error_mean=running_mean(errors), offset=OFFSET,
-                 title=f"Settling run at {corner.name}: transistor bias, PFD, pump and filter; behavioural "
-                       f"oscillator and dividers fitted at {corner.name} (band {fit.band})")
+    nodes = {node: float(np.interp(quiet, data["time"], data[f"v({node})"])) for node in ("vtune", "cp_out", "xlpf.mid")}
     mean = verdict.error_means[1] if np.isfinite(verdict.error_means[1]) else np.nan
-    return Settled(verdict, nodes, mean, errors[0] - OFFSET)
+    if behavioural:
+        return Settled(verdict, nodes, mean, errors)
+
+    first = int(np.searchsorted(reference, step_time))
+    if first + SETTLE_COMPARED > len(reference):
+        raise SimulationError(f"{name}: {len(reference) - first} reference edges after the step")
+    words = divider_words(log, divider)
+    corrected = mash_corrected(reference[:first + SETTLE_COMPARED], divider, words, RATIO)[first:]
+
+    # The behavioural divider has no delay of its own to drift, so its edges and words give the I clock before the step
+    index = paired_dividers(reference[[START_CYCLE, first]], divider)
+    start_frequency = 2 * np.sum(words[index[0]:index[1]]) / (divider[index[1]] - divider[index[0]])
+    np.savez(corner.folder / "lock.npz", time=data["time"][::20], vtune=data["v(vtune)"][::20],
+             cycle_time=reference[:-1], error=errors, error_mean=running_mean(errors), offset=OFFSET,
+             title=f"Settling run at {corner.name}: transistor bias, PFD, pump and filter; behavioural oscillator "
+                   f"and dividers fitted at {corner.name} (band {fit.band}); reference {step_ps} ps late after "
+                   f"{LEAD_CYCLES} cycles")
+    return Settled(verdict, nodes, mean, errors, corrected, start_frequency)
+
+
+def reference_sources(vdd, first, step_ps):
+    """The settling run's reference: a pulse source with its first edge at first and, with a step, a second in
+    series that takes over after LEAD_CYCLES edges, step_ps later. The logic's own reference would come out of the
+    same d_cosim instance as the divider and its word, which lost an edge now and then where two of its outputs
+    changed within one time step."""
+    def pulse(start, count=None):
+        fields = [0, vdd, f"{start - 50e-12:.6e}", "100p", "100p", f"{TREF / 2 - 100e-12:.6e}", f"{TREF:.6e}"]
+        return "pulse(" + " ".join(map(str, fields + ([count] if count else []))) + ")"
+
+    if not step_ps:
+        return f"vref ref_source 0 {pulse(first)}"
+    return (f"vref_lead ref_lead 0 {pulse(first, LEAD_CYCLES)}\n"
+            f"vref_step ref_source ref_lead {pulse(first + LEAD_CYCLES * TREF + step_ps * 1e-12)}")
+
+
+def reference_step(log, name):
+    """Time at which the bench's reference took its step, as the logic printed it."""
+    found = re.search(r"(?m)^reference_step (\d+) ", log)
+    if not found:
+        raise SimulationError(f"{name}: the reference never started or never stepped")
+    return int(found[1]) * 1e-12
+
+
+def divider_words(log, divider):
+    """The word that each divider edge registered, as the behavioural divider printed it with its own edge time,
+    which comes before the edge at the PFD by the d_cosim delay and the bridge."""
+    printed = np.array([(int(when), int(word)) for when, word in re.findall(r"(?m)^div_word (\d+) (\d+)\s*$", log)])
+    if len(printed) < 2:
+        raise SimulationError(f"the behavioural divider printed {len(printed)} words")
+    place = np.searchsorted(printed[:, 0] * 1e-12, divider) - 1
+    if np.any(place < 0) or np.any(divider - printed[place, 0] * 1e-12 > TREF / 4):
+        raise SimulationError("a divider edge has no printed word just before it")
+    return printed[place, 1]
 
 
 def iclock_stamps(log):
@@ -283,13 +399,101 @@ def iclock_stamps(log):
     return np.array([float(when) for _, when in stamps]) * 1e-12
 
 
+def paired_dividers(reference, divider):
+    """Index of the divider edge that the PFD pairs with each reference edge, -1 where the record has none. The
+    first reference edge takes the nearest divider edge and each later one the next, as the PFD does, so that an
+    error beyond half a period (after a large step) keeps its pair. After a cycle slip the nearest is taken again."""
+    reference = np.asarray(reference, dtype=float)
+    divider = np.asarray(divider, dtype=float)
+    result, previous = [], None
+    for edge in reference:
+        index = -1 if previous is None else previous + 1
+        if index < 0 or index >= len(divider) or abs(edge - divider[index]) > 0.95 * TREF:
+            nearest = int(np.argmin(np.abs(divider - edge))) if len(divider) else -1
+            index = nearest if nearest >= 0 and abs(divider[nearest] - edge) < TREF / 2 else -1
+        result.append(index)
+        previous = index if index >= 0 else previous
+    return np.array(result, dtype=int)
+
+
 def cycle_errors(reference, divider):
-    """PFD error of every reference cycle, NaN where no divider edge is near."""
-    result = []
-    for edge in reference[:-1]:
-        near = divider[np.abs(divider - edge) < TREF / 2]
-        result.append(edge - near[np.argmin(np.abs(near - edge))] if len(near) else np.nan)
-    return np.array(result)
+    """PFD error of every reference cycle, NaN where no divider edge is paired."""
+    index = paired_dividers(reference[:-1], divider)
+    divider = np.asarray(divider, dtype=float)
+    return np.where(index >= 0, np.asarray(reference[:-1]) - divider[np.maximum(index, 0)], np.nan)
+
+
+def mash_corrected(reference, divider, words, ratio):
+    """MASH-corrected phase error of each reference edge, from the first edge of a run: the edge less the divider
+    edge that a divider of the mean ratio would give. words[j] is the count from divider edge j to j + 1, and the counts place every divider edge
+    on the I clock, so that the ideal edge at ratio times k periods is interpolated between the actual edges with
+    their own local period. The first divider edge anchors the count."""
+    reference = np.asarray(reference, dtype=float)
+    divider = np.asarray(divider, dtype=float)
+    words = np.asarray(words)
+    if len(divider) < 2 or len(words) < len(divider) - 1:
+        raise SimulationError(f"{len(divider)} divider edges with {len(words)} words")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(divider))) or np.any(np.diff(divider) <= 0):
+        raise SimulationError("the edges hold NaN or do not increase")
+    if np.any(words[:len(divider) - 1] < 8):
+        raise SimulationError("a word below 8")
+    count = np.concatenate([[0], np.cumsum(words[:len(divider) - 1])]).astype(float)
+    corrected = []
+    for edge, paired in zip(reference, paired_dividers(reference, divider)):
+        if paired < 0:
+            raise SimulationError(f"no divider edge is paired with the reference edge at {edge * 1e9:.2f} ns")
+        ideal_count = paired * ratio
+        # Linear between the divider edges around it, and past the ends with the end period
+        segment = int(np.clip(np.searchsorted(count, ideal_count) - 1, 0, len(count) - 2))
+        period = (divider[segment + 1] - divider[segment]) / (count[segment + 1] - count[segment])
+        corrected.append(edge - (divider[segment] + (ideal_count - count[segment]) * period))
+    return np.array(corrected)
+
+
+def trend(values):
+    """Smooth trend of a corrected error (a local cubic over TREND_WINDOW cycles) and the rms scatter about it,
+    scaled up for the points that each local fit spends."""
+    values = np.asarray(values, dtype=float)
+    window = min(TREND_WINDOW, len(values) - (1 - len(values) % 2))
+    if window <= TREND_ORDER + 1 or not np.all(np.isfinite(values)):
+        raise SimulationError(f"a corrected error of {len(values)} cycles can't be smoothed")
+    smooth = savgol_filter(values, window, TREND_ORDER, mode="interp")
+    scatter = np.sqrt(np.mean((values - smooth) ** 2) * window / (window - TREND_ORDER - 1))
+    return smooth, scatter
+
+
+@dataclass
+class Comparison:
+    deviation_pct: float
+    correction: float
+    residual: float
+
+    @property
+    def resolution(self):
+        return abs(self.correction) / self.residual if self.residual > 0 else np.inf
+
+
+def compare(transistor, model):
+    """The model's MASH-corrected error against the transistor loop's over the same cycles after the step. Each is
+    taken from its own trend's value at the first cycle, so that the response to the step is compared. The largest
+    deviation is given in percent of the correction that the transistor loop's trend makes over the cycles."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.shape != model.shape or transistor.ndim != 1:
+        raise SimulationError(f"the model gave {model.shape} cycles against {transistor.shape}")
+    transistor_trend, residual = trend(transistor)
+    model_trend, _ = trend(model)
+    correction = transistor_trend[0] - transistor_trend[-1]
+    # Under a femtosecond is no correction at all
+    if not abs(correction) > 1e-15:
+        raise SimulationError("the transistor loop made no correction")
+    deviation = np.max(np.abs((model - model_trend[0]) - (transistor - transistor_trend[0])))
+    return Comparison(100 * deviation / abs(correction), correction, residual)
+
+
+def worst(comparisons):
+    """Name and comparison with the largest deviation."""
+    return max(comparisons.items(), key=lambda item: item[1].deviation_pct)
 
 
 def running_mean(values, width=lockmeasure.WINDOW):
@@ -359,8 +563,8 @@ write {name}.raw
 """
 
 
-def compile_logic(corner, acc1, acc2, lead_ps, step_after=0, step_ps=0):
-    compile_verilog(corner, "bq_mash11_ref_cosim", "logic.vvp",
+def compile_logic(corner, name, acc1, acc2, lead_ps, step_after=0, step_ps=0):
+    compile_verilog(corner, "bq_mash11_ref_cosim", name,
                     dict(FRAC=FRAC, NINT=NINT, DITHER=1, ACC1=acc1, ACC2=acc2, CLK_TO_OUT=CLOCK_TO_OUT_PS,
                          LEAD=lead_ps, PERIOD=round(TREF * 1e12), STEP_AFTER=step_after, STEP=step_ps),
                     ["behav/bq_mash11_cosim.sv", "behav/bq_reference.sv", "rtl/bq_mash11.sv"])
@@ -373,11 +577,11 @@ def warm_up(corner, band, vtune):
     Nodes inside kit devices are left out, since an .ic across a device's own series resistance makes an operating
     point that can't be met, and so is the MMD, whose held nodes did the same even where they sat mid-supply."""
     vdd = corner.vdd
-    compile_logic(corner, 0, 0, 10 ** 9)
+    compile_logic(corner, "warm.vvp", 0, 0, 10 ** 9)
     # No .ic on the divider's ring here: with the MMD attached, such an operating point failed at slow in the mmd
     # bench. The ring starts from the tank's kick.
     initial = {"xpll.vco_p": vdd / 2 + 0.1, "xpll.vco_n": vdd / 2 - 0.1}
-    ngspice(corner, "warm", pll_deck(corner, band, "logic.vvp", initial, WARM_UP, "warm", "allv", open_loop_vtune=vtune,
+    ngspice(corner, "warm", pll_deck(corner, band, "warm.vvp", initial, WARM_UP, "warm", "allv", open_loop_vtune=vtune,
                                      start=WARM_UP - 10e-9), every_point=False)
     data = rawfile.read(corner.folder / "warm.raw")
     frequency = frequency_of({"time": data["time"], "v(vco_p)": data["v(xpll.vco_p)"], "v(vco_n)": data["v(xpll.vco_n)"]},
@@ -403,22 +607,19 @@ def warm_up(corner, band, vtune):
     return frequency, quiet, divider_high
 
 
-def transistor_loop(corner, band, filter_nodes, quiet, lock_error, acc1, acc2, name, lead_cycles, cycles):
+def transistor_loop(corner, band, filter_nodes, quiet, lock_error, acc1, acc2, name, lead_cycles, cycles, step_ps):
     """The whole transistor loop from the quiet nodes and the given filter state. The reference starts lock_error
-    after the divider's first edge, and after lead_cycles it steps by PHASE_ERROR."""
+    after the divider's first edge, and after lead_cycles it steps late by step_ps."""
     vdd = corner.vdd
-    lead_ps = round(lock_error * 1e12) - COSIM_DELAY_PS - 50
-    compile_logic(corner, acc1, acc2, lead_ps, lead_cycles, round(PHASE_ERROR * 1e12))
+    lead_ps = round(lock_error * 1e12) - TRANSISTOR_REFERENCE_PATH_PS
+    compile_logic(corner, f"{name}.vvp", acc1, acc2, lead_ps, lead_cycles, step_ps)
     initial = dict(quiet)
     initial.update({"vtune": filter_nodes["vtune"], "xpll.cp_out": filter_nodes["cp_out"],
                     "xpll.xlpf.mid": filter_nodes["xlpf.mid"], "xpll.vco_p": vdd / 2 + 0.1, "xpll.vco_n": vdd / 2 - 0.1})
-    stop = 12e-9 + lock_error + PHASE_ERROR + (lead_cycles + cycles) * TREF
-    saved = "v(ref) v(div) v(xpll.ip) v(xpll.in) v(vtune) v(n0) v(n1) v(n2) v(n3) v(n4) i(vdd)"
-    log = ngspice(corner, name, pll_deck(corner, band, "logic.vvp", initial, stop, name, saved))
-    step = re.search(r"(?m)^reference_step (\d+) ", log)
-    if not step:
-        raise SimulationError(f"{name}: the reference never started or never stepped")
-    return rawfile.read(corner.folder / f"{name}.raw"), int(step[1]) * 1e-12
+    stop = 12e-9 + lock_error + step_ps * 1e-12 + (lead_cycles + cycles) * TREF
+    saved = "v(ref) v(div) v(xpll.ip) v(xpll.in) v(vtune) v(xpll.cp_out) v(n0) v(n1) v(n2) v(n3) v(n4) i(vdd)"
+    log = ngspice(corner, name, pll_deck(corner, band, f"{name}.vvp", initial, stop, name, saved))
+    return rawfile.read(corner.folder / f"{name}.raw"), reference_step(log, name)
 
 
 def judge_cycles(data, vdd, lock_error, step_time, cycles):
@@ -431,6 +632,11 @@ def judge_cycles(data, vdd, lock_error, step_time, cycles):
     judged = reference[reference > step_time][:cycles + 1]
     if len(judged) < cycles + 1 or len(divider) < cycles + 1:
         raise SimulationError(f"{len(judged)} reference edges after the step and {len(divider)} divider edges")
+    # d_cosim can drop an output edge (doc/notes/loop-cosim-lost-reference-edge.md), so every period is checked
+    first = int(np.searchsorted(reference, step_time))
+    periods = np.delete(np.diff(reference[:first + cycles + 1]), first - 1) if first else np.diff(judged)
+    if np.any(np.abs(periods - TREF) > 0.01 * TREF):
+        raise SimulationError("the reference edges are not one period apart")
 
     # The word on n4..n0 just before edge k sets the period from k to k+1
     words = np.zeros(len(divider), dtype=int)
@@ -441,23 +647,19 @@ def judge_cycles(data, vdd, lock_error, step_time, cycles):
     count_errors = int(np.sum(counts != words[:-1]))
 
     # The modulator's own phase is taken out of each cycle's error before the trend is judged
-    running = iclock[iclock > reference[0]]
-    period_i = (running[-1] - running[0]) / (len(running) - 1)
-    corrected = []
-    for edge, error in zip(judged[:-1], cycle_errors(judged, divider)):
-        if np.isfinite(error):
-            index = int(np.argmin(np.abs(divider - (edge - error))))
-            corrected.append(error + np.sum(words[:index] - RATIO) * period_i)
-    corrected = np.array(corrected) - lock_error
-    if len(corrected) < 3:
-        raise SimulationError("fewer than three reference cycles could be paired with divider edges")
+    corrected = mash_corrected(reference[:first + cycles], divider, words, RATIO)[first:] - lock_error
     slope = np.polyfit(np.arange(len(corrected)), corrected, 1)[0]
-    sign_ok = int(np.sign(slope) == -np.sign(PHASE_ERROR) and abs(corrected[-1]) < abs(corrected[0]))
+    sign_ok = int(np.sign(slope) == -np.sign(corrected[0]) and abs(corrected[-1]) < abs(corrected[0]))
 
     window = (time_axis >= judged[0]) & (time_axis <= judged[-1])
     supply = -np.trapezoid(data["i(vdd)"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
-    return dict(count_errors=count_errors, counts=counts, words=words[:-1], corrected=corrected, sign_ok=sign_ok,
-                power_mw=supply * vdd * 1e3, reference=reference, divider=divider, iclock=iclock)
+    pump = data.get("v(xpll.cp_out)")
+    # The VCO before the step, from the I clock itself, since the MMD's delay still drifts after its start-up
+    running = iclock[(iclock > reference[START_CYCLE]) & (iclock < reference[first])]
+    start_frequency = 2 * (len(running) - 1) / (running[-1] - running[0])
+    return dict(start_frequency=start_frequency, count_errors=count_errors, counts=counts, words=words[:-1], corrected=corrected, sign_ok=sign_ok,
+                power_mw=supply * vdd * 1e3, reference=reference, divider=divider, iclock=iclock,
+                pump_range=(float(np.min(pump[window])), float(np.max(pump[window]))) if pump is not None else None)
 
 
 # Reports
@@ -488,6 +690,15 @@ def report_cycles(cycles):
     print(f"power_mw = {cycles['power_mw']:.3f}")
 
 
+def report_resolution(prefix, corrected):
+    """Correction over the compared cycles and the corrected error's own scatter, from its trend."""
+    smooth, residual = trend(corrected)
+    correction = smooth[0] - smooth[-1]
+    print(f"{prefix}_correction_ps = {correction * 1e12:.1f}")
+    print(f"{prefix}_residual_ps = {residual * 1e12:.2f}")
+    print(f"{prefix}_resolution = {abs(correction) / residual:.1f}")
+
+
 def channel_vtune(fit):
     """vtune where the fitted curve meets the channel frequency."""
     roots = CubicSpline(fit.vtune, fit.frequency - TARGET).roots(extrapolate=False)
@@ -496,41 +707,220 @@ def channel_vtune(fit):
     return float(roots[0])
 
 
+# Model
+
+class Unmeasured(Exception):
+    """A figure that can't be given although every simulation ran, such as a comparison with a model that is not
+    there. signoff drops every figure of a bench that exits non-zero, so the bench says why and exits 0, and the
+    row reads as not measured."""
+
+
+def fit_model(corner):
+    """The loop model's parameters at the corner. scripts/model_fit.py runs in a folder of its own with one worker
+    process, beside the bench's own runs, which keeps the bench at WORKERS processes."""
+    script = ROOT / "scripts" / "model_fit.py"
+    if not script.exists() or not (ROOT / "scripts" / "loop_model.py").exists():
+        raise Unmeasured("the loop model is not there (scripts/model_fit.py, scripts/loop_model.py)")
+    import model_params
+
+    folder = corner.folder / "model_fit"
+    folder.mkdir(exist_ok=True)
+    started = time.monotonic()
+    done = subprocess.run([sys.executable, str(script), "--json", str(folder / "params.json")], cwd=ROOT,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder), BQ_WORKERS="1"), capture_output=True, text=True)
+    (folder / "model_fit.log").write_text(done.stdout + done.stderr)
+    print(f"run_model_fit_seconds = {time.monotonic() - started:.1f}", flush=True)
+    if done.returncode:
+        raise SimulationError(f"model fit failed: {(done.stderr.strip().splitlines() or ['no message'])[-1]}")
+    return model_params.read_json(folder / "params.json")
+
+
+def model_start(params, band, start, frequency):
+    """The filter state start moved along the model's own curve, so that its VCO starts at the frequency that the
+    transistor run's VCO had before the step."""
+    import model_params
+
+    vtune = model_params.vtune_for(params, band, frequency)
+    if vtune is None:
+        raise SimulationError(f"the model's band {band} does not reach {frequency / 1e9:.4f} GHz inside its window")
+    return {node: value + vtune - start["vtune"] for node, value in start.items()}
+
+
+def model_step(params, folder, band, start, acc1, acc2, lead, cycles, **options):
+    """The loop model's MASH-corrected error over the cycles after the reference step, from the given start.
+    options go to loop_model.phase_step (pump_scale)."""
+    import loop_model
+
+    folder.mkdir(exist_ok=True)
+    result = loop_model.phase_step(params, folder, start, acc1, acc2, mash.LFSR_SEED, round(lead * 1e12),
+                                   round(STEP * 1e12), LEAD_CYCLES, cycles, band=band, frac=FRAC, nint=NINT, **options)
+    reference = np.asarray(result["reference_all"], dtype=float)[:LEAD_CYCLES + cycles]
+    if len(reference) < LEAD_CYCLES + cycles:
+        raise SimulationError(f"the model gave {len(reference)} reference edges, {LEAD_CYCLES + cycles} needed")
+    return mash_corrected(reference, result["divider_all"], result["words_all"], RATIO)[LEAD_CYCLES:]
+
+
+def model_runs(corner, params, band, runs):
+    """The model from each run's start, with its MASH preset, over its compared cycles. runs holds, for each run,
+    its filter state, the VCO frequency before its step, its MASH preset, lead and cycles."""
+    result = {}
+    for run, (start, frequency, acc1, acc2, lead, cycles) in runs.items():
+        moved = model_start(params, band, start, frequency)
+        print(f"{PREFIXES[run]}_model_start_vtune_v = {moved['vtune']:.5f}")
+        result[run] = model_step(params, corner.folder / f"model_{PREFIXES[run]}", band, moved, acc1, acc2, lead,
+                                 cycles)
+    return result
+
+
+# Runs
+
 def two_runs(corner):
-    print(f"# oscillator fit at {corner.name}: transistor VCO, coil, div2 and bias")
-    fit = fit_oscillator(corner)
-    report_fit(fit)
-    target_vtune = channel_vtune(fit)
-    print(f"vtune_fit = {target_vtune:.4f}")
+    started = time.monotonic()
+    print(f"ratio = {RATIO:.5f}")
+    print(f"frac = {FRAC}")
+    print(f"channel_ghz = {TARGET / 1e9:.5f}")
+    with ThreadPoolExecutor(max_workers=WORKERS + 1) as pool:
+        # The model's block fit takes one worker process from the start, the fit the others
+        params = pool.submit(fit_model, corner)
+        print(f"# oscillator fit at {corner.name}: transistor VCO, coil, div2 and bias; the model's fit beside it")
+        with step("fit"):
+            fit = fit_oscillator(corner, max(1, WORKERS - 1))
+        report_fit(fit)
+        target_vtune = channel_vtune(fit)
+        print(f"vtune_fit = {target_vtune:.4f}")
 
-    # The transistor loop held open at the fit's vtune for the channel: the frequency there, the settled nodes, and
-    # the MMD's output pulse, which the behavioural divider copies
-    print(f"# warm-up at {corner.name}: whole bq_pll on transistors, loop open, vtune held")
-    frequency, quiet, divider_high = warm_up(corner, fit.band, target_vtune)
-    shift = (TARGET - frequency) / fit.spline()(target_vtune, 1)
-    print(f"vtune_shift_mv = {shift * 1e3:.2f}")
+        # The transistor loop held open at the fit's vtune for the channel: the frequency there, the settled nodes,
+        # and the MMD's output pulse, which the behavioural divider copies
+        print(f"# warm-up at {corner.name}: whole bq_pll on transistors, loop open, vtune held")
+        with step("warm_up"):
+            frequency, quiet, divider_high = warm_up(corner, fit.band, target_vtune)
+        shift = (TARGET - frequency) / fit.spline()(target_vtune, 1)
+        print(f"vtune_shift_mv = {shift * 1e3:.2f}")
 
-    # The first rung: the loop on behavioural blocks, with only the passive filter drawn
-    print(f"# behavioural run at {corner.name}: behavioural PFD, pump, oscillator and dividers, the drawn filter")
-    report_lock(settle(corner, fit, divider_high, behavioural=True).verdict, prefix="behavioural_")
+        # The first rung: the loop on behavioural blocks, with only the passive filter drawn, from mid-window
+        print(f"# behavioural run at {corner.name}: behavioural PFD, pump, oscillator and dividers, the drawn filter")
+        middle = {node: corner.vdd / 2 for node in ("vtune", "cp_out", "xlpf.mid")}
+        with step("behavioural"):
+            behavioural = settle(corner, fit, divider_high, middle, OFFSET + PHASE_ERROR, behavioural=True)
+        report_lock(behavioural.verdict, prefix="behavioural_")
+        print(f"behavioural_start_error_ps = {(behavioural.errors[0] - OFFSET) * 1e12:.1f}")
+        lock_error = behavioural.error_mean if np.isfinite(behavioural.error_mean) else OFFSET
 
-    print(f"# settling run at {corner.name}: transistor bias, PFD, pump and filter, behavioural oscillator and dividers")
-    settled = settle(corner, fit, divider_high)
-    report_lock(settled.verdict)
-    print(f"start_error_ps = {settled.start_error * 1e12:.1f}")
-    print(f"vtune_lock = {settled.nodes['vtune']:.4f}")
-    lock_error = settled.error_mean if np.isfinite(settled.error_mean) else OFFSET
+        # Both runs start from the behavioural run's settled state. The settling run's oscillator is the fitted one,
+        # so its state is taken as it is. For the transistor run it is moved by the fit's slope, so that the
+        # transistor VCO starts on the channel.
+        settle_start = behavioural.nodes
+        move = target_vtune + shift - settle_start["vtune"]
+        transistor_start = {node: value + move for node, value in settle_start.items()}
+        for node, value in settle_start.items():
+            print(f"settle_start_{node.replace('.', '_')}_v = {value:.5f}")
+        print(f"transistor_start_vtune_v = {transistor_start['vtune']:.5f}")
+        acc1, acc2 = mash_preset()
+        step_ps = round(STEP * 1e12)
+        print(f"# settling run, ten transistor cycles and model at {corner.name}, side by side: from the behavioural "
+              f"run's settled state, the reference {step_ps} ps late after {LEAD_CYCLES} cycles")
+        with step("runs"):
+            futures = {
+                "settling run": pool.submit(settle, corner, fit, divider_high, settle_start, lock_error, step_ps),
+                "ten transistor cycles": pool.submit(transistor_loop, corner, fit.band, transistor_start, quiet,
+                                                     lock_error, acc1, acc2, "cycles", LEAD_CYCLES, TRANSISTOR_CYCLES,
+                                                     step_ps),
+            }
+            outcome = {name: outcome_of(future) for name, future in futures.items()}
+        params = outcome_of(params)
 
-    # The settled filter state, moved so that the transistor VCO starts on the channel
-    move = target_vtune + shift - settled.nodes["vtune"]
-    nodes = {name: value + move for name, value in settled.nodes.items()}
-    print(f"# transistor run at {corner.name}: whole bq_pll on transistors with the MASH RTL, {LEAD_CYCLES} cycles, a "
-          f"{PHASE_ERROR * 1e12:.0f} ps reference step and {TRANSISTOR_CYCLES} judged cycles")
-    data, step_time = transistor_loop(corner, fit.band, nodes, quiet, lock_error, ACC1_PRESET, ACC2_PRESET, "cycles",
-                                      LEAD_CYCLES, TRANSISTOR_CYCLES)
-    cycles = judge_cycles(data, corner.vdd, lock_error, step_time, TRANSISTOR_CYCLES)
-    report_cycles(cycles)
-    print(f"sign_ok = {cycles['sign_ok']}")
+    failures, compared, runs = [], {}, {}
+    print(f"# settling run at {corner.name}: transistor bias, PFD, pump and filter, behavioural oscillator and "
+          f"dividers fitted at {corner.name}; loop.locked (lock_typical, lock_every_corner) comes from this run")
+    settled = outcome["settling run"]
+    if isinstance(settled, Exception):
+        failures.append(f"settling run: {settled}")
+    else:
+        report_lock(settled.verdict)
+        print(f"settle_start_vco_ghz = {settled.start_frequency / 1e9:.5f}")
+        print(f"vtune_lock = {settled.nodes['vtune']:.4f}")
+        print("settle_corrected_error_ps: " + " ".join(f"{value * 1e12:.1f}" for value in settled.corrected))
+        report_resolution("settle", settled.corrected)
+        compared["settling run"] = settled.corrected
+        runs["settling run"] = (settle_start, settled.start_frequency, 0, 0, lock_error, SETTLE_COMPARED)
+
+    print(f"# ten transistor cycles at {corner.name}: whole bq_pll on transistors with the MASH RTL (preset {acc1}, "
+          f"{acc2}); count_errors, sign_ok and power_mw come from this run")
+    try:
+        if isinstance(outcome["ten transistor cycles"], Exception):
+            raise outcome["ten transistor cycles"]
+        data, step_time = outcome["ten transistor cycles"]
+        cycles = judge_cycles(data, corner.vdd, lock_error, step_time, TRANSISTOR_CYCLES)
+    except (SimulationError, lockmeasure.RecordError, rawfile.RawFileError) as error:
+        failures.append(f"ten transistor cycles: {error}")
+    else:
+        report_cycles(cycles)
+        print(f"sign_ok = {cycles['sign_ok']}")
+        print(f"cycles_start_vco_ghz = {cycles['start_frequency'] / 1e9:.5f}")
+        print(f"cycles_cp_out_min_v = {cycles['pump_range'][0]:.4f}")
+        print(f"cycles_cp_out_max_v = {cycles['pump_range'][1]:.4f}")
+        report_resolution("cycles", cycles["corrected"])
+        compared["ten transistor cycles"] = cycles["corrected"] + lock_error
+        runs["ten transistor cycles"] = (transistor_start, cycles["start_frequency"], acc1, acc2, lock_error,
+                                         TRANSISTOR_CYCLES)
+
+    # The model runs take a second or so each, after the runs that give their starting frequency
+    print(f"# model at {corner.name} against the settling run and the ten transistor cycles, from the same filter "
+          f"state moved to each run's VCO frequency before the step, the same MASH presets and seed; model_err_pct is "
+          f"the larger of the two")
+    if not isinstance(params, Exception) and len(runs) == len(PREFIXES):
+        with step("model"):
+            try:
+                outcome["model"] = model_runs(corner, params, fit.band, runs)
+            except Exception as error:  # noqa: BLE001, reported as the model's
+                outcome["model"] = error
+    failures += model_report(outcome, params, compared)
+    print(f"bench_minutes = {(time.monotonic() - started) / 60:.2f}")
+    if failures:
+        raise SimulationError("; ".join(failures))
+
+
+def outcome_of(future):
+    try:
+        return future.result()
+    except Exception as error:  # noqa: BLE001, reported with the run it came from
+        return error
+
+
+PREFIXES = {"settling run": "settle", "ten transistor cycles": "cycles"}
+
+
+def model_report(outcome, params, compared):
+    """Prints each comparison and the larger as model_err_pct. Returns what kept a comparison from being made."""
+    if isinstance(params, Unmeasured):
+        print(f"model_err_pct not measured: {params}")
+        return []
+    if isinstance(params, Exception):
+        return [f"model fit: {params}"]
+    if "model" not in outcome:
+        return ["the model has no run to start from"]
+    if isinstance(outcome["model"], Exception):
+        return [f"model: {outcome['model']}"]
+    comparisons = {}
+    for run, transistor in compared.items():
+        model = outcome["model"][run]
+        prefix = PREFIXES[run]
+        print(f"{prefix}_model_corrected_error_ps: " + " ".join(f"{value * 1e12:.1f}" for value in model))
+        comparison = compare(transistor, model)
+        print(f"{prefix}_model_err_pct = {comparison.deviation_pct:.2f}")
+        comparisons[run] = comparison
+    if len(comparisons) < len(PREFIXES):
+        return ["a run to compare with is missing"]
+    coarse = [f"{run} ({comparison.resolution:.1f})" for run, comparison in comparisons.items()
+              if comparison.resolution < RESOLUTION]
+    if coarse:
+        print(f"model_err_pct not measured: the correction is less than {RESOLUTION:.0f} times the corrected "
+              f"error's scatter in the {', '.join(coarse)}")
+        return []
+    run, largest = worst(comparisons)
+    print(f"model_err_run: {run}")
+    print(f"model_err_pct = {largest.deviation_pct:.2f}")
+    return []
 
 
 def full_run(corner):
@@ -549,7 +939,8 @@ def full_run(corner):
     print(f"# whole transistor run at {corner.name}: bq_pll on transistors with the MASH RTL, the reference "
           f"{PHASE_ERROR * 1e12:.0f} ps late from the first cycle, {FULL_CYCLES} cycles")
     nodes = {"vtune": start, "cp_out": start, "xlpf.mid": start}
-    data, step_time = transistor_loop(corner, fit.band, nodes, quiet, OFFSET, 0, 0, "full", 0, FULL_CYCLES)
+    data, step_time = transistor_loop(corner, fit.band, nodes, quiet, OFFSET, 0, 0, "full", 0, FULL_CYCLES,
+                                      round(PHASE_ERROR * 1e12))
     cycles = judge_cycles(data, corner.vdd, OFFSET, step_time, FULL_CYCLES)
     verdict = lockmeasure.judge(cycles["reference"], cycles["divider"], cycles["iclock"], TREF, RATIO, OFFSET)
     report_lock(verdict)
@@ -560,12 +951,44 @@ def full_run(corner):
              title=f"Whole transistor loop at {corner.name} (band {fit.band})")
 
 
+# Columns of the ratio table (make loop-ratios)
+RATIO_COLUMNS = [("channel_ghz", "Channel (GHz)"), ("band", "Band"), ("vtune_lock", "vtune at lock (V)"),
+                 ("locked", "locked"), ("error_mean_ps", "Mean PFD error (ps)"), ("drift_ps", "Drift (ps)"),
+                 ("offset_error_ps", "From offset (ps)"), ("period_ppm", "Period (ppm)"),
+                 ("count_errors", "Count errors"), ("sign_ok", "sign_ok"), ("cycles_correction_ps", "Correction (ps)"),
+                 ("model_err_pct", "model_err_pct"), ("bench_minutes", "Minutes")]
+
+
+def ratio_table(logs):
+    """Markdown table of the loop bench's figures at each ratio, from the command.log of each run."""
+    rows = []
+    for path in logs:
+        text = Path(path).read_text()
+        figures = dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", text))
+        if "ratio" not in figures:
+            raise SimulationError(f"{path}: no ratio, so not a loop bench log")
+        verdict = re.search(r"(?m)^lock_verdict: (.*)$", text)
+        failure = re.search(r"(?m)^loop bench failed: (.*)$", text)
+        rows.append((float(figures["ratio"]), [figures.get(key, "none") for key, _ in RATIO_COLUMNS],
+                     failure[1] if failure else verdict[1] if verdict else "no verdict"))
+    lines = ["| Ratio | " + " | ".join(heading for _, heading in RATIO_COLUMNS) + " | Verdict |",
+             "|---" * (len(RATIO_COLUMNS) + 2) + "|"]
+    for ratio, values, verdict in sorted(rows):
+        lines.append(f"| {ratio:.2f} | " + " | ".join(values) + f" | {verdict} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--full", action="store_true", help="whole transistor loop from the preset vtune")
+    parser.add_argument("--ratio-table", nargs="+", metavar="LOG", help="table of loop bench logs at several ratios")
     arguments = parser.parse_args()
-    corner = Corner.from_environment()
+    if arguments.ratio_table:
+        print(ratio_table(arguments.ratio_table))
+        return 0
     try:
+        set_ratio(os.environ.get("BQ_LOOP_RATIO", "14.4"))
+        corner = Corner.from_environment()
         (full_run if arguments.full else two_runs)(corner)
     except (SimulationError, lockmeasure.RecordError, rawfile.RawFileError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,7 +6,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
+import mash  # noqa: E402
 
 VDD = 1.2
 T_I = loop.TREF / loop.RATIO
@@ -91,6 +94,15 @@ def test_missing_reference_edges_fail():
         judge(data, step_time)
 
 
+def test_a_reference_edge_lost_before_the_step_fails():
+    data, step_time = record(lambda k: -8e-12 * k)
+    rises = loop.edges(data["time"], data["v(ref)"], VDD / 2)
+    lost = (data["time"] > rises[2] - 1e-9) & (data["time"] < rises[2] + 5e-9)
+    data["v(ref)"] = np.where(lost, 0.0, data["v(ref)"])
+    with pytest.raises(loop.SimulationError):
+        judge(data, step_time)
+
+
 def test_channel_vtune_and_a_band_that_misses():
     fit = loop.Fit(3, [0] * 8, np.array([0.3, 0.45, 0.6, 0.75, 0.9]), 3.70e9 - 220e6 * np.array([0.0, 0.15, 0.3, 0.45, 0.6]))
     assert loop.channel_vtune(fit) == pytest.approx(0.3 + (3.70e9 - loop.TARGET) / 220e6, abs=1e-4)
@@ -120,3 +132,233 @@ def test_frequency_of_a_known_tank():
     assert loop.frequency_of(data, 5e-9) == pytest.approx(3.6e9, rel=1e-6)
     with pytest.raises(loop.SimulationError):
         loop.frequency_of(data, 19.9e-9)
+
+
+# Ratio setting and MASH preset
+
+def test_ratio_setting_sets_the_channel():
+    try:
+        loop.set_ratio("14.08")
+        assert loop.FRAC == 5243
+        assert loop.TARGET == pytest.approx(3.52e9, rel=1e-5)
+        loop.set_ratio("14.72")
+        assert loop.FRAC == 47186
+        assert loop.TARGET == pytest.approx(3.68e9, rel=1e-5)
+    finally:
+        loop.set_ratio("14.4")
+    assert loop.FRAC == 26214
+    assert loop.mash_preset() == (loop.ACC1_PRESET, loop.ACC2_PRESET)
+
+
+@pytest.mark.parametrize("text", ["14,4", "abc", "", None, "15.2", "13.9", "nan"])
+def test_a_garbled_or_unreachable_ratio_fails(text):
+    with pytest.raises(loop.SimulationError):
+        loop.set_ratio(text)
+    assert loop.FRAC == 26214
+
+
+def test_preset_at_another_ratio_crosses_into_16():
+    try:
+        loop.set_ratio("14.72")
+        acc1, acc2 = loop.mash_preset()
+    finally:
+        loop.set_ratio("14.4")
+    periods = mash.mmd_periods(mash.mash_sequence(47186, 14, loop.LEAD_CYCLES + loop.TRANSISTOR_CYCLES, True, acc1, acc2))
+    assert mash.crossings_into_16(periods) >= 2
+
+
+# MASH-corrected error
+
+def mash_edges(offset, cycles=40, chirp=0.0):
+    """Divider edges from the MASH words on an I clock whose period changes by chirp a period, and reference
+    edges at offset from the ideal divider of the mean ratio on that same clock."""
+    words = mash.mmd_periods(mash.mash_sequence(loop.FRAC, 14, cycles + 1, True, loop.ACC1_PRESET, loop.ACC2_PRESET))
+    count = np.arange(int(np.sum(words)) + 40)
+    iclock = 10e-9 + np.cumsum(T_I * (1 + chirp * count))
+    divider = iclock[np.concatenate([[0], np.cumsum(words)])]
+    ideal = np.interp(np.arange(cycles) * loop.RATIO, count, iclock)
+    return ideal + offset, divider, words
+
+
+def test_corrected_error_is_the_offset_on_a_changing_clock():
+    reference, divider, words = mash_edges(800e-12, chirp=2e-6)
+    corrected = loop.mash_corrected(reference, divider, words, loop.RATIO)
+    assert np.allclose(corrected, 800e-12, atol=0.05e-12)
+    # The raw errors swing with the MASH by hundreds of picoseconds
+    assert np.ptp(reference - divider[:len(reference)]) > 300e-12
+
+
+def test_corrected_error_with_a_wrong_ratio_drifts():
+    reference, divider, words = mash_edges(800e-12)
+    corrected = loop.mash_corrected(reference, divider, words, loop.RATIO + 0.01)
+    assert corrected[-1] - corrected[0] == pytest.approx(-0.01 * 39 * T_I, rel=0.02)
+
+
+def test_corrected_error_needs_its_edges_and_words():
+    reference, divider, words = mash_edges(800e-12)
+    with pytest.raises(loop.SimulationError):
+        loop.mash_corrected(reference, divider, words[:10], loop.RATIO)
+    with pytest.raises(loop.SimulationError):
+        loop.mash_corrected(reference + loop.TREF * 0.6, divider[:5], words, loop.RATIO)
+    with pytest.raises(loop.SimulationError):
+        loop.mash_corrected(np.r_[reference[:3], np.nan], divider, words, loop.RATIO)
+
+
+def test_divider_words_from_the_log():
+    log = "div_word 1000 14\nxx\ndiv_word 9000 15\ndiv_word 17000 13\n"
+    divider = np.array([1.13e-9, 9.13e-9, 17.13e-9])
+    assert list(loop.divider_words(log, divider)) == [14, 15, 13]
+    with pytest.raises(loop.SimulationError):
+        loop.divider_words(log, divider - 0.5e-9)
+    with pytest.raises(loop.SimulationError):
+        loop.divider_words("no words", divider)
+
+
+# Trend, scatter and the model comparison
+
+def loop_response(step, cycles, gain=1.0, proportional=0.004, integral=0.0015):
+    """Phase error of a type-2 loop after a step, one value a reference cycle."""
+    error, frequency, values = step, 0.0, []
+    for _ in range(cycles):
+        values.append(error)
+        frequency += gain * integral * error
+        error -= frequency + gain * proportional * error
+    return np.array(values)
+
+
+def scatter(cycles, sigma, seed=7):
+    return np.random.default_rng(seed).normal(0, sigma, cycles)
+
+
+@pytest.mark.parametrize("cycles", [10, 64])
+def test_trend_scatter_of_a_known_noise(cycles):
+    smooth_only = loop_response(3e-9, cycles)
+    _, flat = loop.trend(smooth_only)
+    assert flat < 0.05e-12
+    _, residual = loop.trend(smooth_only + scatter(cycles, 3e-12))
+    assert residual == pytest.approx(3e-12, rel=0.35 if cycles == 10 else 0.2)
+
+
+def test_trend_of_a_short_or_garbled_record_fails():
+    with pytest.raises(loop.SimulationError):
+        loop.trend(np.zeros(4))
+    with pytest.raises(loop.SimulationError):
+        loop.trend(np.r_[np.zeros(9), np.nan])
+
+
+@pytest.mark.parametrize("cycles", [10, 64])
+def test_a_matching_model_meets_the_row(cycles):
+    transistor = loop_response(3e-9, cycles) + scatter(cycles, 3e-12)
+    result = loop.compare(transistor, loop_response(3e-9, cycles))
+    assert result.deviation_pct < 20
+    assert result.resolution > loop.RESOLUTION
+
+
+# Over ten cycles half the pump corrects about half as much. Over 64 the loop at half gain has caught up a little.
+@pytest.mark.parametrize("cycles, low, high", [(10, 38, 62), (64, 25, 40)])
+def test_a_model_with_half_the_pump_misses_the_row(cycles, low, high):
+    transistor = loop_response(3e-9, cycles) + scatter(cycles, 3e-12)
+    result = loop.compare(transistor, loop_response(3e-9, cycles, gain=0.5))
+    assert low < result.deviation_pct < high
+
+
+def test_a_model_with_no_loop_misses_the_row():
+    transistor = loop_response(3e-9, 10) + scatter(10, 3e-12)
+    result = loop.compare(transistor, np.full(10, 3e-9))
+    assert result.deviation_pct == pytest.approx(100, abs=8)
+    assert loop.compare(transistor, 2 * 3e-9 - loop_response(3e-9, 10)).deviation_pct > 150
+
+
+def test_a_static_offset_of_the_model_is_not_a_deviation():
+    transistor = loop_response(3e-9, 10)
+    assert loop.compare(transistor, transistor + 60e-12).deviation_pct < 0.5
+
+
+def test_comparison_of_unequal_records_fails():
+    with pytest.raises(loop.SimulationError):
+        loop.compare(loop_response(3e-9, 10), loop_response(3e-9, 9))
+    with pytest.raises(loop.SimulationError):
+        loop.compare(np.full(10, 3e-9), np.full(10, 3e-9))
+
+
+def test_the_larger_comparison_is_picked_in_both_orders():
+    small, large = loop.Comparison(5.0, 1e-10, 1e-12), loop.Comparison(15.0, 1e-10, 1e-12)
+    assert loop.worst({"settling run": small, "ten transistor cycles": large})[0] == "ten transistor cycles"
+    assert loop.worst({"settling run": large, "ten transistor cycles": small})[0] == "settling run"
+
+
+def test_report_gives_the_larger_of_both_runs(capsys):
+    cycles = loop_response(3e-9, 10) + scatter(10, 2e-12)
+    settle = loop_response(3e-9, 64) + scatter(64, 2e-12)
+    model = {"ten transistor cycles": loop_response(3e-9, 10), "settling run": loop_response(3e-9, 64, gain=0.9)}
+    assert loop.model_report({"model": model}, {}, {"settling run": settle, "ten transistor cycles": cycles}) == []
+    printed = capsys.readouterr().out
+    figures = dict(re.findall(r"(?m)^(\w+) = ([-\d.]+)$", printed))
+    assert float(figures["model_err_pct"]) == max(float(figures["settle_model_err_pct"]),
+                                                  float(figures["cycles_model_err_pct"]))
+    assert float(figures["model_err_pct"]) == float(figures["settle_model_err_pct"])
+
+
+def test_report_gives_no_figure_for_a_correction_lost_in_its_scatter(capsys):
+    cycles = loop_response(0.1e-9, 10) + scatter(10, 3e-12)
+    settle = loop_response(3e-9, 64)
+    model = {"ten transistor cycles": loop_response(0.1e-9, 10), "settling run": loop_response(3e-9, 64)}
+    assert loop.model_report({"model": model}, {}, {"settling run": settle, "ten transistor cycles": cycles}) == []
+    printed = capsys.readouterr().out
+    assert not re.search(r"(?m)^model_err_pct =", printed)
+    assert "model_err_pct not measured" in printed
+
+
+def test_report_without_a_model_gives_no_figure(capsys):
+    missing = loop.Unmeasured("the loop model is not there")
+    assert loop.model_report({}, missing, {}) == []
+    assert not re.search(r"(?m)^model_err_pct =", capsys.readouterr().out)
+    assert loop.model_report({"model": RuntimeError("crashed")}, {}, {}) != []
+
+
+# The same rows with the loop model's own runner, on the round-number parameter set of tests/model_synthetic.py
+
+@pytest.fixture(scope="module")
+def model_runs(tmp_path_factory):
+    from model_synthetic import synthetic
+
+    start = {"vtune": 0.6, "cp_out": 0.6, "xlpf.mid": 0.6}
+    runs = {}
+    for scale in (1.0, 0.5, 1e-3):
+        folder = tmp_path_factory.mktemp(f"pump{scale:g}")
+        runs[scale] = loop.model_step(synthetic(), folder, 3, start, loop.ACC1_PRESET, loop.ACC2_PRESET, 800e-12,
+                                      loop.SETTLE_COMPARED, pump_scale=scale)
+    return runs
+
+
+def test_model_runner_corrects_a_step(model_runs):
+    corrected = model_runs[1.0]
+    assert corrected[0] == pytest.approx(800e-12 + loop.STEP, abs=30e-12)
+    assert 150e-12 < corrected[0] - corrected[9] < 600e-12
+
+
+@pytest.mark.parametrize("cycles", [loop.TRANSISTOR_CYCLES, loop.SETTLE_COMPARED])
+def test_model_runner_against_itself_meets_the_row(model_runs, cycles):
+    transistor = model_runs[1.0][:cycles] + scatter(cycles, 3e-12)
+    assert loop.compare(transistor, model_runs[1.0][:cycles]).deviation_pct < 20
+
+
+@pytest.mark.parametrize("cycles", [loop.TRANSISTOR_CYCLES, loop.SETTLE_COMPARED])
+@pytest.mark.parametrize("scale", [0.5, 1e-3])
+def test_model_runner_with_half_the_pump_or_no_loop_misses_the_row(model_runs, cycles, scale):
+    transistor = model_runs[1.0][:cycles] + scatter(cycles, 3e-12)
+    assert loop.compare(transistor, model_runs[scale][:cycles]).deviation_pct > 25
+
+
+def test_ratio_table_sorts_the_runs_and_fails_on_a_foreign_log(tmp_path):
+    low = tmp_path / "low.log"
+    high = tmp_path / "high.log"
+    low.write_text("ratio = 14.08000\nchannel_ghz = 3.52000\nlock_verdict: locked\nlocked = 1\ncount_errors = 0\n")
+    high.write_text("ratio = 14.72001\nlocked = 0\nloop bench failed: the reference never stepped\n")
+    rows = loop.ratio_table([str(high), str(low)]).split("\n")[2:]
+    assert rows[0].startswith("| 14.08 | 3.52000 |") and rows[0].endswith("| locked |")
+    assert rows[1].startswith("| 14.72 |") and "none" in rows[1] and rows[1].endswith("the reference never stepped |")
+    foreign = tmp_path / "other.log"
+    foreign.write_text("core_ma = 2.1\n")
+    with pytest.raises(loop.SimulationError):
+        loop.ratio_table([str(low), str(foreign)])

@@ -22,3 +22,19 @@ Kvco slopes over 0.1 V at code 3, with bq_div2 as the load (private runs, same d
 
 The spread between corners follows the swing, which the bias current sets (0.77 V at slow, 0.92 V at fast), because
 the width of each half's curve scales with it. The split does not reach 10% at slow and fast.
+
+## Over mid +-0.25 V
+
+The loop may sit 0.25 V from mid-window after drift, so the vco bench now takes the local Kvco over 0.1 V centred on
+mid +-0.05, +-0.15 and +-0.25 V at the code that holds 3.6 GHz and reports the largest deviation from Kvco over mid
++-0.1 V. The first cell gave 20.5% at tt and 18.9% at slow. With the temperature-tracking gate bias of
+vco-temperature-drift.md it gives 21.5% at tt, 29.6% at slow and 35.3% at fast, against 10% (schematic, `signoff sim
+signoff/pll.toml vco --corner C`). At every corner the gain at mid - 0.25 V is some 20% low, and at slow and fast the
+high half's well on vdd also steepens the top of the window.
+
+The bottom of the window is the hard end. A coupled half turns on about 0.45 V above its gate voltage, so a flat
+gain down to 0.3 V needs a half with its gate near or below ground, while tracking needs that gate to fall by some
+70 mV from 27 to -40 C. In private runs with ideal gate sources a wide half (2.4 pF of coupling) at 0 V and a second at
+0.575 V, added as separate curves, came within about 5% at tt, and the same pair with the low gate at 70 mV only within
+16%. The row stays open: it needs a varactor bias that can go below ground, a varactor with a lower threshold, or a
+finer split in three or more halves.

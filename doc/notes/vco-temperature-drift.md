@@ -1,23 +1,34 @@
-# VCO drift over temperature eats the vtune window
+# VCO drift over temperature ate the vtune window
 
 The band search picks the bank code at the temperature of calibration, and the loop then follows any drift with vtune
-alone. `signoff sim signoff/pll.toml vco_drift --corner tt` (schematic, tt models at 1.2 V, code 3) holds vtune and
-moves the junction from -40 to 125 C.
+alone. In the first cell the varactor gates sat at fixed levels (the tank common mode for one half, ground for the
+other), so the turn-on of both halves followed the pMOS threshold, which falls by about 0.75 mV/K. At code 3 and
+mid-window the tank moved -29.6 MHz from -40 to 125 C at tt, which took 142 mV of vtune at the hot Kvco (vco_drift
+bench at tt on that cell; the older bench at vtune 0.45, 0.6 and 0.75 V gave a worst of -33.8 MHz and 157 mV).
 
-| vtune | -40 C | 125 C | Drift |
-|---|---|---|---|
-| 0.45 V | 3.6674 GHz | 3.6336 GHz | -33.8 MHz |
-| 0.60 V | 3.6318 GHz | 3.6021 GHz | -29.6 MHz |
-| 0.75 V | 3.6005 GHz | 3.5689 GHz | -31.6 MHz |
+A code step is about 55 MHz, or 0.25 V, so the search can leave the lock point up to 0.13 V from mid-window. At 1.2 V
+the window is 0.3 V each side, and 0.13 + 0.157 V leaves only 13 mV. At 1.14 V the window is 0.27 V each side, and
+the hot loop then runs 17 mV past its edge. The drift must therefore take at most 100 mV of vtune at a held code.
 
-At the hot Kvco of -216 MHz/V the worst drift takes 157 mV of vtune. A code step is about 55 MHz, or 0.25 V, so the
-search can leave the lock point up to 0.13 V from mid-window. Calibrated cold on the low side, the hot loop then
-needs 0.29 V of vtune below mid, past the 0.3 V edge at 1.2 V and further past it at 1.14 V, where the window is only
-0.27 V each side.
+## Fix
 
-The drift has not been split by source yet. The varactor's turn-on follows the pMOS threshold, which falls about
-1 mV/K, and that alone would account for most of it at this Kvco.
+Both varactor halves now reach the tank through cap_cmim and take their gate bias from nMOS source followers at
+about 0.06 uA a square, whose gate-source drop falls with temperature nearly as fast as the pMOS threshold. The
+follower inputs come from 5 uA of the VCO reference on an rppd ladder, which does not move with temperature. A private
+run with ideal gate sources had shown that a gate bias rising by 1 mV/K takes out the whole drift at every vtune, so
+the drift is the varactor's and not the core's. The followers also track the process corner, since an ss nMOS drop
+rises about as much as the ss pMOS threshold. Each follower node has 10 pF to keep its noise below 1 MHz.
 
-The fix is not built. The candidates are a gate bias for the varactor that tracks the pMOS threshold, so that its
-curve stays put in vtune, or a band search that centres vtune with the drift budgeted and a window check that moves
-the code when vtune nears an edge. The case stays in `signoff/pending` as vco_temperature_drift_case.
+The low half's gate (glo) sits near 20 mV at tt and cannot go below ground. At tt below about 0 C, and at ss
+below about 70 C, its follower runs out of current and that half is not tracked, which is most of the remaining
+drift. A higher glo would track over the whole range but moves the low half's curve up in vtune and costs gain at the
+bottom of the window (vco-kvco-linearity.md).
+
+Drift at the code that holds 3.6 GHz and mid-window, schematic, `signoff sim signoff/pll.toml vco_drift --corner C`:
+
+| Corner | Cell | Code | -40 C (GHz) | 125 C (GHz) | Drift (MHz) | Hot Kvco (MHz/V) | vtune (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | first | 3 | 3.6317 | 3.6021 | -29.6 | -213 | 142 |
+| tt | tracking bias | TT_CODE | TT_COLD | TT_HOT | TT_DRIFT | TT_K | TT_MV |
+| slow | tracking bias | 4 | 3.6217 | 3.6116 | -10.2 | -212 | 48 |
+| fast | tracking bias | FAST_CODE | FAST_COLD | FAST_HOT | FAST_DRIFT | FAST_K | FAST_MV |
