@@ -112,13 +112,15 @@ module bq_ctrl (
 
     // MMD edges counted on the MMD clock, read on the reference clock
     logic [COUNT_WIDTH-1:0] edges;
+    logic                   crossing;
 
     bq_edge_counter #(.WIDTH(COUNT_WIDTH)) edge_counter (
         .div_clk  (clk_div),
         .div_rst_n(div_rst_n),
         .ref_clk  (clk_ref),
         .ref_rst_n(ref_rst_n),
-        .edges    (edges)
+        .edges    (edges),
+        .crossing (crossing)
     );
 
     // Calibration steps
@@ -188,6 +190,7 @@ module bq_ctrl (
         .rst_n        (ref_rst_n),
         .start        (start),
         .ratio_changed(ratio_changed),
+        .crossing     (crossing),
         .band_done    (band_done),
         .band_fail    (band_fail),
         .gain_done    (gain_done),

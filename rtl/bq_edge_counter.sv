@@ -2,7 +2,8 @@
 
 // Counts MMD edges in a Gray-coded register on the divider clock and brings the count to the reference
 // clock, where it is decoded to binary. Only one bit moves an edge, so a sample taken mid-change is off
-// by at most one count.
+// by at most one count. A reference cycle that sees no edge or two flags a crossing: a divider edge then
+// lies within about a cycle's drift of the reference edge.
 module bq_edge_counter #(
     parameter int WIDTH = 13
 ) (
@@ -10,7 +11,8 @@ module bq_edge_counter #(
     input  logic             div_rst_n,
     input  logic             ref_clk,
     input  logic             ref_rst_n,
-    output logic [WIDTH-1:0] edges
+    output logic [WIDTH-1:0] edges,
+    output logic             crossing
 );
 
     // Divider side
@@ -49,5 +51,12 @@ module bq_edge_counter #(
             edges <= '0;
         else
             edges <= decoded;
+
+    // Edges in the last reference cycle other than one
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n)
+            crossing <= 1'b0;
+        else
+            crossing <= decoded - edges != WIDTH'(1);
 
 endmodule

@@ -2,11 +2,14 @@
 
 // Calibration sequencer. After a start it turns the bias on, lets it settle with vtune held at mid-window,
 // runs the band search and the loop-gain trim, closes the loop, waits for lock, trims the duty and asserts
-// ready. A failed step or a loss of lock starts the sequence again; after two failed retries it stops with
-// a sticky cal_fail. A change of the ratio in use runs the whole sequence again, so the bank code and the
-// pump code always belong to the channel (the bank is never switched while ready is high).
+// ready. The loop is closed just after a divider edge has crossed a reference edge, so that it starts with
+// a phase error of about a nanosecond rather than anything up to a reference period. A failed step or a
+// loss of lock starts the sequence again; after two failed retries it stops with a sticky cal_fail. A change
+// of the ratio in use runs the whole sequence again, so the bank code and the pump code always belong to
+// the channel (the bank is never switched while ready is high).
 module bq_seq #(
     parameter int SETTLE  = 1250,  // 10 us for the bias and the preset vtune
+    parameter int ALIGN   = 1024,  // 8 us, in which a VCO over 0.1% off the channel gives a crossing
     parameter int CLOSE   = 2048,  // 16 us for the loop to pull in before the lock windows
     parameter int RETRIES = 2
 ) (
@@ -14,6 +17,7 @@ module bq_seq #(
     input  logic rst_n,
     input  logic start,
     input  logic ratio_changed,
+    input  logic crossing,
 
     input  logic band_done,
     input  logic band_fail,
@@ -35,9 +39,10 @@ module bq_seq #(
     output logic cal_fail
 );
 
-    localparam int TIMER_WIDTH = $clog2((SETTLE > CLOSE ? SETTLE : CLOSE) + 1);
+    localparam int LONGEST     = SETTLE > CLOSE ? (SETTLE > ALIGN ? SETTLE : ALIGN) : (CLOSE > ALIGN ? CLOSE : ALIGN);
+    localparam int TIMER_WIDTH = $clog2(LONGEST + 1);
 
-    typedef enum logic [3:0] {IDLE, SETTLING, BAND, GAIN, CLOSING, LOCK_WAIT, DUTY, READY, FAILED} state_t;
+    typedef enum logic [3:0] {IDLE, SETTLING, BAND, GAIN, ALIGNING, CLOSING, LOCK_WAIT, DUTY, READY, FAILED} state_t;
 
     state_t                 state;
     logic [TIMER_WIDTH-1:0] timer;
@@ -101,9 +106,16 @@ module bq_seq #(
 
                     GAIN:
                         if (gain_done) begin
+                            state <= ALIGNING;
+                            timer <= TIMER_WIDTH'(ALIGN);
+                        end
+
+                    ALIGNING:
+                        if (crossing || timer == 0) begin
                             state <= CLOSING;
                             timer <= TIMER_WIDTH'(CLOSE);
-                        end
+                        end else
+                            timer <= timer - 1'b1;
 
                     CLOSING:
                         if (timer == 0)
@@ -143,7 +155,8 @@ module bq_seq #(
             ready       <= 1'b0;
         end else begin
             bias_en     <= state != IDLE;
-            preset      <= state == IDLE || state == SETTLING || state == BAND || state == GAIN || state == FAILED;
+            preset      <= state == IDLE || state == SETTLING || state == BAND || state == GAIN
+                       || state == ALIGNING || state == FAILED;
             lock_enable <= state == LOCK_WAIT || state == DUTY || state == READY;
             ready       <= state == READY;
         end

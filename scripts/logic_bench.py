@@ -18,24 +18,25 @@ class BenchError(RuntimeError):
     pass
 
 
-# Cases: name, plusargs. Seeds set the reference's start phase and the wait before calibration starts.
+# Cases: name, model corner, the testbench's case and its other plusargs. Seeds set the reference's start
+# phase and the wait before calibration starts.
 def cases():
-    tt = "tt"
     listed = [
-        ("cold_tt_hop", [tt]),
-        ("cold_slow", ["slow"]),
-        ("cold_fast", ["fast"]),
-        ("channel_3520_field", [tt]),
-        ("channel_3680_skew", [tt]),
-        ("drift", [tt]),
-        ("outside", [tt]),
-        ("slip_recovery", [tt]),
-        ("registers", [tt]),
-        ("kvco_150_seed11", [tt, "+seed=11"]),
-        ("kvco_150_seed12", [tt, "+seed=12"]),
-        ("kvco_250_seed13", [tt, "+seed=13"]),
+        ("cold_start_tt_one_pair_then_hop", "tt", "cold_start_tt_one_pair_then_hop", []),
+        ("cold_start_tt_one_pair_then_channel_sweep", "tt", "cold_start_tt_one_pair_then_channel_sweep", []),
+        ("cold_start_slow_one_pair_then_channel_sweep", "slow", "cold_start_slow_one_pair_then_channel_sweep", []),
+        ("cold_start_fast_one_pair_then_channel_sweep", "fast", "cold_start_fast_one_pair_then_channel_sweep", []),
+        ("two_pair_3520_field_read_retrim", "tt", "two_pair_3520_field_read_retrim", []),
+        ("clock_skew_sweep_3680", "tt", "clock_skew_sweep_3680", []),
+        ("drift_ramp_minus40_to_125c", "tt", "drift_ramp_minus40_to_125c", []),
+        ("outside_coverage_cal_fail", "tt", "outside_coverage_cal_fail", []),
+        ("slip_500ppm_then_recovery", "tt", "slip_500ppm_then_recovery", []),
+        ("registers_and_clamp", "tt", "registers_and_clamp", []),
+        ("kvco_150_seed11", "tt", "kvco_150", ["+seed=11"]),
+        ("kvco_150_seed12", "tt", "kvco_150", ["+seed=12"]),
+        ("kvco_250_seed13", "tt", "kvco_250", ["+seed=13"]),
     ]
-    return [(name, corner, [f"+case={name.split('_seed')[0]}", *rest]) for name, (corner, *rest) in listed]
+    return [(name, corner, case, [f"+case={case}", *rest]) for name, corner, case, rest in listed]
 
 
 # Output of one run
@@ -43,8 +44,9 @@ CHECK = re.compile(r"^check (\S+) (pass|FAIL)(?: (.*))?$")
 RESULT = re.compile(r"^result (\S+) failures (\d+) cycles (\d+)$")
 
 
-def parse_case(text, name):
-    """(failures, cycles, failed check lines) of a logic_tb run; a run that did not finish fails."""
+def parse_case(text, name, case):
+    """(failures, cycles, failed check lines) of a logic_tb run of the testbench's case; a run that did not
+    finish fails."""
     lines = [line.strip() for line in text.splitlines()]
     if "done" not in lines:
         raise BenchError(f"{name}: the simulation did not finish")
@@ -52,7 +54,7 @@ def parse_case(text, name):
     if len(results) != 1 or results[0] is None:
         raise BenchError(f"{name}: expected one result line, got {len(results)}")
     result = results[0]
-    if result.group(1) != name.split("_seed")[0]:
+    if result.group(1) != case:
         raise BenchError(f"{name}: result line names {result.group(1)}")
     checks = [CHECK.match(line) for line in lines if line.startswith("check ")]
     if not checks or any(check is None for check in checks):
@@ -123,11 +125,12 @@ def main():
     cycles = 0
     errors = []
     with ThreadPoolExecutor(max_workers=max(1, WORKERS)) as pool:
-        futures = [(name, pool.submit(run, folder, bench, name, args, corner)) for name, corner, args in cases()]
-        for name, future in futures:
+        futures = [(name, case, pool.submit(run, folder, bench, name, args, corner))
+                   for name, corner, case, args in cases()]
+        for name, case, future in futures:
             try:
                 text, seconds = future.result()
-                failed, simulated, lines = parse_case(text, name)
+                failed, simulated, lines = parse_case(text, name, case)
             except BenchError as error:
                 errors.append(str(error))
                 print(f"case {name}: no result ({error})", flush=True)
@@ -152,7 +155,9 @@ def main():
         print(f"reset_unknowns = {unknowns}")
     print(f"cycles = {cycles}")
     print(f"wall_seconds = {wall:.1f}")
+    # A benchmark of the model and logic together, judged by no row
     if cycles:
+        print(f"cycles_per_second = {cycles / wall:.0f}")
         print(f"us_per_cycle = {wall * 1e6 / cycles:.2f}")
     if errors:
         for error in errors:

@@ -45,14 +45,16 @@ done
 
 
 def test_parse_case_counts_failed_checks():
-    assert logic_bench.parse_case(PASSING, "cold_tt") == (0, 31055, [])
-    failed, cycles, lines = logic_bench.parse_case(FAILING, "cold_tt")
+    assert logic_bench.parse_case(PASSING, "cold_tt", "cold_tt") == (0, 31055, [])
+    failed, cycles, lines = logic_bench.parse_case(FAILING, "cold_tt", "cold_tt")
     assert (failed, cycles) == (2, 59737)
     assert lines[0].startswith("check cold_tt_mean_ratio FAIL")
 
 
-def test_parse_case_takes_the_seed_off_the_name():
-    assert logic_bench.parse_case(PASSING, "cold_tt_seed11")[0] == 0
+def test_parse_case_checks_the_testbench_case_not_the_name():
+    assert logic_bench.parse_case(PASSING, "cold_tt_seed11", "cold_tt")[0] == 0
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_case(PASSING, "cold_tt", "cold_fast")
 
 
 @pytest.mark.parametrize("text", [
@@ -69,7 +71,7 @@ def test_parse_case_takes_the_seed_off_the_name():
 ])
 def test_parse_case_refuses_missing_or_garbled_output(text):
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.parse_case(text, "cold_tt")
+        logic_bench.parse_case(text, "cold_tt", "cold_tt")
 
 
 def test_parse_reset():
@@ -82,8 +84,11 @@ def test_parse_reset():
 
 def test_every_case_has_a_branch_in_the_testbench():
     text = (BENCH / "logic_tb.sv").read_text()
-    for name, _, args in logic_bench.cases():
-        assert f'name == "{args[0].removeprefix("+case=")}"' in text, name
+    names = [name for name, _, _, _ in logic_bench.cases()]
+    assert len(set(names)) == len(names)
+    for name, corner, case, args in logic_bench.cases():
+        assert args[0] == f"+case={case}" and corner in ("tt", "slow", "fast")
+        assert f'name == "{case}"' in text, name
 
 
 # bq_lock on known window counts
@@ -136,6 +141,47 @@ def test_loss_of_lock_on_a_window_or_the_total_off_by_two(tmp_path, deviations, 
 def test_lock_wait_times_out_after_sixteen_windows(tmp_path):
     rows = lock_windows(tmp_path, [2] * 18)
     assert first(rows, 0) is None and first(rows, 2) == 15 and sum(row[2] for row in rows) == 1
+
+
+# bq_edge_counter's crossing flag
+
+@pytest.mark.parametrize("div_ps", [8040.0, 7960.0])
+def test_crossing_flag_once_a_slip(tmp_path, div_ps):
+    # At 0.5% off the divider edge passes the reference edge every 200 cycles, and each pass flags one
+    # reference cycle (two with a sample on the edge itself).
+    text = simulate(tmp_path, "crossing_tb", [BENCH / "crossing_tb.sv", RTL / "bq_edge_counter.sv", RTL / "bq_sync.sv"],
+                    [f"+div_ps={div_ps}"])
+    assert "done" in text
+    cycles = [int(value) for value in re.findall(r"^crossing (\d+)$", text, re.M)]
+    passes = [cycle for k, cycle in enumerate(cycles) if k == 0 or cycle - cycles[k - 1] > 2]
+    assert abs(len(passes) - 10) <= 1
+    assert all(abs(later - earlier - 200) <= 2 for earlier, later in zip(passes, passes[1:]))
+
+
+def test_crossing_flag_quiet_on_the_reference_frequency(tmp_path):
+    text = simulate(tmp_path, "crossing_tb", [BENCH / "crossing_tb.sv", RTL / "bq_edge_counter.sv", RTL / "bq_sync.sv"],
+                    ["+div_ps=8000.0"])
+    assert "done" in text and not re.search(r"^crossing", text, re.M)
+
+
+# bq_seq closes the loop at a crossing
+
+def release(tmp_path, after):
+    text = simulate(tmp_path, "seq_tb", [BENCH / "seq_tb.sv", RTL / "bq_seq.sv"], [f"+crossing={after}"])
+    found = re.search(r"^released (-?\d+)$", text, re.M)
+    assert found and "done" in text, text
+    return int(found.group(1))
+
+
+@pytest.mark.parametrize("after", [1, 40, 250])
+def test_preset_held_until_a_crossing(tmp_path, after):
+    assert after < release(tmp_path, after) <= after + 4
+
+
+@pytest.mark.parametrize("after", [0, 400])
+def test_preset_released_at_the_alignment_limit_without_a_crossing(tmp_path, after):
+    # The bench's sequencer waits 300 cycles at most
+    assert 300 <= release(tmp_path, after) <= 304
 
 
 # bq_gain on known counts

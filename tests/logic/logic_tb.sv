@@ -152,11 +152,11 @@ module logic_tb;
     endtask
 
     // Channel words for a VCO frequency in MHz: f = 2 x ratio x 125 MHz
-    function automatic logic [15:0] fraction_of(int mhz);
+    function automatic logic [15:0] fraction_of(real mhz);
         return 16'($rtoi((mhz / 250.0 - 14.0) * 65536.0 + 0.5));
     endfunction
 
-    task automatic reset_and_start(input int mhz, input bit pair2, input bit dither = 1);
+    task automatic reset_and_start(input real mhz, input bit pair2, input bit dither = 1);
         rst_n = 1'b0;
         repeat (5) @(posedge clk_ref);
         rst_n = 1'b1;
@@ -171,7 +171,7 @@ module logic_tb;
     // Calibration to ready
     localparam int CALIBRATION_LIMIT = 60000;
 
-    task automatic calibrate(input int mhz, input bit pair2);
+    task automatic calibrate(input real mhz, input bit pair2);
         int taken;
         reset_and_start(mhz, pair2);
         wait_until_ready(CALIBRATION_LIMIT, taken);
@@ -299,15 +299,85 @@ module logic_tb;
             ratio_errors++;
 
     // Cases
-    task automatic cold(input int mhz, input bit pair2);
+    task automatic cold(input real mhz, input bit pair2, input bit judge_gain, input string what);
         calibrate(mhz, pair2);
         repeat (1024) @(posedge clk_ref);
-        check_lock_point(name);
+        check_lock_point(what);
         // The gain over corners is the model bench's row, so it is printed here and judged at tt.
-        check_gain(name, name != "cold_slow" && name != "cold_fast");
-        check_duty(name, pair2);
+        check_gain(what, judge_gain);
+        check_duty(what, pair2);
         if (!pair2)
             check("second_pair_untouched", trim_i2 == 16 && trim_q2 == 16, $sformatf("%0d %0d", trim_i2, trim_q2));
+    endtask
+
+    // vtune at which a bank code reaches a frequency, on the fitted curve at the fit's temperature
+    function automatic real lock_vtune(int code, real mhz);
+        real low, high, v;
+        low = 0.0;
+        high = pll.vdd;
+        repeat (40) begin
+            v = (low + high) / 2.0;
+            if (pll.vco.curve(code, v) > mhz * 1e6)
+                low = v;
+            else
+                high = v;
+        end
+        return v;
+    endfunction
+
+    // Cold start, then hops through the channels where the lock point lies farthest from mid-window. Within a
+    // band the lock point moves monotonically with the channel, so over each band's share of 3.52 to 3.68 GHz
+    // it is farthest at a flip of the band search's choice, halfway between two codes' mid-window frequencies,
+    // or at an end of the range when the band's own mid-window frequency lies inside the range. Each flip is
+    // run 2 MHz to the side of the code whose lock point lies farther out, where the two codes' count errors
+    // differ by 2.3 counts, so the search's choice is clear of its 1.8 MHz resolution. That leaves the lock
+    // point about 9 mV short of its distance at the flip itself. The channels between need no run.
+    task automatic sweep_case(input bit judge_gain);
+        real centers [8];
+        real channels [10];
+        real boundary;
+        int  count;
+        int  nearest;
+        real middle;
+        int  taken;
+        middle = (pll.vco.v_low + pll.vco.v_high) / 2.0;
+        for (int code = 0; code < 8; code++)
+            centers[code] = pll.vco.cubic(code, middle) / 1e6;
+
+        count = 0;
+        nearest = 0;
+        for (int code = 1; code < 8; code++)
+            if ((centers[code] - 3520.0) ** 2 < (centers[nearest] - 3520.0) ** 2)
+                nearest = code;
+        if (centers[nearest] > 3520.0)
+            channels[count++] = 3520.0;
+        for (int code = 7; code > 0; code--) begin
+            boundary = (centers[code] + centers[code - 1]) / 2.0;
+            if (boundary > 3520.0 && boundary < 3680.0) begin
+                if ((lock_vtune(code, boundary) - middle) ** 2 > (lock_vtune(code - 1, boundary) - middle) ** 2)
+                    channels[count++] = boundary - 2.0;
+                else
+                    channels[count++] = boundary + 2.0;
+            end
+        end
+        nearest = 0;
+        for (int code = 1; code < 8; code++)
+            if ((centers[code] - 3680.0) ** 2 < (centers[nearest] - 3680.0) ** 2)
+                nearest = code;
+        if (centers[nearest] < 3680.0)
+            channels[count++] = 3680.0;
+
+        cold(channels[0], 0, judge_gain, $sformatf("sweep_%0.0f", channels[0]));
+        for (int k = 1; k < count; k++) begin
+            write(FRACTION, fraction_of(channels[k]));
+            repeat (4) @(posedge clk_ref);
+            check($sformatf("sweep_%0.0f_clears_ready", channels[k]), !ready);
+            wait_until_ready(CALIBRATION_LIMIT, taken);
+            check($sformatf("sweep_%0.0f_ready", channels[k]), taken >= 0 && !cal_fail && lock,
+                  $sformatf("after %0d cycles, band %0d icp %0d", taken, band, icp));
+            repeat (1024) @(posedge clk_ref);
+            check_lock_point($sformatf("sweep_%0.0f", channels[k]));
+        end
     endtask
 
     task automatic kvco_case(input real mhz_per_volt);
@@ -423,7 +493,7 @@ module logic_tb;
         bit  searched = 0;
         bit  trimmed_low = 0;
         bit  trimmed_high = 0;
-        cold(3600, 0);
+        cold(3600, 0, 1, name);
         write(FRACTION, fraction_of(3650));
         repeat (4) @(posedge clk_ref);
         check("hop_clears_ready", !ready);
@@ -507,16 +577,18 @@ module logic_tb;
         // A reset held from time zero gives no edge, so it is asserted a moment later.
         #1 rst_n = 1'b0;
 
-        if (name == "cold_tt_hop")               hop_case();
-        else if (name == "cold_slow" || name == "cold_fast") cold(3600, 0);
-        else if (name == "channel_3520_field") field_case();
-        else if (name == "channel_3680_skew")  skew_case();
-        else if (name == "drift")         drift_case();
-        else if (name == "outside")       outside_case();
-        else if (name == "slip_recovery") slip_case(500.0);
-        else if (name == "kvco_150")      kvco_case(150.0);
-        else if (name == "kvco_250")      kvco_case(250.0);
-        else if (name == "registers")     registers_case();
+        if (name == "cold_start_tt_one_pair_then_hop")     hop_case();
+        else if (name == "cold_start_tt_one_pair_then_channel_sweep")   sweep_case(1);
+        else if (name == "cold_start_slow_one_pair_then_channel_sweep") sweep_case(0);
+        else if (name == "cold_start_fast_one_pair_then_channel_sweep") sweep_case(0);
+        else if (name == "two_pair_3520_field_read_retrim") field_case();
+        else if (name == "clock_skew_sweep_3680")          skew_case();
+        else if (name == "drift_ramp_minus40_to_125c")     drift_case();
+        else if (name == "outside_coverage_cal_fail")      outside_case();
+        else if (name == "slip_500ppm_then_recovery")      slip_case(500.0);
+        else if (name == "kvco_150")                       kvco_case(150.0);
+        else if (name == "kvco_250")                       kvco_case(250.0);
+        else if (name == "registers_and_clamp")            registers_case();
         else                              check("known_case", 0, name);
 
         check("band_held_while_ready", band_moves == 0, $sformatf("%0d moves", band_moves));

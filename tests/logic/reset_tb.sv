@@ -1,8 +1,9 @@
 `timescale 1ps / 1fs
 
-// Reset test of bq_ctrl: every input but the clocks and reset is unknown during and after reset, and no
-// flip-flop starts known. Counts the output bits seen unknown or floating from the second reference edge
-// of reset to 200 cycles after its release.
+// Reset test of bq_ctrl: every input but the clocks and reset is unknown during reset, and no flip-flop
+// starts known. After the release the bus goes idle and the monitor's decisions stay unknown. Counts the
+// output bits seen unknown or floating from the second reference edge of reset to 200 cycles after its
+// release.
 module reset_tb;
 
     logic        clk_ref = 1'b0;
@@ -49,6 +50,13 @@ module reset_tb;
         watching = 1;
         repeat (20) @(posedge clk_ref);
         #1500 rst_n = 1'b1;
+
+        // An unknown write enable would pass as no write and an unknown address would read the default
+        // word, so the bus is driven to a known idle and rdata is judged at a real address.
+        @(negedge clk_ref);
+        we = 1'b0;
+        addr = 4'h3;
+        wdata = 16'h0;
         repeat (200) @(posedge clk_ref);
         @(negedge clk_ref);
         $display("outputs %b", outputs);
