@@ -92,25 +92,39 @@ xmsb2 pbn selb2 bs2 vss sg13_lv_nmos w=2u l=0.13u           $ drain switch
 xmb3 bd3 na vss vss sg13_lv_nmos w=28.5u l=2u ng=57         $ 57 fingers, 2.1923 against r^12 = 2.1917
 xmbc3 bs3 vcb bd3 vss sg13_lv_nmos w=28.5u l=0.5u ng=57     $ cascode at the reference's current density
 xmsb3 pbn selb3 bs3 vss sg13_lv_nmos w=2u l=0.13u           $ drain switch
-xmpb pbn pbn vdd vdd sg13_lv_pmos w=20u l=1u ng=5           $ five pump units, 10 to 27 uA
+xmpb pbn pbn vdd vdd sg13_lv_pmos w=10u l=2u ng=5           $ five pump units, 10 to 27 uA, 2u long for a low gm/ID
 xmvb vcb ib vdd vdd sg13_lv_pmos w=4u l=2u                  $ 5 uA for the cascode bias
 xmnvb vcb vcb vss vss sg13_lv_nmos w=1u l=8u                $ sets about 0.2 V under the cascodes
 
+* gate filters of the output mirrors
+* The DAC chain puts nearly all of the pump's noise in lock on pbn and nbn, so the output mirrors take their
+* gates through RC low-passes at 1.6 and 2.5 kHz. The caps are MIM because a thin-oxide cap this size would leak
+* enough through the 6.5 Mohm to move the currents by tens of percent. Preset shorts the resistors, so a new
+* code settles during the trim.
+xrpf pbn pbf vss rhigh w=0.5u l=2000u                       $ about 6.5 Mohm, meandered
+xcpf vdd pbf cap_cmim w=100u l=100u                         $ 15 pF, over the pump
+xspfn pbn preset pbf vss sg13_lv_nmos w=2u l=0.13u          $ bypass in preset, pbn is 0.43 to 0.77 V
+xspfp pbn presetb pbf vdd sg13_lv_pmos w=2u l=0.13u         $ bypass in preset, pbn is 0.43 to 0.77 V
+xrnf nbn nbf vss rhigh w=0.5u l=2000u                       $ about 6.5 Mohm, meandered
+xcnf nbf vss cap_cmim w=80u l=80u                           $ 9.6 pF, over the pump
+xsnfn nbn preset nbf vss sg13_lv_nmos w=2u l=0.13u          $ bypass in preset
+xsnfp nbn presetb nbf vdd sg13_lv_pmos w=2u l=0.13u         $ bypass in preset
+
 * sink reference, cascoded like the sink
-xmpc pcs pbn vdd vdd sg13_lv_pmos w=20u l=1u ng=5           $ copy of mpb
+xmpc pcs pbf vdd vdd sg13_lv_pmos w=10u l=2u ng=5           $ copy of mpb
 xmpcs nbn nck pcs vdd sg13_lv_pmos w=20u l=1u ng=5          $ cascode on nck, holds mpc near the drain voltage of mpb
 xmncc nbn vcn nck vss sg13_lv_nmos w=20u l=0.5u ng=5        $ five cascode units
 xmnc nck nbn vss vss sg13_lv_nmos w=10u l=2u ng=5           $ five sink units
-xmpv vcn pbn vdd vdd sg13_lv_pmos w=4u l=1u                 $ one unit of current for the cascode bias
-xmnv vcn vcn vss vss sg13_lv_nmos w=1u l=2u                 $ sets 0.1 to 0.2 V under the sink cascodes
+xmpv vcn pbf vdd vdd sg13_lv_pmos w=8u l=2u ng=4            $ four units, so that vcn is quieter
+xmnv vcn vcn vss vss sg13_lv_nmos w=4u l=2u ng=4            $ sets 0.1 to 0.2 V under the sink cascodes
 
 * source
-xmsrc xp pbn vdd vdd sg13_lv_pmos w=120u l=1u ng=30         $ thirty units, 60 to 160 uA
+xmsrc xp pbf vdd vdd sg13_lv_pmos w=60u l=2u ng=30          $ thirty units, 60 to 160 uA
 xmso out srcoffb xp vdd sg13_lv_pmos w=12u l=0.13u          $ switch to out, wide for a small drop at 190 uA
 xmsd dump srcon xp vdd sg13_lv_pmos w=12u l=0.13u           $ switch to the dump node, same as the one to out
 
 * sink
-xmsnk xk nbn vss vss sg13_lv_nmos w=60u l=2u ng=30          $ thirty units
+xmsnk xk nbf vss vss sg13_lv_nmos w=60u l=2u ng=30          $ thirty units
 xmsnkc xn vcn xk vss sg13_lv_nmos w=120u l=0.5u ng=30       $ cascode, the sink would move 10% over the out range without it
 xmko out snkon xn vss sg13_lv_nmos w=8u l=0.13u             $ switch from out, wide for a small drop at 190 uA
 xmkd dump snkoffb xn vss sg13_lv_nmos w=8u l=0.13u          $ switch from the dump node, same as the one from out
@@ -118,10 +132,10 @@ xmkd dump snkoffb xn vss sg13_lv_nmos w=8u l=0.13u          $ switch from the du
 * bleed, a tenth of the pump current
 * The dump node gets the same tenth back, which is its average loss in lock, so the
 * amplifier only carries the ripple.
-xmbl xbk nbn vss vss sg13_lv_nmos w=6u l=2u ng=3            $ three sink units
+xmbl xbk nbf vss vss sg13_lv_nmos w=6u l=2u ng=3            $ three sink units
 xmblc xb vcn xbk vss sg13_lv_nmos w=12u l=0.5u ng=3         $ cascode
 xmbs out presetb xb vss sg13_lv_nmos w=1u l=0.13u           $ off in preset
-xmdb xdb pbn vdd vdd sg13_lv_pmos w=12u l=1u ng=3           $ three source units
+xmdb xdb pbn vdd vdd sg13_lv_pmos w=6u l=2u ng=3            $ three source units
 xmdbs dump preset xdb vdd sg13_lv_pmos w=2u l=0.13u         $ off in preset
 
 * dump amplifier, parallel nMOS and pMOS pairs for the full out range
@@ -200,6 +214,8 @@ cw_xp xp vss 5f
 cw_xn xn vss 5f
 cw_pbn pbn vss 10f
 cw_nbn nbn vss 10f
+cw_pbf pbf vss 10f
+cw_nbf nbf vss 10f
 cw_srcoffb srcoffb vss 3f
 cw_srcon srcon vss 3f
 cw_snkon snkon vss 3f
