@@ -3,7 +3,15 @@
 
 * tail mirror, 44 to 1
 xmd ib ib vdd vdd sg13_lv_pmos w=14u l=0.3u ng=2              $ two 7 um fingers take the 50 uA reference
-xmt top ib vdd vdd sg13_lv_pmos w=616u l=0.3u ng=88           $ 88 fingers of the diode's, 2.1 mA at tt, 1.8 mA at slow
+xmt top tg vdd vdd sg13_lv_pmos w=616u l=0.3u ng=88           $ 88 fingers of the diode's, 2.1 mA at tt, 1.8 mA at slow
+
+* tail gate low-pass
+* The frequency follows the tail current (about -75 MHz/mA at slow), so the reference's noise
+* and the diode's flicker would set the phase noise at 1 MHz. They are filtered at 20 kHz, so
+* the tail current settles with a time constant of 8 us after the bias turns on.
+xrtg ib tg vss rppd w=0.5u l=380u                             $ 200 kohm
+xctg1 tg vdd cap_cmim w=114u l=114u                           $ 20 pF, to vdd so the supply stays across the gate
+xctg2 tg vdd cap_cmim w=114u l=114u                           $ 20 pF
 
 * cross-coupled pairs, sized by scripts/gmid.py at slow
 * Each device is m parallel RF cells of 4 fingers. The kit's RF model puts a fixed gate resistance
@@ -14,14 +22,14 @@ xmn2 outn outp vss vss sg13_lv_nmos w=10u l=0.13u ng=4 m=15 rfmode=1   $ 150 um,
 xmp1 outp outn top top sg13_lv_pmos w=10u l=0.13u ng=4 m=30 rfmode=1   $ 300 um, same gm/ID and gm, own well at top
 xmp2 outn outp top top sg13_lv_pmos w=10u l=0.13u ng=4 m=30 rfmode=1   $ 300 um, same gm/ID and gm, own well at top
 
-* varactor gate bias
-* The varactor turns on at a vtune of its gate voltage plus the pMOS threshold, which falls by
-* about 0.75 mV/K. Both halves therefore take their gates from nMOS followers at low current
-* density, whose gate-source drop falls with temperature and with the process corner as the
-* threshold does, so that each half's curve stays put in vtune. The follower inputs are a flat
-* ladder voltage, 5 uA of the reference on rppd, so they follow the supply but not temperature.
+* varactor bias
+* Each half turns on at a vtune set by its bias node plus a threshold that falls by about
+* 0.75 mV/K. Both bias nodes therefore come from nMOS followers at low current density, whose
+* gate-source drop falls with temperature and with the process corner as the thresholds do, so
+* that each half's curve stays put in vtune. The follower inputs are a flat ladder voltage, 5 uA
+* of the reference on rppd, so they follow the supply but not temperature.
 xma va_hi ib vdd vdd sg13_lv_pmos w=1.4u l=0.3u                 $ 5 uA, a tenth of the diode
-xr1 va_hi va_lo vss rppd w=0.5u l=171u                          $ 90 kohm, sets the offset between the halves
+xr1 va_hi va_lo vss rppd w=0.5u l=145u                          $ 76 kohm, puts ghi near 0.37 V at tt
 xr2 va_lo vss vss rppd w=0.5u l=61u                             $ 32 kohm, puts glo near 20 mV at tt
 xcva_hi va_hi vss cap_cmim w=57u l=57u                          $ 5 pF, filters the ladder and mirror noise
 xcva_lo va_lo vss cap_cmim w=57u l=57u                          $ 5 pF
@@ -35,24 +43,27 @@ xcghi ghi vss cap_cmim w=81.6u l=81.6u                          $ 10 pF
 * out of current and that half is left untracked, which the drift rows of the vco_drift bench
 * include.
 
-* varactor halves, gates on the tank through cap_cmim, source and drain on vtune
-* The low half has its well on vtune. The high half has its well on vdd, whose body effect sharpens
-* its turn-on as vtune rises, and a coupling capacitor large enough to pass most of the swing.
-xcclp outp glp cap_cmim w=17.2u l=17.2u                                 $ 0.45 pF, near the low half's own capacitance
-xccln outn gln cap_cmim w=17.2u l=17.2u                                 $ 0.45 pF
-xvlp vtune glp vtune vtune sg13_lv_pmos w=10u l=0.26u ng=2 m=23 rfmode=1  $ low half, lower part of the window
-xvln vtune gln vtune vtune sg13_lv_pmos w=10u l=0.26u ng=2 m=23 rfmode=1  $ low half
+* varactor halves, each reaching the tank through cap_cmim
+* The low half is an nMOS with its gate on vtune and its source and drain on the coupled node,
+* held at glo. Its threshold lies some 0.13 V below the pMOS one, so its curve reaches the bottom
+* of the window, which a pMOS half would only do with its gates below ground. The high half is a
+* pMOS with source and drain on vtune, its gates on the coupled node held at ghi, and its well on
+* vdd, whose body effect sharpens its turn-on as vtune rises.
+xcclp outp glp cap_cmim w=18.7u l=18.7u                                 $ 0.54 pF, near the low half's own capacitance
+xccln outn gln cap_cmim w=18.7u l=18.7u                                 $ 0.54 pF
+xvlp glp vtune glp vss sg13_lv_nmos w=10u l=0.26u ng=2 m=14 rfmode=1    $ low half, lower part of the window
+xvln gln vtune gln vss sg13_lv_nmos w=10u l=0.26u ng=2 m=14 rfmode=1    $ low half
 xrlp glp glo vss rppd w=0.5u l=3.8u                                     $ 2 kohm, see below
 xrln gln glo vss rppd w=0.5u l=3.8u                                     $ 2 kohm
-xcchp outp ghp cap_cmim w=40u l=40u                                     $ 2.4 pF
-xcchn outn ghn cap_cmim w=40u l=40u                                     $ 2.4 pF
-xvhp vtune ghp vtune vdd sg13_lv_pmos w=10u l=0.26u ng=2 m=12 rfmode=1    $ high half, upper part of the window
-xvhn vtune ghn vtune vdd sg13_lv_pmos w=10u l=0.26u ng=2 m=12 rfmode=1    $ high half
+xcchp outp ghp cap_cmim w=36.9u l=36.9u                                 $ 2.1 pF, passes most of the swing
+xcchn outn ghn cap_cmim w=36.9u l=36.9u                                 $ 2.1 pF
+xvhp vtune ghp vtune vdd sg13_lv_pmos w=10u l=0.26u ng=2 m=10 rfmode=1    $ high half, upper part of the window
+xvhn vtune ghn vtune vdd sg13_lv_pmos w=10u l=0.26u ng=2 m=10 rfmode=1    $ high half
 xrhp ghp ghi vss rppd w=0.5u l=3.8u                                     $ 2 kohm
 xrhn ghn ghi vss rppd w=0.5u l=3.8u                                     $ 2 kohm
-* The gate resistors stay small. Their noise at the gate is then 4kTR, their corner with the gate
-* capacitance lies far above the loop bandwidth, and the gates settle within a few ns of an
-* amplitude change.
+* The resistors to glo and ghi stay small. Their noise at the coupled nodes is then 4kTR, their
+* corner with the nodes' capacitance lies far above the loop bandwidth, and the nodes settle
+* within a few ns of an amplitude change.
 
 * bit inverters
 xi0n b0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u       $ logic

@@ -12,23 +12,33 @@ the hot loop then runs 17 mV past its edge. The drift must therefore take at mos
 
 ## Fix
 
-Both varactor halves now reach the tank through cap_cmim and take their gate bias from nMOS source followers at
-about 0.06 uA a square, whose gate-source drop falls with temperature nearly as fast as the pMOS threshold. The
-follower inputs come from 5 uA of the VCO reference on an rppd ladder, which does not move with temperature. A private
+Both varactor halves now reach the tank through cap_cmim, and the coupled nodes take their bias from nMOS source
+followers at about 0.06 uA a square, whose gate-source drop falls with temperature nearly as fast as the varactors'
+thresholds. The high half's gates sit at ghi. The low half, nMOS in the cell (vco-kvco-linearity.md), has its gate on
+vtune and its source and drain at glo. The
+follower inputs come from 5 uA of the VCO reference on an rppd ladder, which does not move with temperature. An earlier
 run with ideal gate sources had shown that a gate bias rising by 1 mV/K takes out the whole drift at every vtune, so
 the drift is the varactor's and not the core's. The followers also track the process corner, since an ss nMOS drop
 rises about as much as the ss pMOS threshold. Each follower node has 10 pF to keep its noise below 1 MHz.
 
-The low half's gate (glo) sits near 20 mV at tt and cannot go below ground. At tt below about 0 C, and at ss
+The low half's bias (glo) sits near 20 mV at tt and cannot go below ground. At tt below about 0 C, and at ss
 below about 70 C, its follower runs out of current and that half is not tracked, which is most of the remaining
 drift. A higher glo would track over the whole range but moves the low half's curve up in vtune and costs gain at the
 bottom of the window (vco-kvco-linearity.md).
 
-Drift at the code that holds 3.6 GHz and mid-window, schematic, `signoff sim signoff/pll.toml vco_drift --corner C`:
+Drift at the code that holds 3.6 GHz and mid-window, schematic, `signoff sim signoff/pll.toml vco_drift --corner C`.
+The tracking-bias rows include the tail gate filter of vco-phase-noise-tail-current.md. The last three are the cell,
+whose low varactor half is nMOS (vco-kvco-linearity.md) with its source and drain held at glo:
 
 | Corner | Cell | Code | -40 C (GHz) | 125 C (GHz) | Drift (MHz) | Hot Kvco (MHz/V) | vtune (mV) |
 |---|---|---|---|---|---|---|---|
 | tt | first | 3 | 3.6317 | 3.6021 | -29.6 | -213 | 142 |
-| tt | tracking bias | TT_CODE | TT_COLD | TT_HOT | TT_DRIFT | TT_K | TT_MV |
-| slow | tracking bias | 4 | 3.6217 | 3.6116 | -10.2 | -212 | 48 |
-| fast | tracking bias | FAST_CODE | FAST_COLD | FAST_HOT | FAST_DRIFT | FAST_K | FAST_MV |
+| tt | tracking bias, pMOS low half | 3 | 3.6203 | 3.6111 | -9.2 | -175 | 55 |
+| slow | tracking bias, pMOS low half | 4 | 3.6206 | 3.6103 | -10.3 | -212 | 49 |
+| fast | tracking bias, pMOS low half | 2 | 3.5783 | 3.5685 | -9.8 | -136 | 80 |
+| tt | tracking bias, nMOS low half | 4 | 3.5871 | 3.5779 | -9.2 | -196 | 46 |
+| slow | tracking bias, nMOS low half | 5 | 3.5867 | 3.5762 | -10.6 | -235 | 44 |
+| fast | tracking bias, nMOS low half | 2 | 3.6006 | 3.5917 | -8.9 | -165 | 54 |
+
+The drift in frequency is about 10 MHz at every corner. What it takes in vtune follows the hot gain at mid-window,
+which at fast was only -136 MHz/V with the pMOS low half and is -165 MHz/V with the nMOS one.
