@@ -17,15 +17,28 @@ GAINS = (0.85, 1.0, 1.15)
 F_REF = 125e6
 
 
-def trimmed_code(params, band):
-    """The pump code that bq_gain picks: the product of Icp and the Kvco between the preset taps nearest the
-    target on the geometric scale."""
-    taps = params["cp"]["taps"]
-    kvco = (model_params.frequency(params, band, taps[1]) - model_params.frequency(params, band, taps[2])) \
-        / (taps[2] - taps[1])
-    target = model_bench.gain_target()
-    products = [model_params.pump_current(params, code) * kvco for code in range(16)]
-    return int(np.argmin([abs(np.log(product / target)) for product in products]))
+def trim_code(low, mid, high, ratio):
+    """(code, slope) that bq_gain picks from the counts of its window at the lower, mid and upper taps, in its own
+    arithmetic, for whole or fractional counts. The slope is the count difference between the outer taps that the
+    parabola through the three counts has at the lock point."""
+    length = model_bench.gain_parameter("LENGTH")
+    spread, bend = low - high, low + high - 2 * mid
+    offset = float(np.clip(mid - length, -(spread // 2), spread // 2)) if spread > 0 else 0.0
+    slope = spread - (np.floor(4 * abs(bend * offset) / spread) * np.sign(bend * offset) if spread > 0 else 0)
+    step = (model_bench.gain_parameter("ICP_MAX") / model_bench.gain_parameter("ICP_MIN")) ** (1 / 15)
+    scale = 256 * model_bench.gain_parameter("TAP_SPAN") * length / (2 * model_bench.gain_parameter("REFERENCE_MHZ"))
+    product = max(slope, 0) * np.floor(ratio * 256)
+    thresholds = [round(scale * model_bench.gain_target() / (model_bench.gain_parameter("ICP_MIN") * step ** (c + 0.5)))
+                  for c in range(15)]
+    return sum(product < threshold for threshold in thresholds), slope
+
+
+def trimmed_code(params, band, ratio=14.4):
+    """The pump code that bq_gain picks at the channel, from the fitted curve at the preset taps."""
+    length = model_bench.gain_parameter("LENGTH")
+    middle, lower, upper = (model_params.frequency(params, band, tap) * length / (2 * ratio * F_REF)
+                            for tap in params["cp"]["taps"])
+    return trim_code(lower, middle, upper, ratio)[0]
 
 
 def searched_band(params, target):
@@ -42,7 +55,7 @@ def sweep(params):
         vtune = model_params.vtune_for(params, band, target)
         if vtune is None:
             raise ValueError(f"{params['corner']}: band {band} does not reach {target / 1e9:.3f} GHz in the window")
-        code = trimmed_code(params, band)
+        code = trimmed_code(params, band, ratio)
         kvco = model_params.kvco(params, band, vtune)
         figures = [model_bench.loop_at(params, code, kvco, vtune, scale=gain, ratio=2 * ratio) for gain in GAINS]
         rows.append((ratio, band, code, vtune, kvco, figures))
@@ -79,7 +92,7 @@ def main():
             "# Phase margin over loop gain and ratio", "",
             "Each corner's parameters are those that the model bench fitted to the schematic blocks "
             f"({arguments.runs or 'model bench runs'}). For each ratio the band is the one nearest the channel at "
-            "mid-window and the pump code is the one bq_gain picks from the Kvco between the preset taps. The "
+            "mid-window and the pump code is the one bq_gain picks from the counts at the three preset taps. The "
             "loop gain is then scaled by 0.85, 1 and 1.15 at the lock point, with the filter's exact impedance "
             "and the varactor's load there.", ""]
     text += lines

@@ -2,9 +2,9 @@
 """The model bench at one corner: block fits, calibration of the loop model by the logic, and the loop figures."""
 
 import re
+import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,13 +39,18 @@ class BenchError(RuntimeError):
     pass
 
 
-def gain_target():
-    """Icp times |Kvco| that bq_gain aims at, in uA MHz/V, from the RTL itself."""
+def gain_parameter(name):
+    """A parameter of bq_gain, read from the RTL itself."""
     text = (ROOT / "rtl" / "bq_gain.sv").read_text()
-    match = re.search(r"parameter\s+real\s+TARGET\s*=\s*([0-9.eE+-]+)", text)
+    match = re.search(rf"parameter\s+(?:real|int)\s+{name}\s*=\s*([0-9.eE+-]+)", text)
     if not match:
-        raise BenchError("rtl/bq_gain.sv has no TARGET parameter")
+        raise BenchError(f"rtl/bq_gain.sv has no {name} parameter")
     return float(match[1])
+
+
+def gain_target():
+    """Icp times |Kvco| that bq_gain aims at, in uA MHz/V."""
+    return gain_parameter("TARGET")
 
 
 def calibrate(params, folder, nint=NINT, frac=FRAC, hold=HOLD_CYCLES, record=None, name="ctrl"):
@@ -190,10 +195,7 @@ def jitter(params, calibration, vco, corner):
 def main():
     started = time.monotonic()
     corner = Corner.from_environment()
-    pool = ThreadPoolExecutor(max_workers=1)
     try:
-        # The VCO's noise runs beside the block fits, since it needs neither
-        noise = pool.submit(vco_noise.measure, corner)
         print(f"# block fits at {corner.name}: schematic blocks through the corner's header and netlist")
         params = model_fit.measure_and_fit(corner)
         print("\n".join(model_fit.report(params)))
@@ -201,6 +203,16 @@ def main():
         model_fit.write_params(params, corner.folder / "params.txt")
         fitted = time.monotonic()
         print(f"fit_minutes = {(fitted - started) / 60:.2f}")
+
+        # The VCO's noise is taken at the fitted curve's lock point in the channel's band, so that no band scan is
+        # run again. It runs after the fits, since it keeps two ngspice runs going by itself.
+        band = params["vco"]["channel_band"]
+        expected = model_params.vtune_for(params, band, 2 * RATIO * F_REF)
+        if expected is None:
+            raise BenchError(f"band {band} does not reach {2 * RATIO * F_REF / 1e9:.4f} GHz inside the window")
+        vco = vco_noise.measure(corner, band, expected)
+        noisy = time.monotonic()
+        print(f"vco_noise_minutes = {(noisy - fitted) / 60:.2f}")
 
         print(f"# calibration at {corner.name}: bq_ctrl RTL around the loop model fitted here, cold start to ready "
               f"at {2 * RATIO * F_REF / 1e9:.4f} GHz, then {HOLD_CYCLES} locked cycles")
@@ -223,6 +235,7 @@ def main():
                     + calibration["tap_errors"] + (0 if calibration["lock"] and calibration["ready_after_hold"] else 1))
         print(f"assertion_errors = {failures}")
         print(f"model_cycles_per_second = {calibration['cycles_per_second']:.0f}")
+        print(f"model_minutes = {calibration['seconds'] / 60:.2f}")
 
         print(f"# loop after the gain trim at {corner.name}: fitted pump, VCO curve and filter with the varactor "
               f"load, exact impedance")
@@ -233,9 +246,8 @@ def main():
             print(f"pm_deg = {margin:.2f}")
         print(f"product_error_pct = {product_error:.2f}")
         print(f"gain_error_pct = {gain_error:.2f}")
-        print(f"# jitter at {corner.name}: {noise_budget.ESTIMATE}; VCO noise near 3.6 GHz, pump noise at code "
-              f"{calibration['icp']}, the loop above at its lock point")
-        vco = noise.result()
+        print(f"# jitter at {corner.name}: {noise_budget.ESTIMATE}; VCO noise at band {band}, vtune {expected:.4f} V, "
+              f"pump noise at code {calibration['icp']}, the loop above at its lock point")
         print(f"vco_pn_1mhz_dbc = {vco.pn_1mhz_dbc:.2f}")
         result = jitter(params, calibration, vco, corner)
         print("\n".join(result.lines()))
@@ -250,9 +262,10 @@ def main():
             rawfile.RawFileError, lockmeasure.RecordError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    finally:
-        pool.shutdown(wait=True)
     print(f"total_minutes = {(time.monotonic() - started) / 60:.2f}")
+    # Processor time of every ngspice and Icarus run, which is what the bench costs on shared cores
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"core_minutes = {(children.ru_utime + children.ru_stime) / 60:.2f}")
     return 0
 
 

@@ -14,7 +14,7 @@ import model_params  # noqa: E402
 from model_params import MONITOR, VCO_START, ParameterError, check, write_json, write_params  # noqa: E402,F401
 from spicerun import Corner, SimulationError  # noqa: E402
 
-CHANNEL = 3.6e9
+CHANNEL = model_measure.CHANNEL
 HOT, COLD = model_measure.DRIFT_TEMPERATURES[1], model_measure.DRIFT_TEMPERATURES[0]
 
 
@@ -141,7 +141,7 @@ def fit(raw, corner_name):
         "corner": corner_name, "vdd": vdd, "temp": raw["temp"], "vco_start": VCO_START,
         "vco": {"vtune": list(vtune), "freq": curves.tolist(), "poly": fit_curves(vtune, curves),
                 "v_low": float(vtune[0]), "v_high": float(vtune[-1]), "channel_band": band,
-                "drift_band": model_measure.DRIFT_BAND, "drift_vtune": list(raw["drift_vtune"]),
+                "drift_band": raw["drift_band"], "drift_vtune": list(raw["drift_vtune"]),
                 "drift_cold": list(raw["drift_cold"]), "drift_hot": list(raw["drift_hot"]),
                 "drift_hz_per_c": list(per_degree), "drift_poly": drift_poly,
                 "step_capacitance": steps.tolist()},

@@ -7,18 +7,23 @@ import numpy as np
 
 import lockmeasure
 import rawfile
-from spicerun import SimulationError, ngspice_many
+from concurrent.futures import ThreadPoolExecutor
+
+from spicerun import WORKERS, SimulationError, ngspice
 
 CODES = 16
 BANDS = 8
 CURVE_POINTS = 5
-# The bank plates and bias mirrors settle some 40 ns after start-up; later vtune steps settle in a few ns
-SETTLE = 40e-9
+# The bank plates and bias mirrors settle after start-up. At slow the frequency at 24 ns was within 0.8 MHz of
+# its value at 38 ns, and later vtune steps settle in a few ns.
+SETTLE = 24e-9
 HOLD = 8e-9
 MEASURE = 5e-9
-DRIFT_BAND = 3
+CHANNEL = 3.6e9
 DRIFT_TEMPERATURES = (-40, 125)
-TRIM_CODES = (0, 8, 16, 24, 31)
+# vtune of the drift runs either side of the channel's lock point
+DRIFT_SPAN = 0.15
+TRIM_CODES = (0, 16, 31)
 MMD_WORD = 14
 MMD_CLOCK = 3.6e9
 
@@ -118,26 +123,27 @@ write {name}.raw v(vco_p) v(vco_n) i(vtune)
 
 
 def pump_deck(netlist, vdd, name):
-    """bq_cp at every code, source, sink and idle over the window, and the preset taps."""
+    """bq_cp at every code, source, sink and idle over the window, and the preset taps. The inputs are plain
+    sources changed by alter, because a reset between sweeps costs about a second each."""
     middle = vdd / 2
     sweep = f"dc vforce 0.3 {vdd - 0.3:.4f} {(vdd - 0.6) / 2:.4f}"
     control = ["set wr_singlescale", "set wr_vecnames"]
     for code in range(CODES):
-        control.append(f"alterparam code = {code}")
+        control += [f"alter vicp{bit} dc = {vdd * (code >> bit & 1)}" for bit in range(4)]
         for state, (source, sink) in (("idle", (0, 0)), ("src", (1, 0)), ("snk", (0, 1))):
-            control += [f"alterparam vs = {source}", f"alterparam vk = {sink}", "reset", sweep,
+            control += [f"alter vsin dc = {source * vdd}", f"alter vkin dc = {sink * vdd}", sweep,
                         f"wrdata {name}_{state}{code}.txt i(vforce)"]
-    control += ["alterparam vs = 0", "alterparam vk = 0", "alterparam vp = 1"]
+    control += ["alter vsin dc = 0", "alter vkin dc = 0", f"alter vpre dc = {vdd}"]
     for tap, (p0, p1) in (("mid", (0, 0)), ("low", (1, 0)), ("high", (0, 1))):
-        control += [f"alterparam p0 = {p0}", f"alterparam p1 = {p1}", "reset",
+        control += [f"alter vpt0 dc = {p0 * vdd}", f"alter vpt1 dc = {p1 * vdd}",
                     f"dc vforce 0.3 {vdd - 0.3:.4f} 0.01", f"wrdata {name}_tap{tap}.txt i(vforce)"]
+    codes = "\n".join(f"vicp{bit} icp{bit}_q 0 0\nricp{bit} icp{bit}_q icp{bit} 1k" for bit in range(4))
     return f"""
-.param vs=0 vk=0 code=8 vp=0 p0=0 p1=0
 vdd vdd 0 {vdd}
 {bias(netlist, ib_cp="ib_cp")}
 * switch inputs through logic inverters, as the PFD drives them
-vsin sin 0 {{vs * {vdd}}}
-vkin kin 0 {{vk * {vdd}}}
+vsin sin 0 0
+vkin kin 0 0
 xs1n srcb sin 0 0 sg13_lv_nmos w=1u l=0.13u
 xs1p srcb sin vdd vdd sg13_lv_pmos w=2u l=0.13u
 xs2n src srcb 0 0 sg13_lv_nmos w=1u l=0.13u
@@ -146,10 +152,10 @@ xk1n snkb kin 0 0 sg13_lv_nmos w=1u l=0.13u
 xk1p snkb kin vdd vdd sg13_lv_pmos w=2u l=0.13u
 xk2n snk snkb 0 0 sg13_lv_nmos w=1u l=0.13u
 xk2p snk snkb vdd vdd sg13_lv_pmos w=2u l=0.13u
-{code_sources("icp", 4, "code", vdd)}
-vpre pre 0 {{vp * {vdd}}}
-vpt0 pt0 0 {{p0 * {vdd}}}
-vpt1 pt1 0 {{p1 * {vdd}}}
+{codes}
+vpre pre 0 0
+vpt0 pt0 0 0
+vpt1 pt1 0 0
 {instance(netlist, "bq_cp", "cp", vdd="vdd", vss="0", src="src", srcb="srcb", snk="snk", snkb="snkb", ib="ib_cp",
           icp0="icp0", icp1="icp1", icp2="icp2", icp3="icp3", preset="pre", pt0="pt0", pt1="pt1", out="out")}
 vforce out 0 {middle:.4f}
@@ -368,36 +374,56 @@ def mmd_timing(data, vdd):
 
 # All decks of a corner
 
+def drift_points(vdd, vtune, curves, target=CHANNEL):
+    """(band, vtune points) of the drift runs: the band nearest the target at mid-window, and the fitted curve's
+    lock point there with DRIFT_SPAN either side, kept inside the window."""
+    vtune, curves = np.asarray(vtune, dtype=float), np.asarray(curves, dtype=float)
+    band = int(np.argmin(np.abs(curves[:, len(vtune) // 2] - target)))
+    grid = np.linspace(vtune[0], vtune[-1], 1201)
+    fitted = np.polyval(np.polyfit(vtune, curves[band], 3), grid)
+    lock = grid[np.argmin(np.abs(fitted - target))]
+    centre = float(np.clip(lock, vtune[0] + DRIFT_SPAN, vtune[-1] - DRIFT_SPAN))
+    return band, np.round(centre + np.array([-DRIFT_SPAN, 0.0, DRIFT_SPAN]), 4)
+
+
 def measure(corner):
-    """Runs every deck and returns the raw figures that the fit needs."""
+    """Runs every deck and returns the raw figures that the fit needs. The drift runs wait for the band curves,
+    since they are taken in the channel's band around its lock point."""
     netlist = corner.netlist.read_text()
     vdd = corner.vdd
     vtune = curve_vtune(vdd)
-    drift_vtune = np.round(vdd / 2 + np.array([-0.15, 0.0, 0.15]), 4)
-    decks = {}
-    for band in range(BANDS):
-        decks[f"vco_band{band}"] = oscillator_deck(netlist, vdd, band, vtune, f"vco_band{band}")
-    for temperature in DRIFT_TEMPERATURES:
-        name = f"vco_drift{'cold' if temperature < 0 else 'hot'}"
-        decks[name] = oscillator_deck(netlist, vdd, DRIFT_BAND, drift_vtune, name, temperature)
-    decks["pump"] = pump_deck(netlist, vdd, "pump")
-    decks["pfd"] = pfd_deck(netlist, vdd, "pfd")
-    decks["filter"] = filter_deck(netlist, vdd, "filter")
-    decks["mmd"] = mmd_deck(netlist, vdd, "mmd")
-    decks["obuf"] = obuf_deck(netlist, vdd, "obuf")
+    bands = {f"vco_band{band}": oscillator_deck(netlist, vdd, band, vtune, f"vco_band{band}") for band in range(BANDS)}
+    others = {"mmd": mmd_deck(netlist, vdd, "mmd"), "pfd": pfd_deck(netlist, vdd, "pfd"),
+              "pump": pump_deck(netlist, vdd, "pump"), "filter": filter_deck(netlist, vdd, "filter")}
 
     # The longest decks first, so that the workers finish together
-    order = ["obuf"] + [name for name in decks if name.startswith("vco")] + ["mmd", "pfd", "pump", "filter"]
-    ngspice_many(corner, {name: decks[name] for name in order})
-    return read_results(corner.folder, vdd, corner.temp)
+    pool = ThreadPoolExecutor(max_workers=max(1, WORKERS))
+    try:
+        futures = [pool.submit(ngspice, corner, "obuf", obuf_deck(netlist, vdd, "obuf"))]
+        curves = [pool.submit(ngspice, corner, name, deck) for name, deck in bands.items()]
+        futures += [pool.submit(ngspice, corner, name, deck) for name, deck in others.items()]
+        for future in curves:
+            future.result()
+        band, points = drift_points(vdd, vtune, [curve_from_record(rawfile.read(corner.folder / f"{name}.raw"),
+                                                                   len(vtune)) for name in bands])
+        for temperature in DRIFT_TEMPERATURES:
+            name = f"vco_drift{'cold' if temperature < 0 else 'hot'}"
+            futures.append(pool.submit(ngspice, corner, name,
+                                       oscillator_deck(netlist, vdd, band, points, name, temperature)))
+        for future in futures:
+            future.result()
+    finally:
+        # A failed run stops the bench without waiting for the queued ones
+        pool.shutdown(wait=True, cancel_futures=True)
+    return read_results(corner.folder, vdd, corner.temp, band, points)
 
 
-def read_results(folder, vdd, temperature):
+def read_results(folder, vdd, temperature, drift_band, drift_vtune):
     """The figures of the decks that measure() ran in folder."""
     folder = Path(folder)
     vtune = curve_vtune(vdd)
-    drift_vtune = np.round(vdd / 2 + np.array([-0.15, 0.0, 0.15]), 4)
-    result = {"vdd": vdd, "temp": temperature, "vtune": vtune, "drift_vtune": drift_vtune}
+    result = {"vdd": vdd, "temp": temperature, "vtune": vtune, "drift_band": drift_band,
+              "drift_vtune": np.asarray(drift_vtune, dtype=float)}
     curves, loads = [], []
     for band in range(BANDS):
         data = rawfile.read(folder / f"vco_band{band}.raw")

@@ -1,7 +1,6 @@
 """Parameter set of the loop model: its checks, the text file that bq_pll_model reads, and what derives from it."""
 
 import json
-import math
 from pathlib import Path
 
 import numpy as np

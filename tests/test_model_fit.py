@@ -223,3 +223,18 @@ def test_frequency_and_kvco_of_the_fitted_curve():
     assert model_params.frequency(params, 3, 1.0) == pytest.approx(3.6e9 - 220e6 * 0.4)
     assert model_params.vtune_for(params, 3, 3.6e9 - 22e6) == pytest.approx(0.7, abs=1e-4)
     assert model_params.vtune_for(params, 3, 4.0e9) is None
+
+
+def test_drift_runs_sit_around_the_channel_lock_point():
+    vtune = model_measure.curve_vtune(1.2)
+    # Eight bands 60 MHz apart, falling 220 MHz/V
+    curves = [[3.84e9 - 60e6 * band - 220e6 * (v - 0.6) for v in vtune] for band in range(8)]
+    band, points = model_measure.drift_points(1.2, vtune, curves)
+    # Band 4 holds 3.6 GHz at mid-window, band 3 is 60 MHz above it there
+    assert band == 4
+    assert points == pytest.approx([0.45, 0.6, 0.75], abs=1e-3)
+    band, points = model_measure.drift_points(1.2, vtune, curves, target=3.63e9)
+    assert band in (3, 4) and points[1] == pytest.approx(0.6 + (3.84e9 - 60e6 * band - 3.63e9) / 220e6, abs=1e-3)
+    # A lock point near the window's edge keeps all three runs inside it
+    band, points = model_measure.drift_points(1.2, vtune, [[3.6e9 - 220e6 * (v - 0.35) for v in vtune]] * 8)
+    assert points == pytest.approx([0.3, 0.45, 0.6], abs=1e-3)
