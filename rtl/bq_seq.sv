@@ -8,7 +8,7 @@
 // of the ratio in use runs the whole sequence again, so the bank code and the pump code always belong to
 // the channel (the bank is never switched while ready is high).
 module bq_seq #(
-    parameter int SETTLE  = 1250,  // 10 us for the bias and the preset vtune
+    parameter int SETTLE  = 6250,  // 50 us, five time constants of the VCO tail gate low-pass
     parameter int ALIGN   = 1024,  // 8 us, in which a VCO over 0.1% off the channel gives a crossing
     parameter int CLOSE   = 2048,  // 16 us for the loop to pull in before the lock windows
     parameter int RETRIES = 2
