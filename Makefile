@@ -5,21 +5,29 @@ CORNER ?= tt
 # the commit a run starts from, taken once when make starts
 COMMIT := $(shell git describe --always --dirty)
 
-.PHONY: all loop check signoff ci gmid loop-full loop-ratios tuning crossings clean
+.PHONY: all loop loop-record check signoff ci bench-times gmid loop-full loop-ratios tuning crossings clean
 
 all: loop
 
-# signoff sim exits 1 while a row of the bench is open (model_match waits for the loop model). The old run is
-# removed first, so the plot fails on its own if the bench wrote no record.
+# signoff sim exits 1 while a row of the bench is missed (model_match is open). The old run is removed first, so
+# the record fails on its own if the bench wrote none.
 loop:
 	rm -rf build/signoff/pll.sim.loop
 	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1 || \
 	  echo "make: rows of the loop bench are not met at $(CORNER); signoff/pending lists the open ones"
-	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png
-	$(PYTHON) scripts/plot_lock.py --step build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/plots/step_$(CORNER).png
+	$(MAKE) loop-record CORNER=$(CORNER)
+
+# Log of the loop bench's last run at CORNER, as signoff sim left it in build/signoff/pll.sim.loop, and at tt the
+# plots that the README shows
+loop-record:
+	test -s build/signoff/pll.sim.loop/spec/loop/$(CORNER)/command.log
 	mkdir -p doc/runs
-	{ echo "# Written by make, run from $(COMMIT): command.log of the loop bench at $(CORNER)"; \
+	{ echo "# Written by make loop-record at $(COMMIT): command.log of the loop bench at $(CORNER), schematic"; \
 	  cat build/signoff/pll.sim.loop/spec/loop/$(CORNER)/command.log; } > doc/runs/loop_$(CORNER).log
+ifeq ($(CORNER),tt)
+	$(PYTHON) scripts/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	$(PYTHON) scripts/plot_lock.py --step build/signoff/pll.sim.loop/spec/loop/tt doc/plots/step_tt.png
+endif
 
 check:
 	$(PYTHON) -m pytest -q tests
@@ -27,7 +35,11 @@ check:
 signoff:
 	signoff run $(CONFIG) -j $$(nproc)
 
-ci: check signoff
+ci: check synth signoff bench-times
+
+# Minutes and ms a point of every bench run of the last signoff run, for the CI log
+bench-times:
+	$(PYTHON) scripts/bench_times.py build/signoff/pll/spec
 
 tuning:
 	signoff sim $(CONFIG) vco --corner tt,slow,fast -j 3 --out build/signoff/vco_plot

@@ -21,15 +21,18 @@ is named.
      - high
      - The PFD's up pair drives the pump's sink pair in ``bq_pll``, and the sign is carried in the model and logic.
      - The ``vco`` bench prints the frequency at both ends of the vtune window for every band code. ``loop.sign_ok``
-       checks that the loop shrinks a 1 ns reference phase step over ten reference cycles on transistors, at every
-       corner. The logic bench's negative-Kvco case waits for the logic.
+       checks that the loop shrinks a reference phase step over ten reference cycles on transistors, at every
+       corner. ``bq_band`` and ``bq_gain`` carry the negative Kvco, and every cold-start case of the ``logic`` bench
+       calibrates and locks the model with it (row ``logic_bench``).
    * - R2 phase margin below 50 degrees
      - C3 = 8 pF loads C1 = 15 pF. The first values (5 kohm, 230 pF, 15 pF, 5 kohm, 8 pF) give 49.9 degrees at
        100 uA, 200 MHz/V and a ratio of 28.8.
      - high
      - Filter designed from the exact impedance with C3 at most C1/5: 5.5 kohm, 300 pF, 15 pF, 2 kohm, 2 pF.
      - ``tests/test_loopfilter.py`` holds the exact impedance to 49.9 degrees for the first values and 61 degrees
-       for the new ones with 1 pF of varactor load. ``model.pm_deg`` at every corner waits for the loop model.
+       for the new ones with 1 pF of varactor load. ``model.pm_deg`` is judged at every corner at the lock point and
+       at the drifted lock points (row ``phase_margin``). ``make margin-sweep`` runs the margin over x0.85, x1 and
+       x1.15 of the loop gain at ratios 14.08, 14.4 and 14.72 at every corner (``doc/runs/margin_sweep.md``).
    * - R3 lock criterion that a locked loop cannot meet
      - A 20 ps window against the bleed's static offset, and a 32-cycle MMD period that the MASH moves by 3,460 ppm.
      - high
@@ -42,13 +45,16 @@ is named.
      - 5% bleed gives 400 ps of offset against +-570 ps of MASH excursion, so the PFD changes sign.
      - medium
      - Bleed of 10% of the selected pump current from the same DAC, 800 ps of offset.
-     - The ``cp`` bench prints the bleed ratio. The model's PFD-error histogram waits for the loop model.
+     - The ``cp`` bench prints the bleed ratio. ``make pfd-histogram`` runs the model over 100,000 locked cycles at
+       3.52, 3.6 and 3.68 GHz and counts the cycles whose PFD error changes sign (``doc/runs/pfd_histogram.md``).
    * - R5 loop-gain trim too coarse
      - 256-cycle counts resolve 14 MHz, so one count is +-17% of gain.
      - high
-     - 2048-cycle counts, taps at mid +-0.15 V, 4-bit geometric pump code.
-     - The pump's geometric code and its taps are in ``bq_cp`` and printed by the ``cp`` bench. The trim itself is
-       logic, and its bench case waits for the logic.
+     - 2048-cycle counts for the band, 4-bit geometric pump code. The gain trim counts 4096 cycles at mid-window
+       and at mid +-0.15 V and takes Kvco at the coming lock point from a parabola through the three counts.
+     - The ``cp`` bench holds all 16 pump codes to their geometric steps (row ``cp_geometric_code``). The model
+       bench prints the loop-gain error after the trim at every corner (row ``gain_error``, within 13%), and the
+       ``logic`` bench's cases at 150 and 250 MHz/V with random count phase check the gain after trim.
    * - R6 MMD miscounts at the 15 to 16 crossing
      - While n4 is low the fourth cell free-runs, so the first cycle at 16 ends at its next pulse.
      - high
@@ -62,7 +68,7 @@ is named.
      - ``ib_vco`` and ``ib_cp`` come from a VDD-over-rppd leg, and the gm/ID script sizes the VCO at slow.
      - The ``bias`` bench prints every bias current at every corner, with a window for ``ib_vco`` and ``ib_cp`` at
        each corner (rows ``bias_vco_current_*`` and ``bias_cp_current_*``). The ``vco`` bench prints the core
-       current at every corner. ``vco_pn.core_ma`` waits for the phase-noise bench.
+       current at every corner, and ``vco_pn.core_ma`` holds it at slow (row ``vco_core_current``).
    * - R8 I/Q skew from the MMD loading I alone
      - 12 to 24 fF of MMD input on I and nothing on Q is 2.7 to 4.6 degrees at 1.84 GHz.
      - high
@@ -73,7 +79,9 @@ is named.
      - high
      - Neighbour check after the search, coverage 3.40 to 3.82 GHz, phase-based loss of lock, lock-wait timeout,
        two retries and a sticky cal_fail.
-     - The coverage is printed by the ``vco`` bench. The rest is logic, and waits for it.
+     - The coverage is printed by the ``vco`` bench. The ``logic`` bench runs cold start at the tt, slow and fast
+       fits, a channel sweep over 3.52 to 3.68 GHz with the lock point near mid-window, a -40 to 125 C ramp after
+       ready, a target outside the coverage that must set cal_fail, and loss of lock with its recovery.
    * - R10 duty and monitor benches over their CPU budget
      - 20 decisions of two 30 ns averager stages need 160 to 860 core-minutes.
      - high
@@ -93,7 +101,7 @@ is named.
 Second review
 -------------
 
-The plan's second review gives the cases below. Each holds for the plan as written, and S5 also for the built VCO.
+The plan's second review gives the cases below. Each held for the plan as written, and S5 also for the first VCO as built.
 
 .. list-table::
    :header-rows: 1
@@ -112,8 +120,8 @@ The plan's second review gives the cases below. Each holds for the plan as writt
      - high
      - ``bq_lock`` declares lock when every window is within one count of the reference count and the total over
        the four windows is also within one.
-     - A logic bench case sweeping the skew between the two clocks across the MASH spread. ``bq_lock`` is not built
-       yet, so the case is listed in ``signoff/pending``.
+     - The ``logic`` bench's case ``clock_skew_sweep_3680`` sweeps the skew between the MMD and reference clocks
+       from 0 to 2 ns at 3.68 GHz, and lock must hold (row ``logic_bench``).
    * - S2 no duty reading or retrim in the field
      - The monitor exists so that the link can check and trim its clocks in the field, but bq_duty only searches at
        start-up. After a trim at -40 C and a warm-up to 125 C the link cannot read the duty, and running the search
@@ -121,8 +129,8 @@ The plan's second review gives the cases below. Each holds for the plan as writt
      - medium
      - A read command holds the trim, scans the taps with the swap off and on and returns the averaged duty through
        ``bq_regs``. A retrim command moves the live trim one code at a time.
-     - A logic bench case with a duty step after the trim. ``bq_duty`` and ``bq_regs`` are not built yet, so the
-       case is listed in ``signoff/pending``.
+     - The ``logic`` bench's case ``two_pair_3520_field_read_retrim`` trims all four outputs, steps the duty, reads
+       it back at the held trim and retrims, and checks that no trim moves by more than one code a step.
    * - S3 a ratio write after lock keeps the old codes
      - Locked at 3.60 GHz with vtune 0.15 V under mid-window, a write for 3.65 GHz goes straight to the MASH. At
        -200 MHz/V vtune must fall to 0.20 V, out of the window, and the loop still holds, so lock stays reported
@@ -130,8 +138,8 @@ The plan's second review gives the cases below. Each holds for the plan as writt
      - medium
      - Every accepted ratio change clears ready and runs band search and loop-gain trim again before lock is
        reported.
-     - A logic bench case with a 50 MHz hop. ``bq_seq`` is not built yet, so the case is listed in
-       ``signoff/pending``.
+     - The ``logic`` bench's case ``cold_start_tt_one_pair_then_hop`` writes a 50 MHz hop after ready, and ready
+       must clear while band search and gain trim run again.
    * - S4 no hardware for the 2 ns PFD-error test
      - Loss of lock is planned on a count off by two or a PFD error over 2 ns for 16 cycles, but the logic runs on
        the 8 ns reference clock and no block measures 2 ns. A VCO held 0.05% off frequency at the end of the vtune
@@ -140,14 +148,98 @@ The plan's second review gives the cases below. Each holds for the plan as writt
      - high
      - ``bq_lock`` also watches the total over the last 16 windows, which a locked loop keeps within one, and flags
        loss of lock when it is off by two or more. The PFD-error test is dropped.
-     - A logic bench case with the VCO model held 0.05% off. ``bq_lock`` is not built yet, so the case is listed in
-       ``signoff/pending``.
+     - The ``logic`` bench's case ``slip_500ppm_then_recovery`` holds the VCO model 0.05% off, which must lose lock
+       within 16 windows, and then lets it recover.
    * - S5 no vtune allowance for drift after calibration
      - The code is picked at one temperature and the loop follows drift with vtune alone. The built VCO at tt, code
        3, moves by -34 MHz from -40 to 125 C at a held vtune, which is 157 mV at -216 MHz/V. With the lock point
        0.13 V off mid-window after the search, vtune leaves the window when the part warms.
      - high
-     - Not fixed yet. A varactor gate bias that tracks the pMOS threshold, or a band search with the drift budgeted
-       and a window check that moves the code (``doc/notes/vco-temperature-drift.md``).
-     - The ``vco_drift`` bench at tt gives the drift. The case is listed in ``signoff/pending`` until the fix is
-       built and the bench gets its row.
+     - The varactor halves take their bias from nMOS source followers whose gate-source drop falls with
+       temperature as the varactor thresholds do (``doc/notes/vco-temperature-drift.md``).
+     - Row ``vco_drift_vtune`` of the ``vco_drift`` bench holds the vtune that the drift from -40 to 125 C takes at
+       a held code to 100 mV at every corner. The ``logic`` bench's case ``drift_ramp_minus40_to_125c`` ramps the
+       model after ready.
+
+Review of the first loop
+------------------------
+
+The first loop as built was read in a second review, netlists, benches and scripts, with a few short runs of single
+blocks. Its findings and the plan's changes of the same round are below. R16 and R17 belong to the drawn divider and
+buffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13 CI over 30 minutes with the loop bench as built
+     - The loop bench was a serial chain at each corner (fit, warm-up, behavioural run, settling run, ten
+       transistor cycles), 28 minutes at tt alone, and CI took 35 minutes on 8 cores.
+     - high
+     - The settling run runs beside the ten transistor cycles, both from the behavioural run's settled state moved
+       by the fit's slope, and the fit is spread over processes. The comparison grows its step, not its cycles.
+       Benches share no results.
+     - CI prints each bench's minutes and ms a point, and the README keeps the table with its core-minutes.
+       @CI_RUN@
+   * - R14 second pair never trimmed, one-pair mode ends in cal_fail
+     - With the second pair off its outputs are static and a duty search runs to a rail. With it on, nothing trims
+       clk_i2 and clk_q2.
+     - high
+     - ``bq_duty`` and ``bq_regs`` handle four outputs, each with its own monitor channel and trim, and skip the
+       pair that the mode bit turns off.
+     - The ``logic`` bench trims in one-pair and two-pair mode on the monitor model (cases ``cold_start_tt_one_pair_then_hop`` with the second pair off and ``two_pair_3520_field_read_retrim`` with it on). The duty bench
+       with all four outputs waits for the monitor.
+   * - R15 drift moves the lock point where Kvco is lower
+     - Calibrated cold at mid - 0.15 V, 100 mV of drift puts the loop at 0.35 V where Kvco is 15% lower, and the
+       bandwidth falls under 0.7 MHz.
+     - medium
+     - Kvco within 10% over mid +-0.25 V at every corner, and the model bench reports bandwidth and margin at the
+       drifted lock points.
+     - Row ``vco_kvco_flatness`` of the ``vco`` bench, row ``vco_drift_vtune`` of the ``vco_drift`` bench, and
+       ``model.bw_mhz`` and ``model.pm_deg`` judged at the drifted lock points, all at every corner. @R15_STATUS@
+   * - R16 two buffer references for four buffers
+     - Two buffers on one 20 uA reference split it and the trim step grows from 0.43 to 0.70% a code.
+     - medium
+     - ``bq_bias`` gives each buffer its own reference.
+     - Comes with the second forwarded pair and the drawn buffers. Not built yet.
+   * - R17 the drawn divider's row and its load
+     - A divider row of 89 to 91 degrees with two buffers as load let the outputs reach 93.7 degrees.
+     - medium
+     - The locked row is 90 +-0.5 degrees with four buffers, the MMD input and its copy as load, driven from the
+       tank or a sine of its swing and impedance.
+     - ``signoff/iq.limits.toml`` holds the row. Its configuration comes with the drawn divider. Not built yet.
+
+The same review found the repairs below in the first loop's benches and scripts. Each is made, and the run named
+beside it shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Repair
+     - Covered by
+   * - The README's results table judged met and worst corner itself.
+     - ``scripts/results_table.py`` takes the rows, figures, corners and verdicts from the run's own
+       ``spec/table.md`` and ``values.csv`` and adds only the row's name, the run and the pending reason
+       (``tests/test_results_table.py``).
+   * - The lock rows read "transistors" but come from the settling run.
+     - Every figure of the ``loop`` bench names its run (settling run, ten transistor cycles or model) in the bench's
+       output, in the rows' text and in the README.
+   * - The vco bench swept vtune to 0.9 V at every corner, 60 mV past the window at slow.
+     - The ``vco`` bench sweeps 0.3 V to vdd - 0.3 V at each corner and takes Kvco at vdd/2 +-0.1 V. The ``pfd`` and
+       ``lpf`` benches take their thresholds and bias from the corner's supply.
+   * - The cp bench set codes 0, 8 and 15 only.
+     - The ``cp`` bench holds all 16 codes, source and sink, to their geometric steps (row ``cp_geometric_code``).
+   * - cp_mismatch computed source less sink against a text that said sink less source.
+     - The bench and the row both say source less sink over their mean, and the model takes its sign from it.
+   * - The mmd bench loaded the MMD with 5 fF against about 23 fF in the loop.
+     - The ``mmd`` bench loads the MMD output with the real ``bq_pfd`` input, the MASH clock and the wire.
+   * - The README said that the direct varactor half has its well on vtune.
+     - The README describes the varactor as the netlist ties it.
+   * - VCO drift over temperature (S5).
+     - See S5 and R15.

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
@@ -14,15 +15,15 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
-from scipy.signal import savgol_filter
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lockmeasure  # noqa: E402
-from spicerun import ROOT, WORKERS, Corner, SimulationError, ngspice, ngspice_many  # noqa: E402
+from spicerun import ROOT, WORKERS, Corner, SimulationError, ngspice  # noqa: E402
+from loop_judge import (TREF, compare, cycle_errors, mash_corrected, paired_dividers, running_mean,  # noqa: E402
+                        trend, worst)
 import mash  # noqa: E402
 import rawfile  # noqa: E402
 
-TREF = 8e-9
 NINT = 14
 FRAC = mash.FRAC_14_4
 RATIO = mash.mean_ratio(FRAC, NINT)
@@ -45,10 +46,11 @@ SETTLE_COMPARED = 64
 # Reference cycles of the whole transistor run (make loop-full), some three and a half hours at tt. The filter
 # zero's slow tail (R2 C2 = 1.65 us) still moved the mean PFD error by 23 ps a window at the end, where lock needs 20.
 FULL_CYCLES = 320
-# Reference cycles before the step, for the start-up of the transistor VCO and MMD to pass. The VCO's frequency
-# before the step is measured from START_CYCLE on.
-LEAD_CYCLES = 5
-START_CYCLE = 2
+# Reference cycles before the step, for the start-up of the transistor VCO and MMD to pass. The tank restarts from
+# a kick, and the VCO then rose by 6 MHz over the first five cycles at tt, 0.4 MHz in the fifth, so the step comes
+# after eight. The VCO's frequency before the step is measured from START_CYCLE on.
+LEAD_CYCLES = 8
+START_CYCLE = 5
 VARACTOR_LOAD = "1p"
 CURVE_POINTS = 5
 CLOCK_TO_OUT_PS = 1000
@@ -59,18 +61,23 @@ DIVIDER_BRIDGE_PS = 30
 # Delay from the logic's reference start to the reference edge at the PFD, through d_cosim and the 100 ps bridge
 TRANSISTOR_REFERENCE_PATH_PS = COSIM_DELAY_PS + 50
 STAMP = 64
+# The MMD's output is high for six I-clock periods at every corner (5.9 in the model fit). The PFD keeps its state
+# whatever the input's width, so the behavioural divider copies the count without measuring it.
+MMD_HIGH = 6
 # Preset for the transistor run at 14.4 (scripts/mash.py): periods 14 14 15 13 16 13 15 15 13 16 13 15 15 13 16
 # from reset, so the ten cycles after the lead-in enter 16 twice
 ACC1_PRESET, ACC2_PRESET = 0, 39424
-# The bank plates and bias mirrors take some 40 ns to settle after start-up, so the transistor loop starts from
-# the quiet nodes of an open-loop warm-up run
-WARM_UP = 45e-9
+# The oscillator's slow nodes settle within some 250 ns of start-up: the bank plates in 40 ns, the varactor gate
+# bias with a time constant near 70 ns, which moves the frequency by 4 MHz at tt. The transistor loop therefore
+# starts from the VCO and div2 nodes of a warm-up of the oscillator alone at the channel's vtune.
+WARM_UP = 250e-9
 QUIET_RIPPLE = 0.02
+# The tank's start: each side this far from mid-supply. The operating point drives a DC current through the coil
+# between them, and at 0.1 V the oscillator deck stopped at fast (timestep too small 13 ps in), while at 0.01 V the
+# swing was whole within 2 ns.
+KICK = 0.01
 # The model is held against runs whose correction is at least this many times the corrected error's own scatter
 RESOLUTION = 10.0
-# Savitzky-Golay trend of a corrected error: odd window in cycles and polynomial order
-TREND_WINDOW = 9
-TREND_ORDER = 3
 
 
 def set_ratio(text):
@@ -97,6 +104,32 @@ def mash_preset():
         if found:
             return found[0][:2]
     raise SimulationError(f"no MASH preset for FRAC {FRAC}")
+
+
+# Simulator time of the bench's runs, for its core minutes and ms a point
+TALLY = {"seconds": 0.0, "timed_seconds": 0.0, "rows": 0}
+TALLY_LOCK = threading.Lock()
+
+
+def run_deck(corner, name, deck, every_point=True):
+    """ngspice on one deck, counted in TALLY."""
+    started = time.monotonic()
+    log = ngspice(corner, name, deck, every_point=every_point)
+    seconds = time.monotonic() - started
+    rows = sum(map(int, re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log)))
+    with TALLY_LOCK:
+        TALLY["seconds"] += seconds
+        if every_point and rows:
+            TALLY["timed_seconds"] += seconds
+            TALLY["rows"] += rows
+    return log
+
+
+def run_decks(corner, decks, workers):
+    """{name: deck} side by side on the worker processes; the first failure stops the bench."""
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = {name: pool.submit(run_deck, corner, name, deck) for name, deck in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 @contextmanager
@@ -180,7 +213,7 @@ xdiv2 vdd 0 vco_p vco_n ip in qp qn ib_div2 bq_div2
 vb0 b0 0 {{{vdd} * (code - 2 * floor(code / 2))}}
 vb1 b1 0 {{{vdd} * (floor(code / 2) - 2 * floor(code / 4))}}
 vb2 b2 0 {{{vdd} * floor(code / 4)}}
-.ic v(vco_p)={vdd / 2 + 0.1:.3f} v(vco_n)={vdd / 2 - 0.1:.3f} v(ip)={vdd - 0.05:.3f} v(in)={vdd - 0.35:.3f}
+.ic v(vco_p)={vdd / 2 + KICK:.3f} v(vco_n)={vdd / 2 - KICK:.3f} v(ip)={vdd - 0.05:.3f} v(in)={vdd - 0.35:.3f}
 """
 
 
@@ -204,7 +237,7 @@ def scan_decks(vdd, prefix, parameter, values, length, band, vtune, workers):
 def fit_oscillator(corner, workers=WORKERS):
     """Band nearest the channel, then the VCO's frequency against vtune in that band, loaded by div2."""
     vdd = corner.vdd
-    ngspice_many(corner, scan_decks(vdd, "band", "code", list(range(8)), "10n", 0, vdd / 2, workers), workers)
+    run_decks(corner, scan_decks(vdd, "band", "code", list(range(8)), "10n", 0, vdd / 2, workers), workers)
     bands = [frequency_of(rawfile.read(corner.folder / f"band{code}.raw"), 4e-9) for code in range(8)]
     band = int(np.argmin([abs(frequency - TARGET) for frequency in bands]))
 
@@ -213,8 +246,7 @@ def fit_oscillator(corner, workers=WORKERS):
     vtune = np.round(np.linspace(0.3, vdd - 0.3, CURVE_POINTS), 4)
     tried = {}
     while band not in tried:
-        ngspice_many(corner, scan_decks(vdd, f"curve{band}_", "vt", list(vtune), "40n", band, vdd / 2, workers),
-                     workers)
+        run_decks(corner, scan_decks(vdd, f"curve{band}_", "vt", list(vtune), "40n", band, vdd / 2, workers), workers)
         tried[band] = np.array([frequency_of(rawfile.read(corner.folder / f"curve{band}_{index}.raw"), 30e-9)
                                 for index in range(len(vtune))])
         settled_scan = np.array(bands) + tried[band][len(vtune) // 2] - bands[band]
@@ -265,17 +297,16 @@ cw_vtune vtune 0 20f
 """
 
 
-def settle(corner, fit, divider_high, start, lock_error, step_ps=0, behavioural=False):
+def settle(corner, fit, start, lock_error, step_ps=0, behavioural=False):
     """The settling run from the filter state start, with the reference lock_error after the divider's first edge
-    and stepped late by step_ps after LEAD_CYCLES. divider_high is the MMD output's high time in I-clock periods,
-    as the warm-up measured it. With behavioural the PFD and pump are behavioural too, and only the passive filter
-    is the drawn cell."""
+    and stepped late by step_ps after LEAD_CYCLES. With behavioural the PFD and pump are behavioural too, and only
+    the passive filter is the drawn cell."""
     vdd = corner.vdd
     name = "settle_behavioural" if behavioural else "settle"
     control_volts, iclock_hz = fit.oscillator()
     compile_verilog(corner, "bq_mash11_div_cosim", f"{name}.vvp",
                     dict(FRAC=FRAC, NINT=NINT, DITHER=1, DELAY=0, CLK_TO_OUT=CLOCK_TO_OUT_PS, STAMP=STAMP,
-                         HIGH=divider_high, WORDS=1),
+                         HIGH=MMD_HIGH, WORDS=1),
                     ["behav/bq_mash11_cosim.sv", "behav/bq_div_behav.sv", "rtl/bq_mash11.sv"])
     # d_osc rises half a period in, so the divider's first edge is the NINT-th edge after that, plus d_cosim and
     # the bridge into the PFD's input
@@ -322,7 +353,7 @@ tran 10p {stop:.6e} 0 100p
 write {name}.raw
 .endc
 """
-    log = ngspice(corner, name, deck)
+    log = run_deck(corner, name, deck)
     data = rawfile.read(corner.folder / f"{name}.raw")
     reference = edges(data["time"], data["v(ref)"], vdd / 2)
     divider = edges(data["time"], data["v(div)"], vdd / 2)
@@ -399,124 +430,15 @@ def iclock_stamps(log):
     return np.array([float(when) for _, when in stamps]) * 1e-12
 
 
-def paired_dividers(reference, divider):
-    """Index of the divider edge that the PFD pairs with each reference edge, -1 where the record has none. The
-    first reference edge takes the nearest divider edge and each later one the next, as the PFD does, so that an
-    error beyond half a period (after a large step) keeps its pair. After a cycle slip the nearest is taken again."""
-    reference = np.asarray(reference, dtype=float)
-    divider = np.asarray(divider, dtype=float)
-    result, previous = [], None
-    for edge in reference:
-        index = -1 if previous is None else previous + 1
-        if index < 0 or index >= len(divider) or abs(edge - divider[index]) > 0.95 * TREF:
-            nearest = int(np.argmin(np.abs(divider - edge))) if len(divider) else -1
-            index = nearest if nearest >= 0 and abs(divider[nearest] - edge) < TREF / 2 else -1
-        result.append(index)
-        previous = index if index >= 0 else previous
-    return np.array(result, dtype=int)
-
-
-def cycle_errors(reference, divider):
-    """PFD error of every reference cycle, NaN where no divider edge is paired."""
-    index = paired_dividers(reference[:-1], divider)
-    divider = np.asarray(divider, dtype=float)
-    return np.where(index >= 0, np.asarray(reference[:-1]) - divider[np.maximum(index, 0)], np.nan)
-
-
-def mash_corrected(reference, divider, words, ratio):
-    """MASH-corrected phase error of each reference edge, from the first edge of a run: the edge less the divider
-    edge that a divider of the mean ratio would give. words[j] is the count from divider edge j to j + 1, and the counts place every divider edge
-    on the I clock, so that the ideal edge at ratio times k periods is interpolated between the actual edges with
-    their own local period. The first divider edge anchors the count."""
-    reference = np.asarray(reference, dtype=float)
-    divider = np.asarray(divider, dtype=float)
-    words = np.asarray(words)
-    if len(divider) < 2 or len(words) < len(divider) - 1:
-        raise SimulationError(f"{len(divider)} divider edges with {len(words)} words")
-    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(divider))) or np.any(np.diff(divider) <= 0):
-        raise SimulationError("the edges hold NaN or do not increase")
-    if np.any(words[:len(divider) - 1] < 8):
-        raise SimulationError("a word below 8")
-    count = np.concatenate([[0], np.cumsum(words[:len(divider) - 1])]).astype(float)
-    corrected = []
-    for edge, paired in zip(reference, paired_dividers(reference, divider)):
-        if paired < 0:
-            raise SimulationError(f"no divider edge is paired with the reference edge at {edge * 1e9:.2f} ns")
-        ideal_count = paired * ratio
-        # Linear between the divider edges around it, and past the ends with the end period
-        segment = int(np.clip(np.searchsorted(count, ideal_count) - 1, 0, len(count) - 2))
-        period = (divider[segment + 1] - divider[segment]) / (count[segment + 1] - count[segment])
-        corrected.append(edge - (divider[segment] + (ideal_count - count[segment]) * period))
-    return np.array(corrected)
-
-
-def trend(values):
-    """Smooth trend of a corrected error (a local cubic over TREND_WINDOW cycles) and the rms scatter about it,
-    scaled up for the points that each local fit spends."""
-    values = np.asarray(values, dtype=float)
-    window = min(TREND_WINDOW, len(values) - (1 - len(values) % 2))
-    if window <= TREND_ORDER + 1 or not np.all(np.isfinite(values)):
-        raise SimulationError(f"a corrected error of {len(values)} cycles can't be smoothed")
-    smooth = savgol_filter(values, window, TREND_ORDER, mode="interp")
-    scatter = np.sqrt(np.mean((values - smooth) ** 2) * window / (window - TREND_ORDER - 1))
-    return smooth, scatter
-
-
-@dataclass
-class Comparison:
-    deviation_pct: float
-    correction: float
-    residual: float
-
-    @property
-    def resolution(self):
-        return abs(self.correction) / self.residual if self.residual > 0 else np.inf
-
-
-def compare(transistor, model):
-    """The model's MASH-corrected error against the transistor loop's over the same cycles after the step. Each is
-    taken from its own trend's value at the first cycle, so that the response to the step is compared. The largest
-    deviation is given in percent of the correction that the transistor loop's trend makes over the cycles."""
-    transistor = np.asarray(transistor, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if transistor.shape != model.shape or transistor.ndim != 1:
-        raise SimulationError(f"the model gave {model.shape} cycles against {transistor.shape}")
-    transistor_trend, residual = trend(transistor)
-    model_trend, _ = trend(model)
-    correction = transistor_trend[0] - transistor_trend[-1]
-    # Under a femtosecond is no correction at all
-    if not abs(correction) > 1e-15:
-        raise SimulationError("the transistor loop made no correction")
-    deviation = np.max(np.abs((model - model_trend[0]) - (transistor - transistor_trend[0])))
-    return Comparison(100 * deviation / abs(correction), correction, residual)
-
-
-def worst(comparisons):
-    """Name and comparison with the largest deviation."""
-    return max(comparisons.items(), key=lambda item: item[1].deviation_pct)
-
-
-def running_mean(values, width=lockmeasure.WINDOW):
-    result = np.full(len(values), np.nan)
-    for index in range(width - 1, len(values)):
-        result[index] = np.mean(values[index - width + 1:index + 1])
-    return result
-
-
 # Transistor runs
 
 PLL = """xpll vdd 0 en ref div n0 n1 n2 n3 n4 b0 b1 b2 icp0 icp1 icp2 icp3 preset pt0 pt1
 + ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4 clk_i clk_q vtune bq_pll"""
 
 
-def pll_deck(corner, band, logic, initial, stop, name, saved, open_loop_vtune=None, start=0.0):
-    """bq_pll with its codes, the logic in d_cosim, and the given initial conditions. With open_loop_vtune the pump
-    is parked and vtune is held by the bench."""
+def pll_deck(corner, band, logic, initial, stop, name, saved):
+    """bq_pll with its codes, the logic in d_cosim, and the given initial conditions."""
     vdd = corner.vdd
-    if open_loop_vtune is None:
-        loop = "vpreset preset 0 0"
-    else:
-        loop = f"vpreset preset 0 {vdd}\nvhold vtune 0 {open_loop_vtune:.5f}"
     conditions = "\n".join(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in list(initial.items())[index:index + 8])
                            for index in range(0, len(initial), 8))
     # ngspice's own trtol of 7 here, where no behavioural oscillator integrates phase: the frequency is 2 MHz
@@ -533,7 +455,7 @@ vrst rstn 0 pwl(0 0 0.2n 0 0.25n {vdd})
 {static_code("b", band, 3, vdd)}
 {static_code("ti", 16, 5, vdd)}
 {static_code("tq", 16, 5, vdd)}
-{loop}
+vpreset preset 0 0
 vpt0 pt0 0 0
 vpt1 pt1 0 0
 
@@ -557,7 +479,7 @@ rref ref_source ref 50
 .control
 set filetype=binary
 save {saved}
-tran 5p {stop:.6e} {start:.6e} 5p
+tran 5p {stop:.6e} 0 5p
 write {name}.raw
 .endc
 """
@@ -571,40 +493,32 @@ def compile_logic(corner, name, acc1, acc2, lead_ps, step_after=0, step_ps=0):
 
 
 def warm_up(corner, band, vtune):
-    """bq_pll with the loop open and vtune held, until its slow nodes settle. Returns the oscillator's frequency
-    there and, as initial conditions, the quiet nodes (ripple under QUIET_RIPPLE over the last 5 ns) of the blocks
-    whose state does not depend on the open loop (bias, VCO, div2 and buffers), with the mean of every VCO node.
-    Nodes inside kit devices are left out, since an .ic across a device's own series resistance makes an operating
-    point that can't be met, and so is the MMD, whose held nodes did the same even where they sat mid-supply."""
+    """The oscillator alone (VCO, coil, div2 and bias, as in the fit) at the given band and vtune until its slow
+    nodes settle. Returns its frequency over the last 10 ns and, as initial conditions of bq_pll, the VCO's and
+    div2's nodes (quiet_nodes). Everything else starts from its operating point in the transistor run."""
     vdd = corner.vdd
-    compile_logic(corner, "warm.vvp", 0, 0, 10 ** 9)
-    # No .ic on the divider's ring here: with the MMD attached, such an operating point failed at slow in the mmd
-    # bench. The ring starts from the tank's kick.
-    initial = {"xpll.vco_p": vdd / 2 + 0.1, "xpll.vco_n": vdd / 2 - 0.1}
-    ngspice(corner, "warm", pll_deck(corner, band, "warm.vvp", initial, WARM_UP, "warm", "allv", open_loop_vtune=vtune,
-                                     start=WARM_UP - 10e-9), every_point=False)
+    control = (f"\n.control\nset filetype=binary\ntran 5p {WARM_UP:.6e} {WARM_UP - 10e-9:.6e} 5p\n"
+               "write warm.raw\n.endc")
+    run_deck(corner, "warm", oscillator_deck(vdd, band, vtune) + control, every_point=False)
     data = rawfile.read(corner.folder / "warm.raw")
-    frequency = frequency_of({"time": data["time"], "v(vco_p)": data["v(xpll.vco_p)"], "v(vco_n)": data["v(xpll.vco_n)"]},
-                             WARM_UP - 10e-9)
-    rising = edges(data["time"], data["v(div)"], vdd / 2)
-    falling = edges(data["time"], data["v(div)"], vdd / 2, rising=False)
-    highs = [fall - rise for rise in rising for fall in falling[falling > rise][:1]]
-    if not highs:
-        raise SimulationError("warm: the MMD gave no whole output pulse in the last 10 ns")
-    divider_high = max(1, round(float(np.median(highs)) * frequency / 2))
-    last = data["time"] > WARM_UP - 5e-9
+    return frequency_of(data, WARM_UP - 10e-9), quiet_nodes(data, WARM_UP - 5e-9)
+
+
+def quiet_nodes(data, after):
+    """Nodes of the oscillator deck's VCO and div2, renamed as inside bq_pll: the mean after the given time of every
+    VCO node and of every div2 node whose ripple there is under QUIET_RIPPLE. Nodes inside kit devices are left out,
+    since an .ic across a device's own series resistance makes an operating point that can't be met. The bias is
+    left out too, since four of its outputs have no load in the oscillator deck and sit at a rail there."""
+    last = data["time"] > after
     quiet = {}
     for name, values in data.items():
-        match = re.fullmatch(r"v\((xpll\.(?:x(bias|vco|div2|obi|obq)\.\w+|ib_\w+))\)", name)
+        match = re.fullmatch(r"v\((x(vco|div2)\.\w+)\)", name)
         if not match:
             continue
         # The VCO's plates, tail and varactor gates swing, and their means are what settles slowly
         if match[2] == "vco" or np.ptp(values[last]) < QUIET_RIPPLE:
-            quiet[match[1]] = float(np.mean(values[last]))
-    print(f"warm_frequency_ghz = {frequency / 1e9:.5f}")
-    print(f"warm_quiet_nodes = {len(quiet)}")
-    print(f"mmd_high_periods = {divider_high}")
-    return frequency, quiet, divider_high
+            quiet["xpll." + match[1]] = float(np.mean(values[last]))
+    return quiet
 
 
 def transistor_loop(corner, band, filter_nodes, quiet, lock_error, acc1, acc2, name, lead_cycles, cycles, step_ps):
@@ -615,11 +529,27 @@ def transistor_loop(corner, band, filter_nodes, quiet, lock_error, acc1, acc2, n
     compile_logic(corner, f"{name}.vvp", acc1, acc2, lead_ps, lead_cycles, step_ps)
     initial = dict(quiet)
     initial.update({"vtune": filter_nodes["vtune"], "xpll.cp_out": filter_nodes["cp_out"],
-                    "xpll.xlpf.mid": filter_nodes["xlpf.mid"], "xpll.vco_p": vdd / 2 + 0.1, "xpll.vco_n": vdd / 2 - 0.1})
+                    "xpll.xlpf.mid": filter_nodes["xlpf.mid"], "xpll.vco_p": vdd / 2 + KICK, "xpll.vco_n": vdd / 2 - KICK})
     stop = 12e-9 + lock_error + step_ps * 1e-12 + (lead_cycles + cycles) * TREF
     saved = "v(ref) v(div) v(xpll.ip) v(xpll.in) v(vtune) v(xpll.cp_out) v(n0) v(n1) v(n2) v(n3) v(n4) i(vdd)"
-    log = ngspice(corner, name, pll_deck(corner, band, f"{name}.vvp", initial, stop, name, saved))
+    log = run_deck(corner, name, pll_deck(corner, band, f"{name}.vvp", initial, stop, name, saved))
     return rawfile.read(corner.folder / f"{name}.raw"), reference_step(log, name)
+
+
+def mmd_periods(divider, iclock):
+    """I-clock periods in each MMD period, from its span over the mean I-clock period inside it, and whether the span
+    lies within a quarter period of that whole number. At slow the MMD's edge comes some 5 ps after an I-clock edge
+    and moves by a few ps from cycle to cycle, so counting the I-clock edges between two MMD edges read a 13 as 12
+    and the following 16 as 17 (doc/notes/mmd-bench-edge-count-at-slow.md)."""
+    counts, whole = [], []
+    for start, end in zip(divider[:-1], divider[1:]):
+        inside = iclock[(iclock > start) & (iclock <= end)]
+        if len(inside) < 2:
+            raise SimulationError(f"{len(inside)} I-clock edges in the MMD period at {start * 1e9:.2f} ns")
+        span = (end - start) * (len(inside) - 1) / (inside[-1] - inside[0])
+        counts.append(int(round(span)))
+        whole.append(abs(span - round(span)) < 0.25)
+    return np.array(counts), np.array(whole)
 
 
 def judge_cycles(data, vdd, lock_error, step_time, cycles):
@@ -643,8 +573,8 @@ def judge_cycles(data, vdd, lock_error, step_time, cycles):
     for bit in range(5):
         level = np.interp(divider - 20e-12, time_axis, data[f"v(n{bit})"])
         words += (level > vdd / 2).astype(int) << bit
-    counts = np.array([np.sum((iclock > start) & (iclock <= end)) for start, end in zip(divider[:-1], divider[1:])])
-    count_errors = int(np.sum(counts != words[:-1]))
+    counts, whole = mmd_periods(divider, iclock)
+    count_errors = int(np.sum((counts != words[:-1]) | ~whole))
 
     # The modulator's own phase is taken out of each cycle's error before the trend is judged
     corrected = mash_corrected(reference[:first + cycles], divider, words, RATIO)[first:] - lock_error
@@ -690,6 +620,15 @@ def report_cycles(cycles):
     print(f"power_mw = {cycles['power_mw']:.3f}")
 
 
+def report_time(started):
+    """Wall minutes, the core minutes that the runs took one process each, and ms a point of the runs that wrote
+    every time point."""
+    print(f"bench_minutes = {(time.monotonic() - started) / 60:.2f}")
+    print(f"bench_core_minutes = {TALLY['seconds'] / 60:.2f}")
+    if TALLY["rows"]:
+        print(f"bench_ms_per_point = {TALLY['timed_seconds'] * 1e3 / TALLY['rows']:.2f}")
+
+
 def report_resolution(prefix, corrected):
     """Correction over the compared cycles and the corrected error's own scatter, from its trend."""
     smooth, residual = trend(corrected)
@@ -729,7 +668,10 @@ def fit_model(corner):
     done = subprocess.run([sys.executable, str(script), "--json", str(folder / "params.json")], cwd=ROOT,
                           env=dict(os.environ, SIGNOFF_DIR=str(folder), BQ_WORKERS="1"), capture_output=True, text=True)
     (folder / "model_fit.log").write_text(done.stdout + done.stderr)
-    print(f"run_model_fit_seconds = {time.monotonic() - started:.1f}", flush=True)
+    seconds = time.monotonic() - started
+    print(f"run_model_fit_seconds = {seconds:.1f}", flush=True)
+    with TALLY_LOCK:
+        TALLY["seconds"] += seconds
     if done.returncode:
         raise SimulationError(f"model fit failed: {(done.stderr.strip().splitlines() or ['no message'])[-1]}")
     return model_params.read_json(folder / "params.json")
@@ -774,6 +716,24 @@ def model_runs(corner, params, band, runs):
 
 # Runs
 
+def warmed_cycles(corner, fit, target_vtune, settle_start, lock_error, acc1, acc2, step_ps):
+    """The oscillator's warm-up at the fit's vtune for the channel, then the ten transistor cycles from the settled
+    state of the behavioural run, moved by the fit's slope to where the warmed oscillator meets the channel."""
+    frequency, quiet = warm_up(corner, fit.band, target_vtune)
+    shift = (TARGET - frequency) / fit.spline()(target_vtune, 1)
+    move = target_vtune + shift - settle_start["vtune"]
+    start = {node: value + move for node, value in settle_start.items()}
+    data, step_time = transistor_loop(corner, fit.band, start, quiet, lock_error, acc1, acc2, "cycles", LEAD_CYCLES,
+                                      TRANSISTOR_CYCLES, step_ps)
+    return dict(frequency=frequency, quiet=quiet, shift=shift, start=start, data=data, step_time=step_time)
+
+
+def name_runs(run, figures):
+    """Names the run that each figure comes from."""
+    for figure in figures:
+        print(f"{figure}_run: {run}")
+
+
 def two_runs(corner):
     started = time.monotonic()
     print(f"ratio = {RATIO:.5f}")
@@ -789,42 +749,30 @@ def two_runs(corner):
         target_vtune = channel_vtune(fit)
         print(f"vtune_fit = {target_vtune:.4f}")
 
-        # The transistor loop held open at the fit's vtune for the channel: the frequency there, the settled nodes,
-        # and the MMD's output pulse, which the behavioural divider copies
-        print(f"# warm-up at {corner.name}: whole bq_pll on transistors, loop open, vtune held")
-        with step("warm_up"):
-            frequency, quiet, divider_high = warm_up(corner, fit.band, target_vtune)
-        shift = (TARGET - frequency) / fit.spline()(target_vtune, 1)
-        print(f"vtune_shift_mv = {shift * 1e3:.2f}")
-
         # The first rung: the loop on behavioural blocks, with only the passive filter drawn, from mid-window
         print(f"# behavioural run at {corner.name}: behavioural PFD, pump, oscillator and dividers, the drawn filter")
         middle = {node: corner.vdd / 2 for node in ("vtune", "cp_out", "xlpf.mid")}
         with step("behavioural"):
-            behavioural = settle(corner, fit, divider_high, middle, OFFSET + PHASE_ERROR, behavioural=True)
+            behavioural = settle(corner, fit, middle, OFFSET + PHASE_ERROR, behavioural=True)
         report_lock(behavioural.verdict, prefix="behavioural_")
         print(f"behavioural_start_error_ps = {(behavioural.errors[0] - OFFSET) * 1e12:.1f}")
         lock_error = behavioural.error_mean if np.isfinite(behavioural.error_mean) else OFFSET
 
         # Both runs start from the behavioural run's settled state. The settling run's oscillator is the fitted one,
-        # so its state is taken as it is. For the transistor run it is moved by the fit's slope, so that the
-        # transistor VCO starts on the channel.
+        # so its state is taken as it is. For the transistor run it is moved by the fit's slope after the
+        # oscillator's warm-up, so that the transistor VCO starts on the channel.
         settle_start = behavioural.nodes
-        move = target_vtune + shift - settle_start["vtune"]
-        transistor_start = {node: value + move for node, value in settle_start.items()}
         for node, value in settle_start.items():
             print(f"settle_start_{node.replace('.', '_')}_v = {value:.5f}")
-        print(f"transistor_start_vtune_v = {transistor_start['vtune']:.5f}")
         acc1, acc2 = mash_preset()
         step_ps = round(STEP * 1e12)
-        print(f"# settling run, ten transistor cycles and model at {corner.name}, side by side: from the behavioural "
-              f"run's settled state, the reference {step_ps} ps late after {LEAD_CYCLES} cycles")
+        print(f"# settling run beside the oscillator's warm-up and the ten transistor cycles at {corner.name}, from the "
+              f"behavioural run's settled state, the reference {step_ps} ps late after {LEAD_CYCLES} cycles")
         with step("runs"):
             futures = {
-                "settling run": pool.submit(settle, corner, fit, divider_high, settle_start, lock_error, step_ps),
-                "ten transistor cycles": pool.submit(transistor_loop, corner, fit.band, transistor_start, quiet,
-                                                     lock_error, acc1, acc2, "cycles", LEAD_CYCLES, TRANSISTOR_CYCLES,
-                                                     step_ps),
+                "settling run": pool.submit(settle, corner, fit, settle_start, lock_error, step_ps),
+                "ten transistor cycles": pool.submit(warmed_cycles, corner, fit, target_vtune, settle_start,
+                                                     lock_error, acc1, acc2, step_ps),
             }
             outcome = {name: outcome_of(future) for name, future in futures.items()}
         params = outcome_of(params)
@@ -837,6 +785,7 @@ def two_runs(corner):
         failures.append(f"settling run: {settled}")
     else:
         report_lock(settled.verdict)
+        name_runs("settling run", ["locked", "error_mean_ps", "drift_ps", "offset_error_ps", "period_ppm"])
         print(f"settle_start_vco_ghz = {settled.start_frequency / 1e9:.5f}")
         print(f"vtune_lock = {settled.nodes['vtune']:.4f}")
         print("settle_corrected_error_ps: " + " ".join(f"{value * 1e12:.1f}" for value in settled.corrected))
@@ -845,12 +794,17 @@ def two_runs(corner):
         runs["settling run"] = (settle_start, settled.start_frequency, 0, 0, lock_error, SETTLE_COMPARED)
 
     print(f"# ten transistor cycles at {corner.name}: whole bq_pll on transistors with the MASH RTL (preset {acc1}, "
-          f"{acc2}); count_errors, sign_ok and power_mw come from this run")
+          f"{acc2}), after a warm-up of the oscillator alone; count_errors, sign_ok and power_mw come from this run")
     try:
         if isinstance(outcome["ten transistor cycles"], Exception):
             raise outcome["ten transistor cycles"]
-        data, step_time = outcome["ten transistor cycles"]
-        cycles = judge_cycles(data, corner.vdd, lock_error, step_time, TRANSISTOR_CYCLES)
+        warmed = outcome["ten transistor cycles"]
+        print(f"warm_frequency_ghz = {warmed['frequency'] / 1e9:.5f}")
+        print(f"warm_quiet_nodes = {len(warmed['quiet'])}")
+        print(f"vtune_shift_mv = {warmed['shift'] * 1e3:.2f}")
+        print(f"transistor_start_vtune_v = {warmed['start']['vtune']:.5f}")
+        transistor_start = warmed["start"]
+        cycles = judge_cycles(warmed["data"], corner.vdd, lock_error, warmed["step_time"], TRANSISTOR_CYCLES)
     except (SimulationError, lockmeasure.RecordError, rawfile.RawFileError) as error:
         failures.append(f"ten transistor cycles: {error}")
     else:
@@ -859,6 +813,7 @@ def two_runs(corner):
         print(f"cycles_start_vco_ghz = {cycles['start_frequency'] / 1e9:.5f}")
         print(f"cycles_cp_out_min_v = {cycles['pump_range'][0]:.4f}")
         print(f"cycles_cp_out_max_v = {cycles['pump_range'][1]:.4f}")
+        name_runs("ten transistor cycles", ["count_errors", "sign_ok", "power_mw"])
         report_resolution("cycles", cycles["corrected"])
         compared["ten transistor cycles"] = cycles["corrected"] + lock_error
         runs["ten transistor cycles"] = (transistor_start, cycles["start_frequency"], acc1, acc2, lock_error,
@@ -875,7 +830,7 @@ def two_runs(corner):
             except Exception as error:  # noqa: BLE001, reported as the model's
                 outcome["model"] = error
     failures += model_report(outcome, params, compared)
-    print(f"bench_minutes = {(time.monotonic() - started) / 60:.2f}")
+    report_time(started)
     if failures:
         raise SimulationError("; ".join(failures))
 
@@ -908,6 +863,7 @@ def model_report(outcome, params, compared):
         print(f"{prefix}_model_corrected_error_ps: " + " ".join(f"{value * 1e12:.1f}" for value in model))
         comparison = compare(transistor, model)
         print(f"{prefix}_model_err_pct = {comparison.deviation_pct:.2f}")
+        print(f"{prefix}_model_err_pct_run: model against the {run}")
         comparisons[run] = comparison
     if len(comparisons) < len(PREFIXES):
         return ["a run to compare with is missing"]
@@ -918,22 +874,22 @@ def model_report(outcome, params, compared):
               f"error's scatter in the {', '.join(coarse)}")
         return []
     run, largest = worst(comparisons)
-    print(f"model_err_run: {run}")
+    print(f"model_err_pct_run: model against the {run}")
     print(f"model_err_pct = {largest.deviation_pct:.2f}")
     return []
 
 
 def full_run(corner):
     """The whole transistor loop on the channel: the band nearest it, vtune where the transistor VCO meets it (the
-    fit's crossing moved by the open-loop warm-up's frequency error), the MASH reset and the reference PHASE_ERROR
+    fit's crossing moved by the oscillator warm-up's frequency error), the MASH reset and the reference PHASE_ERROR
     late against the bleed's offset, for FULL_CYCLES reference cycles."""
     print(f"# oscillator fit at {corner.name}: transistor VCO, coil, div2 and bias")
     fit = fit_oscillator(corner)
     report_fit(fit)
     target_vtune = channel_vtune(fit)
     print(f"vtune_fit = {target_vtune:.4f}")
-    print(f"# warm-up at {corner.name}: whole bq_pll on transistors, loop open, vtune held")
-    frequency, quiet, _ = warm_up(corner, fit.band, target_vtune)
+    print(f"# warm-up at {corner.name}: the oscillator alone on transistors, vtune held")
+    frequency, quiet = warm_up(corner, fit.band, target_vtune)
     start = target_vtune + (TARGET - frequency) / fit.spline()(target_vtune, 1)
     print(f"vtune_start = {start:.4f}")
     print(f"# whole transistor run at {corner.name}: bq_pll on transistors with the MASH RTL, the reference "
@@ -956,7 +912,8 @@ RATIO_COLUMNS = [("channel_ghz", "Channel (GHz)"), ("band", "Band"), ("vtune_loc
                  ("locked", "locked"), ("error_mean_ps", "Mean PFD error (ps)"), ("drift_ps", "Drift (ps)"),
                  ("offset_error_ps", "From offset (ps)"), ("period_ppm", "Period (ppm)"),
                  ("count_errors", "Count errors"), ("sign_ok", "sign_ok"), ("cycles_correction_ps", "Correction (ps)"),
-                 ("model_err_pct", "model_err_pct"), ("bench_minutes", "Minutes")]
+                 ("model_err_pct", "model_err_pct"), ("bench_minutes", "Minutes"),
+                 ("bench_core_minutes", "Core minutes")]
 
 
 def ratio_table(logs):

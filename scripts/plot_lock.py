@@ -47,13 +47,13 @@ def step(folder, output):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
     for axis, (label, transistor_line, model_line) in zip(axes, RESPONSES):
         transistor, model = series(log, transistor_line), series(log, model_line)
-        axis.plot(transistor - transistor[0], ".-", ms=3, lw=0.8, label="bench run")
+        axis.plot(transistor - transistor[0], ".-", ms=3, lw=0.8, label=label.lower())
         axis.plot(model - model[0], ".-", ms=3, lw=0.8, label="model")
         axis.set_title(label, fontsize=9)
         axis.set_xlabel("reference cycle after the step")
         axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
     axes[0].set_ylabel("corrected error change (ps)")
-    axes[0].legend(fontsize=7)
     save(figure, output)
 
 

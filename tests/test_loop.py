@@ -8,11 +8,12 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
+import loop_judge  # noqa: E402
 import mash  # noqa: E402
 
 VDD = 1.2
 T_I = loop.TREF / loop.RATIO
-PERIODS = [14, 14, 15, 13, 16, 13, 15, 15, 13, 16, 13, 15, 15, 13, 16, 13, 15]
+PERIODS = [14, 14, 15, 13, 16, 13, 15, 15, 13, 16, 13, 15, 15, 13, 16, 13, 15, 15, 13, 16, 13]
 LOCK = 0.8e-9
 STEP = 1.0e-9
 
@@ -27,9 +28,9 @@ def square(time_axis, rises, high, edge=20e-12):
 
 def record(trend, words=None, supply_ma=5.0):
     """A transistor-run record: divider edges from PERIODS, the I clock, the words on n4..n0, and reference edges
-    that lead the divider by LOCK, step by STEP after five cycles, and then follow trend(k) for judged cycle k."""
+    that lead the divider by LOCK, step by STEP after the lead cycles, and then follow trend(k) for judged cycle k."""
     words = list(PERIODS if words is None else words)
-    time_axis = np.arange(0, 150e-9, 1e-12)
+    time_axis = np.arange(0, 185e-9, 1e-12)
     start = 5e-9
     divider = start + 300e-12 + np.concatenate([[0], np.cumsum(PERIODS)]) * T_I
     iclock = np.sin(2 * np.pi * (time_axis - start) / T_I - 1e-6)
@@ -37,9 +38,10 @@ def record(trend, words=None, supply_ma=5.0):
     mash_phase = np.concatenate([[0], np.cumsum(np.array(PERIODS) - loop.RATIO)]) * T_I
     reference = []
     for k in range(len(divider)):
-        error = LOCK + (STEP + trend(k - 5) if k >= 5 else 0.0)
+        lead = loop.LEAD_CYCLES
+        error = LOCK + (STEP + trend(k - lead) if k >= lead else 0.0)
         reference.append(divider[k] - mash_phase[k] + error)
-    step_time = (reference[4] + reference[5]) / 2
+    step_time = (reference[loop.LEAD_CYCLES - 1] + reference[loop.LEAD_CYCLES]) / 2
     data = {"time": time_axis, "v(ref)": VDD * square(time_axis, reference, 4e-9),
             "v(div)": VDD * square(time_axis, divider, 2.2e-9),
             "v(xpll.ip)": 0.9 + 0.2 * iclock, "v(xpll.in)": 0.9 - 0.2 * iclock,
@@ -71,6 +73,23 @@ def test_a_miscounted_period_is_caught():
     words = list(PERIODS)
     words[4] = 15
     assert judge(*record(lambda k: -8e-12 * k, words=words))["count_errors"] == 1
+
+
+def test_mmd_edges_beside_an_iclock_edge_count_by_their_span():
+    iclock = 1e-9 + np.arange(400) * T_I
+    # Each MMD edge 5 ps after its I-clock edge, give or take 7 ps, as at slow
+    divider = iclock[np.concatenate([[0], np.cumsum(PERIODS)])] + 5e-12 + np.tile([-7e-12, 7e-12], 11)[:len(PERIODS) + 1]
+    counts, whole = loop.mmd_periods(divider, iclock)
+    assert list(counts) == PERIODS and whole.all()
+    naive = [np.sum((iclock > start) & (iclock <= end)) for start, end in zip(divider[:-1], divider[1:])]
+    assert naive != PERIODS
+
+
+def test_an_mmd_period_off_the_iclock_grid_is_an_error():
+    iclock = 1e-9 + np.arange(60) * T_I
+    divider = iclock[[0, 14, 28, 42]] + np.array([0, 0, 0.4 * T_I, 0.4 * T_I])
+    counts, whole = loop.mmd_periods(divider, iclock)
+    assert list(counts) == [14, 14, 14] and list(whole) == [True, False, True]
 
 
 def test_a_growing_error_has_the_wrong_sign():
@@ -182,7 +201,7 @@ def mash_edges(offset, cycles=40, chirp=0.0):
 
 def test_corrected_error_is_the_offset_on_a_changing_clock():
     reference, divider, words = mash_edges(800e-12, chirp=2e-6)
-    corrected = loop.mash_corrected(reference, divider, words, loop.RATIO)
+    corrected = loop_judge.mash_corrected(reference, divider, words, loop.RATIO)
     assert np.allclose(corrected, 800e-12, atol=0.05e-12)
     # The raw errors swing with the MASH by hundreds of picoseconds
     assert np.ptp(reference - divider[:len(reference)]) > 300e-12
@@ -190,18 +209,18 @@ def test_corrected_error_is_the_offset_on_a_changing_clock():
 
 def test_corrected_error_with_a_wrong_ratio_drifts():
     reference, divider, words = mash_edges(800e-12)
-    corrected = loop.mash_corrected(reference, divider, words, loop.RATIO + 0.01)
+    corrected = loop_judge.mash_corrected(reference, divider, words, loop.RATIO + 0.01)
     assert corrected[-1] - corrected[0] == pytest.approx(-0.01 * 39 * T_I, rel=0.02)
 
 
 def test_corrected_error_needs_its_edges_and_words():
     reference, divider, words = mash_edges(800e-12)
     with pytest.raises(loop.SimulationError):
-        loop.mash_corrected(reference, divider, words[:10], loop.RATIO)
+        loop_judge.mash_corrected(reference, divider, words[:10], loop.RATIO)
     with pytest.raises(loop.SimulationError):
-        loop.mash_corrected(reference + loop.TREF * 0.6, divider[:5], words, loop.RATIO)
+        loop_judge.mash_corrected(reference + loop.TREF * 0.6, divider[:5], words, loop.RATIO)
     with pytest.raises(loop.SimulationError):
-        loop.mash_corrected(np.r_[reference[:3], np.nan], divider, words, loop.RATIO)
+        loop_judge.mash_corrected(np.r_[reference[:3], np.nan], divider, words, loop.RATIO)
 
 
 def test_divider_words_from_the_log():
@@ -233,23 +252,23 @@ def scatter(cycles, sigma, seed=7):
 @pytest.mark.parametrize("cycles", [10, 64])
 def test_trend_scatter_of_a_known_noise(cycles):
     smooth_only = loop_response(3e-9, cycles)
-    _, flat = loop.trend(smooth_only)
+    _, flat = loop_judge.trend(smooth_only)
     assert flat < 0.05e-12
-    _, residual = loop.trend(smooth_only + scatter(cycles, 3e-12))
+    _, residual = loop_judge.trend(smooth_only + scatter(cycles, 3e-12))
     assert residual == pytest.approx(3e-12, rel=0.35 if cycles == 10 else 0.2)
 
 
 def test_trend_of_a_short_or_garbled_record_fails():
     with pytest.raises(loop.SimulationError):
-        loop.trend(np.zeros(4))
+        loop_judge.trend(np.zeros(4))
     with pytest.raises(loop.SimulationError):
-        loop.trend(np.r_[np.zeros(9), np.nan])
+        loop_judge.trend(np.r_[np.zeros(9), np.nan])
 
 
 @pytest.mark.parametrize("cycles", [10, 64])
 def test_a_matching_model_meets_the_row(cycles):
     transistor = loop_response(3e-9, cycles) + scatter(cycles, 3e-12)
-    result = loop.compare(transistor, loop_response(3e-9, cycles))
+    result = loop_judge.compare(transistor, loop_response(3e-9, cycles))
     assert result.deviation_pct < 20
     assert result.resolution > loop.RESOLUTION
 
@@ -258,33 +277,33 @@ def test_a_matching_model_meets_the_row(cycles):
 @pytest.mark.parametrize("cycles, low, high", [(10, 38, 62), (64, 25, 40)])
 def test_a_model_with_half_the_pump_misses_the_row(cycles, low, high):
     transistor = loop_response(3e-9, cycles) + scatter(cycles, 3e-12)
-    result = loop.compare(transistor, loop_response(3e-9, cycles, gain=0.5))
+    result = loop_judge.compare(transistor, loop_response(3e-9, cycles, gain=0.5))
     assert low < result.deviation_pct < high
 
 
 def test_a_model_with_no_loop_misses_the_row():
     transistor = loop_response(3e-9, 10) + scatter(10, 3e-12)
-    result = loop.compare(transistor, np.full(10, 3e-9))
+    result = loop_judge.compare(transistor, np.full(10, 3e-9))
     assert result.deviation_pct == pytest.approx(100, abs=8)
-    assert loop.compare(transistor, 2 * 3e-9 - loop_response(3e-9, 10)).deviation_pct > 150
+    assert loop_judge.compare(transistor, 2 * 3e-9 - loop_response(3e-9, 10)).deviation_pct > 150
 
 
 def test_a_static_offset_of_the_model_is_not_a_deviation():
     transistor = loop_response(3e-9, 10)
-    assert loop.compare(transistor, transistor + 60e-12).deviation_pct < 0.5
+    assert loop_judge.compare(transistor, transistor + 60e-12).deviation_pct < 0.5
 
 
 def test_comparison_of_unequal_records_fails():
     with pytest.raises(loop.SimulationError):
-        loop.compare(loop_response(3e-9, 10), loop_response(3e-9, 9))
+        loop_judge.compare(loop_response(3e-9, 10), loop_response(3e-9, 9))
     with pytest.raises(loop.SimulationError):
-        loop.compare(np.full(10, 3e-9), np.full(10, 3e-9))
+        loop_judge.compare(np.full(10, 3e-9), np.full(10, 3e-9))
 
 
 def test_the_larger_comparison_is_picked_in_both_orders():
-    small, large = loop.Comparison(5.0, 1e-10, 1e-12), loop.Comparison(15.0, 1e-10, 1e-12)
-    assert loop.worst({"settling run": small, "ten transistor cycles": large})[0] == "ten transistor cycles"
-    assert loop.worst({"settling run": large, "ten transistor cycles": small})[0] == "settling run"
+    small, large = loop_judge.Comparison(5.0, 1e-10, 1e-12), loop_judge.Comparison(15.0, 1e-10, 1e-12)
+    assert loop_judge.worst({"settling run": small, "ten transistor cycles": large})[0] == "ten transistor cycles"
+    assert loop_judge.worst({"settling run": large, "ten transistor cycles": small})[0] == "settling run"
 
 
 def test_report_gives_the_larger_of_both_runs(capsys):
@@ -297,6 +316,8 @@ def test_report_gives_the_larger_of_both_runs(capsys):
     assert float(figures["model_err_pct"]) == max(float(figures["settle_model_err_pct"]),
                                                   float(figures["cycles_model_err_pct"]))
     assert float(figures["model_err_pct"]) == float(figures["settle_model_err_pct"])
+    assert "model_err_pct_run: model against the settling run" in printed
+    assert "cycles_model_err_pct_run: model against the ten transistor cycles" in printed
 
 
 def test_report_gives_no_figure_for_a_correction_lost_in_its_scatter(capsys):
@@ -340,14 +361,35 @@ def test_model_runner_corrects_a_step(model_runs):
 @pytest.mark.parametrize("cycles", [loop.TRANSISTOR_CYCLES, loop.SETTLE_COMPARED])
 def test_model_runner_against_itself_meets_the_row(model_runs, cycles):
     transistor = model_runs[1.0][:cycles] + scatter(cycles, 3e-12)
-    assert loop.compare(transistor, model_runs[1.0][:cycles]).deviation_pct < 20
+    assert loop_judge.compare(transistor, model_runs[1.0][:cycles]).deviation_pct < 20
 
 
 @pytest.mark.parametrize("cycles", [loop.TRANSISTOR_CYCLES, loop.SETTLE_COMPARED])
 @pytest.mark.parametrize("scale", [0.5, 1e-3])
 def test_model_runner_with_half_the_pump_or_no_loop_misses_the_row(model_runs, cycles, scale):
     transistor = model_runs[1.0][:cycles] + scatter(cycles, 3e-12)
-    assert loop.compare(transistor, model_runs[scale][:cycles]).deviation_pct > 25
+    assert loop_judge.compare(transistor, model_runs[scale][:cycles]).deviation_pct > 25
+
+
+def test_warm_up_keeps_the_vco_and_quiet_div2_nodes_under_their_bq_pll_names():
+    time_axis = np.linspace(0, 10e-9, 101)
+    swing = 0.3 * np.sin(2 * np.pi * 1.8e9 * time_axis)
+    data = {"time": time_axis, "v(xbias.pg)": np.full(101, 0.7), "v(xbias.osc)": 0.6 + swing,
+            "v(xvco.ghi)": 0.4 + swing, "v(ib_vco)": np.full(101, 0.5), "v(vco_p)": 0.6 + swing,
+            "v(xvco.xr1a.nr1#i1)": np.zeros(101), "v(xmmd.t3)": np.full(101, 0.3)}
+    data.update({"v(xdiv2.tail)": np.full(101, 0.2), "v(xdiv2.out)": 0.6 + swing})
+    quiet = loop.quiet_nodes(data, 5e-9)
+    assert set(quiet) == {"xpll.xvco.ghi", "xpll.xdiv2.tail"}
+    assert quiet["xpll.xvco.ghi"] == pytest.approx(0.4, abs=0.02)
+
+
+def test_bench_time_is_reported_from_the_runs(capsys, monkeypatch):
+    monkeypatch.setattr(loop, "TALLY", {"seconds": 1800.0, "timed_seconds": 1200.0, "rows": 100000})
+    loop.report_time(loop.time.monotonic() - 600)
+    figures = dict(re.findall(r"(?m)^(\w+) = ([-\d.]+)$", capsys.readouterr().out))
+    assert float(figures["bench_minutes"]) == pytest.approx(10, abs=0.05)
+    assert float(figures["bench_core_minutes"]) == pytest.approx(30)
+    assert float(figures["bench_ms_per_point"]) == pytest.approx(12)
 
 
 def test_ratio_table_sorts_the_runs_and_fails_on_a_foreign_log(tmp_path):

@@ -119,32 +119,71 @@ cause and fix.
 |---|---|---|
 | bq_bias | vdd vss en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_mon | Constant-gm core of 20 uA a branch on an rppd, with a start-up injector that a copy of the core current turns off. A second leg holds vdd/4 across a 30 kohm rppd and sinks ib_cp (10 uA) and ib_vco (50 uA), so the pump current times R2 and the VCO core current do not follow mobility. Five cascoded 20 uA outputs feed the CML blocks, buffers and monitor. |
 | bq_pfd | vdd vss ref div up upb dn dnb | Tri-state PFD of two edge-triggered dynamic flip-flops, each of which disarms its evaluate stack once set and holds its state until the reset, whatever its input does. The reset pulse is about 250 ps at tt (182 to 350 ps over the corners), long enough for the pump switches to deliver charge near zero phase error. |
-| bq_cp | vdd vss src srcb snk snkb ib icp0..icp3 preset pt0 pt1 out | Current-steering pump whose switches make before they break, with a dump node held at out by an nMOS and pMOS follower pair. The 4-bit code is the product of a fine and a coarse one-of-four mirror stage built of whole fingers, 61, 103 and 160 uA at codes 0, 8 and 15. A bleed of 10% from the same DAC sinks from out. preset parks the switches and ties out to an 8 x 2 kohm rppd ladder at 3/8, 1/2 or 5/8 of the supply. |
+| bq_cp | vdd vss src srcb snk snkb ib icp0..icp3 preset pt0 pt1 out | Current-steering pump whose switches make before they break, with a dump node held at out by an nMOS and pMOS follower pair. The 4-bit code is the product of a fine and a coarse one-of-four mirror stage built of whole fingers, 60, 100 and 156 uA at codes 0, 8 and 15 (tt, schematic, cp bench). The output mirrors take their gates through 6.5 Mohm and 15 or 9.6 pF MIM low-passes, shorted while preset is high, so that the noise of the bias and DAC chain stays out of the loop band. A bleed of 10% from the same DAC sinks from out. preset parks the switches and ties out to an 8 x 2 kohm rppd ladder at 3/8, 1/2 or 5/8 of the supply. |
 | bq_lpf | in out vss | 5.5 kohm, 300 pF (twelve 25 pF cap_cmim), 15 pF, 2 kohm, 2 pF, designed from the exact impedance with C3 below C1/5. The zero is at 96.5 kHz. |
-| bq_vco | vdd vss outp outn vtune b0 b1 b2 ib | Complementary cross-coupled core sized by `scripts/gmid.py` at slow: nMOS 150 um and pMOS 300 um at 0.13 um, each built of 10 um four-finger RF cells, at gm/ID near 13 and alpha 3. A 616 um pMOS tail mirrors ib_vco 44 to 1 (2.1 mA at tt, 1.8 mA at slow). The inversion-mode pMOS varactor has its gates on the tank and is split in two: a direct half (2 x 100 um) with source, drain and well on vtune, and a half (2 x 210 um) coupled through 0.45 pF with its gates on 2 kohm to ground, which turns on some 0.4 V lower in vtune, so Kvco stays near flat over the window. The 3-bit bank switches 94 fF cap_cmim units, one, two and four a side, through nMOS switches whose plates are held at vdd over 50 kohm when off. |
+| bq_vco | vdd vss outp outn vtune b0 b1 b2 ib | Complementary cross-coupled core sized by `scripts/gmid.py` at slow: nMOS 150 um and pMOS 300 um at 0.13 um, each built of 10 um four-finger RF cells, at gm/ID near 13 and alpha 3. A 616 um pMOS tail mirrors ib_vco 44 to 1 (2.1 mA at tt, 1.8 mA at slow) through a 200 kohm, 40 pF low-pass on its gate (20 kHz), which keeps the reference's noise and the diode's flicker out of the tail current. The varactor is split in two halves, each reaching the tank through cap_cmim. The low half (2 x 140 um nMOS, 0.54 pF) has its gate on vtune and its source and drain on the coupled node, held at glo over 2 kohm, with its body on vss. The high half (2 x 100 um pMOS, 2.1 pF) has its source and drain on vtune, its well on vdd and its gates held at ghi over 2 kohm. glo and ghi (about 20 mV and 0.37 V at tt) come from nMOS source followers on a 5 uA rppd ladder, whose gate-source drop falls with temperature as the varactor thresholds do, so the tuning curve stays put over temperature (doc/notes/vco-temperature-drift.md). The 3-bit bank switches 94 fF cap_cmim units, one, two and four a side, through nMOS switches whose plates are held at vdd over 50 kohm when off. |
 | bq_coil | p n sub | Pi model of the tank coil, outside the VCO: 1.64 nH with 3.66 ohm in series, Q 10 at 3.6 GHz, and 32.8 fF from each end to the substrate. The inductance is the one for which `scripts/gmid.py` finds the least core current at slow that meets alpha and the phase-noise target. |
 | bq_div2 | vdd vss ckp ckn ip in qp qn ib | Two CML latches in a ring with 655 ohm rppd loads and 0.6 mA tails, clocked through 218 fF coupling capacitors whose gate bias tracks the tails. Q carries an exact copy of the MMD's input stage with its wire, so I and Q see the same load. |
 | bq_mmd | vdd vss ckp ckn n0..n4 ib out | CML input buffer and a CML first 2/3 cell, a coupled inverter into TSPC cells 2 to 4, and a static ratio register loaded on the rising edge of out. The output is cell 3's mod edge, so every swallow of a cycle follows it, and cell 4 is held at its post-mod state while n4 is low, so it restarts in step when the extension switches. The word registered at edge k sets the period from edge k to k+1. |
 | bq_obuf | vdd vss inp inn t0..t4 ib out | CML preamp (420 uA, 2 kohm loads) coupled into a self-biased inverter chain that drives 200 fF. The trim sinks a binary current from the first inverter's input against 16 fixed units, about 0.45% of duty a code. |
 
-The logic is SystemVerilog. `rtl/bq_mash11.sv` is the MASH 1-1 modulator with 16-bit accumulators and LSB dither
-from a 23-bit LFSR, clocked by the MMD output. It gives y = c1[n-1] + c2[n] - c2[n-1] in -1 to 2 and registers
-14 + y for the MMD, one cycle before the MMD registers it. `scripts/mash.py` is its bit-exact model. The rest of the
-logic is planned as below and is not built yet.
+## Logic
 
-| Module | Function |
-|---|---|
-| bq_seq | Reset, bias settle, band search, loop-gain trim, loop closure, lock wait, duty trim, ready. Loss of lock restarts calibration, and two failed retries set a sticky cal_fail. Every accepted ratio change clears ready and runs band search and loop-gain trim again before lock is reported, because a hop of 50 MHz on the old bank code can leave vtune outside its window while the loop still holds. |
-| bq_band | Counts MMD edges over 2048 reference cycles with preset high, searches the bank code, then counts both neighbours and keeps the code nearest the target. |
-| bq_gain | Counts at the mid +-0.15 V taps and picks the pump code that holds Icp times Kvco within 8% of its target. |
-| bq_lock | Counts MMD edges over windows of 1024 reference cycles. Lock is declared when every one of four windows is within one count of the reference count and their total is also within one, because clock-tree skew lets the MASH move a count by one at a window boundary in a locked loop. Loss of lock follows a window whose count is off by two, or a total over the last 16 windows off by two or more. In a locked loop that total stays within one, since only the two boundary samples can move it, while a VCO held off frequency at the end of the vtune window slips about half a count a window and never puts a single window off by two. No block measures a PFD error of 2 ns on the 8 ns logic clock, so the plan's PFD-error test is not used. The lock wait times out after 16 windows. |
-| bq_duty | Searches the trim code where the monitor's decision flips with the swap off and on, and sets their mean. In the field a read command holds the trim, scans the monitor taps with the swap off and on and returns the averaged duty, and a retrim command moves the live trim by one code at a time, so the link clock never steps by more than one code. |
-| bq_regs | Register block on the reference clock. Out-of-range ratios are clamped and flagged. It takes the duty read and retrim commands and returns the reading. |
+The logic is SystemVerilog in rtl/, one module a file, with bq_ctrl as its top. Everything runs on the 125 MHz
+reference clock except bq_mash11 and the counting side of bq_edge_counter, which run on the MMD output. The ratio
+words reach the MASH through bq_handshake, and the MMD edge count comes back Gray-coded, so no multi-bit bus
+crosses raw. Each domain releases its reset on its own clock. `make synth` reads rtl/ with Yosys (read_slang) and
+fails on a latch, an undriven or multiply driven net, or any x constant in the netlist.
+
+| Module | Clock | Job |
+|---|---|---|
+| bq_ctrl | both | Top: joins the blocks below and the two reset synchronisers |
+| bq_regs | reference | Register block, integer word clamp and its flag, field commands |
+| bq_seq | reference | Bias settle, band search, gain trim, phase-aligned loop closure, lock wait, duty trim, ready; two retries, then a sticky cal_fail; a ratio change runs it all again |
+| bq_band | reference | Bank code by successive approximation on 2048-cycle counts at mid-window, then the nearer of the two neighbours; fails at code 0 or 7 more than half a step off |
+| bq_gain | reference | Counts at the mid tap and at the mid +-0.15 V taps over 4096 reference cycles each, finds the coming lock point and the slope there from a parabola through the three counts, and picks the pump code that holds Icp times that Kvco within 8% of its target |
+| bq_lock | reference | Lock on four 1024-cycle windows within one count (total within one), loss on a window off by two or a 16-window total off by two, time-out after 16 windows |
+| bq_duty | reference | Start-up search of all trims at once with the swap off and on, field read of one output, one-code-a-step retrim; skips the second pair when it is off |
+| bq_meter | reference | Edges over a counting window after a settling wait |
+| bq_edge_counter | MMD to reference | Gray-coded edge count and the crossing flag (a reference cycle with no MMD edge or two) |
+| bq_handshake | reference to MMD | Toggle request and acknowledge for the 22-bit ratio word |
+| bq_mash11 | MMD | MASH 1-1 with LSB dither, registered 14 + y for the MMD |
+| bq_sync, bq_reset_sync | either | Two-flop synchroniser, reset released on the domain's clock |
+
+The register block sits on a 4-bit address, 16-bit data and write-enable port on the reference clock. Command bits
+act on the write and read back as zero, and the field commands are taken only while ready is high.
+
+| Address | Register | Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | start | W (reads 0) | 0 | Starts calibration and clears cal_fail |
+| 0x0 | CONTROL | 1 | dither | R/W | 1 | LSB dither of the MASH |
+| 0x0 | CONTROL | 2 | pair2_on | R/W | 0 | Second output pair on; when off, bq_duty skips it |
+| 0x0 | CONTROL | 3 | duty_read | W (reads 0) | 0 | Field read of the selected output's duty at the held trim |
+| 0x0 | CONTROL | 4 | duty_retrim | W (reads 0) | 0 | Field retrim of every output that is on, one code a step |
+| 0x0 | CONTROL | 6:5 | duty_select | R/W | 0 | Output read: 0 clk_i, 1 clk_q, 2 clk_i2, 3 clk_q2 |
+| 0x1 | INTEGER | 4:0 | integer | R/W | 14 | Integer part of the ratio as written |
+| 0x2 | FRACTION | 15:0 | fraction | R/W | 0x6666 | Fractional part in 1/65536 (14.4 is 3.6 GHz) |
+| 0x3 | STATUS | 0 | ready | R | 0 | Calibrated, locked and trimmed |
+| 0x3 | STATUS | 1 | lock | R | 0 | Lock detector |
+| 0x3 | STATUS | 2 | cal_fail | R | 0 | Calibration failed after two retries, or a trim reached a rail (sticky) |
+| 0x3 | STATUS | 3 | clamped | R | 0 | The integer word was clamped |
+| 0x3 | STATUS | 4 | duty_busy | R | 0 | A duty search, read or retrim is running |
+| 0x3 | STATUS | 7:5 | band | R | 3 | Bank code in use |
+| 0x3 | STATUS | 11:8 | icp | R | 8 | Pump code in use |
+| 0x4 | TRIM_PAIR1 | 4:0, 12:8 | trim_i, trim_q | R | 16, 16 | Duty trims of the first pair |
+| 0x5 | TRIM_PAIR2 | 4:0, 12:8 | trim_i2, trim_q2 | R | 16, 16 | Duty trims of the second pair |
+| 0x6 | DUTY | 7:0 | reading | R | 0 | Duty of the last field read in quarter percent (200 is 50%) |
+| 0x6 | DUTY | 8 | valid | R | 0 | The reading is complete |
+| 0x7 | RATIO | 4:0 | ratio_int | R | 14 | Integer word in use after the clamp |
+
+Because the MASH adds -1 to +2 to the integer word and the MMD takes 13 to 16, every integer word other than 14 is
+clamped to 14 and flagged. With the fraction, that covers 3.5 to 3.75 GHz.
+
+`rtl/bq_mash11.sv` is the MASH 1-1 modulator with 16-bit accumulators and LSB dither from a 23-bit LFSR. It gives y = c1[n-1] + c2[n] - c2[n-1] in -1 to 2 and registers 14 + y for the MMD, one cycle before the MMD registers it. `scripts/mash.py` is its bit-exact model.
 
 ## The loop
 
-The varactor's gates face the tank and its source and drain take vtune, so its capacitance rises with vtune and
-Kvco is negative. The bank also lowers the frequency as its code rises. `bq_pll` therefore wires the PFD's up pair to
+Both varactor halves add capacitance as vtune rises, so Kvco is negative. The bank also lowers the frequency as its code rises. `bq_pll` therefore wires the PFD's up pair to
 the pump's sink inputs and the dn pair to its source inputs, so that a late divider lowers vtune and speeds the VCO.
 The bleed sinks from the filter, so in lock the divider edge leads the reference by 10% of the reference period, 800
 ps, and only the dn pulse varies with the MASH.
@@ -215,7 +254,7 @@ run shows, and the settling run meets the definition within its 800 cycles.
 | vco | benches/vco.sp | Frequency at both ends of the vtune window for every band code, coverage, overlap, Kvco and core current. |
 | mmd | benches/mmd.sp | bq_div2 driving bq_mmd at 3.68 GHz through the ratio sequence 15, 16, 13, 16, 14, 16, 16, 15, 16 from a Verilog sequencer in d_cosim, each period checked. |
 | obuf | benches/obuf.sp | Duty of the buffer driven by bq_div2 at 1.84 GHz into 200 fF at trim codes 0, 8, 16, 24 and 31, edges, current. |
-| vco_drift | benches/vco_drift.sp | Frequency of code 3 at vtune 0.45, 0.6 and 0.75 V at -40 and 125 C, the drift and the vtune it takes. No row uses it yet (doc/notes/vco-temperature-drift.md). |
+| vco_drift | benches/vco_drift.sp | Frequency at mid-window at -40 and 125 C at the code nearest 3.6 GHz, the hot Kvco, the drift and the vtune it takes (row vco_drift_vtune). |
 | loop | scripts/loop.py | The closed loop, as above. |
 | loop_full | scripts/loop.py --full | The whole transistor loop at tt for 320 reference cycles (`make loop-full`). No row uses it. |
 

@@ -11,3 +11,8 @@ again. Bisecting by block showed that the MMD alone did it, even when only its n
 held. The MMD is now left to start from its operating point, which costs about 25 ps of drift in its delay over the
 first five cycles. The transistor run therefore runs five cycles before its reference step and judges only the ten
 cycles after it.
+
+The warm-up is now a run of the oscillator alone (VCO, coil, div2 and bias), and only the VCO's and div2's nodes are
+held, so the bias, pump, MMD and buffers all start from their operating point. The transistor run takes eight cycles
+before its step, since the tank restarts from its kick and the VCO still rose through the fifth cycle
+(loop-model-match-pump-charge.md).

@@ -1,0 +1,79 @@
+# Model corrects the reference step faster than the transistor loop
+
+With the reference stepped 3 ns late, the loop model corrected the MASH-corrected phase error faster than both
+transistor runs of the loop bench. The first run at tt gave model_err_pct 21.6% on the settling run and 26.4% on the
+ten transistor cycles (loop bench, schematic against the model, in the version of doc/runs/loop_tt.log before this note).
+The rerun of the same bench at tt after the VCO's varactor bias was reworked gave 19.7% on the settling run and 83.6%
+on the ten transistor cycles. Two causes were found, one for each run, and neither lies in the model's fit.
+
+## Pump charge at long pulses (settling run and ten transistor cycles)
+
+The model's pump delivers its DC current for the whole dn pulse. We ran the settling deck at tt from the same state
+and step with the behavioural pump of the first rung (103 uA and its bleed), and it corrected the error from 3762 to
+66 ps over the 64 compared cycles, as the model does (3759 to 93 ps), while the transistor pump corrected it only to
+646 ps. A zero-volt source in series with the transistor pump's output measured its charge in each cycle against the
+pulse widths at the PFD's outputs (scratch runs of the settling deck at tt with the schematic pump and filter
+of attempt 2 below and the fitted oscillator).
+
+| Step | Charge against pulse width times current, first to twelfth cycle after the step | Dump node below out, twelfth cycle |
+|---|---|---|
+| 1 ns | 0.95 to 0.85 | 0.14 V |
+| 2 ns | 0.95 to 0.79 | 0.32 V |
+| 3 ns | 0.96 to 0.72 | 0.53 V |
+
+The cause is the dump node. While the source drives out, the sink stays parked on the dump node and pulls its whole
+current from it, and the dump amplifier, a transconductor with tails of about 11 uA, can't supply the average of some
+40 uA that a dn pulse of half the period takes. The dump node falls from out towards ground, and every switch of the
+source and sink then spends charge on its drain node. In lock (pulses near 0.8 ns) the loss is small, which is why
+the bleed's offset came out right.
+The pump of attempt 3, whose output mirrors take their gates through filters, does the same with the 3 ns step: 0.94
+of the charge in the first cycle and 0.82 in the ninth, with the dump node 0.46 V below out.
+
+With an ideal follower holding the dump node at out in a scratch copy of bq_cp, the same settling run delivered 0.96
+to 0.98 of the charge and the model matched it within 1.9% over the 64 cycles (4.9% over the first ten). Tails and
+pairs ten times wider kept the dump node within 50 mV of out and delivered 0.88 to 0.95, and four times the dump
+capacitor on top of that changed nothing, since the error is the transconductor's static one under load. The mend
+belongs in bq_cp: the dump node needs a buffer with current gain that holds it at out while it supplies the full
+pump current. The model then needs no change.
+
+## Oscillator start-up drift (ten transistor cycles)
+
+The transistor run starts from the node voltages of a warm-up. The reworked VCO biases its varactor gates from
+followers with 10 pF filter capacitors, and the tank's swing pushes those nodes up over some 70 ns. The oscillator
+alone at band 3 and vtune 0.70 V (scratch run at tt, schematic) ran at 3.5977 GHz over 30 to 40 ns, 3.5998 GHz at
+50 ns, 3.6030 GHz at 150 ns and 3.6038 GHz at 400 ns. The warm-up of the whole bq_pll lasted 45 ns, so the VCO of the
+ten transistor cycles was still rising by some 2 MHz over the compared cycles, against the correction, and at the
+same vtune the transistor VCO tuned 181 MHz/V where the fit gave 240.
+
+The bench now warms up the oscillator alone (VCO, coil, div2 and bias, as in the fit) for 250 ns at the fit's vtune
+for the channel, beside the settling run, and takes the VCO's and div2's nodes and the frequency from its last 10 ns.
+Its first version also took the bias's nodes, but four bias outputs have no load in that deck and sit at a rail
+(ib_cp at 0 V, ib_mmd at 1.2 V). Started from them, the first MMD period counted 12 against its word 14 and the pump
+drove vtune from 0.69 to 0.87 V. The bias, the pump, the MMD and the buffers now start from their operating point.
+The MMD's output pulse, which the old warm-up measured for the behavioural divider, is six I-clock periods at every
+corner, and the PFD keeps its state whatever its input's width.
+
+The tank restarts from a kick in the transistor run, and its VCO then still rose by 6 MHz over the five lead cycles
+(0.4 MHz in the fifth), so the model, set to the mean frequency of the lead, started some 1 MHz low. The step now
+comes after eight lead cycles and the frequency is taken from the sixth on. That did not cure it: in attempt 4 the
+VCO still rose by 0.5 MHz over the sixth to eighth cycles while vtune rose by 8 mV, and by some 2.7 MHz against its
+fitted curve over the ten compared cycles, which takes about 30 ps from the transistors' correction of 234 ps. We
+suspect the kick. An .ic across the coil makes the operating point drive a DC current through it, so the tank may
+start with more energy than it keeps, and the varactor gate bias would then recover over some 70 ns. A start that
+matches the tank's own swing was not tried. After attempt 4 the oscillator deck of the fit stopped at fast with the
+0.1 V kick (timestep too small 13 ps in), and a kick of 0.01 V a side ran and had the whole swing within 2 ns, so
+the fit, the warm-up and the transistor run now start from that. The tt and slow runs in doc/runs are from the
+0.1 V kick.
+
+## Attempts at model_match
+
+| Attempt | Change | Settling run | Ten transistor cycles |
+|---|---|---|---|
+| 1 | Step grown from 1 ns to 3 ns for the resolution | 21.6% | 26.4% |
+| 2 | Rerun after the VCO rework, 45 ns warm-up of the whole bq_pll | 19.7% | 83.6% |
+| 3 | Warm-up of the oscillator alone for 250 ns (bq_cp's mirror gates filtered since attempt 2) | 14.5% | 43.9% |
+| 4 | Eight lead cycles before the step (bq_vco reworked again since attempt 3) | 17.5% | 46.3% |
+
+All figures are from the loop bench at tt, the schematic against the model, and attempt 4 is in doc/runs/loop_tt.log.
+The row stays open until the pump holds its charge at long pulses and the transistor run's VCO starts without its
+own drift.
