@@ -135,5 +135,5 @@ phase-noise:
 	rm -rf $(PN)
 	signoff sim $(CONFIG) vco_pn --corner slow -j 1 --out $(PN) || \
 	  echo "make: rows of the vco_pn bench are not met at slow; signoff/pending lists the open ones"
-	SPICE_USERINIT_DIR=$(PN)/spice $(PYTHON) scripts/plot_phase_noise.py $(PN)/spec/vco_pn/slow doc/plots/phase_noise.png \
+	SPICE_USERINIT_DIR=$(CURDIR)/$(PN)/spice $(PYTHON) scripts/plot_phase_noise.py $(PN)/spec/vco_pn/slow doc/plots/phase_noise.png \
 	  --reset-ps 350

@@ -196,42 +196,44 @@ Lock means that over the last two windows of 64 reference cycles the mean PFD er
 within 200 ps of the bleed's offset, and that the mean I-clock period over those 128 cycles is within 100 ppm of
 Tref / N (`scripts/lockmeasure.py`).
 
-The `loop` bench (`scripts/loop.py`) runs at each corner in five steps.
+The `loop` bench (`scripts/loop.py`, judged by `scripts/loop_judge.py`) runs at each corner in four steps.
 
 1. The transistor VCO with div2 and bias is scanned over the eight band codes at mid-window, and the band nearest
-   3.6 GHz is measured at five vtune values over 40 ns runs, long enough for the bank plates and bias mirrors to
-   settle. The 10 ns scan is corrected by the settled mid-window point, which may move the choice by a code.
-2. The whole `bq_pll` on transistors runs open-loop for 45 ns with vtune held where the fitted curve meets the
-   channel. This gives the transistor VCO's frequency there, the settled node voltages, and the MMD's output pulse
-   width in I-clock periods.
-3. The behavioural run closes the loop on behavioural blocks: XSPICE flip-flops with a 250 ps reset for the PFD, a
-   current source of 103 uA with its 10% bleed for the pump, the oscillator and dividers of the next step, and only
-   the passive bq_lpf drawn. It prints `loop.behavioural_locked` and its lock figures, the first rung against which
-   the transistor blocks are swapped in.
-4. The settling run keeps bias, PFD, pump and filter as transistors and replaces the VCO and dividers by a
-   behavioural oscillator on the fitted curve (an XSPICE d_osc at the I-clock frequency) and a behavioural MMD in
-   Verilog with the MMD's pulse width, run with the MASH RTL in Icarus through d_cosim. It starts from vtune at
-   mid-window, the MASH reset and the reference 1 ns late against the bleed's offset, runs 800 reference cycles, and
-   prints `loop.locked`.
-5. The whole `bq_pll` on transistors then runs from the settled filter state, moved by the fit's slope so that the
-   transistor VCO starts on the channel, with the MASH RTL in the loop through d_cosim and the warm-up's node
-   voltages as initial conditions. The reference starts from the divider's first edge at the settled lock offset.
-   After five cycles, in which the VCO's and MMD's start-up passes, the reference steps 1 ns late, and ten cycles
-   follow. The MASH is preset so that the ratio enters 16 twice in those cycles (14 14 15 13 16 13 15 15 13 16 13 15
-   15 13 16 from reset). `loop.count_errors` counts every MMD period that differs from the word registered at its
-   start, `loop.sign_ok` is 1 when the phase error of the ten cycles, less the MASH's own phase, shrinks, and
-   `loop.power_mw` is the supply power over them with the outputs loaded.
+   3.6 GHz is measured at five vtune values, on two processes. The loop model's block fit (`scripts/model_fit.py`)
+   runs beside it on a third.
+2. The behavioural run closes the loop on behavioural blocks (XSPICE flip-flops with a 250 ps reset for the PFD, a
+   current source with its 10% bleed for the pump, the fitted oscillator and dividers, and the passive bq_lpf) and
+   settles from mid-window. Its filter state starts both runs that follow.
+3. Two runs then go side by side. The settling run keeps bias, PFD, pump and filter as transistors and replaces the
+   VCO and dividers by a behavioural oscillator on the fitted curve and a behavioural MMD in Verilog, with the MASH
+   RTL in Icarus through d_cosim. It steps the reference 3 ns late after eight cycles, runs 800 cycles and gives
+   `loop.locked`. Beside it, the oscillator alone warms up for 250 ns, and the whole `bq_pll` then runs on
+   transistors from the same filter state, moved by the fit's slope to where the warmed VCO meets the channel, with
+   the same step and ten cycles after it. It gives `loop.count_errors` (every MMD period against the word
+   registered at its start), `loop.sign_ok` and `loop.power_mw`.
+4. The model runs from each run's start state with the same MASH preset, seed and step. `loop.model_err_pct` is the
+   larger of the two comparisons on the MASH-corrected phase error: the largest deviation of the model from the
+   run, in percent of the correction that the run makes over the compared cycles. Each comparison is printed with
+   its own figure, the correction and the residual of the corrected error about its trend, so the step can be seen
+   to be large enough (the correction is at least ten times the residual).
 
-`make` ran the loop bench at tt at commit 0fdc115 (schematic; log in `doc/runs/loop_tt.log`). The behavioural run
-locked with its mean PFD error 767 ps against the bleed's 800 ps offset. The settling run locked at 843 ps, 6.3 ps of
-drift between its last two windows and 19 ppm of period error. The whole transistor run counted all 15 MMD periods
-right, shrank the corrected phase error from 1036 to 954 ps in the ten cycles after the 1 ns step (sign_ok 1), and
-drew 9.31 mW. The settling run's transient is below.
+Every figure that the bench prints is followed by a `FIGURE_run:` line naming its run: settling run, ten transistor
+cycles, or model. @LOOP_FIGURES@
+
+The model corrects the step faster than the transistors, and `model_match` is not met. Two causes were traced in
+scratch runs of the settling deck at tt (`doc/notes/loop-model-match-pump-charge.md`). During a 3 ns dn pulse
+bq_cp's dump amplifier cannot hold the dump node at out, so the pump delivers 0.82 to 0.94 of its charge. With an
+ideal follower on the dump node the settling run matches the model within 1.9% over 64 cycles. The transistor VCO
+also still drifts by some 2.7 MHz after its start over the ten cycles. The fix of the pump is a dump buffer with
+current gain, and it is not built yet.
 
 ![Settling run at tt](doc/plots/lock_tt.png)
 
+![Reference step at tt](doc/plots/step_tt.png)
+
 The whole transistor loop takes 14 to 16 ms a time point and some 300 points a nanosecond, about 35 s a reference
-cycle, so a run from preset to lock would take many hours a corner and CI uses the runs above. `make loop-full` runs
+cycle, so a run from preset to lock would take many hours a corner and CI uses the runs above. The run below was
+made with the first VCO and pump, before their noise and drift mends. `make loop-full` runs
 the whole transistor loop at tt for 320 reference cycles from the band and vtune where the transistor VCO meets the
 channel (steps 1 and 2), the MASH reset and the reference 1 ns late against the bleed's offset. It took 12,220 s at
 15.5 ms a point (run started at commit d3f6dba, schematic, log in `doc/runs/loop_full_tt.log`). All 320 MMD periods
@@ -243,21 +245,79 @@ run shows, and the settling run meets the definition within its 800 cycles.
 
 ![Whole transistor loop at tt](doc/plots/lock_full_tt.png)
 
+## Loop model and noise budget
+
+Every block has a real-number model in `model/`, one a file: the PFD with its reset pulse, the pump with its code
+table, bleed and compliance, the filter's exact impedance, the VCO with its eight band curves and its drift, the
+divide-by-two, the MMD with its delay, the buffer with its trim table, and the monitor's threshold and offset, which
+take the plan's figures until the monitor is built. `model/bq_pll_model.sv` joins them and steps from event to event
+(reference edges, divider edges, pump pulses) rather than every VCO cycle. Each model asserts what its block needs:
+pump compliance, vtune inside its window, the ratio within 13 to 16 (8 to 31 at the port) and the count of every MMD
+period.
+
+The `model` bench (`scripts/model_bench.py`) measures the blocks at the corner through the corner's own netlists
+(`scripts/model_measure.py`) and fits the model's parameters to them (`scripts/model_fit.py`), so no parameter comes
+from a committed table. The bq_ctrl RTL then calibrates the model in Icarus from cold start to ready and holds 8192
+locked cycles. The bench prints the loop gain after the trim against bq_gain's target (`model.gain_error_pct`), the
+closed-loop bandwidth and phase margin at the lock point, at the lock points moved by the drift to -40 and 125 C and
+at mid-window +-0.25 V (each printed value is judged), the fractional spur, and the jitter from the noise budget.
+
+The noise budget (`scripts/noise_budget.py`) takes the VCO's phase noise from its impulse sensitivity and device
+noise (`scripts/vco_noise.py`: 20 to 50 small charge kicks in one transient, and .noise at bias points along the
+cycle), the pump's from .noise with the pump on (`scripts/pump_noise.py`), the filter resistors, the reference, and
+the MASH's quantization noise shaped as the MMD steps whole I/Q periods. It integrates each at the I/Q outputs from
+10 kHz to 62.5 MHz. The figure is an estimate from simulated sensitivities and device noise, not from a noisy
+transient. `make phase-noise` draws the phase noise by source at slow, the VCO's worst corner.
+
+@MODEL_FIGURES@
+
+![Phase noise by source at slow](doc/plots/phase_noise.png)
+
+`make margin-sweep` runs the phase margin over x0.85, x1 and x1.15 of the loop gain at ratios 14.08, 14.4 and 14.72
+at every corner (`doc/runs/margin_sweep.md`), and `make pfd-histogram` runs the model over 100,000 locked cycles at
+3.52, 3.6 and 3.68 GHz and counts the PFD errors that change sign (`doc/runs/pfd_histogram.md`). Both take the
+parameters of `make model-cases`, which also writes the fitted parameters under `tests/cases/` for the logic bench.
+
 ## Benches
 
 | Bench | Deck | Checks |
 |---|---|---|
 | bias | benches/bias.sp | Every bias current into consumer-like diodes after a supply ramp, start-up, and the disabled current. |
-| pfd | benches/pfd.sp | Reset pulse, up and dn widths at several phase offsets into the real pump, dead zone. |
-| cp | benches/cp.sp | Source and sink currents over the vtune window, code steps, bleed share, preset taps, dump-node tracking. |
-| lpf | benches/lpf.sp | .ac of the filter at vtune 0.3, 0.6 and 0.9 V, with the zero found where R2 and C2 share the voltage. |
-| vco | benches/vco.sp | Frequency at both ends of the vtune window for every band code, coverage, overlap, Kvco and core current. |
-| mmd | benches/mmd.sp | bq_div2 driving bq_mmd at 3.68 GHz through the ratio sequence 15, 16, 13, 16, 14, 16, 16, 15, 16 from a Verilog sequencer in d_cosim, each period checked. |
-| obuf | benches/obuf.sp | Duty of the buffer driven by bq_div2 at 1.84 GHz into 200 fF at trim codes 0, 8, 16, 24 and 31, edges, current. |
+| pfd | benches/pfd.sp | Reset pulse, up and dn widths at several phase offsets into the real pump, dead zone, with thresholds at half the corner's supply. |
+| cp | benches/cp.sp | Source and sink currents of all 16 codes against their geometric steps, over the corner's vtune window, bleed share, mismatch (source less sink over their mean), preset taps, dump-node tracking. |
+| lpf | benches/lpf.sp | .ac of the filter at vtune 0.3 V, vdd/2 and vdd - 0.3 V, with the zero found where R2 and C2 share the voltage. |
+| vco | benches/vco.sp | Frequency over the corner's window 0.3 V to vdd - 0.3 V for every band code, coverage, overlap, Kvco at vdd/2 +-0.1 V, its flatness over mid +-0.25 V, and core current. |
 | vco_drift | benches/vco_drift.sp | Frequency at mid-window at -40 and 125 C at the code nearest 3.6 GHz, the hot Kvco, the drift and the vtune it takes (row vco_drift_vtune). |
+| vco_pn | scripts/vco_pn.py | Phase noise at 1 MHz from impulse sensitivity and .noise along the cycle, and the core current, at slow. |
+| mmd | benches/mmd.sp | bq_div2 driving bq_mmd at 3.68 GHz through the ratio sequence 15, 16, 13, 16, 14, 16, 16, 15, 16 from a Verilog sequencer in d_cosim, each period checked, the output loaded by the real PFD input, the MASH clock and its wire. |
+| obuf | benches/obuf.sp | Duty of the buffer driven by bq_div2 at 1.84 GHz into 200 fF at trim codes 0, 8, 16, 24 and 31, edges, current. |
+| model | scripts/model_bench.py | Block fits at the corner, calibration of the model by bq_ctrl, gain error, bandwidth and margin at the lock point and the drifted points, jitter from the noise budget, spur. |
+| logic | scripts/logic_bench.py | bq_ctrl closed around the model in Icarus, self-checking, every case below, then the reset test (no corner). |
 | loop | scripts/loop.py | The closed loop, as above. |
 | loop_full | scripts/loop.py --full | The whole transistor loop at tt for 320 reference cycles (`make loop-full`). No row uses it. |
 
-The Python measurements (`scripts/lockmeasure.py`, `scripts/rawfile.py`, `scripts/loopfilter.py`, `scripts/mash.py`,
-`scripts/gmid.py`) and the results-table generator (`scripts/results_table.py`) have tests in `tests/` with signals of known answer, worst-case picks in both orders and garbled
-inputs. `tests/test_mash.py` runs the RTL in Icarus against the model and the d_cosim set-up in ngspice.
+The `logic` bench runs these cases, each around the model's parameters fitted at the corner named (`tests/cases/`,
+written by `make model-cases`).
+
+| Case | Model | Checks |
+|---|---|---|
+| cold_start_tt_one_pair_then_hop | tt | Cold start to ready with the second pair off (its trim skipped, no cal_fail), then a 50 MHz ratio hop: ready clears and band search and gain trim run again (S3) |
+| cold_start_{tt,slow,fast}_one_pair_then_channel_sweep | tt, slow, fast | Cold start, then channels over 3.52 to 3.68 GHz with the lock point within 0.15 V of mid-window |
+| two_pair_3520_field_read_retrim | tt | Four trims at once, a duty step, a field read at the held trim and a retrim one code a step (S2) |
+| clock_skew_sweep_3680 | tt | Skew between the MMD and reference clocks from 0 to 2 ns, lock held (S1) |
+| drift_ramp_minus40_to_125c | tt | A -40 to 125 C ramp after ready, vtune kept inside its window |
+| outside_coverage_cal_fail | tt | A target outside the coverage sets cal_fail in bounded time |
+| slip_500ppm_then_recovery | tt | The VCO held 0.05% off loses lock within 16 windows, then recovers (S4) |
+| registers_and_clamp | tt | Register access, the ratio clamp and its flag |
+| kvco_150_seed11, kvco_150_seed12, kvco_250_seed13 | tt | Kvco of 150 and 250 MHz/V with random count phase, gain within 13% after the trim |
+
+Three planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug, must
+turn a passing row into a failing one: `tests/faults/filter_capacitor.patch` (C2 a decade low, phase_margin through
+the model bench), `tests/faults/bank_capacitor.patch` (one bank unit at twice its size, vco_band_overlap) and
+`tests/faults/mash_carry.patch` (the MASH's second carry without its difference, logic_bench).
+
+@BENCH_TIMES@
+
+The Python measurements, fits and the noise budget have tests in `tests/` with signals of known answer, worst-case
+picks in both orders and garbled inputs. `tests/test_mash.py` runs the RTL in Icarus against the model and the
+d_cosim set-up in ngspice.
