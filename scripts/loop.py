@@ -654,9 +654,10 @@ class Unmeasured(Exception):
     row reads as not measured."""
 
 
-def fit_model(corner):
-    """The loop model's parameters at the corner. scripts/model_fit.py runs in a folder of its own with one worker
-    process, beside the bench's own runs, which keeps the bench at WORKERS processes."""
+def fit_model(corner, band):
+    """The loop model's parameters at the corner, with the curve of the loop's band only. scripts/model_fit.py runs
+    in a folder of its own with one worker process, beside the bench's own runs, which keeps the bench at WORKERS
+    processes."""
     script = ROOT / "scripts" / "model_fit.py"
     if not script.exists() or not (ROOT / "scripts" / "loop_model.py").exists():
         raise Unmeasured("the loop model is not there (scripts/model_fit.py, scripts/loop_model.py)")
@@ -665,7 +666,8 @@ def fit_model(corner):
     folder = corner.folder / "model_fit"
     folder.mkdir(exist_ok=True)
     started = time.monotonic()
-    done = subprocess.run([sys.executable, str(script), "--json", str(folder / "params.json")], cwd=ROOT,
+    command = [sys.executable, str(script), "--json", str(folder / "params.json"), "--loop", str(band)]
+    done = subprocess.run(command, cwd=ROOT,
                           env=dict(os.environ, SIGNOFF_DIR=str(folder), BQ_WORKERS="1"), capture_output=True, text=True)
     (folder / "model_fit.log").write_text(done.stdout + done.stderr)
     seconds = time.monotonic() - started
@@ -674,7 +676,10 @@ def fit_model(corner):
         TALLY["seconds"] += seconds
     if done.returncode:
         raise SimulationError(f"model fit failed: {(done.stderr.strip().splitlines() or ['no message'])[-1]}")
-    return model_params.read_json(folder / "params.json")
+    params = model_params.read_json(folder / "params.json")
+    if band not in params["vco"].get("measured_bands", [band]):
+        raise SimulationError(f"the model fit did not measure band {band}")
+    return params
 
 
 def model_start(params, band, start, frequency):
@@ -740,12 +745,13 @@ def two_runs(corner):
     print(f"frac = {FRAC}")
     print(f"channel_ghz = {TARGET / 1e9:.5f}")
     with ThreadPoolExecutor(max_workers=WORKERS + 1) as pool:
-        # The model's block fit takes one worker process from the start, the fit the others
-        params = pool.submit(fit_model, corner)
-        print(f"# oscillator fit at {corner.name}: transistor VCO, coil, div2 and bias; the model's fit beside it")
+        # The model's block fit needs the loop's band, so it starts after the oscillator fit and takes one worker
+        # process beside the runs
+        print(f"# oscillator fit at {corner.name}: transistor VCO, coil, div2 and bias")
         with step("fit"):
-            fit = fit_oscillator(corner, max(1, WORKERS - 1))
+            fit = fit_oscillator(corner, WORKERS)
         report_fit(fit)
+        params = pool.submit(fit_model, corner, fit.band)
         target_vtune = channel_vtune(fit)
         print(f"vtune_fit = {target_vtune:.4f}")
 

@@ -119,11 +119,20 @@ def fit(raw, corner_name):
     vdd = raw["vdd"]
     vtune = np.asarray(raw["vtune"], dtype=float)
     curves = np.asarray(raw["curves"], dtype=float)
+    bands = list(raw.get("bands", range(model_params.BANDS)))
     per_degree, drift_poly = fit_drift(raw["drift_vtune"], raw["drift_cold"], raw["drift_hot"])
-    band = channel_band(vtune, curves)
+    row = channel_band(vtune, curves) if len(bands) == model_params.BANDS else 0
+    band = bands[row]
+
+    # The parameter file holds every band, so a band left unmeasured repeats the channel band's curve. The loop
+    # runs only in a measured band, and loop.py refuses any other.
+    if len(bands) != model_params.BANDS:
+        whole = np.repeat(curves[row:row + 1], model_params.BANDS, axis=0)
+        whole[bands] = curves
+        curves = whole
 
     # The varactor's load near mid-window, from the two steps beside it in the channel's band
-    steps = np.asarray(raw["step_capacitance"], dtype=float)[band]
+    steps = np.asarray(raw["step_capacitance"], dtype=float)[row]
     middle = len(vtune) // 2
     load = float(np.mean(steps[middle - 1:middle + 1]))
     if not 0.1e-12 < load < 20e-12:
@@ -154,12 +163,14 @@ def fit(raw, corner_name):
         "obuf": {"codes": list(raw["obuf_codes"]), "duty": list(raw["obuf_duty"])},
         "monitor": dict(MONITOR),
     }
+    if len(bands) != model_params.BANDS:
+        params["vco"]["measured_bands"] = [int(value) for value in bands]
     check(params)
     return params
 
 
-def measure_and_fit(corner):
-    return fit(model_measure.measure(corner), corner.name)
+def measure_and_fit(corner, bands=None):
+    return fit(model_measure.measure(corner, bands), corner.name)
 
 
 def report(params):
@@ -167,7 +178,7 @@ def report(params):
     vco, cp, lpf = params["vco"], params["cp"], params["lpf"]
     lines = [f"channel_band = {vco['channel_band']}"]
     middle = (vco["v_low"] + vco["v_high"]) / 2
-    for band in range(8):
+    for band in vco.get("measured_bands", range(8)):
         lines.append(f"band{band}_mid_ghz = {model_params.frequency(params, band, middle) / 1e9:.5f}")
     band = vco["channel_band"]
     lines.append(f"kvco_mid_mhz_per_v = {model_params.kvco(params, band, middle) / 1e6:.2f}")
@@ -193,10 +204,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--json", help="write the parameter set here as well")
     parser.add_argument("--params", help="write the model's text file here as well")
+    parser.add_argument("--loop", type=int, metavar="BAND",
+                        help="measure the curve of this band only, the one that the loop bench runs in")
     arguments = parser.parse_args()
     corner = Corner.from_environment()
     try:
-        params = measure_and_fit(corner)
+        params = measure_and_fit(corner, None if arguments.loop is None else [arguments.loop])
     except (SimulationError, FitError, ParameterError) as error:
         print(f"model fit failed: {error}", file=sys.stderr)
         return 1

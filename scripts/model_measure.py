@@ -386,13 +386,15 @@ def drift_points(vdd, vtune, curves, target=CHANNEL):
     return band, np.round(centre + np.array([-DRIFT_SPAN, 0.0, DRIFT_SPAN]), 4)
 
 
-def measure(corner):
+def measure(corner, bands=None):
     """Runs every deck and returns the raw figures that the fit needs. The drift runs wait for the band curves,
-    since they are taken in the channel's band around its lock point."""
+    since they are taken in the channel's band around its lock point. bands limits the curves to those bands (the
+    loop's own band), and the drift runs then sit in the first of them."""
     netlist = corner.netlist.read_text()
     vdd = corner.vdd
     vtune = curve_vtune(vdd)
-    bands = {f"vco_band{band}": oscillator_deck(netlist, vdd, band, vtune, f"vco_band{band}") for band in range(BANDS)}
+    bands = list(range(BANDS)) if bands is None else sorted(set(bands))
+    curve_decks = {f"vco_band{band}": oscillator_deck(netlist, vdd, band, vtune, f"vco_band{band}") for band in bands}
     others = {"mmd": mmd_deck(netlist, vdd, "mmd"), "pfd": pfd_deck(netlist, vdd, "pfd"),
               "pump": pump_deck(netlist, vdd, "pump"), "filter": filter_deck(netlist, vdd, "filter")}
 
@@ -400,12 +402,16 @@ def measure(corner):
     pool = ThreadPoolExecutor(max_workers=max(1, WORKERS))
     try:
         futures = [pool.submit(ngspice, corner, "obuf", obuf_deck(netlist, vdd, "obuf"))]
-        curves = [pool.submit(ngspice, corner, name, deck) for name, deck in bands.items()]
+        curves = [pool.submit(ngspice, corner, name, deck) for name, deck in curve_decks.items()]
         futures += [pool.submit(ngspice, corner, name, deck) for name, deck in others.items()]
         for future in curves:
             future.result()
-        band, points = drift_points(vdd, vtune, [curve_from_record(rawfile.read(corner.folder / f"{name}.raw"),
-                                                                   len(vtune)) for name in bands])
+        measured = [curve_from_record(rawfile.read(corner.folder / f"{name}.raw"), len(vtune)) for name in curve_decks]
+        if len(bands) == BANDS:
+            band, points = drift_points(vdd, vtune, measured)
+        else:
+            band = bands[0]
+            points = drift_points(vdd, vtune, measured[:1])[1]
         for temperature in DRIFT_TEMPERATURES:
             name = f"vco_drift{'cold' if temperature < 0 else 'hot'}"
             futures.append(pool.submit(ngspice, corner, name,
@@ -415,17 +421,18 @@ def measure(corner):
     finally:
         # A failed run stops the bench without waiting for the queued ones
         pool.shutdown(wait=True, cancel_futures=True)
-    return read_results(corner.folder, vdd, corner.temp, band, points)
+    return read_results(corner.folder, vdd, corner.temp, band, points, bands)
 
 
-def read_results(folder, vdd, temperature, drift_band, drift_vtune):
-    """The figures of the decks that measure() ran in folder."""
+def read_results(folder, vdd, temperature, drift_band, drift_vtune, bands=None):
+    """The figures of the decks that measure() ran in folder. Row k of the curves is band bands[k]."""
     folder = Path(folder)
     vtune = curve_vtune(vdd)
+    bands = list(range(BANDS)) if bands is None else list(bands)
     result = {"vdd": vdd, "temp": temperature, "vtune": vtune, "drift_band": drift_band,
-              "drift_vtune": np.asarray(drift_vtune, dtype=float)}
+              "drift_vtune": np.asarray(drift_vtune, dtype=float), "bands": bands}
     curves, loads = [], []
-    for band in range(BANDS):
+    for band in bands:
         data = rawfile.read(folder / f"vco_band{band}.raw")
         curves.append(curve_from_record(data, len(vtune)))
         loads.append(step_capacitance(data, vtune))

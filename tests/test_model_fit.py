@@ -238,3 +238,55 @@ def test_drift_runs_sit_around_the_channel_lock_point():
     # A lock point near the window's edge keeps all three runs inside it
     band, points = model_measure.drift_points(1.2, vtune, [[3.6e9 - 220e6 * (v - 0.35) for v in vtune]] * 8)
     assert points == pytest.approx([0.3, 0.45, 0.6], abs=1e-3)
+
+
+# The loop's reduced fit
+
+def raw_measurements():
+    """The figures that model_measure.read_results gives, for eight bands 60 MHz apart falling 220 MHz/V."""
+    vdd = 1.2
+    vtune = model_measure.curve_vtune(vdd)
+    curves = np.array([[3.84e9 - 60e6 * band - 220e6 * (v - 0.6) - 20e6 * (v - 0.6) ** 2 for v in vtune]
+                       for band in range(8)])
+    volts = np.array([0.3, 0.6, 0.9])
+    source = np.array([(20e-6 + 5e-6 * code) * np.array([1.02, 1.0, 0.97]) for code in range(16)])
+    frequency = np.logspace(3, 8, 101)
+    tau3 = 2e3 * 2e-12
+    v_in = 1 / model_fit.filter_admittance(frequency, 15e-12, 5.5e3, 300e-12, 2e-12, tau3)
+    sweep = np.arange(0.3, 0.91, 0.01)
+    drift_vtune = np.array([0.45, 0.6, 0.75])
+    cold = np.array([3.62e9, 3.60e9, 3.58e9])
+    return {"vdd": vdd, "temp": 27.0, "vtune": vtune, "curves": curves,
+            "step_capacitance": np.array([[1.4e-12 + 0.01e-12 * band * k for k in range(4)] for band in range(8)]),
+            "drift_band": 4, "drift_vtune": drift_vtune, "drift_cold": cold, "drift_hot": cold - 33e6,
+            "cp_volts": volts, "cp_source": source, "cp_sink": source * 0.99, "cp_bleed": np.full(16, 0.4e-6),
+            "preset_sweeps": [np.c_[sweep, -(sweep - tap) / 4.7e3] for tap in (0.6, 0.45, 0.75)],
+            "filter_frequency": frequency, "filter_in": v_in, "filter_out": v_in / (1 + 2j * np.pi * frequency * tau3),
+            "pfd_reset": 180e-12, "mmd_delay": 140e-12, "mmd_high": 5.9,
+            "obuf_codes": [0, 16, 31], "obuf_duty": [44.0, 50.0, 57.0]}
+
+
+def test_loop_fit_matches_the_full_fit_in_the_measured_band():
+    raw = raw_measurements()
+    full = model_fit.fit(raw, "tt")
+    band = full["vco"]["channel_band"]
+    reduced = {**raw, "bands": [band], "curves": raw["curves"][[band]],
+               "step_capacitance": raw["step_capacitance"][[band]]}
+    loop = model_fit.fit(reduced, "tt")
+    assert loop["vco"]["channel_band"] == band and loop["vco"]["measured_bands"] == [band]
+    assert "measured_bands" not in full["vco"]
+    assert loop["vco"]["poly"][band] == pytest.approx(full["vco"]["poly"][band])
+    assert loop["vco"]["step_capacitance"] == pytest.approx(full["vco"]["step_capacitance"])
+    assert loop["varactor_c"] == pytest.approx(full["varactor_c"])
+    for key in ("cp", "pfd", "lpf", "mmd", "obuf"):
+        assert loop[key] == full[key]
+    assert loop["vco"]["drift_poly"] == pytest.approx(full["vco"]["drift_poly"])
+
+
+def test_loop_fit_of_another_band_than_the_nearest():
+    raw = raw_measurements()
+    reduced = {**raw, "bands": [2], "curves": raw["curves"][[2]], "step_capacitance": raw["step_capacitance"][[2]]}
+    loop = model_fit.fit(reduced, "tt")
+    assert loop["vco"]["channel_band"] == 2
+    assert loop["vco"]["poly"][2] == pytest.approx(model_fit.fit(raw, "tt")["vco"]["poly"][2])
+    assert model_params.frequency(loop, 2, 0.6) == pytest.approx(3.72e9, rel=1e-6)

@@ -96,16 +96,28 @@ the corners and limits. `signoff/pll.toml` includes it and adds the cells, the b
 
 ## Getting started
 
-On a fresh machine with the kit in `$PDK_ROOT`, ngspice 45, Icarus Verilog and `signoff`:
+On a fresh machine with the kit in `$PDK_ROOT`, ngspice 45, Icarus Verilog, Yosys with read_slang and `signoff`:
 
 ```
-bash .ci/run      # sets up Python (numpy, scipy, pytest, matplotlib), runs the tests and the whole sign-off
-make              # the closed loop at typical, with its lock plot in doc/plots/lock_tt.png
+bash .ci/run      # sets up Python (numpy, scipy, pytest, matplotlib), runs the tests, synthesis and the whole sign-off
+make              # the closed loop at typical, with its lock and step plots in doc/plots/
 ```
 
-`.ci/run` calls the test command `make ci`, which is `make check` (pytest) followed by `make signoff`. Other targets
-are `make gmid` (the VCO sizing script at slow), `make loop-full` (the whole transistor loop at tt, several hours) and
-`make clean`.
+`.ci/run` calls the test command `make ci`, which is `make check` (pytest), `make synth` (the logic through Yosys,
+failing on a latch, a warning or an undriven net), `make signoff` and `make bench-times` (minutes and ms a point of
+every bench run, for the CI log). Other targets:
+
+| Target | What it does |
+|---|---|
+| `make loop CORNER=tt` | The loop bench at one corner, its log in `doc/runs/` and at tt its plots |
+| `make model-cases` | The model bench at tt, slow and fast, writing the fitted parameters to `tests/cases/` |
+| `make margin-sweep`, `make pfd-histogram` | Design review R2 and R4 on the fitted model (`doc/runs/`) |
+| `make loop-ratios` | The loop bench at ratios 14.08, 14.4 and 14.72 (design review R3) |
+| `make phase-noise` | Phase noise by source at slow (`doc/plots/phase_noise.png`) |
+| `make tuning` | Tuning curves at tt, slow and fast (`doc/plots/tuning.png`) |
+| `make crossings` | Each block's shortest bench at the corner crossings, outside CI (`doc/runs/crossings.md`) |
+| `make gmid` | The VCO sizing script at slow |
+| `make loop-full` | The whole transistor loop at tt, several hours |
 
 ## Design
 
