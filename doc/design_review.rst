@@ -185,7 +185,8 @@ buffers.
        by the fit's slope, and the fit is spread over processes. The comparison grows its step, not its cycles.
        Benches share no results.
      - CI prints each bench's minutes and ms a point, and the README keeps the table with its core-minutes.
-       @CI_RUN@
+       The ``.ci/run`` at 41e07d1 took 42.7 minutes and 249 CPU-minutes on 8 cores, still over the budget, so
+       R13 stays open (README, Time).
    * - R14 second pair never trimmed, one-pair mode ends in cal_fail
      - With the second pair off its outputs are static and a duty search runs to a rail. With it on, nothing trims
        clk_i2 and clk_q2.
@@ -201,7 +202,9 @@ buffers.
      - Kvco within 10% over mid +-0.25 V at every corner, and the model bench reports bandwidth and margin at the
        drifted lock points.
      - Row ``vco_kvco_flatness`` of the ``vco`` bench, row ``vco_drift_vtune`` of the ``vco_drift`` bench, and
-       ``model.bw_mhz`` and ``model.pm_deg`` judged at the drifted lock points, all at every corner. @R15_STATUS@
+       ``model.bw_mhz`` and ``model.pm_deg`` judged at the drifted lock points, all at every corner. The drift row and the bandwidth and margin at the drifted points are met at
+       every corner in the ``.ci/run`` at 41e07d1. The flatness row is met at tt only (10.6% at slow, 23.8% at fast)
+       and is listed in ``signoff/pending``.
    * - R16 two buffer references for four buffers
      - Two buffers on one 20 uA reference split it and the trim step grows from 0.43 to 0.70% a code.
      - medium

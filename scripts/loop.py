@@ -251,7 +251,43 @@ def fit_oscillator(corner, workers=WORKERS):
                                 for index in range(len(vtune))])
         settled_scan = np.array(bands) + tried[band][len(vtune) // 2] - bands[band]
         band = int(np.argmin(np.abs(settled_scan - TARGET)))
-    return Fit(band, bands, vtune, tried[band])
+    chosen = Fit(band, bands, vtune, tried[band])
+
+    # Nearest in frequency at mid-window is not nearest in vtune when Kvco differs between bands, and a lock point
+    # far from mid leaves the reference step no room in the window. As bq_band does, the neighbour is measured
+    # and kept when it meets the channel nearer mid-window.
+    neighbour = neighbour_toward_mid(chosen, vdd / 2)
+    if neighbour is not None:
+        if neighbour not in tried:
+            run_decks(corner, scan_decks(vdd, f"curve{neighbour}_", "vt", list(vtune), "40n", neighbour, vdd / 2,
+                                         workers), workers)
+            tried[neighbour] = np.array([frequency_of(rawfile.read(corner.folder / f"curve{neighbour}_{index}.raw"),
+                                                      30e-9) for index in range(len(vtune))])
+        other = Fit(neighbour, bands, vtune, tried[neighbour])
+        if abs(lock_offset(other, vdd / 2)) < abs(lock_offset(chosen, vdd / 2)):
+            chosen = other
+    return chosen
+
+
+NEIGHBOUR_OFFSET = 0.1
+
+
+def lock_offset(fit, middle):
+    """Lock point less mid-window, infinite when the band does not reach the channel."""
+    try:
+        return channel_vtune(fit) - middle
+    except SimulationError:
+        return np.inf
+
+
+def neighbour_toward_mid(fit, middle):
+    """The band on the side that moves the lock point toward mid-window, when it lies more than NEIGHBOUR_OFFSET
+    away. Kvco is negative and a higher code is lower in frequency, so a lock point above mid asks for code + 1."""
+    offset = lock_offset(fit, middle)
+    if not np.isfinite(offset) or abs(offset) <= NEIGHBOUR_OFFSET:
+        return None
+    neighbour = fit.band + 1 if offset > 0 else fit.band - 1
+    return neighbour if 0 <= neighbour < 8 else None
 
 
 # Settling run

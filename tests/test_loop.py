@@ -404,3 +404,17 @@ def test_ratio_table_sorts_the_runs_and_fails_on_a_foreign_log(tmp_path):
     foreign.write_text("core_ma = 2.1\n")
     with pytest.raises(loop.SimulationError):
         loop.ratio_table([str(low), str(foreign)])
+
+
+def test_neighbour_toward_mid():
+    vtune = np.array([0.3, 0.435, 0.57, 0.705, 0.84])
+    # slope -240 MHz/V, meeting 3.6 GHz at 0.695 V: above mid (0.57 V) by more than 0.1 V, so the next code down in
+    # frequency
+    high = loop.Fit(4, [0] * 8, vtune, loop.TARGET + 240e6 * (0.695 - vtune))
+    assert loop.neighbour_toward_mid(high, 0.57) == 5
+    low = loop.Fit(4, [0] * 8, vtune, loop.TARGET + 240e6 * (0.45 - vtune))
+    assert loop.neighbour_toward_mid(low, 0.57) == 3
+    near = loop.Fit(4, [0] * 8, vtune, loop.TARGET + 240e6 * (0.5 - vtune))
+    assert loop.neighbour_toward_mid(near, 0.57) is None
+    edge = loop.Fit(7, [0] * 8, vtune, loop.TARGET + 240e6 * (0.695 - vtune))
+    assert loop.neighbour_toward_mid(edge, 0.57) is None
