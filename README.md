@@ -238,7 +238,21 @@ The `loop` bench (`scripts/loop.py`, judged by `scripts/loop_judge.py`) runs at 
    to be large enough (the correction is at least ten times the residual).
 
 Every figure that the bench prints is followed by a `FIGURE_run:` line naming its run: settling run, ten transistor
-cycles, or model. @LOOP_FIGURES@
+cycles, or model. 
+
+The figures below come from the loop bench (schematic against the model): tt and fast from the `.ci/run` at
+41e07d1, slow from `signoff sim signoff/pll.toml loop --corner slow` at 09472f7 after the band fix (log in
+`doc/runs/loop_slow.log`).
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | settling run |
+| count_errors | 0 | 0 | 0 | ten transistor cycles |
+| sign_ok | 1 | 1 | 1 | ten transistor cycles |
+| power_mw | 9.38 | 8.63 | 10.66 | ten transistor cycles |
+| model_err_pct on the settling run (correction, residual) | 12.1 (3349, 0.15 ps) | 14.0 | 16.4 (3190, 0.17 ps) | model against the settling run |
+| model_err_pct on the ten cycles (correction, residual) | 31.2 (270, 2.10 ps) | 32.2 (231, 3.07 ps) | 46.1 (249, 1.62 ps) | model against the ten transistor cycles |
+| bench minutes, core-minutes | 25.6, 58.2 | 12.7, 29.7 | 24.5, 53.4 | (CI on a loaded machine at tt and fast) |
 
 The model corrects the step faster than the transistors, and `model_match` is not met. Two causes were traced in
 scratch runs of the settling deck at tt (`doc/notes/loop-model-match-pump-charge.md`). During a 3 ns dn pulse
