@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// bq_gain on a synthetic MMD edge count of +low=N counts a window at the lower tap and +high=N at the
-// upper one, at the ratio +ratio_int=I +ratio_frac=F. Prints the code it picks.
+// bq_gain on a synthetic MMD edge count of +low=N counts a window at the lower tap, +high=N at the upper
+// one and 2048 at the mid tap, at the ratio +ratio_int=I +ratio_frac=F. Prints the code it picks.
 module gain_tb;
 
     logic        clk = 1'b0;
