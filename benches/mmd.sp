@@ -7,7 +7,7 @@ vdiv vdd_div 0 {vdd}
 vmmd vdd_mmd 0 {vdd}
 
 * bias and the loads of its other outputs
-xbias vdd 0 vdd ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_mon bq_bias
+xbias vdd 0 vdd ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 ib_mon bq_bias
 xlcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=2u l=1u
 xlvco ib_vco ib_vco vdd vdd sg13_lv_pmos w=10u l=1u
 xlmon ib_mon ib_mon 0 0 sg13_lv_nmos w=2u l=1u
@@ -35,20 +35,32 @@ xpfd vdd 0 ref out up upb dn dnb bq_pfd
 * found. The nodeset starts that node low.
 .nodeset v(xpfd.da)=0
 
-* stand-ins for the bq_obuf inputs on I and Q, copies of its preamp
-* The whole buffers would add 90 devices and their 200 fF loads to a long run.
+* stand-ins for the four bq_obuf inputs, two on I and two on Q, copies of its preamp
+* The whole buffers would add 180 devices and their 200 fF loads to a long run.
 xoid ib_obi ib_obi 0 0 sg13_lv_nmos w=5u l=1u
-xoit oti ib_obi 0 0 sg13_lv_nmos w=50u l=1u ng=4
-xoi1 oin ip oti 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xoi2 oip in oti 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xoir1 vdd oin 0 rppd w=0.5u l=5.8u
-xoir2 vdd oip 0 rppd w=0.5u l=5.8u
+xoit oti ib_obi 0 0 sg13_lv_nmos w=110u l=1u ng=22
+xoi1 oin ip oti 0 sg13_lv_nmos w=6u l=0.13u ng=3
+xoi2 oip in oti 0 sg13_lv_nmos w=6u l=0.13u ng=3
+xoir1 vdd oin 0 rppd w=0.5u l=3.9u
+xoir2 vdd oip 0 rppd w=0.5u l=3.9u
 xoqd ib_obq ib_obq 0 0 sg13_lv_nmos w=5u l=1u
-xoqt otq ib_obq 0 0 sg13_lv_nmos w=50u l=1u ng=4
-xoq1 oqn qp otq 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xoq2 oqp qn otq 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xoqr1 vdd oqn 0 rppd w=0.5u l=5.8u
-xoqr2 vdd oqp 0 rppd w=0.5u l=5.8u
+xoqt otq ib_obq 0 0 sg13_lv_nmos w=110u l=1u ng=22
+xoq1 oqn qp otq 0 sg13_lv_nmos w=6u l=0.13u ng=3
+xoq2 oqp qn otq 0 sg13_lv_nmos w=6u l=0.13u ng=3
+xoqr1 vdd oqn 0 rppd w=0.5u l=3.9u
+xoqr2 vdd oqp 0 rppd w=0.5u l=3.9u
+xo2id ib_obi2 ib_obi2 0 0 sg13_lv_nmos w=5u l=1u
+xo2it ot2i ib_obi2 0 0 sg13_lv_nmos w=110u l=1u ng=22
+xo2i1 o2in ip ot2i 0 sg13_lv_nmos w=6u l=0.13u ng=3
+xo2i2 o2ip in ot2i 0 sg13_lv_nmos w=6u l=0.13u ng=3
+xo2ir1 vdd o2in 0 rppd w=0.5u l=3.9u
+xo2ir2 vdd o2ip 0 rppd w=0.5u l=3.9u
+xo2qd ib_obq2 ib_obq2 0 0 sg13_lv_nmos w=5u l=1u
+xo2qt ot2q ib_obq2 0 0 sg13_lv_nmos w=110u l=1u ng=22
+xo2q1 o2qn qp ot2q 0 sg13_lv_nmos w=6u l=0.13u ng=3
+xo2q2 o2qp qn ot2q 0 sg13_lv_nmos w=6u l=0.13u ng=3
+xo2qr1 vdd o2qn 0 rppd w=0.5u l=3.9u
+xo2qr2 vdd o2qp 0 rppd w=0.5u l=3.9u
 
 * ratio sequencer, clocked by out
 aclk [out] [out_d] out_bridge

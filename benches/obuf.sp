@@ -17,7 +17,7 @@ xrsp ckp_src ckp 0 rppd w=2u l=0.7u
 xrsn ckn_src ckn 0 rppd w=2u l=0.7u
 
 * bias, with consumer diodes on the outputs that feed no block here
-xbias vdd 0 vdd icp ivco idiv2 immd iobi iobq imon bq_bias
+xbias vdd 0 vdd icp ivco idiv2 immd iobi iobq iobi2 iobq2 imon bq_bias
 xlcp icp icp vdd vdd sg13_lv_pmos w=2u l=1u
 xlvco ivco ivco vdd vdd sg13_lv_pmos w=10u l=0.5u
 xlmon imon imon 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -32,20 +32,23 @@ xmmdrp vdd mp 0 rppd w=1u l=6.4u
 xmmdrn vdd mn 0 rppd w=1u l=6.4u
 xmmdcp mp 0 cap_cmim w=4u l=4u
 xmmdcn mn 0 cap_cmim w=4u l=4u
-cw_mip ip 0 8f
-cw_min in 0 8f
 
-* buffers under test, I trimmed by code, Q held at code 16
+* buffers, I trimmed by code, the others held at code 16, all enabled
+* The second pair hangs on the same divider outputs, as in bq_pll.
 vt0 t0 0 {vdd*b0}
 vt1 t1 0 {vdd*b1}
 vt2 t2 0 {vdd*b2}
 vt3 t3 0 {vdd*b3}
 vt4 t4 0 {vdd*b4}
 vmeas vdd vdd_i 0
-xobi vdd_i 0 ip in t0 t1 t2 t3 t4 iobi clk_i bq_obuf
-xobq vdd 0 qp qn 0 0 0 0 vdd iobq clk_q bq_obuf
+xobi vdd_i 0 ip in t0 t1 t2 t3 t4 iobi vdd clk_i bq_obuf
+xobq vdd 0 qp qn 0 0 0 0 vdd iobq vdd clk_q bq_obuf
+xobi2 vdd 0 ip in 0 0 0 0 vdd iobi2 vdd clk_i2 bq_obuf
+xobq2 vdd 0 qp qn 0 0 0 0 vdd iobq2 vdd clk_q2 bq_obuf
 xload_i clk_i 0 cap_cmim w=11.5u l=11.5u
 xload_q clk_q 0 cap_cmim w=11.5u l=11.5u
+xload_i2 clk_i2 0 cap_cmim w=11.5u l=11.5u
+xload_q2 clk_q2 0 cap_cmim w=11.5u l=11.5u
 
 .option method=trap
 .control

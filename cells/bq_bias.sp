@@ -1,5 +1,5 @@
 * bq_bias: constant-gm core and a supply-over-rppd leg
-.subckt bq_bias vdd vss en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_mon
+.subckt bq_bias vdd vss en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 ib_mon
 
 * enable
 xmeni enb en vss vss sg13_lv_nmos w=0.5u l=0.13u        $ logic inverter
@@ -14,9 +14,10 @@ xmp1c nb pc pa1 vdd sg13_lv_pmos w=16u l=1u ng=4        $ cascode, matches outpu
 xmp2 pa2 pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4        $ same size as every sourced output
 xmp2c pb pc pa2 vdd sg13_lv_pmos w=16u l=1u ng=4        $ low-voltage cascode diode
 
-* pMOS cascode bias, 5 uA
-xmpcb pc pc vdd vdd sg13_lv_pmos w=0.7u l=1u            $ five times the core current density
-xmncb pc nb vss vss sg13_lv_nmos w=1u l=1u              $ quarter copy of mn1
+* pMOS cascode bias, 10 uA
+* pc drives nine 16 um cascode gates, and at 5 uA it came up too late for start-up at slow.
+xmpcb pc pc vdd vdd sg13_lv_pmos w=1.4u l=1u            $ five times the core current density
+xmncb pc nb vss vss sg13_lv_nmos w=2u l=1u              $ half copy of mn1
 
 * start-up
 xms1 nb st vdd vdd sg13_lv_pmos w=0.3u l=2u             $ injects a few uA into nb while st is low
@@ -41,6 +42,12 @@ xmo4 po4 pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4        $ mirror of mp2
 xmo4c ib_obq pc po4 vdd sg13_lv_pmos w=16u l=1u ng=4    $ cascode
 xmo5 po5 pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4        $ mirror of mp2
 xmo5c ib_mon pc po5 vdd sg13_lv_pmos w=16u l=1u ng=4    $ cascode
+* Each buffer of the second pair gets its own copy, because two buffers on one
+* reference would split it and widen their trim step.
+xmo6 po6 pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4        $ mirror of mp2
+xmo6c ib_obi2 pc po6 vdd sg13_lv_pmos w=16u l=1u ng=4   $ cascode
+xmo7 po7 pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4        $ mirror of mp2
+xmo7c ib_obq2 pc po7 vdd sg13_lv_pmos w=16u l=1u ng=4   $ cascode
 
 * supply-over-resistor leg, vdd/4 across rleg
 xrd1 vdd dv1 vss rppd w=0.5u l=58u                      $ unit of the divider, only the ratio matters

@@ -131,27 +131,38 @@ xmkd dump snkoffb xn vss sg13_lv_nmos w=8u l=0.13u          $ switch from the du
 
 * bleed, a tenth of the pump current
 * The dump node gets the same tenth back, which is its average loss in lock, so the
-* amplifier only carries the ripple.
+* buffer's output sits at its quiescent current in lock.
 xmbl xbk nbf vss vss sg13_lv_nmos w=6u l=2u ng=3            $ three sink units
 xmblc xb vcn xbk vss sg13_lv_nmos w=12u l=0.5u ng=3         $ cascode
 xmbs out presetb xb vss sg13_lv_nmos w=1u l=0.13u           $ off in preset
 xmdb xdb pbn vdd vdd sg13_lv_pmos w=6u l=2u ng=3            $ three source units
 xmdbs dump preset xdb vdd sg13_lv_pmos w=2u l=0.13u         $ off in preset
 
-* dump amplifier, parallel nMOS and pMOS pairs for the full out range
-xmab nab ib vdd vdd sg13_lv_pmos w=8u l=2u                  $ 10 uA for the nMOS tail
+* dump buffer, parallel nMOS and pMOS pairs for the full out range into a class-A output stage
+* While one current drives out, its partner stays parked on the dump node, so the buffer must give or take the
+* whole pump current for up to half a period. The pMOS pair works into diode loads and reaches ag through
+* mirrors, so that its drains stay low with out at 0.3 V.
+xmab nab ib vdd vdd sg13_lv_pmos w=14u l=2u                 $ 10 uA for the nMOS tail
 xman nab nab vss vss sg13_lv_nmos w=4u l=2u                 $ tail reference
-xmtn tn nab vss vss sg13_lv_nmos w=8u l=2u                  $ nMOS pair tail
-xmn1 an1 out tn vss sg13_lv_nmos w=4u l=0.5u                $ nMOS pair, + input
-xmn2 dump dump tn vss sg13_lv_nmos w=4u l=0.5u              $ nMOS pair, - input
+xmtn tn nab vss vss sg13_lv_nmos w=8u l=2u                  $ nMOS pair tail, 20 uA for the slew of ag
+xmn1 an1 dump tn vss sg13_lv_nmos w=4u l=0.5u               $ nMOS pair, dump input
+xmn2 ag out tn vss sg13_lv_nmos w=4u l=0.5u                 $ nMOS pair, out input
 xmln1 an1 an1 vdd vdd sg13_lv_pmos w=4u l=1u                $ mirror load
-xmln2 dump an1 vdd vdd sg13_lv_pmos w=4u l=1u               $ mirror load
-xmtp tp ib vdd vdd sg13_lv_pmos w=16u l=2u                  $ pMOS pair tail
-xmp1 ap1 out tp tp sg13_lv_pmos w=8u l=0.5u                 $ pMOS pair, + input
-xmp2 dump dump tp tp sg13_lv_pmos w=8u l=0.5u               $ pMOS pair, - input
-xmlp1 ap1 ap1 vss vss sg13_lv_nmos w=2u l=1u                $ mirror load
-xmlp2 dump ap1 vss vss sg13_lv_nmos w=2u l=1u               $ mirror load
-xcd dump vss cap_cmim w=51u l=51u                           $ holds the dump node through each pulse
+xmln2 ag an1 vdd vdd sg13_lv_pmos w=4u l=1u                 $ mirror load
+xmtp tp ib vdd vdd sg13_lv_pmos w=28u l=2u                  $ pMOS pair tail, 20 uA
+xmp1 ap1 dump tp tp sg13_lv_pmos w=8u l=0.5u                $ pMOS pair, dump input
+xmp2 ap2 out tp tp sg13_lv_pmos w=8u l=0.5u                 $ pMOS pair, out input
+xmlp1 ap1 ap1 vss vss sg13_lv_nmos w=2u l=1u                $ diode load
+xmlp2 ap2 ap2 vss vss sg13_lv_nmos w=2u l=1u                $ diode load
+xmq1 ag ap1 vss vss sg13_lv_nmos w=2u l=1u                  $ pulls ag down with the dump input
+xmq2 aq ap2 vss vss sg13_lv_nmos w=2u l=1u                  $ folds the out input's current up
+xmq3 aq aq vdd vdd sg13_lv_pmos w=4u l=1u                   $ folds the out input's current up
+xmq4 ag aq vdd vdd sg13_lv_pmos w=4u l=1u                   $ pushes ag up with the out input
+xmo dump ag vdd vdd sg13_lv_pmos w=80u l=0.2u ng=8          $ gives up to 2.4 times the pump current with 0.3 V across it at slow
+xmos dump nbf vss vss sg13_lv_nmos w=90u l=2u ng=45         $ 45 sink units, 1.5 times the pump current against the 1.1 the dump node must lose
+xrz ag az vss rppd w=1u l=3u                                $ about 1 kohm against the Miller zero
+xcc az dump cap_cmim w=26u l=26u                            $ 1 pF Miller cap, a step of out overshoots 9% at most
+xcd dump vss cap_cmim w=51u l=51u                           $ holds the dump node through each switch edge
 
 * preset ladder, eight units across the supply
 xmlt lt presetb vdd vdd sg13_lv_pmos w=16u l=0.13u          $ top switch, matches the bottom one
@@ -210,6 +221,7 @@ xmtphigh out enhighb l5 vdd sg13_lv_pmos w=4u l=0.13u       $ tap gate
 * wire estimates
 cw_out out vss 20f
 cw_dump dump vss 10f
+cw_ag ag vss 5f
 cw_xp xp vss 5f
 cw_xn xn vss 5f
 cw_pbn pbn vss 10f

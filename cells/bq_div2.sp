@@ -12,8 +12,6 @@ xccp ckp gp cap_cmim w=12u l=12u                       $ 218 fF, 0.9 of the swin
 xccn ckn gn cap_cmim w=12u l=12u                       $ matches the line above
 xrgp ib gp vss rppd w=0.5u l=16u                       $ 8.2k, high-pass corner near 90 MHz, settles in 2 ns
 xrgn ib gn vss rppd w=0.5u l=16u                       $ matches the line above
-cw_gp gp vss 3f                                        $ wire estimate
-cw_gn gn vss 3f                                        $ wire estimate
 
 * latch I, transparent while ckp is high, takes Q inverted
 xta ta bn vss vss sg13_lv_nmos w=30u l=0.5u ng=6       $ x30 mirror, 0.6 mA tail
@@ -37,13 +35,8 @@ xhb2 qp qn hb vss sg13_lv_nmos w=10u l=0.13u ng=4      $ matches the line above
 xrqp vdd qp vss rppd w=2u l=4.9u                       $ as latch I
 xrqn vdd qn vss rppd w=2u l=4.9u                       $ matches the line above
 
-cw_ip ip vss 4f                                        $ wire estimate, latch crossing
-cw_in in vss 4f                                        $ wire estimate
-cw_qp qp vss 4f                                        $ wire estimate
-cw_qn qn vss 4f                                        $ wire estimate
-
 * copy of the MMD input stage on Q
-* Q gets the same load as I, where bq_mmd's clock buffer hangs with its wire.
+* Q gets the same load as I, where bq_mmd's clock buffer hangs.
 xtd td bn vss vss sg13_lv_nmos w=12u l=0.5u ng=2       $ x12 mirror, 240 uA as in bq_mmd
 xdp dn qp td vss sg13_lv_nmos w=4u l=0.13u ng=2        $ bq_mmd input pair
 xdn dp qn td vss sg13_lv_nmos w=4u l=0.13u ng=2        $ matches the line above
@@ -51,6 +44,4 @@ xrdp vdd dp vss rppd w=1u l=6.4u                       $ bq_mmd buffer loads, 1.
 xrdn vdd dn vss rppd w=1u l=6.4u                       $ matches the line above
 xcdp dp vss cap_cmim w=4u l=4u                         $ 25 fF, stands for the coupled cell clock gates
 xcdn dn vss cap_cmim w=4u l=4u                         $ matches the line above
-cw_dqp qp vss 8f                                       $ wire estimate, as bq_mmd's clock input
-cw_dqn qn vss 8f                                       $ wire estimate
 .ends bq_div2

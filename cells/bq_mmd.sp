@@ -7,7 +7,7 @@ xmb bn bn vss vss sg13_lv_nmos w=1u l=0.5u                     $ diode for 20 uA
 
 * clock buffer
 * This pair is the only load on I, and bq_div2 carries a copy of it on Q.
-cw_ckp ckp vss 8f                                              $ wire estimate, 80 um from bq_div2
+cw_ckp ckp vss 8f                                              $ wire estimate, 80 um of Metal4 between grounded lines from bq_div2, as drawn for the copy on Q
 cw_ckn ckn vss 8f                                              $ wire estimate
 xkt kt bn vss vss sg13_lv_nmos w=12u l=0.5u ng=2               $ x12 mirror, 240 uA
 xkp kn ckp kt vss sg13_lv_nmos w=4u l=0.13u ng=2               $ small pair keeps the load on I near 5 fF

@@ -1,5 +1,5 @@
 * bq_obuf: CML-to-CMOS output buffer with duty trim
-.subckt bq_obuf vdd vss inp inn t0 t1 t2 t3 t4 ib out
+.subckt bq_obuf vdd vss inp inn t0 t1 t2 t3 t4 ib en out
 
 * bias
 xmb ib ib vss vss sg13_lv_nmos w=5u l=1u                 $ diode for 20 uA, long for mirror accuracy
@@ -11,8 +11,6 @@ xm1 pan inp tail vss sg13_lv_nmos w=6u l=0.13u ng=3      $ wide for gain on the 
 xm2 pap inn tail vss sg13_lv_nmos w=6u l=0.13u ng=3
 xr1 vdd pan vss rppd w=0.5u l=3.9u                       $ 2 kohm, 0.5 V of swing at 1.84 GHz
 xr2 vdd pap vss rppd w=0.5u l=3.9u
-cw_pan pan vss 3f                                        $ wire estimate
-cw_pap pap vss 3f                                        $ wire estimate
 
 * coupling and self-bias
 * The first inverter's input is coupled in and biased from a replica of that
@@ -23,10 +21,9 @@ xrtp vm gp vss rppd w=0.5u l=5u                          $ 2.6 kohm, 0.7 ns with
 xrtn vm gn vss rppd w=0.5u l=5u
 xcd gn vss cap_cmim w=5u l=5u                            $ 38 fF, stands for the first inverter on pap's side
 xnr vm vm vss vss sg13_lv_nmos w=4u l=0.13u ng=2         $ replica, same fingers as the first inverter
-xpr vm vm vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2         $ replica
+xpr vm vm vr vdd sg13_lv_pmos w=8u l=0.13u ng=2          $ replica
+xhr vr vss vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4       $ always on, copies the first inverter's enable header
 xcv vm vss cap_cmim w=12u l=12u                          $ 218 fF, keeps gp and gn apart
-cw_gp gp vss 2f                                          $ wire estimate
-cw_gn gn vss 2f                                          $ wire estimate
 
 * trim reference
 * The trim current adds a copy of ib to a copy of the replica current. The
@@ -35,7 +32,7 @@ cw_gn gn vss 2f                                          $ wire estimate
 xmib pa ib vss vss sg13_lv_nmos w=3.7u l=1u              $ 0.7 of ib
 xmsense pa vm vss vss sg13_lv_nmos w=0.28u l=0.13u       $ 5% of the replica current, 4.5 uA at tt
 xmpa pa pa vdd vdd sg13_lv_pmos w=2.5u l=1u              $ diode
-xmpb nb pa vdd vdd sg13_lv_pmos w=2u l=1u                $ 0.8 copy, 15 uA into the trim diode at tt
+xmpb nb pa vdd vdd sg13_lv_pmos w=1.5u l=1u              $ 0.6 copy, 11.3 uA into the trim diode at tt
 xmnb nb nb vss vss sg13_lv_nmos w=4.8u l=4u              $ trim diode, 16 units
 xmq pd nb sq vss sg13_lv_nmos w=4.8u l=4u                $ copy of the MSB sink
 xmqs sq vdd vss vss sg13_lv_nmos w=0.3u l=0.13u          $ copy of the MSB switch
@@ -43,7 +40,7 @@ xmpd pd pd vdd vdd sg13_lv_pmos w=8u l=2u ng=2           $ wide enough that pd s
 xmps gp pd vdd vdd sg13_lv_pmos w=8u l=2u ng=2           $ 16 units into gp, cancels the MSB at code 16
 
 * trim sinks, binary, all off at code 0
-xmd0 gp nb s0 vss sg13_lv_nmos w=0.3u l=4u               $ unit, 0.85 uA at tt
+xmd0 gp nb s0 vss sg13_lv_nmos w=0.3u l=4u               $ unit, 0.7 uA at tt
 xms0 s0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u           $ switch
 xmd1 gp nb s1 vss sg13_lv_nmos w=0.6u l=4u               $ 2 units
 xms1 s1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u           $ switch
@@ -54,17 +51,24 @@ xms3 s3 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u           $ switch
 xmd4 gp nb s4 vss sg13_lv_nmos w=4.8u l=4u               $ 16 units
 xms4 s4 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u           $ switch
 
+* enable
+* en low opens the first inverter's header and holds x1 low, so out stays low
+* and the chain draws no current. The preamp keeps running, so the divider
+* sees the same load either way.
+xnen enb en vss vss sg13_lv_nmos w=0.5u l=0.13u          $ logic inverter
+xpen enb en vdd vdd sg13_lv_pmos w=1u l=0.13u            $ logic inverter
+xh1 v1 enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4       $ twice xp1, drops a few mV
+xnoff x1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u         $ holds x1 low when disabled, small on x1
+
 * converter and driver
 xn1 x1 gp vss vss sg13_lv_nmos w=4u l=0.13u ng=2         $ 2 um fingers for matching with the replica
-xp1 x1 gp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xp1 x1 gp v1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xn2 x2 x1 vss vss sg13_lv_nmos w=1u l=0.13u              $ small, keeps x1 fast
 xp2 x2 x1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn3 x3 x2 vss vss sg13_lv_nmos w=2.5u l=0.13u            $ fan-out 2.5
 xp3 x3 x2 vdd vdd sg13_lv_pmos w=5u l=0.13u
 xn4 x4 x3 vss vss sg13_lv_nmos w=5u l=0.13u ng=2         $ fan-out 2
-xp4 x4 x3 vdd vdd sg13_lv_pmos w=10.5u l=0.13u ng=2      $ sets the untrimmed duty at 50%
+xp4 x4 x3 vdd vdd sg13_lv_pmos w=8.6u l=0.13u ng=2       $ sets the untrimmed duty, 51% here so that the drawn buffer sits near 50%
 xn5 out x4 vss vss sg13_lv_nmos w=12u l=0.13u ng=4       $ 45 ps edges into 200 fF at tt
 xp5 out x4 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
-cw_x4 x4 vss 3f                                          $ wire estimate
-cw_out out vss 5f                                        $ wire estimate
 .ends bq_obuf

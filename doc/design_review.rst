@@ -40,7 +40,9 @@ is named.
        the bleed's offset, and the I-clock period within 100 ppm.
      - ``tests/test_lockmeasure.py`` runs the measure on synthetic records (locked with offset and MASH wander,
        +150 ppm, a drifting offset, a wrong sign, missing and garbled edges). The ``loop`` bench uses it for
-       ``loop.locked``.
+       ``loop.locked``. ``make loop-ratios`` runs the loop bench at tt at ratios 14.08, 14.4 and 14.72, and the
+       settling run met the definition at all three at b7fd0be (schematic, ``doc/runs/loop_ratios.md``). With 640
+       settling cycles it missed at 14.72 by 2.8 ps, so the bench keeps 800.
    * - R4 bleed too small for the MASH excursion
      - 5% bleed gives 400 ps of offset against +-570 ps of MASH excursion, so the PFD changes sign.
      - medium
@@ -72,8 +74,11 @@ is named.
    * - R8 I/Q skew from the MMD loading I alone
      - 12 to 24 fF of MMD input on I and nothing on Q is 2.7 to 4.6 degrees at 1.84 GHz.
      - high
-     - A copy of the MMD's first input stage loads Q inside ``bq_div2``.
-     - The copy is built. The extracted ``iq`` bench waits for the layout of ``bq_div2`` and ``bq_obuf``.
+     - A copy of the MMD's first input stage loads Q inside ``bq_div2``, at the end of a drawn 80 um line that
+       matches the MMD's route on I.
+     - ``make iq-mmd-copy`` runs the div2 bench of ``signoff/iq.toml`` at tt on the extracted divider with and
+       without the copy: 89.92 against 89.62 degrees at 5fda064 (``doc/runs/iq_mmd_copy.md``). Row
+       ``div2_iq_spacing`` holds the divider at every corner, and the ``iq`` bench the whole output path.
    * - R9 band search, drift and calibration exit
      - A binary search can leave the lock point a step away, with no room for temperature drift.
      - high
@@ -185,8 +190,9 @@ buffers.
        by the fit's slope, and the fit is spread over processes. The comparison grows its step, not its cycles.
        Benches share no results.
      - CI prints each bench's minutes and ms a point, and the README keeps the table with its core-minutes.
-       The ``.ci/run`` at 41e07d1 took 42.7 minutes and 249 CPU-minutes on 8 cores, still over the budget, so
-       R13 stays open (README, Time).
+       The ``.ci/run`` at 41e07d1 took 42.7 minutes and 249 CPU-minutes on 8 cores, and the one at 5fda064, the
+       first with the extracted drawn cells and the second pair, 54.1 minutes and 292 CPU-minutes. R13 stays open
+       (README, Time, and ``ci_time_budget`` in ``signoff/pending``).
    * - R14 second pair never trimmed, one-pair mode ends in cal_fail
      - With the second pair off its outputs are static and a duty search runs to a rail. With it on, nothing trims
        clk_i2 and clk_q2.
@@ -209,13 +215,16 @@ buffers.
      - Two buffers on one 20 uA reference split it and the trim step grows from 0.43 to 0.70% a code.
      - medium
      - ``bq_bias`` gives each buffer its own reference.
-     - Comes with the second forwarded pair and the drawn buffers. Not built yet.
+     - The ``bias`` bench prints ib_obi2 and ib_obq2 and holds them in rows ``bias_obi2_current_*`` and
+       ``bias_obq2_current_*`` at each corner, and ``bias_startup`` covers them. The obuf bench's step row
+       ``obuf_trim_step`` runs with the buffer on its own reference (extracted).
    * - R17 the drawn divider's row and its load
      - A divider row of 89 to 91 degrees with two buffers as load let the outputs reach 93.7 degrees.
      - medium
      - The locked row is 90 +-0.5 degrees with four buffers, the MMD input and its copy as load, driven from the
        tank or a sine of its swing and impedance.
-     - ``signoff/iq.limits.toml`` holds the row. Its configuration comes with the drawn divider. Not built yet.
+     - ``signoff/iq.toml`` includes ``signoff/iq.limits.toml`` and holds the drawn divider to row
+       ``div2_iq_spacing`` with that load at every corner (benches/iq_div2.sp, extracted).
 
 The same review found the repairs below in the first loop's benches and scripts. Each is made, and the run named
 beside it shows it.

@@ -15,6 +15,7 @@ module bq_cp_model (
 
     real vdd;
     real volts[3];
+    real spans[3];
     real source[16][3];
     real sink[16][3];
     real bleed[16];
@@ -31,6 +32,9 @@ module bq_cp_model (
         vdd = get("vdd");
         for (int i = 0; i < 3; i++)
             volts[i] = get("cp_v", i);
+        spans[0] = (volts[0] - volts[1]) * (volts[0] - volts[2]);
+        spans[1] = (volts[1] - volts[0]) * (volts[1] - volts[2]);
+        spans[2] = (volts[2] - volts[0]) * (volts[2] - volts[1]);
         for (int code = 0; code < 16; code++) begin
             for (int i = 0; i < 3; i++) begin
                 source[code][i] = get("cp_src", code, i);
@@ -46,9 +50,9 @@ module bq_cp_model (
 
     function automatic real quadratic(real y0, real y1, real y2, real v);
         real l0, l1, l2;
-        l0 = (v - volts[1]) * (v - volts[2]) / ((volts[0] - volts[1]) * (volts[0] - volts[2]));
-        l1 = (v - volts[0]) * (v - volts[2]) / ((volts[1] - volts[0]) * (volts[1] - volts[2]));
-        l2 = (v - volts[0]) * (v - volts[1]) / ((volts[2] - volts[0]) * (volts[2] - volts[1]));
+        l0 = (v - volts[1]) * (v - volts[2]) / spans[0];
+        l1 = (v - volts[0]) * (v - volts[2]) / spans[1];
+        l2 = (v - volts[0]) * (v - volts[1]) / spans[2];
         return y0 * l0 + y1 * l1 + y2 * l2;
     endfunction
 
@@ -68,15 +72,16 @@ module bq_cp_model (
     // Net current into the filter, in amperes, with the output at v
     function automatic real current(real v);
         int code;
-        real total;
+        real sunk, total;
         if (!en || preset || $isunknown(icp))
             return 0.0;
         code = icp;
-        total = -sink_at(code, v) * bleed[code] / sink[code][1];
+        sunk = sink_at(code, v);
+        total = -sunk * bleed[code] / sink[code][1];
         if (dn)
             total += source_at(code, v);
         if (up)
-            total -= sink_at(code, v);
+            total -= sunk;
         return scale * total;
     endfunction
 

@@ -23,6 +23,13 @@ module bq_lpf_model;
     real z0[3];
     real w[3];
 
+    // Every mode's amplitude and its integral at evaluated_tau into the interval, from its lambda tau, the
+    // exponential of that, (exp(x) - 1) / x and (exp(x) - 1 - x) / x^2
+    real amplitude[3];
+    real area[3];
+    real exponent[3], growth[3], first_phi[3], second_phi[3];
+    real evaluated_tau = -1.0;
+
     initial begin
         r2 = get("lpf_r2");
         c2 = get("lpf_c2");
@@ -114,10 +121,13 @@ module bq_lpf_model;
     function automatic void project();
         real drive;
         drive = (current + g_shunt * v_shunt) / c1;
-        for (int k = 0; k < 3; k++) begin
-            z0[k] = inv[k][0] * x[0] + inv[k][1] * x[1] + inv[k][2] * x[2];
-            w[k] = inv[k][0] * drive;
-        end
+        z0[0] = inv[0][0] * x[0] + inv[0][1] * x[1] + inv[0][2] * x[2];
+        z0[1] = inv[1][0] * x[0] + inv[1][1] * x[1] + inv[1][2] * x[2];
+        z0[2] = inv[2][0] * x[0] + inv[2][1] * x[1] + inv[2][2] * x[2];
+        w[0] = inv[0][0] * drive;
+        w[1] = inv[1][0] * drive;
+        w[2] = inv[2][0] * drive;
+        evaluated_tau = -1.0;
     endfunction
 
     // Node voltage (0 in, 1 mid, 2 out) tau seconds into the interval
@@ -128,44 +138,66 @@ module bq_lpf_model;
         return sum;
     endfunction
 
+    // The phase's advance and the state's advance ask for the same tau in turn, so the last one is kept. The
+    // modes are written out, and their terms kept in arrays, because Icarus pays more for a load by a variable
+    // index or of a scalar real than for the arithmetic.
+    function automatic void evaluate_modes(real tau);
+        if (tau == evaluated_tau)
+            return;
+        exponent[0] = lambda[0] * tau;
+        growth[0] = $exp(exponent[0]);
+        if (exponent[0] > -1e-3 && exponent[0] < 1e-3) begin
+            first_phi[0] = 1.0 + exponent[0] / 2.0 + exponent[0] * exponent[0] / 6.0;
+            second_phi[0] = 0.5 + exponent[0] / 6.0 + exponent[0] * exponent[0] / 24.0;
+        end else begin
+            first_phi[0] = (growth[0] - 1.0) / exponent[0];
+            second_phi[0] = (growth[0] - 1.0 - exponent[0]) / (exponent[0] * exponent[0]);
+        end
+        amplitude[0] = growth[0] * z0[0] + tau * first_phi[0] * w[0];
+        area[0] = tau * (first_phi[0] * z0[0] + tau * second_phi[0] * w[0]);
+
+        exponent[1] = lambda[1] * tau;
+        growth[1] = $exp(exponent[1]);
+        if (exponent[1] > -1e-3 && exponent[1] < 1e-3) begin
+            first_phi[1] = 1.0 + exponent[1] / 2.0 + exponent[1] * exponent[1] / 6.0;
+            second_phi[1] = 0.5 + exponent[1] / 6.0 + exponent[1] * exponent[1] / 24.0;
+        end else begin
+            first_phi[1] = (growth[1] - 1.0) / exponent[1];
+            second_phi[1] = (growth[1] - 1.0 - exponent[1]) / (exponent[1] * exponent[1]);
+        end
+        amplitude[1] = growth[1] * z0[1] + tau * first_phi[1] * w[1];
+        area[1] = tau * (first_phi[1] * z0[1] + tau * second_phi[1] * w[1]);
+
+        exponent[2] = lambda[2] * tau;
+        growth[2] = $exp(exponent[2]);
+        if (exponent[2] > -1e-3 && exponent[2] < 1e-3) begin
+            first_phi[2] = 1.0 + exponent[2] / 2.0 + exponent[2] * exponent[2] / 6.0;
+            second_phi[2] = 0.5 + exponent[2] / 6.0 + exponent[2] * exponent[2] / 24.0;
+        end else begin
+            first_phi[2] = (growth[2] - 1.0) / exponent[2];
+            second_phi[2] = (growth[2] - 1.0 - exponent[2]) / (exponent[2] * exponent[2]);
+        end
+        amplitude[2] = growth[2] * z0[2] + tau * first_phi[2] * w[2];
+        area[2] = tau * (first_phi[2] * z0[2] + tau * second_phi[2] * w[2]);
+        evaluated_tau = tau;
+    endfunction
+
     // v(out) tau seconds into the interval, and its integral over the interval so far in volt seconds, left in
     // v_out and integral
     real v_out, integral;
 
     function automatic void evaluate_out(real tau);
-        real x, e, p1, p2;
-        v_out = 0.0;
-        integral = 0.0;
-        for (int k = 0; k < 3; k++) begin
-            x = lambda[k] * tau;
-            e = $exp(x);
-            if (x > -1e-3 && x < 1e-3) begin
-                p1 = 1.0 + x / 2.0 + x * x / 6.0;
-                p2 = 0.5 + x / 6.0 + x * x / 24.0;
-            end else begin
-                p1 = (e - 1.0) / x;
-                p2 = (e - 1.0 - x) / (x * x);
-            end
-            v_out += vec[2][k] * (e * z0[k] + tau * p1 * w[k]);
-            integral += vec[2][k] * (tau * p1 * z0[k] + tau * tau * p2 * w[k]);
-        end
+        evaluate_modes(tau);
+        v_out = vec[2][0] * amplitude[0] + vec[2][1] * amplitude[1] + vec[2][2] * amplitude[2];
+        integral = vec[2][0] * area[0] + vec[2][1] * area[1] + vec[2][2] * area[2];
     endfunction
 
     // Move the state to time t (seconds)
     function automatic void advance(real t);
-        real tau, e, p1;
-        real next[3];
-        tau = t - t_start;
-        for (int i = 0; i < 3; i++)
-            next[i] = 0.0;
-        for (int k = 0; k < 3; k++) begin
-            e = $exp(lambda[k] * tau);
-            p1 = phi1(lambda[k] * tau);
-            for (int i = 0; i < 3; i++)
-                next[i] += vec[i][k] * (e * z0[k] + tau * p1 * w[k]);
-        end
-        for (int i = 0; i < 3; i++)
-            x[i] = next[i];
+        evaluate_modes(t - t_start);
+        x[0] = vec[0][0] * amplitude[0] + vec[0][1] * amplitude[1] + vec[0][2] * amplitude[2];
+        x[1] = vec[1][0] * amplitude[0] + vec[1][1] * amplitude[1] + vec[1][2] * amplitude[2];
+        x[2] = vec[2][0] * amplitude[0] + vec[2][1] * amplitude[1] + vec[2][2] * amplitude[2];
         t_start = t;
     endfunction
 

@@ -3,7 +3,8 @@
 // Real-number model of the analog side of badger-quad, with the block models joined as in bq_pll. It steps from
 // event to event (reference and divider edges, pump pulse edges, control changes): the filter is integrated
 // exactly over each interval, and the I clock's phase over it with the VCO curve taken straight about the
-// interval's starting vtune. The next counted I-clock edge is predicted and rescheduled at every event.
+// interval's starting vtune. The next counted I-clock edge is predicted again after every time step with an
+// event.
 module bq_pll_model (
     input  logic       en,
     input  logic       ref_clk,
@@ -81,8 +82,9 @@ module bq_pll_model (
     function automatic void set_anchor(real v, real integral);
         anchor_v = v;
         anchor_integral = integral;
-        anchor_f = vco.frequency(v);
-        anchor_k = vco.slope(v);
+        vco.tune(v);
+        anchor_f = vco.hz;
+        anchor_k = vco.hz_per_volt;
     endfunction
 
     // I-clock phase from phase_time to t, within the filter's present interval
@@ -127,14 +129,20 @@ module bq_pll_model (
         return t;
     endfunction
 
-    task automatic schedule();
-        real wait_ps;
+    // A change cancels the edge on order at once, and the next one is predicted after the time step's last
+    // change, because a divider edge often moves the pump and loads the word at the same time.
+    function automatic void schedule();
         token++;
-        if (!running || !mmd.armed)
-            return;
-        wait_ps = (predict(mmd.word) - now()) * 1e12;
-        fire_token <= #(wait_ps > 0.0 ? wait_ps : 0.0) token;
-    endtask
+    endfunction
+
+    always @(token) begin
+        real wait_ps;
+        #0;
+        if (running && mmd.armed) begin
+            wait_ps = (predict(mmd.word) - now()) * 1e12;
+            fire_token <= #(wait_ps > 0.0 ? wait_ps : 0.0) token;
+        end
+    end
 
     // Counted I-clock edge
     always @(fire_token)
@@ -157,7 +165,7 @@ module bq_pll_model (
     end
 
     // Pump drive, preset and enable
-    task automatic update_drive();
+    function automatic void update_drive();
         real t;
         if (!lpf.valid || !cp.valid)
             return;
@@ -167,9 +175,13 @@ module bq_pll_model (
         vtune = lpf.x[2];
         cp.check_compliance(vtune, $realtime);
         lpf.start(cp.current(lpf.x[0]), cp.shunt_conductance(), cp.shunt_voltage());
-        set_anchor(vtune, 0.0);
+        // The phase's advance has just taken the VCO curve at this vtune
+        if (running && vtune == anchor_v)
+            anchor_integral = 0.0;
+        else
+            set_anchor(vtune, 0.0);
         schedule();
-    endtask
+    endfunction
 
     always @(up or dn or icp or preset or pt or en)
         update_drive();

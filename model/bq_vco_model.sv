@@ -10,6 +10,7 @@ module bq_vco_model (
     real v_low, v_high, temp_fit;
     real poly[8][4];
     real drift[3];
+    real center_hz[8];
 
     // Bench controls
     real temperature;
@@ -24,6 +25,8 @@ module bq_vco_model (
         for (int code = 0; code < 8; code++)
             for (int k = 0; k < 4; k++)
                 poly[code][k] = get("vco_poly", code, k);
+        for (int code = 0; code < 8; code++)
+            center_hz[code] = cubic(code, (v_low + v_high) / 2.0);
         for (int k = 0; k < 3; k++)
             drift[k] = get("vco_drift_poly", k);
     end
@@ -44,40 +47,38 @@ module bq_vco_model (
         return cubic(code, v);
     endfunction
 
-    function automatic real curve_slope(int code, real v);
-        if (v < v_low)
-            return cubic_slope(code, v_low);
-        if (v > v_high)
-            return cubic_slope(code, v_high);
-        return cubic_slope(code, v);
-    endfunction
+    // Frequency in Hz and its slope in Hz/V at v, left in hz and hz_per_volt. The gain scale acts about
+    // mid-window.
+    real hz, hz_per_volt;
 
-    // Hz a degree at this vtune
-    function automatic real drift_at(real v);
-        if (v < v_low) v = v_low;
-        if (v > v_high) v = v_high;
-        return (drift[2] * v + drift[1]) * v + drift[0];
-    endfunction
-
-    // Frequency in Hz; the gain scale acts about mid-window
-    function automatic real frequency(real v);
+    function automatic void tune(real v);
         int code;
-        real middle, f;
+        real held, at_held, slope_at_held, center, warming, scale;
         code = $isunknown(band) ? 0 : band;
-        middle = (v_low + v_high) / 2.0;
-        f = curve(code, middle) + kvco_scale * (curve(code, v) - curve(code, middle));
-        f += drift_at(v) * (temperature - temp_fit);
-        return f * (1.0 + offset_ppm * 1e-6);
+        held = v < v_low ? v_low : v > v_high ? v_high : v;
+        at_held = ((poly[code][3] * held + poly[code][2]) * held + poly[code][1]) * held + poly[code][0];
+        slope_at_held = (3.0 * poly[code][3] * held + 2.0 * poly[code][2]) * held + poly[code][1];
+        center = center_hz[code];
+        warming = temperature - temp_fit;
+        scale = 1.0 + offset_ppm * 1e-6;
+        // Straight beyond the fitted window, and the drift held at its edge
+        hz = center + kvco_scale * (at_held + slope_at_held * (v - held) - center);
+        hz += ((drift[2] * held + drift[1]) * held + drift[0]) * warming;
+        hz *= scale;
+        hz_per_volt = kvco_scale * slope_at_held;
+        if (v > v_low && v < v_high)
+            hz_per_volt += (2.0 * drift[2] * v + drift[1]) * warming;
+        hz_per_volt *= scale;
+    endfunction
+
+    function automatic real frequency(real v);
+        tune(v);
+        return hz;
     endfunction
 
     function automatic real slope(real v);
-        int code;
-        real s;
-        code = $isunknown(band) ? 0 : band;
-        s = kvco_scale * curve_slope(code, v);
-        if (v > v_low && v < v_high)
-            s += (2.0 * drift[2] * v + drift[1]) * (temperature - temp_fit);
-        return s * (1.0 + offset_ppm * 1e-6);
+        tune(v);
+        return hz_per_volt;
     endfunction
 
 endmodule

@@ -19,22 +19,22 @@ class BenchError(RuntimeError):
 
 
 # Cases: name, model corner, the testbench's case and its other plusargs. Seeds set the reference's start
-# phase and the wait before calibration starts.
+# phase and the wait before calibration starts. The longest run first, so that the workers finish together.
 def cases():
     listed = [
-        ("cold_start_tt_one_pair_then_hop", "tt", "cold_start_tt_one_pair_then_hop", []),
         ("cold_start_tt_one_pair_then_channel_sweep", "tt", "cold_start_tt_one_pair_then_channel_sweep", []),
-        ("cold_start_slow_one_pair_then_channel_sweep", "slow", "cold_start_slow_one_pair_then_channel_sweep", []),
         ("cold_start_fast_one_pair_then_channel_sweep", "fast", "cold_start_fast_one_pair_then_channel_sweep", []),
-        ("two_pair_3520_field_read_retrim", "tt", "two_pair_3520_field_read_retrim", []),
+        ("cold_start_slow_one_pair_then_channel_sweep", "slow", "cold_start_slow_one_pair_then_channel_sweep", []),
+        ("cold_start_tt_one_pair_then_hop", "tt", "cold_start_tt_one_pair_then_hop", []),
+        ("slip_500ppm_then_recovery", "tt", "slip_500ppm_then_recovery", []),
         ("clock_skew_sweep_3680", "tt", "clock_skew_sweep_3680", []),
         ("drift_ramp_minus40_to_125c", "tt", "drift_ramp_minus40_to_125c", []),
         ("outside_coverage_cal_fail", "tt", "outside_coverage_cal_fail", []),
-        ("slip_500ppm_then_recovery", "tt", "slip_500ppm_then_recovery", []),
-        ("registers_and_clamp", "tt", "registers_and_clamp", []),
+        ("two_pair_3520_field_read_retrim", "tt", "two_pair_3520_field_read_retrim", []),
+        ("kvco_250_seed13", "tt", "kvco_250", ["+seed=13"]),
         ("kvco_150_seed11", "tt", "kvco_150", ["+seed=11"]),
         ("kvco_150_seed12", "tt", "kvco_150", ["+seed=12"]),
-        ("kvco_250_seed13", "tt", "kvco_250", ["+seed=13"]),
+        ("registers_and_clamp", "tt", "registers_and_clamp", []),
     ]
     return [(name, corner, case, [f"+case={case}", *rest]) for name, corner, case, rest in listed]
 

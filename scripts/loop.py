@@ -39,6 +39,8 @@ PHASE_ERROR = 1.0e-9
 # slow, some ten times the corrected error's own scatter, so the step is grown rather than the cycles. The error
 # stays on the divider-leads side, inside the PFD's range, with only dn pulses.
 STEP = 3.0e-9
+# After the 3 ns step the mean error of the last two 64-cycle windows still moved by 22.8 ps at 640 cycles at ratio
+# 14.72 (band 2, tt), against the 20 ps of lock, while 600 cycles sufficed at 14.4 at every corner
 SETTLE_CYCLES = 800
 TRANSISTOR_CYCLES = 10
 # Cycles after the step over which the settling run is held against the model
@@ -206,7 +208,7 @@ def oscillator_deck(vdd, band, vtune):
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vtune vtune 0 {{vt}}
-xbias vdd 0 en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_mon bq_bias
+xbias vdd 0 en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 ib_mon bq_bias
 xvco vdd 0 vco_p vco_n vtune b0 b1 b2 ib_vco bq_vco
 xcoil vco_p vco_n 0 bq_coil
 xdiv2 vdd 0 vco_p vco_n ip in qp qn ib_div2 bq_div2
@@ -234,6 +236,39 @@ def scan_decks(vdd, prefix, parameter, values, length, band, vtune, workers):
     return decks
 
 
+# The bank plates settle some 40 ns after start-up, later vtune steps within a few ns
+CURVE_SETTLE = 40e-9
+CURVE_HOLD = 8e-9
+CURVE_MEASURE = 5e-9
+
+
+def curve_deck(vdd, band, vtune):
+    """One run through the vtune points of a band, each held CURVE_HOLD after the first's CURVE_SETTLE."""
+    starts = [0.0] + [CURVE_SETTLE + k * CURVE_HOLD for k in range(len(vtune) - 1)]
+    points = [f"0 {vtune[0]:.4f}"]
+    for k in range(1, len(vtune)):
+        points.append(f"{starts[k]:.4e} {vtune[k - 1]:.4f} {starts[k] + 100e-12:.4e} {vtune[k]:.4f}")
+    stop = CURVE_SETTLE + (len(vtune) - 1) * CURVE_HOLD
+    deck = oscillator_deck(vdd, band, vtune[0]).replace("vtune vtune 0 {vt}", f"vtune vtune 0 pwl({' '.join(points)})")
+    return deck + (f"\n.control\nset filetype=binary\ntran 5p {stop:.4e} 0 5p\n"
+                   f"write curve{band}.raw v(vco_p) v(vco_n)\n.endc")
+
+
+def curve_of(corner, band, vtune):
+    """The band's frequency at each vtune point, over the last CURVE_MEASURE of its hold."""
+    run_decks(corner, {f"fit_curve{band}": curve_deck(corner.vdd, band, vtune)}, 1)
+    data = rawfile.read(corner.folder / f"curve{band}.raw")
+    crossing = edges(data["time"], data["v(vco_p)"] - data["v(vco_n)"])
+    ends = CURVE_SETTLE + np.arange(len(vtune)) * CURVE_HOLD
+    result = []
+    for end in ends:
+        inside = crossing[(crossing > end - CURVE_MEASURE) & (crossing <= end)]
+        if len(inside) < 10:
+            raise SimulationError(f"the oscillator gave {len(inside)} cycles before {end * 1e9:.0f} ns in band {band}")
+        result.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
 def fit_oscillator(corner, workers=WORKERS):
     """Band nearest the channel, then the VCO's frequency against vtune in that band, loaded by div2."""
     vdd = corner.vdd
@@ -246,9 +281,7 @@ def fit_oscillator(corner, workers=WORKERS):
     vtune = np.round(np.linspace(0.3, vdd - 0.3, CURVE_POINTS), 4)
     tried = {}
     while band not in tried:
-        run_decks(corner, scan_decks(vdd, f"curve{band}_", "vt", list(vtune), "40n", band, vdd / 2, workers), workers)
-        tried[band] = np.array([frequency_of(rawfile.read(corner.folder / f"curve{band}_{index}.raw"), 30e-9)
-                                for index in range(len(vtune))])
+        tried[band] = curve_of(corner, band, vtune)
         settled_scan = np.array(bands) + tried[band][len(vtune) // 2] - bands[band]
         band = int(np.argmin(np.abs(settled_scan - TARGET)))
     chosen = Fit(band, bands, vtune, tried[band])
@@ -259,10 +292,7 @@ def fit_oscillator(corner, workers=WORKERS):
     neighbour = neighbour_toward_mid(chosen, vdd / 2)
     if neighbour is not None:
         if neighbour not in tried:
-            run_decks(corner, scan_decks(vdd, f"curve{neighbour}_", "vt", list(vtune), "40n", neighbour, vdd / 2,
-                                         workers), workers)
-            tried[neighbour] = np.array([frequency_of(rawfile.read(corner.folder / f"curve{neighbour}_{index}.raw"),
-                                                      30e-9) for index in range(len(vtune))])
+            tried[neighbour] = curve_of(corner, neighbour, vtune)
         other = Fit(neighbour, bands, vtune, tried[neighbour])
         if abs(lock_offset(other, vdd / 2)) < abs(lock_offset(chosen, vdd / 2)):
             chosen = other
@@ -304,7 +334,7 @@ class Settled:
 
 # The behavioural PFD and pump of the first rung: the pump's current at ICP_CODE and the PFD's reset pulse at tt,
 # from the cp and pfd benches (schematic)
-PUMP_CURRENT = 103e-6
+PUMP_CURRENT = 100e-6
 RESET_DELAY = 250e-12
 
 BEHAVIOURAL_PUMP = """* behavioural PFD and pump: two XSPICE flip-flops reset through a delayed AND, and a current source
@@ -324,7 +354,7 @@ cw_vtune vtune 0 20f
 """
 
 TRANSISTOR_PUMP = """* transistors
-xbias vdd 0 en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_mon bq_bias
+xbias vdd 0 en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 ib_mon bq_bias
 xpfd vdd 0 ref div up upb dn dnb bq_pfd
 xcp vdd 0 dn dnb up upb ib_cp icp0 icp1 icp2 icp3 preset pt0 pt1 cp_out bq_cp
 xlpf cp_out vtune 0 bq_lpf
@@ -469,7 +499,8 @@ def iclock_stamps(log):
 # Transistor runs
 
 PLL = """xpll vdd 0 en ref div n0 n1 n2 n3 n4 b0 b1 b2 icp0 icp1 icp2 icp3 preset pt0 pt1
-+ ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4 clk_i clk_q vtune bq_pll"""
++ ti0 ti1 ti2 ti3 ti4 tq0 tq1 tq2 tq3 tq4 clk_i clk_q vtune
++ pair2 ti2_0 ti2_1 ti2_2 ti2_3 ti2_4 tq2_0 tq2_1 tq2_2 tq2_3 tq2_4 clk_i2 clk_q2 bq_pll"""
 
 
 def pll_deck(corner, band, logic, initial, stop, name, saved):
@@ -491,6 +522,9 @@ vrst rstn 0 pwl(0 0 0.2n 0 0.25n {vdd})
 {static_code("b", band, 3, vdd)}
 {static_code("ti", 16, 5, vdd)}
 {static_code("tq", 16, 5, vdd)}
+{static_code("ti2_", 16, 5, vdd)}
+{static_code("tq2_", 16, 5, vdd)}
+vpair2 pair2 0 {vdd}
 vpreset preset 0 0
 vpt0 pt0 0 0
 vpt1 pt1 0 0
@@ -566,7 +600,9 @@ def transistor_loop(corner, band, filter_nodes, quiet, lock_error, acc1, acc2, n
     initial = dict(quiet)
     initial.update({"vtune": filter_nodes["vtune"], "xpll.cp_out": filter_nodes["cp_out"],
                     "xpll.xlpf.mid": filter_nodes["xlpf.mid"], "xpll.vco_p": vdd / 2 + KICK, "xpll.vco_n": vdd / 2 - KICK})
-    stop = 12e-9 + lock_error + step_ps * 1e-12 + (lead_cycles + cycles) * TREF
+    # The MMD's first edge came near 12 ns at tt and fast once the drawn cells and the second pair loaded the
+    # divider, so the run ends a little later than it used to
+    stop = 20e-9 + lock_error + step_ps * 1e-12 + (lead_cycles + cycles) * TREF
     saved = "v(ref) v(div) v(xpll.ip) v(xpll.in) v(vtune) v(xpll.cp_out) v(n0) v(n1) v(n2) v(n3) v(n4) i(vdd)"
     log = run_deck(corner, name, pll_deck(corner, band, f"{name}.vvp", initial, stop, name, saved))
     return rawfile.read(corner.folder / f"{name}.raw"), reference_step(log, name)

@@ -14,11 +14,11 @@ from spicerun import WORKERS, SimulationError, ngspice
 CODES = 16
 BANDS = 8
 CURVE_POINTS = 5
-# The bank plates and bias mirrors settle after start-up. At slow the frequency at 24 ns was within 0.8 MHz of
-# its value at 38 ns, and later vtune steps settle in a few ns.
-SETTLE = 24e-9
-HOLD = 8e-9
-MEASURE = 5e-9
+# The bank plates and bias mirrors settle after start-up, later vtune steps within a few ns. Measured from 14 ns
+# on, the band frequencies at mid-window came out 0.4 to 0.8 MHz below those from 24 ns on, at tt.
+SETTLE = 14e-9
+HOLD = 6e-9
+MEASURE = 4e-9
 CHANNEL = 3.6e9
 DRIFT_TEMPERATURES = (-40, 125)
 # vtune of the drift runs either side of the channel's lock point
@@ -240,7 +240,8 @@ write {name}.raw v(ip) v(in) v(out)
 
 
 def obuf_deck(netlist, vdd, name):
-    """bq_obuf driven by bq_div2 at 1.84 GHz into 200 fF, at several trim codes."""
+    """bq_obuf driven by bq_div2 at 1.84 GHz into 200 fF, at several trim codes, with the divider loaded by all
+    four buffers as in bq_pll."""
     period = 1 / 3.68e9
     control = []
     for code in TRIM_CODES:
@@ -255,16 +256,22 @@ vckp ckp_src 0 pulse({vdd / 2 - 0.3:.3f} {vdd / 2 + 0.3:.3f} 0 40p 40p {period /
 vckn ckn_src 0 pulse({vdd / 2 + 0.3:.3f} {vdd / 2 - 0.3:.3f} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})
 xrsp ckp_src ckp 0 rppd w=2u l=0.7u
 xrsn ckn_src ckn 0 rppd w=2u l=0.7u
-{bias(netlist, ib_div2="ib_div2", ib_obi="ib_obi", ib_obq="ib_obq")}
+{bias(netlist, ib_div2="ib_div2", ib_obi="ib_obi", ib_obq="ib_obq", ib_obi2="ib_obi2", ib_obq2="ib_obq2")}
 {instance(netlist, "bq_div2", "div2", vdd="vdd", vss="0", ckp="ckp", ckn="ckn", ip="ip", in_="in", qp="qp", qn="qn",
           ib="ib_div2")}
 {trims}
 {instance(netlist, "bq_obuf", "obi", vdd="vdd", vss="0", inp="ip", inn="in", t0="t0", t1="t1", t2="t2", t3="t3", t4="t4",
-          ib="ib_obi", out="clk_i")}
+          ib="ib_obi", en="vdd", out="clk_i")}
 {instance(netlist, "bq_obuf", "obq", vdd="vdd", vss="0", inp="qp", inn="qn", t0="0", t1="0", t2="0", t3="0", t4="vdd",
-          ib="ib_obq", out="clk_q")}
+          ib="ib_obq", en="vdd", out="clk_q")}
+{instance(netlist, "bq_obuf", "obi2", vdd="vdd", vss="0", inp="ip", inn="in", t0="0", t1="0", t2="0", t3="0", t4="vdd",
+          ib="ib_obi2", en="vdd", out="clk_i2")}
+{instance(netlist, "bq_obuf", "obq2", vdd="vdd", vss="0", inp="qp", inn="qn", t0="0", t1="0", t2="0", t3="0", t4="vdd",
+          ib="ib_obq2", en="vdd", out="clk_q2")}
 xload_i clk_i 0 cap_cmim w=11.5u l=11.5u
 xload_q clk_q 0 cap_cmim w=11.5u l=11.5u
+xload_i2 clk_i2 0 cap_cmim w=11.5u l=11.5u
+xload_q2 clk_q2 0 cap_cmim w=11.5u l=11.5u
 .control
 set filetype=binary
 {chr(10).join(control)}

@@ -2,7 +2,6 @@
 
 import copy
 
-import numpy as np
 
 KVCO = -220e6
 CENTRE = 3.6e9

@@ -36,6 +36,35 @@ capacitor on top of that changed nothing, since the error is the transconductor'
 belongs in bq_cp: the dump node needs a buffer with current gain that holds it at out while it supplies the full
 pump current. The model then needs no change.
 
+### Dump buffer
+
+bq_cp now holds the dump node with a two-stage buffer. The complementary pairs of the old transconductor, with
+tails of 20 uA, drive the gate (ag) of a pMOS common-source output, and 45 sink units on the sink's filtered gate
+take 1.5 times the selected pump current from the dump node. The buffer can then give up to 0.9 of the pump current
+to a parked sink and take up to 1.1 from a parked source with the bleed's tenth, at every code. A 1 pF Miller
+capacitor with about 1 kohm in series compensates it. In its first version the pMOS pair's mirror load drove ag
+directly. Held at ag, near vdd less the output's gate voltage, its drains had too little headroom with out at
+0.3 V, and the dump node stayed 60 to 90 mV above out at fast. The pMOS pair now works into diode loads and reaches ag through
+mirrors.
+
+We held out with a source in scratch runs of bq_cp (schematic), switched the pump every 8 ns with the partner's
+pulse at 150 ps, and took the extra charge a cycle from 0.95 to 3.95 ns of pulse against 3 ns times the static
+current.
+
+| Corner, code, out | Source's charge, old pump | Source's charge | Sink's charge, old pump | Sink's charge | Largest distance of the dump node from out, old pump | Largest distance, new |
+|---|---|---|---|---|---|---|
+| tt, 8, 0.6 V | 0.934 | 1.003 | 0.871 | 1.006 | 454 mV | 28 mV |
+| fast, 15, 0.3 V | | 1.008 | | 1.016 | | 33 mV |
+| fast, 0, 0.3 V | | 1.012 | | 1.016 | | 19 mV |
+| slow, 15, 0.84 V | | 1.006 | | 1.008 | | 46 mV |
+
+A 50 mV step of out settled without ringing at every corner for codes 0 and 15 with out at 0.3 V, mid-supply and
+vdd - 0.35 V, with an overshoot of 9% at most (fast, code 0, mid-supply). The cp bench's static tracking of the
+dump node with the pump parked went from 45 mV to 8.7 mV at tt (18.4 mV at slow, 4.9 mV at fast). The buffer adds
+about 0.2 mA at code 8 (scratch run at tt), and the loop bench's power at tt rose from 9.38 to 9.67 mW. The pump's
+output noise in lock, taken with the pump-noise decks at tt and code 8 in scratch runs, moved by less than 1% above
+1 MHz and fell by 4 to 7% at 10 kHz, since the dump node does not reach out.
+
 ## Oscillator start-up drift (ten transistor cycles)
 
 The transistor run starts from the node voltages of a warm-up. The reworked VCO biases its varactor gates from
@@ -73,7 +102,12 @@ the fit, the warm-up and the transistor run now start from that. The tt and slow
 | 2 | Rerun after the VCO rework, 45 ns warm-up of the whole bq_pll | 19.7% | 83.6% |
 | 3 | Warm-up of the oscillator alone for 250 ns (bq_cp's mirror gates filtered since attempt 2) | 14.5% | 43.9% |
 | 4 | Eight lead cycles before the step (bq_vco reworked again since attempt 3) | 17.5% | 46.3% |
+| 5 | Dump buffer with a class-A output stage in bq_cp | 0.97% | 24.7% |
 
-All figures are from the loop bench at tt, the schematic against the model, and attempt 4 is in doc/runs/loop_tt.log.
-The row stays open until the pump holds its charge at long pulses and the transistor run's VCO starts without its
-own drift.
+All figures are from the loop bench at tt, the schematic against the model. Attempt 4 was recorded in
+doc/runs/loop_tt.log, which now holds a later run at tt with the old pump (12.1% on the settling run and 31.2% on
+the ten transistor cycles). In attempt 5 the settling run locked, and its ten transistor cycles gave count_errors
+0, sign_ok 1 and 9.67 mW. The transistors corrected 289 ps over the ten cycles where the model corrected 360 ps. The
+same bench at slow gave 2.1% on the settling run and 24.0% on the ten cycles (8.86 mW, before the buffer 14.0% and
+32.2%), and at fast 6.3% and 35.7% (11.03 mW, before 16.4% and 46.1%), both locked with count_errors 0 and sign_ok 1.
+With the pump's charge held, the row stays open until the transistor run's VCO starts without its own drift.

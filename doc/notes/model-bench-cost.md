@@ -33,3 +33,36 @@ The shorter settling reads the VCO slightly low. With the varactor-gate follower
 by 196.9 MHz/V within 10 ns and by 202.0 MHz/V after 150 ns. The fit therefore places the lock point some
 25 mV below the transistors' and reads Kvco about 2.6% under what the loop sees. The old 40 ns settling read
 3.4 MHz low, with vtune steps as short.
+
+## Second round, with the loop bench
+
+CI at 41e07d1 took 42.7 minutes and 249 CPU-minutes on 8 cores, against 30 and 240. The model bench was 13.4
+core-minutes and 7.2 minutes at tt on a quiet machine (BQ_WORKERS=2, `signoff sim ... model --corner tt`), and
+the filter-capacitor fault runs it again at every corner after the other benches.
+
+| Change | Run figures |
+|---|---|
+| Oscillator runs settle 14 ns, hold each vtune 6 ns and measure over the last 4 ns (24, 8 and 5 before) | band runs 40 s to 21 to 31 s each at tt |
+| Loop bench: each band's curve in one run with vtune stepped (five 40 ns runs before) | oscillator fit 261 to 135 core-seconds |
+
+With these the model bench took 8.9 core-minutes and 4.7 minutes at tt (same machine state). Its band
+frequencies at mid-window came out 0.4 to 0.8 MHz lower, Kvco at mid -230.4 against -226.8 MHz/V, gain_error
+-0.49 against -1.83%, jitter 1.199 against 1.201 ps and the spur -57.2 against -57.4 dBc. The vco_pn bench at slow
+gave -110.17 dBc/Hz against -110.19 with the fewer kicks, tank ISF rms 0.5330 against 0.5303 rad/pC, in 1.5 minutes
+and 3.0 core-minutes. The loop bench at tt with the stepped curve and a 600-cycle settling run took 14.7 minutes
+and 26.2 core-minutes, locked with 0 count errors; the settling run was 482 s and the chain of warm-up and ten
+transistor cycles 774 s, which is now the bench's long pole. The settling runs of the CI run at 41e07d1 showed
+that 600 cycles hold the lock definition at 14.4 at every corner (last windows 8 to 14 ps apart, against 20), and
+the bench ran 640 for a while. The loop bench at ratio 14.72 (`make loop-ratios` at dda995e, tt, band 2) then
+missed lock with its last windows 22.8 ps apart, so the settling run is back at 800 cycles. It runs beside the
+longer chain of warm-up and transistor cycles, so the 160 cycles cost core time only.
+
+## Fewer kicks undone
+
+The table above first held a cut of the charge kicks to 18 on the tank and 10 on the tail at 3 ps steps (24 and 12
+at 2 ps before), which halved the kick runs and moved vco_pn at slow by 0.02 dB. In the `.ci/run` at 5fda064 the
+model bench at tt then read the VCO at -85 dBc/Hz and 7.08 ps of jitter, at band 3. The tank's impulse sensitivity
+is fitted with eight harmonics, 17 coefficients, and 18 samples left the fit almost no redundancy, so the samples'
+scatter came out as harmonics of 1e12 rad/C and more. The kicks are back at 24 and 12 at 2 ps steps. The model
+bench at tt then gave 1.198 ps and -107.15 dBc/Hz at band 3 (`signoff sim signoff/pll.toml model --corner tt`, drawn
+cells extracted).
