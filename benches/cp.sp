@@ -229,23 +229,23 @@ foreach p1 0 0 1
 end
 echo tap_err_mv = $taperr
 
-* lock-like switching from mid, src 950 ps and snk 150 ps a cycle with the bleed on
+* lock-like switching from mid, src 950 ps and snk 150 ps a cycle with the bleed on, two cycles from 10 ns
 alterparam p1 = 0
 alterparam pulsed = 1
 reset
 * ngspice has no wall clock, so python3 times the run through the shell
 shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
-tran 10p 50n
+tran 10p 26n
 set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
 let ms_per_point = 1000 * $seconds / length(time)
 echo ms_per_point = $&ms_per_point
 let dumpmax = -1
 let dumpmin = 2
-meas tran qnet integ i(vmeas) from=10n to=50n
-meas tran dumpmax max v(xcp.dump) from=10n to=50n
-meas tran dumpmin min v(xcp.dump) from=10n to=50n
-meas tran outavg avg v(out) from=10n to=50n
-let lock_net_pct = 100 * qnet / (40n * $isrc_8 * 1e-6)
+meas tran qnet integ i(vmeas) from=10n to=26n
+meas tran dumpmax max v(xcp.dump) from=10n to=26n
+meas tran dumpmin min v(xcp.dump) from=10n to=26n
+meas tran outavg avg v(out) from=10n to=26n
+let lock_net_pct = 100 * qnet / (16n * $isrc_8 * 1e-6)
 let dump_ripple_mv = 1000 * max(dumpmax - outavg, outavg - dumpmin)
 echo lock_net_pct = $&lock_net_pct
 echo dump_ripple_mv = $&dump_ripple_mv

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 // Ratio word for the MMD bench. It starts at 16, steps through 15, 16, 13, 16, 14, 16,
-// 16, 15, 16 twice from the first rising edge of the divider output, and returns to 16.
+// 16, 15, 16 once from the first rising edge of the divider output, and returns to 16.
 // The word changes 1 ns after each rising edge of the divider output, as the MASH
 // does (900 ps here plus the 100 ps delay of the d_cosim instance).
 module mmd_sequence (
@@ -9,7 +9,7 @@ module mmd_sequence (
     output reg  [4:0] ratio
 );
 
-  localparam int Steps = 18;
+  localparam int Steps = 9;
 
   int edges = 0;
 

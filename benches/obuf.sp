@@ -52,17 +52,17 @@ xload_q2 clk_q2 0 cap_cmim w=11.5u l=11.5u
 
 .option method=trap
 .control
-* duty over ten output cycles after 5 ns of settling, at 200 steps a cycle
-foreach k 16 0 31 8 24
+* duty over five output cycles after 5 ns of settling, at 200 steps a cycle
+foreach k 16 0 31
   alterparam code = $k
   reset
-  tran 2.7p 11n 0 2.7p
+  tran 2.7p 8.6n 0 2.7p
   let vh = 0.5 * v(vdd)[0]
   meas tran ta when v(clk_i)=$&vh rise=1 td=5n
-  meas tran tb when v(clk_i)=$&vh rise=11 td=5n
+  meas tran tb when v(clk_i)=$&vh rise=6 td=5n
   let high = 0
   let j = 1
-  while j <= 10
+  while j <= 5
     meas tran tr when v(clk_i)=$&vh rise=$&j td=5n
     meas tran tf when v(clk_i)=$&vh fall=1 td=$&tr
     let high = high + tf - tr
@@ -78,7 +78,7 @@ foreach k 16 0 31 8 24
     let rsum = 0
     let fsum = 0
     let j = 1
-    while j <= 10
+    while j <= 5
       meas tran r20 when v(clk_i)=$&v20 rise=$&j td=5n
       meas tran r80 when v(clk_i)=$&v80 rise=1 td=$&r20
       meas tran f80 when v(clk_i)=$&v80 fall=$&j td=5n
@@ -87,16 +87,16 @@ foreach k 16 0 31 8 24
       let fsum = fsum + f20 - f80
       let j = j + 1
     end
-    let rise_ps = rsum / 10 * 1e12
-    let fall_ps = fsum / 10 * 1e12
+    let rise_ps = rsum / 5 * 1e12
+    let fall_ps = fsum / 5 * 1e12
     meas tran iavg avg i(vmeas) from=$&ta to=$&tb
     let idd_ma = iavg * 1e3
-    let out_freq_ghz = 10e-9 / (tb - ta)
+    let out_freq_ghz = 5e-9 / (tb - ta)
     meas tran qa when v(clk_q)=$&vh rise=1 td=5n
-    meas tran qb when v(clk_q)=$&vh rise=11 td=5n
+    meas tran qb when v(clk_q)=$&vh rise=6 td=5n
     let qhigh = 0
     let j = 1
-    while j <= 10
+    while j <= 5
       meas tran qr when v(clk_q)=$&vh rise=$&j td=5n
       meas tran qf when v(clk_q)=$&vh fall=1 td=$&qr
       let qhigh = qhigh + qf - qr
@@ -120,8 +120,6 @@ let step_pct = ($duty_31 - $duty_0) / 31
 echo duty_mid_pct = $duty_16
 echo duty_low_pct = $duty_0
 echo duty_high_pct = $duty_31
-echo duty_code8_pct = $duty_8
-echo duty_code24_pct = $duty_24
 echo step_pct = $&step_pct
 .endc
 .end

@@ -42,7 +42,8 @@ set meas_ok = 1
 set spent = 0
 set points = 0
 
-* 16 cycles from 4 ns, by zero crossings of the differential output
+* Band ends: 3 cycles from 2 ns, by zero crossings of the differential output. From the .ic the frequency
+* is within 3 MHz of its value at 4 ns by then, against code steps of 46 to 67 MHz.
 foreach b2 0 1
   foreach b1 0 1
     foreach b0 0 1
@@ -56,7 +57,7 @@ foreach b2 0 1
         alterparam dv = 0
         reset
         shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
-        tran 5p 9.6n 0 5p
+        tran 5p 3.5n 0 5p
         set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
         let spent = $spent + $seconds
         let points = $points + length(time)
@@ -65,12 +66,12 @@ foreach b2 0 1
         let diff = v(outp) - v(outn)
         let t1 = -1
         let t2 = -1
-        meas tran t1 when diff=0 rise=1 td=4n
-        meas tran t2 when diff=0 rise=17 td=4n
+        meas tran t1 when diff=0 rise=1 td=2n
+        meas tran t2 when diff=0 rise=4 td=2n
         if t1 < 0 | t2 <= t1
           set meas_ok = 0
         end
-        let freq = 16 / (t2 - t1) / 1e9
+        let freq = 3 / (t2 - t1) / 1e9
         if $end < 0
           let flo[$k] = freq
           echo f_k{$k}_lo_ghz = $&freq
@@ -115,6 +116,8 @@ alterparam b2v = $&bit2
 
 * mid-window +-0.3 V in 0.1 V steps at that code; at slow the outer points lie 30 mV outside
 * the window, so that the slopes centred on mid +-0.25 V span 0.1 V like the others
+* The gain still creeps by about 1 MHz/V a ns after start-up, so these runs wait longer and
+* measure 6 cycles from 4.5 ns.
 let fstep = vector(7)
 let vstep = vector(7)
 let core_ma = vector(1)
@@ -125,7 +128,7 @@ foreach offset -0.3 -0.2 -0.1 0 0.1 0.2 0.3
   alterparam dv = $offset
   reset
   shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
-  tran 5p 9.6n 0 5p
+  tran 5p 6.7n 0 5p
   set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
   let spent = $spent + $seconds
   let points = $points + length(time)
@@ -134,14 +137,14 @@ foreach offset -0.3 -0.2 -0.1 0 0.1 0.2 0.3
   let diff = v(outp) - v(outn)
   let t1 = -1
   let t2 = -1
-  meas tran t1 when diff=0 rise=1 td=4n
-  meas tran t2 when diff=0 rise=17 td=4n
+  meas tran t1 when diff=0 rise=1 td=4.5n
+  meas tran t2 when diff=0 rise=7 td=4.5n
   if t1 < 0 | t2 <= t1
     set meas_ok = 0
   end
   meas tran vnow avg v(vtune) from=t1 to=t2
   set j = "$&index"
-  let fstep[$j] = 16 / (t2 - t1)
+  let fstep[$j] = 6 / (t2 - t1)
   let vstep[$j] = vnow
   if index = 3
     meas tran iall avg i(vmvco) from=t1 to=t2

@@ -10,3 +10,9 @@ The gate resistors are now 2 kohm on 0.45 pF, which settles within a few ns, and
 and the common mode near their running values (0.83 V and 0.41 V). Measured from 4 ns on, the frequency then stays
 within 4.2 MHz and the gain within 2% of a 12 ns settle at tt, slow and fast (private runs of the final cell, codes 0
 and 3), against steps of 47 to 66 MHz.
+
+To save time the bench now reads the band ends over three cycles from 2 ns and the gain over six cycles from 4.5 ns
+(`doc/notes/block-bench-cost.md`). The varactor gate bias ghi still rises for some 200 ns after start-up (time
+constant near 75 ns, 9 MHz at tt in the loop bench's warm-up), so these frequencies are those of a fresh start,
+several MHz below the settled oscillator. The coverage rows keep margins of 134 MHz (low end, slow) and 87 MHz
+(high end, fast) in the `.ci/run` at 5fda064.
