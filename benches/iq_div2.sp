@@ -4,6 +4,7 @@
 .param copy=1
 .csparam copy={copy}
 .param swing={0.42 + 0.67 * (vdd - 1.2)}
+.param fck=3.68g
 
 vsup vdd 0 {vdd}
 
@@ -12,8 +13,8 @@ vsup vdd 0 {vdd}
 * put the swing at 0.38, 0.42 and 0.46 V at slow, tt and fast, following the supply as the tail current
 * does. A trapezoid would skew the divider by itself. The 10 ohm stands for the tank capacitance at the
 * second harmonic, where the latches kick back.
-vckp ckp_src 0 sin(0.4 {swing} 3.68g 0 0 0)
-vckn ckn_src 0 sin(0.4 {swing} 3.68g 0 0 180)
+vckp ckp_src 0 sin(0.4 {swing} {fck} 0 0 0)
+vckn ckn_src 0 sin(0.4 {swing} {fck} 0 0 180)
 rsp ckp_src ckp 10
 rsn ckn_src ckn 10
 
@@ -119,6 +120,23 @@ foreach run $runs
       echo swing_mv = $&swing_mv
       echo ms_per_point = $&ms_per_point
       set with_copy = "$&spacing"
+
+      * top of the band plan, 3.82 GHz: the ring must still divide by two
+      alterparam fck=3.82g
+      reset
+      tran 5.2p 8n 0 5.2p
+      let top_a = -1
+      let top_b = -1
+      meas tran top_a when v(ip)=v(in) rise=1 td=4n
+      meas tran top_b when v(ip)=v(in) rise=5 td=4n
+      if top_a < 0 | top_b <= top_a
+        echo div2 bench: no output edges at 3.82 GHz
+      else
+        let top_ratio = 3.82e9 * (top_b - top_a) / 4
+        echo top_ratio = $&top_ratio
+      end
+      alterparam fck=3.68g
+      reset
     else
       let skew_ps = (spacing - $with_copy) / 360 * period * 1e12
       echo spacing_nocopy_deg = $&spacing

@@ -18,4 +18,61 @@ The divider's offset of about 1 degree comes from the MMD's 8 fF wire estimate, 
 with the MMD's input stage. bq_div2's drawn copy on Q has a short wire of its own. With that 8 fF left out, the
 divider bench reads 89.90 degrees at tt and at slow (extracted) against 88.98 and 89.12 with it.
 
-No change of bq_obuf or bq_div2 has been tried here.
+## Where the buffer's delay spread comes from
+
+We split the spread of one buffer by device in a scratch study on the schematics at tt (scripts and runs in
+build/obuf/sens, not committed). One bq_obuf with mismatch and a twin without it hang on the same bq_div2, with
+the divider and bq_bias free of mismatch, and the study reads the shift of the pulse centre between the two.
+With every device of bq_obuf in one instance a finger, as in the extracted netlist, 24 samples give a sigma of
+1.79 ps a buffer. The same figure from the extracted iq bench at tt (8 samples, `build/obuf/iq_tt_base`) is 1.65
+ps, taken from the spread between the two pairs of one sample, in which the divider cancels. That run reads
+88.36 to 94.25 degrees, 1 of 16 pairs outside, with the divider at 89.55 to 90.37 degrees and the duty at 47.69
+to 51.47%.
+
+A linear sum, each transistor's threshold moved by its kit sigma and its length by 2 nm, one at a time, gives
+1.91 ps. The largest terms are listed below.
+
+| Device | Term | Share of the centre delay |
+|---|---|---|
+| xp3 (5 um, one finger) | length | 0.74 ps |
+| xp2 (2 um, one finger) | length | 0.71 ps |
+| xn2 (1 um) | threshold | 0.73 ps |
+| xmb (tail diode) | threshold | 0.73 ps |
+| xn1 | threshold | 0.68 ps |
+| xp4, xp1 (two fingers) | length | 0.52, 0.51 ps |
+| xp5 (four fingers) | length | 0.37 ps |
+| xn3 | threshold | 0.33 ps |
+
+Every other device of bq_obuf, the loads, coupling caps, trim DAC and enable included, adds less than 0.25 ps.
+Two facts of the kit explain the list. It draws one 2 nm length deviation a device (a finger, once extracted)
+whatever its width, and a 0.13 um pMOS loses 2.4% of its current for 2 nm, against 0.2 to 2% for an nMOS. The
+first two inverters are slow (50 ps each), because gp crosses the replica level at only 2.3 mV/ps, so a given
+mismatch moves the centre more in them than in the later stages. The same slope makes the centre move 0.47 ps
+for 1% of tail current, while 5% more load resistance moves it by only 0.08 ps.
+
+## Attempts
+
+| Change | Result | Run |
+|---|---|---|
+| Chain at 0.2 um, pMOS 1.6 times wider | 2.17 ps against 2.21 ps (32 samples, fingers not split), 124 ps slower, 0.31 mA more, dropped | `build/obuf/sens/v1_tt` |
+| Three inverters in place of five | 2.36 ps at 0.13 um, 2.17 ps at 0.18 um, the first inverter slows under its larger load, dropped | `build/obuf/sens/c3a_tt`, `c3b_tt` |
+| Tail at 2 um, chain in 4 or 8 fingers, xn2/xp2 2/4 um, xn3/xp3 3/6 um | linear 1.36 ps, but 1.84 ps against 1.79 ps in 24 split samples of a close variant (xn2 and xn3 in two fingers) | `build/obuf/sens/lin_h1`, `f1_tt` |
+| As above, first inverter and replica nMOS at 0.4 um and pMOS at 0.18 um | linear 1.18 ps, 59 uA more, not drawn because the layout script joins an inverter's drains straight through and needs equal length and fingers in both devices | `build/obuf/sens/lin_g2` |
+
+The third change was drawn and run on the extracted benches. Its trim reference mirror xmib must follow the
+diode to 2 um, or the trim step doubles. Even with xmib at 2 um the step rose to 0.67% a code at slow and 0.65%
+at fast, against 0.545% at slow for the drawn buffer as it stands (`build/obuf/base_obuf_slow`). The chain sets
+that rise, since the step still read 0.65% at slow with the tail left at 1 um (`build/obuf/h1c_obuf_slow`). With
+the trim current cut to 0.83 of its value (xmpb 1.25 um) the obuf rows held at tt and slow: step 0.46% and
+0.57%, trim reach 42.5 to 56.9% at tt, 1.41 mA at tt (`build/obuf/fin_obuf_tt`, `build/obuf/fin_obuf_slow`, not
+run at fast). The iq bench at tt did not follow the linear sum. Over 16 samples it read 87.40 to 95.42 degrees,
+3 of 32 pairs outside, with an rms difference of 2.75 degrees between the two pairs of one sample, and a duty of
+46.89 to 53.00% (`build/obuf/h1b_iq_tt16`). The drawn buffer as it stands reads 85.62 to 94.25 degrees over the
+same 16 samples, also 3 of 32 outside, with 2.42 degrees between the pairs and a duty of 47.15 to 53.42%
+(`build/obuf/base_iq_tt16`). That is 1.81 ps a buffer against 2.06 ps, no gain within the scatter of 16 samples.
+Note that the duty of the drawn buffer leaves the stretch window in sample 12, beyond the 8 samples of the row.
+
+bq_obuf is therefore unchanged. The linear sum leaves out the mobility term, the bias reference of each buffer
+and any interaction between stages, and we have not found which of these hides the gain that it predicts. The
+first inverter's input slope is the lever that every term shares, so the next thing to try is a preamp that
+hands gp a steeper edge within the 1.5 mA, rather than more area in the chain.
