@@ -2,6 +2,7 @@
 """The closed loop at one corner: oscillator fit, settling run, ten reference cycles on transistors, and the model."""
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -35,13 +36,16 @@ BLEED = 0.10
 OFFSET = BLEED * TREF
 # Start error of the behavioural run (from mid-window) and of the whole transistor run (make loop-full)
 PHASE_ERROR = 1.0e-9
-# Reference step of the settling run and of the transistor cycles. At 1 ns the ten cycles corrected only 40 ps at
-# slow, some ten times the corrected error's own scatter, so the step is grown rather than the cycles. The error
-# stays on the divider-leads side, inside the PFD's range, with only dn pulses.
+# Reference step of the transistor cycles. At 1 ns the ten cycles corrected only 40 ps at slow, some ten times the
+# corrected error's own scatter, so the step is grown rather than the cycles. The error stays on the divider-leads
+# side, inside the PFD's range, with only dn pulses.
 STEP = 3.0e-9
-# After the 3 ns step the mean error of the last two 64-cycle windows still moved by 22.8 ps at 640 cycles at ratio
-# 14.72 (band 2, tt), against the 20 ps of lock, while 600 cycles sufficed at 14.4 at every corner
-SETTLE_CYCLES = 800
+# The settling run's 64 compared cycles correct over a nanosecond of a 1 ns step, thousands of times their scatter,
+# and the smaller step settles some 190 cycles sooner. After a 3 ns step the mean error of the last two 64-cycle
+# windows still moved by 22.8 ps at 640 cycles at ratio 14.72 (band 2, tt), against the 20 ps of lock, and by
+# 18.1 ps at 600 cycles at 14.4 (tt); the movement scales with the step.
+SETTLE_STEP = 1.0e-9
+SETTLE_CYCLES = 600
 TRANSISTOR_CYCLES = 10
 # Cycles after the step over which the settling run is held against the model
 SETTLE_COMPARED = 64
@@ -49,10 +53,11 @@ SETTLE_COMPARED = 64
 # zero's slow tail (R2 C2 = 1.65 us) still moved the mean PFD error by 23 ps a window at the end, where lock needs 20.
 FULL_CYCLES = 320
 # Reference cycles before the step, for the start-up of the transistor VCO and MMD to pass. The tank restarts from
-# a kick, and the VCO then rose by 6 MHz over the first five cycles at tt, 0.4 MHz in the fifth, so the step comes
-# after eight. The VCO's frequency before the step is measured from START_CYCLE on.
-LEAD_CYCLES = 8
-START_CYCLE = 5
+# a kick. The step came after eight cycles; after five, the model matched the ten cycles as closely (13.6 against
+# 14.1% at tt, the tt decks of the loop bench rerun by hand) with 15% fewer points. The VCO's frequency before the
+# step is measured from START_CYCLE on.
+LEAD_CYCLES = 5
+START_CYCLE = 2
 VARACTOR_LOAD = "1p"
 CURVE_POINTS = 5
 CLOCK_TO_OUT_PS = 1000
@@ -69,10 +74,11 @@ MMD_HIGH = 6
 # Preset for the transistor run at 14.4 (scripts/mash.py): periods 14 14 15 13 16 13 15 15 13 16 13 15 15 13 16
 # from reset, so the ten cycles after the lead-in enter 16 twice
 ACC1_PRESET, ACC2_PRESET = 0, 39424
-# The oscillator's slow nodes settle within some 250 ns of start-up: the bank plates in 40 ns, the varactor gate
-# bias with a time constant near 70 ns, which moves the frequency by 4 MHz at tt. The transistor loop therefore
-# starts from the VCO and div2 nodes of a warm-up of the oscillator alone at the channel's vtune.
-WARM_UP = 250e-9
+# The oscillator's slow nodes settle over some 200 ns of start-up: the bank plates in 40 ns, the varactor gate
+# bias ghi with a time constant near 75 ns, which moved the frequency by 9 MHz at tt, 0.2 MHz of it after 200 ns.
+# The transistor loop therefore starts from the VCO and div2 nodes of a warm-up of the oscillator alone at the
+# channel's vtune.
+WARM_UP = 200e-9
 QUIET_RIPPLE = 0.02
 # The tank's start: each side this far from mid-supply. The operating point drives a DC current through the coil
 # between them, and at 0.1 V the oscillator deck stopped at fast (timestep too small 13 ps in), while at 0.01 V the
@@ -726,10 +732,10 @@ class Unmeasured(Exception):
     row reads as not measured."""
 
 
-def fit_model(corner, band):
-    """The loop model's parameters at the corner, with the curve of the loop's band only. scripts/model_fit.py runs
-    in a folder of its own with one worker process, beside the bench's own runs, which keeps the bench at WORKERS
-    processes."""
+def fit_model(corner, fit):
+    """The loop model's parameters at the corner. The VCO is the oscillator fit's own curve of the loop's band, and
+    scripts/model_fit.py measures the rest in a folder of its own with one worker process, beside the bench's own
+    runs, which keeps the bench at WORKERS processes."""
     script = ROOT / "scripts" / "model_fit.py"
     if not script.exists() or not (ROOT / "scripts" / "loop_model.py").exists():
         raise Unmeasured("the loop model is not there (scripts/model_fit.py, scripts/loop_model.py)")
@@ -737,8 +743,13 @@ def fit_model(corner, band):
 
     folder = corner.folder / "model_fit"
     folder.mkdir(exist_ok=True)
+    band = fit.band
+    curve = folder / "curve.json"
+    curve.write_text(json.dumps({"band": band, "vtune": [float(value) for value in fit.vtune],
+                                 "vco_hz": [float(value) for value in fit.frequency]}))
     started = time.monotonic()
-    command = [sys.executable, str(script), "--json", str(folder / "params.json"), "--loop", str(band)]
+    command = [sys.executable, str(script), "--json", str(folder / "params.json"), "--loop", str(band),
+               "--curve", str(curve)]
     done = subprocess.run(command, cwd=ROOT,
                           env=dict(os.environ, SIGNOFF_DIR=str(folder), BQ_WORKERS="1"), capture_output=True, text=True)
     (folder / "model_fit.log").write_text(done.stdout + done.stderr)
@@ -765,29 +776,29 @@ def model_start(params, band, start, frequency):
     return {node: value + vtune - start["vtune"] for node, value in start.items()}
 
 
-def model_step(params, folder, band, start, acc1, acc2, lead, cycles, **options):
-    """The loop model's MASH-corrected error over the cycles after the reference step, from the given start.
-    options go to loop_model.phase_step (pump_scale)."""
+def model_step(params, folder, band, start, acc1, acc2, lead, cycles, step=STEP, lead_cycles=LEAD_CYCLES, **options):
+    """The loop model's MASH-corrected error over the cycles after a reference step of step, taken after
+    lead_cycles, from the given start. options go to loop_model.phase_step (pump_scale)."""
     import loop_model
 
     folder.mkdir(exist_ok=True)
     result = loop_model.phase_step(params, folder, start, acc1, acc2, mash.LFSR_SEED, round(lead * 1e12),
-                                   round(STEP * 1e12), LEAD_CYCLES, cycles, band=band, frac=FRAC, nint=NINT, **options)
-    reference = np.asarray(result["reference_all"], dtype=float)[:LEAD_CYCLES + cycles]
-    if len(reference) < LEAD_CYCLES + cycles:
-        raise SimulationError(f"the model gave {len(reference)} reference edges, {LEAD_CYCLES + cycles} needed")
-    return mash_corrected(reference, result["divider_all"], result["words_all"], RATIO)[LEAD_CYCLES:]
+                                   round(step * 1e12), lead_cycles, cycles, band=band, frac=FRAC, nint=NINT, **options)
+    reference = np.asarray(result["reference_all"], dtype=float)[:lead_cycles + cycles]
+    if len(reference) < lead_cycles + cycles:
+        raise SimulationError(f"the model gave {len(reference)} reference edges, {lead_cycles + cycles} needed")
+    return mash_corrected(reference, result["divider_all"], result["words_all"], RATIO)[lead_cycles:]
 
 
 def model_runs(corner, params, band, runs):
     """The model from each run's start, with its MASH preset, over its compared cycles. runs holds, for each run,
-    its filter state, the VCO frequency before its step, its MASH preset, lead and cycles."""
+    its filter state, the VCO frequency before its step, its MASH preset, lead, cycles, step and lead cycles."""
     result = {}
-    for run, (start, frequency, acc1, acc2, lead, cycles) in runs.items():
+    for run, (start, frequency, acc1, acc2, lead, cycles, step, lead_cycles) in runs.items():
         moved = model_start(params, band, start, frequency)
         print(f"{PREFIXES[run]}_model_start_vtune_v = {moved['vtune']:.5f}")
         result[run] = model_step(params, corner.folder / f"model_{PREFIXES[run]}", band, moved, acc1, acc2, lead,
-                                 cycles)
+                                 cycles, step, lead_cycles)
     return result
 
 
@@ -823,7 +834,7 @@ def two_runs(corner):
         with step("fit"):
             fit = fit_oscillator(corner, WORKERS)
         report_fit(fit)
-        params = pool.submit(fit_model, corner, fit.band)
+        params = pool.submit(fit_model, corner, fit)
         target_vtune = channel_vtune(fit)
         print(f"vtune_fit = {target_vtune:.4f}")
 
@@ -843,12 +854,13 @@ def two_runs(corner):
         for node, value in settle_start.items():
             print(f"settle_start_{node.replace('.', '_')}_v = {value:.5f}")
         acc1, acc2 = mash_preset()
-        step_ps = round(STEP * 1e12)
+        step_ps, settle_step_ps = round(STEP * 1e12), round(SETTLE_STEP * 1e12)
         print(f"# settling run beside the oscillator's warm-up and the ten transistor cycles at {corner.name}, from the "
-              f"behavioural run's settled state, the reference {step_ps} ps late after {LEAD_CYCLES} cycles")
+              f"behavioural run's settled state, the reference {settle_step_ps} and {step_ps} ps late after "
+              f"{LEAD_CYCLES} cycles")
         with step("runs"):
             futures = {
-                "settling run": pool.submit(settle, corner, fit, settle_start, lock_error, step_ps),
+                "settling run": pool.submit(settle, corner, fit, settle_start, lock_error, settle_step_ps),
                 "ten transistor cycles": pool.submit(warmed_cycles, corner, fit, target_vtune, settle_start,
                                                      lock_error, acc1, acc2, step_ps),
             }
@@ -869,7 +881,8 @@ def two_runs(corner):
         print("settle_corrected_error_ps: " + " ".join(f"{value * 1e12:.1f}" for value in settled.corrected))
         report_resolution("settle", settled.corrected)
         compared["settling run"] = settled.corrected
-        runs["settling run"] = (settle_start, settled.start_frequency, 0, 0, lock_error, SETTLE_COMPARED)
+        runs["settling run"] = (settle_start, settled.start_frequency, 0, 0, lock_error, SETTLE_COMPARED,
+                                SETTLE_STEP, LEAD_CYCLES)
 
     print(f"# ten transistor cycles at {corner.name}: whole bq_pll on transistors with the MASH RTL (preset {acc1}, "
           f"{acc2}), after a warm-up of the oscillator alone; count_errors, sign_ok and power_mw come from this run")
@@ -895,7 +908,7 @@ def two_runs(corner):
         report_resolution("cycles", cycles["corrected"])
         compared["ten transistor cycles"] = cycles["corrected"] + lock_error
         runs["ten transistor cycles"] = (transistor_start, cycles["start_frequency"], acc1, acc2, lock_error,
-                                         TRANSISTOR_CYCLES)
+                                         TRANSISTOR_CYCLES, STEP, LEAD_CYCLES)
 
     # The model runs take a second or so each, after the runs that give their starting frequency
     print(f"# model at {corner.name} against the settling run and the ten transistor cycles, from the same filter "

@@ -5,6 +5,7 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +23,7 @@ import pump_noise  # noqa: E402
 import rawfile  # noqa: E402
 import vco_noise  # noqa: E402
 import lockmeasure  # noqa: E402
-from spicerun import ROOT, Corner, SimulationError  # noqa: E402
+from spicerun import ROOT, WORKERS, Corner, SimulationError  # noqa: E402
 
 F_REF = 125e6
 FRAC = mash.FRAC_14_4
@@ -192,25 +193,45 @@ def jitter(params, calibration, vco, corner):
     return noise_budget.budget(loop, vco.noise, pump, corner.temp + 273.15)
 
 
+def vco_noise_at(corner, band, vtune, frequencies, pool):
+    """(band, vtune, vco_noise.Result) at the vtune where the band's fitted cubic meets the channel."""
+    poly = model_fit.fit_curves(vtune, [frequencies])[0]
+    curve = {"vco": {"poly": [poly] * model_params.BANDS, "v_low": float(vtune[0]), "v_high": float(vtune[-1])}}
+    expected = model_params.vtune_for(curve, band, 2 * RATIO * F_REF)
+    if expected is None:
+        raise BenchError(f"band {band} does not reach {2 * RATIO * F_REF / 1e9:.4f} GHz inside the window")
+    carrier = float(model_params.frequency(curve, band, expected))
+    kvco = float(model_params.kvco(curve, band, expected))
+    return band, expected, vco_noise.measure(corner, band, expected, carrier, kvco, pool)
+
+
 def main():
     started = time.monotonic()
     corner = Corner.from_environment()
     try:
         print(f"# block fits at {corner.name}: schematic blocks through the corner's header and netlist")
-        params = model_fit.measure_and_fit(corner)
-        print("\n".join(model_fit.report(params)))
-        model_fit.write_json(params, corner.folder / "params.json")
-        model_fit.write_params(params, corner.folder / "params.txt")
-        fitted = time.monotonic()
-        print(f"fit_minutes = {(fitted - started) / 60:.2f}")
-
         # The VCO's noise is taken at the fitted curve's lock point in the channel's band, so that no band scan is
-        # run again. It runs after the fits, since it keeps two ngspice runs going by itself.
-        band = params["vco"]["channel_band"]
-        expected = model_params.vtune_for(params, band, 2 * RATIO * F_REF)
-        if expected is None:
-            raise BenchError(f"band {band} does not reach {2 * RATIO * F_REF / 1e9:.4f} GHz inside the window")
-        vco = vco_noise.measure(corner, band, expected)
+        # run again. Its runs are queued on the fits' own worker processes as soon as that curve is measured; a
+        # thread of its own waits for them.
+        noise = {}
+        with ThreadPoolExecutor(max_workers=max(1, WORKERS)) as pool, ThreadPoolExecutor(max_workers=1) as side:
+            def channel_ready(band, vtune, frequencies):
+                noise["run"] = side.submit(vco_noise_at, corner, band, vtune, frequencies, pool)
+
+            try:
+                params = model_fit.measure_and_fit(corner, pool=pool, on_channel=channel_ready)
+            except BaseException:
+                # The queued noise runs would keep the failed bench going
+                pool.shutdown(wait=False, cancel_futures=True)
+                raise
+            print("\n".join(model_fit.report(params)))
+            model_fit.write_json(params, corner.folder / "params.json")
+            model_fit.write_params(params, corner.folder / "params.txt")
+            fitted = time.monotonic()
+            print(f"fit_minutes = {(fitted - started) / 60:.2f}")
+            if "run" not in noise:
+                raise BenchError("the fit gave no channel band for the VCO's noise")
+            band, expected, vco = noise["run"].result()
         noisy = time.monotonic()
         print(f"vco_noise_minutes = {(noisy - fitted) / 60:.2f}")
 
@@ -236,6 +257,10 @@ def main():
         print(f"assertion_errors = {failures}")
         print(f"model_cycles_per_second = {calibration['cycles_per_second']:.0f}")
         print(f"model_minutes = {calibration['seconds'] / 60:.2f}")
+        whole = params["vco"].get("whole_bands", range(model_params.BANDS))
+        if calibration["band"] not in whole:
+            raise BenchError(f"the logic chose band {calibration['band']}, whose curve comes from the scan alone "
+                             f"(bands {' '.join(map(str, whole))} were measured whole)")
 
         print(f"# loop after the gain trim at {corner.name}: fitted pump, VCO curve and filter with the varactor "
               f"load, exact impedance")

@@ -2,6 +2,7 @@
 """Fit of the loop model's parameters to the block measurements at one corner."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -20,6 +21,10 @@ HOT, COLD = model_measure.DRIFT_TEMPERATURES[1], model_measure.DRIFT_TEMPERATURE
 
 class FitError(ValueError):
     pass
+
+
+# Output buffer of a set whose curve came from a file: a flat 50% duty, never measured
+UNMEASURED_OBUF = {"codes": [0, 31], "duty": [50.0, 50.0]}
 
 
 def fit_curves(vtune, curves):
@@ -120,21 +125,34 @@ def fit(raw, corner_name):
     vtune = np.asarray(raw["vtune"], dtype=float)
     curves = np.asarray(raw["curves"], dtype=float)
     bands = list(raw.get("bands", range(model_params.BANDS)))
-    per_degree, drift_poly = fit_drift(raw["drift_vtune"], raw["drift_cold"], raw["drift_hot"])
-    row = channel_band(vtune, curves) if len(bands) == model_params.BANDS else 0
+    from_file = bool(raw.get("curve_file"))
+    if from_file:
+        per_degree, drift_poly = [], [0.0, 0.0, 0.0]
+    else:
+        per_degree, drift_poly = fit_drift(raw["drift_vtune"], raw["drift_cold"], raw["drift_hot"])
+    whole = list(raw.get("whole_bands", bands))
+    if len(bands) == model_params.BANDS:
+        # Only a band measured whole may be the channel band; the scan's bands lie farther from it
+        row = bands.index(whole[channel_band(vtune, curves[whole])])
+    else:
+        row = 0
     band = bands[row]
 
     # The parameter file holds every band, so a band left unmeasured repeats the channel band's curve. The loop
     # runs only in a measured band, and loop.py refuses any other.
     if len(bands) != model_params.BANDS:
-        whole = np.repeat(curves[row:row + 1], model_params.BANDS, axis=0)
-        whole[bands] = curves
-        curves = whole
+        full = np.repeat(curves[row:row + 1], model_params.BANDS, axis=0)
+        full[bands] = curves
+        curves = full
 
     # The varactor's load near mid-window, from the two steps beside it in the channel's band
-    steps = np.asarray(raw["step_capacitance"], dtype=float)[row]
-    middle = len(vtune) // 2
-    load = float(np.mean(steps[middle - 1:middle + 1]))
+    if from_file:
+        steps = np.asarray(raw["varactor_steps"], dtype=float)
+        load = float(np.mean(steps[-2:]))
+    else:
+        steps = np.asarray(raw["step_capacitance"], dtype=float)[whole.index(band)]
+        middle = len(vtune) // 2
+        load = float(np.mean(steps[middle - 1:middle + 1]))
     if not 0.1e-12 < load < 20e-12:
         raise FitError(f"the varactor's load came out at {load * 1e12:.3g} pF")
 
@@ -150,27 +168,63 @@ def fit(raw, corner_name):
         "corner": corner_name, "vdd": vdd, "temp": raw["temp"], "vco_start": VCO_START,
         "vco": {"vtune": list(vtune), "freq": curves.tolist(), "poly": fit_curves(vtune, curves),
                 "v_low": float(vtune[0]), "v_high": float(vtune[-1]), "channel_band": band,
-                "drift_band": raw["drift_band"], "drift_vtune": list(raw["drift_vtune"]),
-                "drift_cold": list(raw["drift_cold"]), "drift_hot": list(raw["drift_hot"]),
+                "drift_band": raw.get("drift_band", band), "drift_vtune": list(raw.get("drift_vtune", [])),
+                "drift_cold": list(raw.get("drift_cold", [])), "drift_hot": list(raw.get("drift_hot", [])),
                 "drift_hz_per_c": list(per_degree), "drift_poly": drift_poly,
-                "step_capacitance": steps.tolist()},
+                "step_capacitance": [] if from_file else steps.tolist()},
         "cp": {"volts": list(raw["cp_volts"]), "source": source.tolist(), "sink": sink.tolist(),
                "bleed": bleed.tolist(), "preset_r": float(np.mean(resistances)), "taps": list(taps)},
         "pfd": {"reset": raw["pfd_reset"]},
         "lpf": lpf,
         "varactor_c": load,
         "mmd": {"delay": raw["mmd_delay"], "high": raw["mmd_high"]},
-        "obuf": {"codes": list(raw["obuf_codes"]), "duty": list(raw["obuf_duty"])},
+        "obuf": {"codes": list(raw.get("obuf_codes", UNMEASURED_OBUF["codes"])),
+                 "duty": list(raw.get("obuf_duty", UNMEASURED_OBUF["duty"]))},
         "monitor": dict(MONITOR),
     }
     if len(bands) != model_params.BANDS:
         params["vco"]["measured_bands"] = [int(value) for value in bands]
+    if len(whole) != len(bands):
+        params["vco"]["whole_bands"] = [int(value) for value in whole]
+        params["vco"]["scan_hz"] = [float(value) for value in raw["scan"]]
+        params["vco"]["scan_offset_hz"] = float(raw["scan_offset"])
+    if from_file:
+        # The loop model runs at the corner's own temperature with its output buffers at a fixed trim, so neither
+        # is measured; the set says so, and the model bench never takes such a set
+        params["vco"]["curve_from"] = str(raw.get("curve_from", "a file"))
+        params["unmeasured"] = ["vco.drift_poly", "obuf"]
     check(params)
     return params
 
 
-def measure_and_fit(corner, bands=None):
-    return fit(model_measure.measure(corner, bands), corner.name)
+def measure_and_fit(corner, bands=None, curve=None, **options):
+    """options go to model_measure.measure (pool, on_channel)."""
+    raw = model_measure.measure(corner, bands, curve, **options)
+    if curve is not None:
+        raw["curve_from"] = curve.get("source", "a file")
+    return fit(raw, corner.name)
+
+
+def read_curve(path, band, vdd):
+    """{"band", "vtune", "vco_hz", "source"} from a curve file: the tank frequency in Hz at each vtune in volts of
+    one band, five points or more, rising vtune inside the supply."""
+    try:
+        record = json.loads(Path(path).read_text())
+        curve = {"band": record["band"], "vtune": [float(value) for value in record["vtune"]],
+                 "vco_hz": [float(value) for value in record["vco_hz"]]}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise FitError(f"{path} is not a curve file ({error})") from None
+    if not isinstance(curve["band"], int) or curve["band"] != band:
+        raise FitError(f"{path} holds band {curve['band']!r}, not the loop's band {band}")
+    vtune, frequency = np.asarray(curve["vtune"]), np.asarray(curve["vco_hz"])
+    if len(vtune) < 5 or len(vtune) != len(frequency):
+        raise FitError(f"{path} needs five vtune points or more, each with its frequency")
+    if not (np.all(np.isfinite(vtune)) and np.all(np.diff(vtune) > 0) and 0 < vtune[0] and vtune[-1] < vdd):
+        raise FitError(f"{path}: vtune must rise inside 0 to {vdd:g} V")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency < 1e9) or np.any(frequency > 10e9):
+        raise FitError(f"{path}: vco_hz must be the tank frequency in Hz")
+    curve["source"] = str(path)
+    return curve
 
 
 def report(params):
@@ -182,7 +236,9 @@ def report(params):
         lines.append(f"band{band}_mid_ghz = {model_params.frequency(params, band, middle) / 1e9:.5f}")
     band = vco["channel_band"]
     lines.append(f"kvco_mid_mhz_per_v = {model_params.kvco(params, band, middle) / 1e6:.2f}")
-    lines.append(f"drift_mhz = {(vco['drift_hot'][1] - vco['drift_cold'][1]) / 1e6:.2f}")
+    unmeasured = params.get("unmeasured", [])
+    if "vco.drift_poly" not in unmeasured:
+        lines.append(f"drift_mhz = {(vco['drift_hot'][1] - vco['drift_cold'][1]) / 1e6:.2f}")
     lines.append(f"varactor_pf = {params['varactor_c'] * 1e12:.3f}")
     lines.append(f"icp_code0_ua = {model_params.pump_current(params, 0) * 1e6:.2f}")
     lines.append(f"icp_code8_ua = {model_params.pump_current(params, 8) * 1e6:.2f}")
@@ -195,8 +251,14 @@ def report(params):
               f"lpf_c3_pf = {lpf['c3'] * 1e12:.3f}", f"lpf_fit_error_pct = {lpf['fit_error_pct']:.3f}"]
     lines.append(f"mmd_delay_ps = {params['mmd']['delay'] * 1e12:.1f}")
     lines.append(f"mmd_high_periods = {params['mmd']['high']:.2f}")
-    for code, duty in zip(params["obuf"]["codes"], params["obuf"]["duty"]):
-        lines.append(f"obuf_duty_code{code}_pct = {duty:.2f}")
+    if "obuf" not in unmeasured:
+        for code, duty in zip(params["obuf"]["codes"], params["obuf"]["duty"]):
+            lines.append(f"obuf_duty_code{code}_pct = {duty:.2f}")
+    if "whole_bands" in vco:
+        lines.append(f"# bands measured whole: {' '.join(map(str, vco['whole_bands']))}; the rest from the scan at "
+                     f"mid-window, moved by its offset of {vco['scan_offset_hz'] / 1e6:+.2f} MHz")
+    if unmeasured:
+        lines.append(f"# curve of band {band} from {vco['curve_from']}; not measured: {', '.join(unmeasured)}")
     return lines
 
 
@@ -206,10 +268,16 @@ def main():
     parser.add_argument("--params", help="write the model's text file here as well")
     parser.add_argument("--loop", type=int, metavar="BAND",
                         help="measure the curve of this band only, the one that the loop bench runs in")
+    parser.add_argument("--curve", metavar="FILE",
+                        help='with --loop, take that band\'s curve from FILE, {"band": B, "vtune": [V...], '
+                             '"vco_hz": [Hz...]}, and measure neither drift nor output buffer')
     arguments = parser.parse_args()
+    if arguments.curve and arguments.loop is None:
+        parser.error("--curve needs --loop")
     corner = Corner.from_environment()
     try:
-        params = measure_and_fit(corner, None if arguments.loop is None else [arguments.loop])
+        curve = read_curve(arguments.curve, arguments.loop, corner.vdd) if arguments.curve else None
+        params = measure_and_fit(corner, None if arguments.loop is None else [arguments.loop], curve)
     except (SimulationError, FitError, ParameterError) as error:
         print(f"model fit failed: {error}", file=sys.stderr)
         return 1

@@ -24,6 +24,14 @@ DRIFT_TEMPERATURES = (-40, 125)
 # vtune of the drift runs either side of the channel's lock point
 DRIFT_SPAN = 0.15
 TRIM_CODES = (0, 16, 31)
+# The band scan at mid-window: short runs that settle to within some 12 MHz, low by about as much in every band,
+# which is enough to find the two bands around the channel. Those two get the whole curve.
+SCAN_LENGTH = 8e-9
+SCAN_MEASURE = 4e-9
+SCAN_OFFSET = 12e6
+# bq_band's band from reset until its search starts
+RESET_BAND = 3
+
 MMD_WORD = 14
 MMD_CLOCK = 3.6e9
 
@@ -78,6 +86,12 @@ def curve_vtune(vdd):
     return np.round(np.linspace(0.3, vdd - 0.3, CURVE_POINTS), 4)
 
 
+def varactor_vtune(vdd):
+    """The curve's points up to the one after mid-window. A run through them gives the varactor's two steps
+    beside mid-window at the same times as the whole curve's run, and so the same charges."""
+    return curve_vtune(vdd)[:CURVE_POINTS // 2 + 2]
+
+
 def step_times(count):
     """Start of each vtune step: the first after the settling time, the rest HOLD apart."""
     return np.array([0.0] + [SETTLE + k * HOLD for k in range(count - 1)])
@@ -88,6 +102,24 @@ def window_ends(count):
 
 
 # Decks
+
+def oscillator_circuit(netlist, vdd, band, vtune_source):
+    """VCO with coil, divide-by-two and bias; the code is a deck parameter, vtune_source the vtune line."""
+    return f"""
+.option method=trap
+.param code={band}
+vdd vdd 0 {vdd}
+{vtune_source}
+{bias(netlist, ib_vco="ib_vco", ib_div2="ib_div2")}
+{instance(netlist, "bq_vco", "vco", vdd="vdd", vss="0", outp="vco_p", outn="vco_n", vtune="vtune", b0="b0", b1="b1",
+          b2="b2", ib="ib_vco")}
+{instance(netlist, "bq_coil", "coil", p="vco_p", n="vco_n", sub="0")}
+{instance(netlist, "bq_div2", "div2", vdd="vdd", vss="0", ckp="vco_p", ckn="vco_n", ip="ip", in_="in", qp="qp", qn="qn",
+          ib="ib_div2")}
+{code_sources("b", 3, "code", vdd)}
+.ic v(vco_p)={vdd / 2 + 0.1:.3f} v(vco_n)={vdd / 2 - 0.1:.3f} v(ip)={vdd - 0.05:.3f} v(in)={vdd - 0.35:.3f}
+"""
+
 
 def oscillator_deck(netlist, vdd, band, vtune, name, temperature=None):
     """VCO with coil, divide-by-two and bias, vtune stepped through the given values."""
@@ -101,19 +133,7 @@ def oscillator_deck(netlist, vdd, band, vtune, name, temperature=None):
     stop = window_ends(len(vtune))[-1]
     # reset restores the corner's temperature, so the option follows it
     temperature_line = f"reset\noption temp = {temperature}\n" if temperature is not None else ""
-    return f"""
-.option method=trap
-.param code={band}
-vdd vdd 0 {vdd}
-vtune vtune 0 pwl({' '.join(points)})
-{bias(netlist, ib_vco="ib_vco", ib_div2="ib_div2")}
-{instance(netlist, "bq_vco", "vco", vdd="vdd", vss="0", outp="vco_p", outn="vco_n", vtune="vtune", b0="b0", b1="b1",
-          b2="b2", ib="ib_vco")}
-{instance(netlist, "bq_coil", "coil", p="vco_p", n="vco_n", sub="0")}
-{instance(netlist, "bq_div2", "div2", vdd="vdd", vss="0", ckp="vco_p", ckn="vco_n", ip="ip", in_="in", qp="qp", qn="qn",
-          ib="ib_div2")}
-{code_sources("b", 3, "code", vdd)}
-.ic v(vco_p)={vdd / 2 + 0.1:.3f} v(vco_n)={vdd / 2 - 0.1:.3f} v(ip)={vdd - 0.05:.3f} v(in)={vdd - 0.35:.3f}
+    return oscillator_circuit(netlist, vdd, band, f"vtune vtune 0 pwl({' '.join(points)})") + f"""
 .control
 set filetype=binary
 {temperature_line}tran 5p {stop:.4e} 0 5p
@@ -122,21 +142,31 @@ write {name}.raw v(vco_p) v(vco_n) i(vtune)
 """
 
 
-def pump_deck(netlist, vdd, name):
-    """bq_cp at every code, source, sink and idle over the window, and the preset taps. The inputs are plain
-    sources changed by alter, because a reset between sweeps costs about a second each."""
+def scan_deck(netlist, vdd, bands, name):
+    """One short run at mid-window for each of the bands, a fresh start each."""
+    control = [".control", "set filetype=binary"]
+    for band in bands:
+        control += [f"alterparam code = {band}", "reset", f"tran 5p {SCAN_LENGTH:.4e} 0 5p",
+                    f"write {name}_band{band}.raw v(vco_p) v(vco_n)", "destroy all"]
+    return oscillator_circuit(netlist, vdd, bands[0], f"vtune vtune 0 {vdd / 2:.4f}") + "\n".join(control) + "\n.endc\n"
+
+
+def pump_deck(netlist, vdd, name, codes=range(CODES), taps=True):
+    """bq_cp at the given codes, source, sink and idle over the window, and the preset taps. The inputs are plain
+    sources changed by alter, because a reset between sweeps costs about a second each. Each sweep still starts
+    with gmin stepping, about a second, so the codes are split over decks that run side by side."""
     middle = vdd / 2
     sweep = f"dc vforce 0.3 {vdd - 0.3:.4f} {(vdd - 0.6) / 2:.4f}"
     control = ["set wr_singlescale", "set wr_vecnames"]
-    for code in range(CODES):
+    for code in codes:
         control += [f"alter vicp{bit} dc = {vdd * (code >> bit & 1)}" for bit in range(4)]
         for state, (source, sink) in (("idle", (0, 0)), ("src", (1, 0)), ("snk", (0, 1))):
             control += [f"alter vsin dc = {source * vdd}", f"alter vkin dc = {sink * vdd}", sweep,
-                        f"wrdata {name}_{state}{code}.txt i(vforce)"]
+                        f"wrdata pump_{state}{code}.txt i(vforce)"]
     control += ["alter vsin dc = 0", "alter vkin dc = 0", f"alter vpre dc = {vdd}"]
-    for tap, (p0, p1) in (("mid", (0, 0)), ("low", (1, 0)), ("high", (0, 1))):
+    for tap, (p0, p1) in (("mid", (0, 0)), ("low", (1, 0)), ("high", (0, 1))) if taps else ():
         control += [f"alter vpt0 dc = {p0 * vdd}", f"alter vpt1 dc = {p1 * vdd}",
-                    f"dc vforce 0.3 {vdd - 0.3:.4f} 0.01", f"wrdata {name}_tap{tap}.txt i(vforce)"]
+                    f"dc vforce 0.3 {vdd - 0.3:.4f} 0.01", f"wrdata pump_tap{tap}.txt i(vforce)"]
     codes = "\n".join(f"vicp{bit} icp{bit}_q 0 0\nricp{bit} icp{bit}_q icp{bit} 1k" for bit in range(4))
     return f"""
 vdd vdd 0 {vdd}
@@ -239,13 +269,13 @@ write {name}.raw v(ip) v(in) v(out)
 """
 
 
-def obuf_deck(netlist, vdd, name):
-    """bq_obuf driven by bq_div2 at 1.84 GHz into 200 fF, at several trim codes, with the divider loaded by all
+def obuf_deck(netlist, vdd, name, codes=TRIM_CODES):
+    """bq_obuf driven by bq_div2 at 1.84 GHz into 200 fF, at the given trim codes, with the divider loaded by all
     four buffers as in bq_pll."""
     period = 1 / 3.68e9
     control = []
-    for code in TRIM_CODES:
-        control += [f"alterparam code = {code}", "reset", "tran 2.7p 11n 0 2.7p", f"write {name}_{code}.raw v(clk_i)"]
+    for code in codes:
+        control += [f"alterparam code = {code}", "reset", "tran 2.7p 11n 0 2.7p", f"write obuf_{code}.raw v(clk_i)"]
     trims = "\n".join(f"vt{bit} t{bit} 0 {{{vdd} * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))}}"
                       for bit in range(5))
     return f"""
@@ -393,42 +423,151 @@ def drift_points(vdd, vtune, curves, target=CHANNEL):
     return band, np.round(centre + np.array([-DRIFT_SPAN, 0.0, DRIFT_SPAN]), 4)
 
 
-def measure(corner, bands=None):
-    """Runs every deck and returns the raw figures that the fit needs. The drift runs wait for the band curves,
-    since they are taken in the channel's band around its lock point. bands limits the curves to those bands (the
-    loop's own band), and the drift runs then sit in the first of them."""
+def nearest_two(frequencies, target=CHANNEL):
+    """The two bands whose frequency lies nearest the target."""
+    return sorted(int(band) for band in np.argsort(np.abs(np.asarray(frequencies, dtype=float) - target))[:2])
+
+
+def search_bands(frequencies, target=CHANNEL):
+    """Bands that bq_band runs the VCO in, from their frequencies at mid-window: the band it holds from reset,
+    each trial code of its successive approximation, then the code found and its two neighbours. Their counts
+    decide the band, and their frequencies set the phase that every later count starts from, so these bands,
+    and only these, reach the loop model's calibration."""
+    code = 0
+    visited = {RESET_BAND}
+    for bit in (2, 1, 0):
+        trial = code | 1 << bit
+        visited.add(trial)
+        if frequencies[trial] > target:
+            code = trial
+    visited |= {band for band in (code - 1, code, code + 1) if 0 <= band < BANDS}
+    return sorted(visited)
+
+
+def derived_curves(vtune, scan, whole, offset):
+    """Curves of the bands that only the scan measured. A bank code adds a fixed capacitance to the tank, so
+    1/f^2 moves by the same amount at every vtune. Each band takes the nearest whole band's curve, moved to its
+    scanned frequency at mid-window less the scan's own offset. Across the tt bands this came within 0.5 MHz of
+    their whole curves from 0.45 to 0.75 V and within 4 MHz at the window's ends."""
+    middle = len(vtune) // 2
+    curves = np.zeros((BANDS, len(vtune)))
+    for band in range(BANDS):
+        if band in whole:
+            curves[band] = whole[band]
+            continue
+        reference = whole[min(whole, key=lambda other: abs(other - band))]
+        shift = 1 / (scan[band] + offset) ** 2 - 1 / reference[middle] ** 2
+        curves[band] = 1 / np.sqrt(1 / reference ** 2 + shift)
+    return curves
+
+
+def measure(corner, bands=None, curve=None, pool=None, on_channel=None):
+    """Runs the decks and returns the raw figures that the fit needs.
+
+    With neither bands nor curve, a short scan at mid-window finds the bands that the logic's band search runs
+    in, which are measured whole, and the other bands take their curves from the scan (derived_curves). The drift runs wait
+    for the channel band's curve, since they are taken around its lock point, and on_channel(band, vtune,
+    frequencies) is called then, so that a caller can queue its own runs on the same pool.
+    bands limits the whole curves to those bands with no scan (the loop's own band), and the drift runs then sit
+    in the first of them. curve = {"band", "vtune", "vco_hz"} is a band's curve measured elsewhere: only the
+    varactor's step charge is taken in that band, and neither drift nor output buffer is measured."""
     netlist = corner.netlist.read_text()
     vdd = corner.vdd
     vtune = curve_vtune(vdd)
-    bands = list(range(BANDS)) if bands is None else sorted(set(bands))
-    curve_decks = {f"vco_band{band}": oscillator_deck(netlist, vdd, band, vtune, f"vco_band{band}") for band in bands}
-    others = {"mmd": mmd_deck(netlist, vdd, "mmd"), "pfd": pfd_deck(netlist, vdd, "pfd"),
-              "pump": pump_deck(netlist, vdd, "pump"), "filter": filter_deck(netlist, vdd, "filter")}
+    own = pool is None
+    pool = pool or ThreadPoolExecutor(max_workers=max(1, WORKERS))
+    run = lambda name, deck: pool.submit(ngspice, corner, name, deck)
+    futures = []
+    scanned = None
 
-    # The longest decks first, so that the workers finish together
-    pool = ThreadPoolExecutor(max_workers=max(1, WORKERS))
+    def blocks(obuf=True):
+        """The block decks beside the oscillator, the longest first."""
+        started = []
+        if obuf:
+            started += [run(f"obuf{code}", obuf_deck(netlist, vdd, f"obuf{code}", [code])) for code in TRIM_CODES]
+        started.append(run("pump0", pump_deck(netlist, vdd, "pump0", range(CODES // 2))))
+        started.append(run("pump1", pump_deck(netlist, vdd, "pump1", range(CODES // 2, CODES), taps=False)))
+        started += [run("mmd", mmd_deck(netlist, vdd, "mmd")), run("pfd", pfd_deck(netlist, vdd, "pfd")),
+                    run("filter", filter_deck(netlist, vdd, "filter"))]
+        return started
+
+    def whole_curve(band):
+        return run(f"vco_band{band}", oscillator_deck(netlist, vdd, band, vtune, f"vco_band{band}"))
+
+    def curve_of(band):
+        return curve_from_record(rawfile.read(corner.folder / f"vco_band{band}.raw"), len(vtune))
+
     try:
-        futures = [pool.submit(ngspice, corner, "obuf", obuf_deck(netlist, vdd, "obuf"))]
-        curves = [pool.submit(ngspice, corner, name, deck) for name, deck in curve_decks.items()]
-        futures += [pool.submit(ngspice, corner, name, deck) for name, deck in others.items()]
-        for future in curves:
-            future.result()
-        measured = [curve_from_record(rawfile.read(corner.folder / f"{name}.raw"), len(vtune)) for name in curve_decks]
-        if len(bands) == BANDS:
-            band, points = drift_points(vdd, vtune, measured)
-        else:
+        if curve is not None:
+            band = int(curve["band"])
+            futures.append(run("vco_varactor", oscillator_deck(netlist, vdd, band, varactor_vtune(vdd), "vco_varactor")))
+            futures += blocks(obuf=False)
+            for future in futures:
+                future.result()
+            return read_curve_results(corner.folder, vdd, corner.temp, curve)
+
+        if bands is not None:
+            bands = sorted(set(bands))
+            curves = [whole_curve(band) for band in bands]
+            futures += blocks()
+            for future in curves:
+                future.result()
+            measured = [curve_of(band) for band in bands]
             band = bands[0]
             points = drift_points(vdd, vtune, measured[:1])[1]
+        else:
+            groups = [list(range(BANDS))[first::max(1, WORKERS)] for first in range(min(max(1, WORKERS), BANDS))]
+            scans = [run(f"vco_scan{number}", scan_deck(netlist, vdd, group, f"vco_scan{number}"))
+                     for number, group in enumerate(groups)]
+            for future in scans:
+                future.result()
+            scan = np.array([scan_frequency(rawfile.read(corner.folder / f"vco_scan{number}_band{band}.raw"))
+                             for band in range(BANDS) for number, group in enumerate(groups) if band in group])
+            # Every band that the logic's search runs in is measured whole. The search is then followed again on
+            # the whole curves and the scan's bands moved by the scan's measured offset, until it needs no other.
+            whole = {}
+            offset = SCAN_OFFSET
+            while True:
+                estimate = np.array([whole[band][len(vtune) // 2] if band in whole else scan[band] + offset
+                                     for band in range(BANDS)])
+                needed = set(search_bands(estimate)) | set(nearest_two(estimate))
+                pending = {band: whole_curve(band) for band in sorted(needed - set(whole))}
+                if not pending:
+                    break
+                if not futures:
+                    futures += blocks()
+                for band, future in pending.items():
+                    future.result()
+                    whole[band] = curve_of(band)
+                offset = float(np.mean([whole[band][len(vtune) // 2] - scan[band] for band in whole]))
+            bands = sorted(whole)
+            band, points = drift_points(vdd, vtune, [whole[band] for band in bands])
+            band = bands[band]
+            scanned = scan, offset
+            if on_channel is not None:
+                on_channel(band, vtune, whole[band])
         for temperature in DRIFT_TEMPERATURES:
             name = f"vco_drift{'cold' if temperature < 0 else 'hot'}"
-            futures.append(pool.submit(ngspice, corner, name,
-                                       oscillator_deck(netlist, vdd, band, points, name, temperature)))
+            futures.append(run(name, oscillator_deck(netlist, vdd, band, points, name, temperature)))
         for future in futures:
             future.result()
     finally:
         # A failed run stops the bench without waiting for the queued ones
-        pool.shutdown(wait=True, cancel_futures=True)
-    return read_results(corner.folder, vdd, corner.temp, band, points, bands)
+        for future in futures:
+            future.cancel()
+        if own:
+            pool.shutdown(wait=True, cancel_futures=True)
+    result = read_results(corner.folder, vdd, corner.temp, band, points, bands)
+    if scanned is not None:
+        scan, offset = scanned
+        result.update(whole_bands=bands, scan=scan, scan_offset=offset, bands=list(range(BANDS)),
+                      curves=derived_curves(vtune, scan, dict(zip(bands, result["curves"])), offset))
+    return result
+
+
+def scan_frequency(data):
+    return frequency_between(data["time"], data["v(vco_p)"] - data["v(vco_n)"], SCAN_LENGTH - SCAN_MEASURE,
+                             SCAN_LENGTH)
 
 
 def read_results(folder, vdd, temperature, drift_band, drift_vtune, bands=None):
@@ -448,7 +587,25 @@ def read_results(folder, vdd, temperature, drift_band, drift_vtune, bands=None):
     for label in ("cold", "hot"):
         data = rawfile.read(folder / f"vco_drift{label}.raw")
         result[f"drift_{label}"] = curve_from_record(data, len(drift_vtune))
+    result.update(read_blocks(folder, vdd))
+    return result
 
+
+def read_curve_results(folder, vdd, temperature, curve):
+    """The figures of measure() with a curve from elsewhere: that curve, the varactor's two steps beside
+    mid-window, and the blocks without the output buffer."""
+    folder = Path(folder)
+    data = rawfile.read(folder / "vco_varactor.raw")
+    result = {"vdd": vdd, "temp": temperature, "vtune": np.asarray(curve["vtune"], dtype=float),
+              "curves": np.asarray([curve["vco_hz"]], dtype=float), "bands": [int(curve["band"])],
+              "varactor_steps": step_capacitance(data, varactor_vtune(vdd)), "curve_file": True}
+    result.update(read_blocks(folder, vdd, obuf=False))
+    return result
+
+
+def read_blocks(folder, vdd, obuf=True):
+    """Pump, PFD, filter, MMD and, with obuf, the output buffer's duty at each trim code."""
+    result = {}
     volts = None
     pump = {}
     for state in ("idle", "src", "snk"):
@@ -482,6 +639,8 @@ def read_results(folder, vdd, temperature, drift_band, drift_vtune, bands=None):
 
     result["mmd_delay"], result["mmd_high"] = mmd_timing(rawfile.read(folder / "mmd.raw"), vdd)
 
+    if not obuf:
+        return result
     duties = []
     for code in TRIM_CODES:
         data = rawfile.read(folder / f"obuf_{code}.raw")

@@ -23,7 +23,7 @@ from scipy.optimize import minimize  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rawfile  # noqa: E402
-from spicerun import SimulationError, ngspice_many  # noqa: E402
+from spicerun import SimulationError, ngspice, ngspice_many  # noqa: E402
 
 TARGET = 3.6e9
 OFFSET = 1e6
@@ -31,14 +31,17 @@ OFFSET = 1e6
 KVCO_GUESS = -220e6
 SLOPE_STEP = 0.05
 
-# Kicks
+# Kicks. The tank's sensitivity takes eight harmonics, so it needs well over 17 kicks; with 18 the samples' scatter
+# came out as harmonics. Against the same kicks 2.5 ns apart after 10 ns, with 8 ns between the groups and 12 ns at
+# the end, these spacings moved L(1 MHz) at tt by 0.05 dB and the tank's rms sensitivity by 0.9% in 46% of the
+# time points. The tail fit takes the kicks' overlapping slow tails.
 STEP = 2e-12
-WARM_UP = 10e-9
-SPACING = 2.5e-9
+WARM_UP = 5e-9
+SPACING = 1.2e-9
 TANK_KICKS = 24
 TAIL_KICKS = 12
-GAP = 8e-9
-TAIL_END = 12e-9
+GAP = 3e-9
+TAIL_END = 6e-9
 TANK_CHARGE = 5e-15
 TAIL_CHARGE = 20e-15
 KICK_WIDTH = 8e-12
@@ -518,6 +521,14 @@ def load_noise(record):
         raise ValueError(f"not a VCO noise record ({error})") from None
 
 
+def run_all(corner, decks, pool=None):
+    """The decks side by side, on two processes of their own or queued on a caller's pool."""
+    if pool is None:
+        return ngspice_many(corner, decks, workers=2)
+    futures = {name: pool.submit(ngspice, corner, name, deck) for name, deck in decks.items()}
+    return {name: future.result() for name, future in futures.items()}
+
+
 def confirm(corner, band, vtune):
     """(frequency at vtune, Kvco there) from two short runs either side of it."""
     decks = {}
@@ -543,16 +554,19 @@ def core_current(data, cycles=20):
     return float(np.trapezoid(current, time) / (time[-1] - time[0]))
 
 
-def measure(corner, band=None, vtune=None):
-    """Phase noise and core current of bq_vco at a corner, near 3.6 GHz unless band and vtune are given."""
+def measure(corner, band=None, vtune=None, carrier=None, kvco=None, pool=None):
+    """Phase noise and core current of bq_vco at a corner, near 3.6 GHz unless band and vtune are given. A caller
+    that has the VCO's curve gives its frequency (carrier) and Kvco at vtune, and the confirm runs are left out. pool
+    queues the runs on the caller's worker processes."""
     if band is None or vtune is None:
         band, vtune = choose(scan(corner), corner.vdd)
-    started, kvco = confirm(corner, band, vtune)
+    if carrier is None or kvco is None:
+        carrier, kvco = confirm(corner, band, vtune)
     if not kvco < 0:
         raise SimulationError(f"Kvco came out at {kvco / 1e6:.1f} MHz/V, where the varactor makes it negative")
 
-    plan = schedule(1 / started)
-    ngspice_many(corner, kick_decks(corner.vdd, band, vtune, plan), workers=2)
+    plan = schedule(1 / carrier)
+    run_all(corner, kick_decks(corner.vdd, band, vtune, plan), pool)
     plus = rawfile.read(corner.folder / "pn_plus.raw")
     minus = rawfile.read(corner.folder / "pn_minus.raw")
     isf = sensitivity(plus, minus, plan)
@@ -561,7 +575,7 @@ def measure(corner, band=None, vtune=None):
 
     phases = 2 * np.pi * np.arange(PHASES) / PHASES
     points = cycle_points(plus, phases)
-    ngspice_many(corner, noise_decks(corner.vdd, band, vtune, points, running), workers=2)
+    run_all(corner, noise_decks(corner.vdd, band, vtune, points, running), pool)
     matrices = noise_matrices(corner.folder, PHASES)
     noise = combine(np.array([isf.nodes(theta) for theta in phases]).reshape(PHASES, 3), matrices, running)
     return Result(band, vtune, running, current, noise, isf, kvco)

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -290,3 +291,115 @@ def test_loop_fit_of_another_band_than_the_nearest():
     assert loop["vco"]["channel_band"] == 2
     assert loop["vco"]["poly"][2] == pytest.approx(model_fit.fit(raw, "tt")["vco"]["poly"][2])
     assert model_params.frequency(loop, 2, 0.6) == pytest.approx(3.72e9, rel=1e-6)
+
+
+# The scan at mid-window and the bands measured whole
+
+def test_the_bands_of_the_logic_search():
+    bands = [3.81e9, 3.75e9, 3.69e9, 3.63e9, 3.57e9, 3.52e9, 3.47e9, 3.42e9]
+    assert model_measure.nearest_two(bands) == [3, 4]
+    # Trials 4, 2 and 3 (3 is still too fast), then 3 and its neighbours; 3 from reset
+    assert model_measure.search_bands(bands) == [2, 3, 4]
+    # All bands too slow: trials 4, 2, 1, so code 0 and its one neighbour
+    assert model_measure.search_bands([value - 300e6 for value in bands]) == [0, 1, 2, 3, 4]
+    # All too fast: trials 4, 6, 7, and 7 with its one neighbour
+    assert model_measure.search_bands([value + 300e6 for value in bands]) == [3, 4, 6, 7]
+
+
+def test_derived_curves_follow_a_tank_with_a_fixed_bank_step():
+    vtune = model_measure.curve_vtune(1.2)
+    # An LC tank whose bank adds 40 fF a code and whose varactor falls with vtune
+    inductance = 1e-9
+    varactor = 1.0e-12 - 0.5e-12 * (vtune - 0.6)
+    truth = np.array([1 / (2 * np.pi * np.sqrt(inductance * (1.0e-12 + 40e-15 * band + varactor)))
+                      for band in range(8)])
+    whole = {3: truth[3], 4: truth[4]}
+    # A scan 12 MHz low in every band, which the offset puts back
+    scan = truth[:, 2] - 12e6
+    curves = model_measure.derived_curves(vtune, scan, whole, 12e6)
+    assert curves[3] == pytest.approx(truth[3]) and curves[4] == pytest.approx(truth[4])
+    assert np.max(np.abs(curves - truth)) < 1e3
+
+
+def test_fit_takes_the_channel_band_among_those_measured_whole():
+    raw = raw_measurements()
+    # Band 5 made to look nearest from the scan alone must not become the channel band
+    raw["curves"][5] = raw["curves"][4] + 1e6
+    raw.update(whole_bands=[3, 4], scan=raw["curves"][:, 2] - 12e6, scan_offset=12e6,
+               step_capacitance=raw["step_capacitance"][[3, 4]])
+    params = model_fit.fit(raw, "tt")
+    assert params["vco"]["channel_band"] == 4
+    assert params["vco"]["whole_bands"] == [3, 4]
+    assert params["vco"]["step_capacitance"] == pytest.approx(raw_measurements()["step_capacitance"][4])
+    assert "measured_bands" not in params["vco"]
+    assert any(line.startswith("# bands measured whole: 3 4") for line in model_fit.report(params))
+
+
+# The loop bench's own curve
+
+def curve_file(tmp_path, band=4, **changes):
+    vtune = [0.3, 0.45, 0.6, 0.75, 0.9]
+    record = {"band": band, "vtune": vtune, "vco_hz": [3.6e9 - 220e6 * (v - 0.6) - 20e6 * (v - 0.6) ** 2 for v in vtune]}
+    record.update(changes)
+    path = tmp_path / "curve.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_curve_file_read_and_refused(tmp_path):
+    curve = model_fit.read_curve(curve_file(tmp_path), 4, 1.2)
+    assert curve["band"] == 4 and len(curve["vco_hz"]) == 5
+    with pytest.raises(model_fit.FitError, match="not the loop's band"):
+        model_fit.read_curve(curve_file(tmp_path), 3, 1.2)
+    with pytest.raises(model_fit.FitError, match="five vtune points"):
+        model_fit.read_curve(curve_file(tmp_path, vtune=[0.3, 0.6, 0.9], vco_hz=[3.6e9] * 3), 4, 1.2)
+    with pytest.raises(model_fit.FitError, match="tank frequency"):
+        model_fit.read_curve(curve_file(tmp_path, vco_hz=[1.8] * 5), 4, 1.2)
+    with pytest.raises(model_fit.FitError, match="rise"):
+        model_fit.read_curve(curve_file(tmp_path, vtune=[0.9, 0.75, 0.6, 0.45, 0.3]), 4, 1.2)
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(model_fit.FitError, match="not a curve file"):
+        model_fit.read_curve(tmp_path / "bad.json", 4, 1.2)
+
+
+def test_fit_with_a_curve_file_gives_a_whole_parameter_set(tmp_path):
+    raw = raw_measurements()
+    curve = model_fit.read_curve(curve_file(tmp_path), 4, 1.2)
+    reduced = {key: value for key, value in raw.items()
+               if not key.startswith(("drift", "obuf", "step_capacitance"))}
+    reduced.update(vtune=np.asarray(curve["vtune"]), curves=np.asarray([curve["vco_hz"]]), bands=[4],
+                   varactor_steps=np.array([1.1e-12, 1.2e-12, 1.3e-12]), curve_file=True, curve_from="curve.json")
+    params = model_fit.fit(reduced, "tt")
+    assert params["vco"]["measured_bands"] == [4] and params["vco"]["channel_band"] == 4
+    assert model_params.frequency(params, 4, 0.6) == pytest.approx(3.6e9, rel=1e-9)
+    assert params["varactor_c"] == pytest.approx(1.25e-12)
+    assert params["unmeasured"] == ["vco.drift_poly", "obuf"]
+    assert params["vco"]["drift_poly"] == [0.0, 0.0, 0.0]
+    # The blocks are those of the whole fit
+    full = model_fit.fit(raw, "tt")
+    for key in ("cp", "pfd", "lpf", "mmd"):
+        assert params[key] == full[key]
+    # It reads back and writes the model's text file
+    model_params.write_json(params, tmp_path / "params.json")
+    again = model_params.read_json(tmp_path / "params.json")
+    model_params.write_params(again, tmp_path / "params.txt")
+    assert "vco_poly 4 0" in (tmp_path / "params.txt").read_text()
+    lines = model_fit.report(params)
+    assert not any(line.startswith(("drift_mhz", "obuf_duty")) for line in lines)
+    assert lines[-1] == "# curve of band 4 from curve.json; not measured: vco.drift_poly, obuf"
+
+
+def test_the_loop_model_runs_on_a_set_from_a_curve_file(tmp_path):
+    import loop_model
+
+    raw = raw_measurements()
+    curve = model_fit.read_curve(curve_file(tmp_path), 4, 1.2)
+    reduced = {key: value for key, value in raw.items()
+               if not key.startswith(("drift", "obuf", "step_capacitance"))}
+    reduced.update(vtune=np.asarray(curve["vtune"]), curves=np.asarray([curve["vco_hz"]]), bands=[4],
+                   varactor_steps=np.array([1.1e-12, 1.2e-12, 1.3e-12]), curve_file=True)
+    model_params.write_json(model_fit.fit(reduced, "tt"), tmp_path / "p.json")
+    params = model_params.read_json(tmp_path / "p.json")
+    middle = {"vtune": 0.6, "cp_out": 0.6, "xlpf.mid": 0.6}
+    record = loop_model.run_loop(params, tmp_path / "loop", "curve", middle, cycles=50, band=4)
+    assert len(record["reference"]) >= 50 and record["compliance_errors"] == 0

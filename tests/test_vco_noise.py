@@ -131,7 +131,7 @@ def test_kick_times_step_through_the_cycle():
     times = vn.kick_times(10e-9, period, 24)
     phase = (times - 10e-9) / period % 1
     assert np.allclose(np.diff(phase), 1 / 24)
-    assert np.all(np.diff(times) > 2e-9)
+    assert np.all(np.diff(times) > vn.SPACING - period / 2)
 
 
 def record(kicks, steps, fast, slow, taus=(0.4e-9, 5e-9), period=1 / 3.6e9, stop=None):
@@ -156,6 +156,21 @@ def test_tail_fit_recovers_final_steps():
     assert taus == pytest.approx((0.4e-9, 5e-9), rel=1e-3)
     assert np.allclose(found, steps, atol=1e-6)
     assert residual < 1e-8
+
+
+def test_tail_fit_recovers_final_steps_of_the_whole_schedule():
+    # Both groups of kicks as the bench places them, with slow tails several kick spacings long
+    plan = vn.schedule(1 / 3.6e9)
+    kicks = np.r_[plan.tank, plan.tail]
+    generator = np.random.default_rng(11)
+    steps = generator.normal(0, 3e-3, len(kicks))
+    fast = generator.normal(0, 2e-3, len(kicks))
+    slow = generator.normal(0, 1e-3, len(kicks))
+    time, shift = record(kicks, steps, fast, slow, taus=(0.4e-9, 3e-9), stop=plan.stop)
+    found, taus, _ = vn.tail_fit(time, shift, kicks)
+    assert taus == pytest.approx((0.4e-9, 3e-9), rel=1e-3)
+    assert np.allclose(found, steps, atol=1e-6)
+    assert 20 <= len(kicks) <= 50
 
 
 def test_tail_fit_is_not_the_window_value():
