@@ -51,7 +51,6 @@ module bq_band #(
 
     // Candidate counts
     logic [WIDTH-1:0] counts [3];
-    logic [2:0]       measured;
 
     logic [2:0] trial;
     logic       fast;
@@ -70,21 +69,19 @@ module bq_band #(
     assign has_below = code != 3'd0;
     assign has_above = code != 3'd7;
 
-    // Nearest candidate and the rail test
+    // Nearest candidate, kept as the counts come in so that only the rail test is left for DECIDE. The
+    // candidates are counted in the order 0, 1, 2 and a later one must be strictly nearer, so a tie keeps the
+    // earlier one.
     logic [1:0]       best;
     logic [WIDTH:0]   best_size;
+    logic [WIDTH:0]   size;
     logic [WIDTH:0]   step;
     logic [2:0]       best_code;
     logic             rail_fail;
 
+    assign size = size_of(error_of(meter_count));
+
     always_comb begin
-        best      = 2'd0;
-        best_size = size_of(error_of(counts[0]));
-        for (int i = 1; i < 3; i++)
-            if (measured[i] && size_of(error_of(counts[i])) < best_size) begin
-                best      = 2'(i);
-                best_size = size_of(error_of(counts[i]));
-            end
         best_code = code_of(code, best);
 
         // The neighbour of a rail code is always among the candidates counted.
@@ -104,7 +101,8 @@ module bq_band #(
             code        <= 3'd0;
             candidate   <= 2'd0;
             band        <= 3'd3;
-            measured    <= 3'b000;
+            best        <= 2'd0;
+            best_size   <= '0;
             counts[0]   <= '0;
             counts[1]   <= '0;
             counts[2]   <= '0;
@@ -119,7 +117,6 @@ module bq_band #(
                 bit_index   <= 2'd2;
                 code        <= 3'd0;
                 band        <= 3'd4;
-                measured    <= 3'b000;
                 fail        <= 1'b0;
                 meter_start <= 1'b1;
             end else begin
@@ -141,8 +138,11 @@ module bq_band #(
                         end
                     NEIGHBOURS:
                         if (meter_done) begin
-                            counts[candidate]   <= meter_count;
-                            measured[candidate] <= 1'b1;
+                            counts[candidate] <= meter_count;
+                            if (candidate == 2'd0 || size < best_size) begin
+                                best      <= candidate;
+                                best_size <= size;
+                            end
                             if (candidate == 2'd0 && has_below) begin
                                 candidate   <= 2'd1;
                                 band        <= code - 3'd1;

@@ -37,7 +37,14 @@ module bq_gain #(
     localparam real SCALE    = 256.0 * TAP_SPAN * LENGTH / (2.0 * REFERENCE_MHZ);
     localparam real STEP     = (ICP_MAX / ICP_MIN) ** (1.0 / 15.0);
     localparam int  PRODUCT  = 2 * WIDTH + 1;
-    localparam int  STEPS    = $clog2(PRODUCT + 1);
+    localparam int  FACTOR   = 13;  // bits of the ratio word, which also hold |offset|
+
+    // Steps of DIVIDE (the dividend's shift-and-add, then the division) and of MULTIPLY
+    localparam int  LOADED     = 1;
+    localparam int  DIVIDING   = LOADED + FACTOR + 1;
+    localparam int  DIVIDED    = DIVIDING + PRODUCT - 1;
+    localparam int  MULTIPLIED = DIVIDED + FACTOR + 1;
+    localparam int  STEPS      = $clog2(MULTIPLIED + 1);
 
     // Products at which the nearest code moves by one, falling as the code rises
     logic [PRODUCT-1:0] thresholds [15];
@@ -101,28 +108,44 @@ module bq_gain #(
         end else if (state == DIVIDE && steps == '0)
             offset <= away > half ? half : away < -half ? -half : away;
 
-    // Correction of the slope, 4 |bend offset| / spread, by restoring division
+    // Correction of the slope, 4 |bend offset| / spread, by restoring division. Both products are taken by
+    // shift-and-add, one bit of the multiplier a cycle, in PRODUCT bits so that they wrap as a full multiply would.
+    logic signed [PRODUCT:0] slope;
+    logic [PRODUCT-1:0]      multiplicand, product;
+    logic [FACTOR-1:0]       multiplier;
+    logic                    rising;
+
     assign trial = {remainder, dividend[PRODUCT-1]};
+    assign slope = (PRODUCT + 1)'(spread) + (lowers ? -$signed({1'b0, quotient}) : $signed({1'b0, quotient}));
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            steps     <= '0;
-            dividend  <= '0;
-            quotient  <= '0;
-            remainder <= '0;
-            lowers    <= 1'b0;
+            steps        <= '0;
+            dividend     <= '0;
+            quotient     <= '0;
+            remainder    <= '0;
+            lowers       <= 1'b0;
+            multiplicand <= '0;
+            multiplier   <= '0;
+            product      <= '0;
+            rising       <= 1'b0;
         end else if (state == HIGH_TAP && meter_done) begin
             steps <= '0;
-        end else if (state == DIVIDE) begin
+        end else if (state == DIVIDE || state == MULTIPLY) begin
             steps <= steps + 1'b1;
             if (steps == '0) begin
                 dividend  <= '0;
                 quotient  <= '0;
                 remainder <= '0;
-            end else if (steps == 1) begin
-                dividend <= PRODUCT'(4 * (bend < 0 ? -bend : bend)) * PRODUCT'(offset < 0 ? -offset : offset);
-                lowers   <= (bend < 0) == (offset < 0);
-            end else begin
+            end else if (steps == STEPS'(LOADED)) begin
+                multiplicand <= PRODUCT'(4 * (bend < 0 ? -bend : bend));
+                multiplier   <= FACTOR'(PRODUCT'(offset < 0 ? -offset : offset));
+                lowers       <= (bend < 0) == (offset < 0);
+            end else if (steps < STEPS'(DIVIDING)) begin
+                dividend     <= dividend + (multiplier[0] ? multiplicand : '0);
+                multiplicand <= multiplicand << 1;
+                multiplier   <= multiplier >> 1;
+            end else if (steps <= STEPS'(DIVIDED)) begin
                 dividend <= dividend << 1;
                 if (spread > 0 && trial >= (WIDTH + 1)'(spread)) begin
                     remainder <= WIDTH'(trial - (WIDTH + 1)'(spread));
@@ -131,29 +154,28 @@ module bq_gain #(
                     remainder <= WIDTH'(trial);
                     quotient  <= {quotient[PRODUCT-2:0], 1'b0};
                 end
+            end else if (steps == STEPS'(DIVIDED + 1)) begin
+                // Slope at the lock point times the ratio, sampled as the single-cycle multiply did
+                multiplicand <= slope > 0 ? PRODUCT'(slope) : '0;
+                multiplier   <= {ratio_int, ratio_frac[15:8]};
+                rising       <= slope > 0;
+                product      <= '0;
+            end else begin
+                product      <= product + (multiplier[0] ? multiplicand : '0);
+                multiplicand <= multiplicand << 1;
+                multiplier   <= multiplier >> 1;
             end
         end
 
-    // Slope at the lock point times the ratio
-    logic signed [PRODUCT:0] slope;
-    logic [PRODUCT-1:0]      product;
-    logic [3:0]              code;
-    logic                    wrong;
-
-    assign slope = (PRODUCT + 1)'(spread) + (lowers ? -$signed({1'b0, quotient}) : $signed({1'b0, quotient}));
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            product <= '0;
-        else if (state == MULTIPLY)
-            product <= (slope > 0 ? PRODUCT'(slope) : '0) * PRODUCT'({ratio_int, ratio_frac[15:8]});
+    logic [3:0] code;
+    logic       wrong;
 
     always_comb begin
         code = 4'd0;
         for (int c = 0; c < 15; c++)
             if (product < thresholds[c])
                 code = code + 1'b1;
-        wrong = spread <= 0 || slope <= 0 || product > HIGHEST || product < LOWEST;
+        wrong = spread <= 0 || !rising || product > HIGHEST || product < LOWEST;
     end
 
     // Sequence
@@ -197,10 +219,11 @@ module bq_gain #(
                             pt    <= 2'b00;
                         end
                     DIVIDE:
-                        if (steps == STEPS'(PRODUCT + 1))
+                        if (steps == STEPS'(DIVIDED))
                             state <= MULTIPLY;
                     MULTIPLY:
-                        state <= DECIDE;
+                        if (steps == STEPS'(MULTIPLIED))
+                            state <= DECIDE;
                     DECIDE: begin
                         state <= IDLE;
                         icp   <= code;

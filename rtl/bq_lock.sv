@@ -26,36 +26,52 @@ module bq_lock #(
 
     logic [TIMER_WIDTH-1:0] timer;
     logic                   started;
-    logic [WIDTH-1:0]       boundary;
     logic [$clog2(TIMEOUT+1)-1:0] windows;
     logic [$clog2(ACQUIRE+1)-1:0] good_run;
 
     // Deviations of the windows before the present one, -1, 0 or +1 for a window within one
     logic signed [1:0] history [HISTORY-1];
 
-    logic [WIDTH-1:0]        window_count;
+    // The boundary is kept with the window's length added, so a window's deviation takes one subtraction
+    logic [WIDTH-1:0]        expected;
     logic signed [WIDTH-1:0] deviation;
     logic                    within_one;
     logic signed [1:0]       step;
 
-    assign window_count = edges - boundary;
-    assign deviation    = $signed(window_count - WIDTH'(WINDOW));
-    assign within_one   = deviation >= -1 && deviation <= 1;
-    assign step         = within_one ? deviation[1:0] : 2'sb00;
+    assign deviation  = $signed(edges - expected);
+    assign within_one = deviation >= -1 && deviation <= 1;
+    assign step       = within_one ? deviation[1:0] : 2'sb00;
+
+    // Sums over the history, registered to keep them off the window's decision. The history moves only at a
+    // window's end, WINDOW cycles before the sums are next used.
+    logic signed [SUM_WIDTH-1:0] history_recent, recent_sum;
+    logic signed [SUM_WIDTH-1:0] history_total, total_sum;
+
+    always_comb begin
+        recent_sum = '0;
+        total_sum  = '0;
+        for (int i = 0; i < HISTORY - 1; i++) begin
+            if (i < ACQUIRE - 1)
+                recent_sum = recent_sum + SUM_WIDTH'(history[i]);
+            total_sum = total_sum + SUM_WIDTH'(history[i]);
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            history_recent <= '0;
+            history_total  <= '0;
+        end else begin
+            history_recent <= recent_sum;
+            history_total  <= total_sum;
+        end
 
     // Totals including the window that ends now
     logic signed [SUM_WIDTH-1:0] recent;
     logic signed [SUM_WIDTH-1:0] total;
 
-    always_comb begin
-        recent = SUM_WIDTH'(step);
-        total  = SUM_WIDTH'(step);
-        for (int i = 0; i < HISTORY - 1; i++) begin
-            if (i < ACQUIRE - 1)
-                recent = recent + SUM_WIDTH'(history[i]);
-            total = total + SUM_WIDTH'(history[i]);
-        end
-    end
+    assign recent = history_recent + SUM_WIDTH'(step);
+    assign total  = history_total + SUM_WIDTH'(step);
 
     logic window_end;
 
@@ -65,7 +81,7 @@ module bq_lock #(
         if (!rst_n) begin
             timer    <= '0;
             started  <= 1'b0;
-            boundary <= '0;
+            expected <= '0;
             windows  <= '0;
             good_run <= '0;
             lock     <= 1'b0;
@@ -86,11 +102,11 @@ module bq_lock #(
             end else if (!started) begin
                 started  <= 1'b1;
                 timer    <= TIMER_WIDTH'(WINDOW - 1);
-                boundary <= edges;
+                expected <= edges + WIDTH'(WINDOW);
             end else begin
                 timer <= timer - 1'b1;
                 if (window_end) begin
-                    boundary   <= edges;
+                    expected   <= edges + WIDTH'(WINDOW);
                     history[0] <= step;
                     for (int i = 1; i < HISTORY - 1; i++)
                         history[i] <= history[i-1];

@@ -19,9 +19,44 @@ kept), so they also set most of the flow's run time. Mapping against the slow Li
 moved slack between the groups (product -1.30 to -1.56 ns, lock_detect -0.56 to -0.41 ns, run1 against run2)
 and closed none of them.
 
-Fix (in rtl/, not made yet): spread these steps over more reference cycles. The product can be a
+Fix: spread these steps over more reference cycles. The product can be a
 shift-and-add over the 13 bits of the ratio word with the slope registered on the first cycle of MULTIPLY, as
 DIVIDE already does for the quotient, and the dividend's product can go the same way. That adds some thirty
 cycles to a trim of three 4096-cycle counts. bq_band and bq_lock need one register stage between the count
 differences and the decisions. A multicycle exception on the present RTL would be false, because the quotient
 settles on the edge that enters MULTIPLY and the product is taken on the next one.
+
+## After the change
+
+The steps are now spread as proposed. bq_gain forms both products by shift-and-add, one bit of a 13-bit
+multiplier a cycle into a 27-bit sum that wraps as the full multiply did, so no multiplier is left. DIVIDE
+registers 4 |bend| and |offset| and adds for 13 cycles before the division, and MULTIPLY registers the
+positive slope and the ratio word on its first cycle (where the one-cycle multiply sampled them) and adds for
+13 more. A trim therefore ends 26 cycles later, with the same product, quotient, code and fail. bq_band now ranks
+each count as it arrives, so DECIDE only does the rail test, and bq_lock keeps its history sums in registers and
+its boundary with the window length added. The history only moves at a window's end, so neither change adds
+latency.
+
+An Icarus comparison against the previous RTL gave the same code, fail, product and quotient in 1,500 random
+trims of bq_gain, the same outputs every cycle over 300 band searches and 2,000,000 cycles of bq_lock
+(scratch testbenches in build/rtltiming/equiv). The logic bench reads the same checks, codes and verdicts as on
+the previous RTL, and only some ready times and mean ratios move a little (build/rtltiming/logic0 before,
+build/rtltiming/logic1 after).
+
+The stock flow on the new RTL (build/rtltiming/flow1, routed layout, the flow's OpenRCX rules, 5% derate):
+
+| Figure | run2 | flow1 |
+|---|---|---|
+| Worst setup slack at slow (ns) | -1.558 | +0.459 |
+| Worst hold slack at fast (ns) | +0.100 | +0.105 |
+| Routing violations, unrouted nets, antenna violations | 0 | 0 |
+| Placed cells (no fillers) | 12,861 | 7,882 |
+| Cell area (um2) | 159,444 | 116,479 |
+| Yosys generic cells, hierarchy kept | 8,152 | 6,106 |
+| bq_gain generic cells | 3,991 | 2,096 |
+| CPU time (min) | 51.3 | 24.0 |
+
+The worst setup path is now the register read from the addr port to rdata. A scratch report on the same routed
+layout and parasitics (build/rtltiming/internal.tcl), restricted to register-to-register paths, gives +1.17 ns for
+band_search.fail, +1.26 ns for lock_detect.history and +1.60 ns for gain_trim.multiplicand on the reference clock,
+and +1.87 ns for the MASH on the MMD clock. bq_duty (1,431 generic cells) is now the largest block after bq_gain.
