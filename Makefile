@@ -5,7 +5,7 @@ CORNER ?= tt
 # the commit a run starts from, taken once when make starts
 COMMIT := $(shell git describe --always --dirty)
 
-.PHONY: all loop loop-record check layout layout-plots signoff ci bench-times gmid loop-full loop-ratios tuning crossings clean
+.PHONY: all loop loop-record check layout layout-plots signoff ci bench-times results gmid loop-full loop-ratios tuning crossings clean
 # Python with the klayout module, for the drawn cells and their plots
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUTS := bq_div2 bq_obuf
@@ -59,6 +59,12 @@ ci: check synth signoff bench-times
 bench-times:
 	$(PYTHON) scripts/bench_times.py build/signoff/pll/spec
 	$(PYTHON) scripts/bench_times.py build/signoff/iq/spec
+
+# The results tables of the README and the datasheet from the last signoff run, named by RUN
+RUN ?= .ci/run at $(COMMIT)
+results:
+	$(PYTHON) scripts/results_table.py --run build/signoff/pll "\`$(RUN)\`" --readme README.md
+	$(PYTHON) scripts/results_table.py --run build/signoff/pll "\`$(RUN)\`" --readme doc/datasheet.md
 
 tuning:
 	signoff sim $(CONFIG) vco --corner tt,slow,fast -j 3 --out build/signoff/vco_plot
@@ -182,3 +188,12 @@ iq-mmd-copy: layout
 	  printf '| without the copy | %.2f |\n' $$without; \
 	  echo; awk -v a=$$with -v b=$$without -v s=$$skew 'BEGIN { printf "Without the copy the spacing moves by %.2f degrees, %.2f ps at 1.84 GHz.\n", b - a, s }'; \
 	} > doc/runs/iq_mmd_copy.md
+
+# The logic through the kit's stock OpenROAD flow to a routed layout, and its slack, routing and antenna reports
+.PHONY: flow duty
+flow:
+	$(PYTHON) flow/flow.py --work build/flow/work
+
+# The duty bench at every corner, outside CI
+duty: layout
+	signoff sim benches/duty.toml duty --corner tt,slow,fast -j 2 --out build/signoff/duty

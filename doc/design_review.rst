@@ -91,7 +91,15 @@ is named.
      - 20 decisions of two 30 ns averager stages need 160 to 860 core-minutes.
      - high
      - 5 ns averager stages, precharged averagers, a search started near the predicted code.
-     - Waits for the monitor and the duty benches.
+     - The ``monitor`` bench runs one reference period a transient run, each from the averager state that the last
+       run left, and counts a decision only when the averagers' difference is back within 0.01% of the supply one
+       period later, printing that figure as ``monitor.settle_pct`` (0.0099 to 0.0100 at tt, slow and fast, 8
+       samples each). Its 24 runs took 47 to 77 core-minutes before the CI run against the plan's 20, because the
+       comparator's raw offset of up to 1.6% of duty widens each search. The ``duty`` bench checks the same way
+       on both averagers before each of bq_duty's decisions and found most of them unsettled (``make duty``,
+       ``doc/notes/duty-trim-decisions-unsettled.md``). It takes 9 to 24 minutes a run, some 200 to 250
+       core-minutes for its 15 runs against the plan's 40, so it runs outside CI, and R10 stays open
+       (``duty_trimmed`` and ``ci_time_budget`` in ``signoff/pending``).
    * - R11 MOS capacitor for C2
      - An nMOS C2 at 0.3 V falls to a third, moving the zero to 461 kHz.
      - medium
@@ -199,8 +207,10 @@ buffers.
      - high
      - ``bq_duty`` and ``bq_regs`` handle four outputs, each with its own monitor channel and trim, and skip the
        pair that the mode bit turns off.
-     - The ``logic`` bench trims in one-pair and two-pair mode on the monitor model (cases ``cold_start_tt_one_pair_then_hop`` with the second pair off and ``two_pair_3520_field_read_retrim`` with it on). The duty bench
-       with all four outputs waits for the monitor.
+     - The ``logic`` bench trims in one-pair and two-pair mode on the monitor model (cases ``cold_start_tt_one_pair_then_hop`` with the second pair off and ``two_pair_3520_field_read_retrim`` with it on). The monitor is
+       built on transistors, one channel an output on a shared ladder (``cells/bq_dcm.sp``), and the ``duty``
+       bench trims all four outputs at once in two-pair mode (``signoff/pending`` holds duty_trimmed while it is
+       open).
    * - R15 drift moves the lock point where Kvco is lower
      - Calibrated cold at mid - 0.15 V, 100 mV of drift puts the loop at 0.35 V where Kvco is 15% lower, and the
        bandwidth falls under 0.7 MHz.

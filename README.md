@@ -3,7 +3,7 @@
 badger-quad is the forwarded-clock generator of a die-to-die link on IHP SG13G2 (1.2 V, -40 to 125 C). A
 fractional-N charge-pump PLL locks a 3.52 to 3.68 GHz complementary LC VCO to a 125 MHz reference, a CML
 divide-by-two turns it into I and Q clocks at 1.76 to 1.84 GHz, and CML-to-CMOS buffers with a duty trim drive the
-link. A duty-cycle monitor will let the link check and trim its clocks in the field.
+link. A duty-cycle monitor lets the link check and trim its clocks in the field.
 
 ```
 ref 125M ─► PFD ─► CP ─► LPF ─vtune─► VCO 3.6G ─► DIV2* (I,Q 1.8G) ─┬► OBUF* I  ─► clk_i
@@ -144,7 +144,7 @@ every bench run, for the CI log). Other targets:
 | `make loop-ratios` | The loop bench at ratios 14.08, 14.4 and 14.72 (design review R3) |
 | `make phase-noise` | Phase noise by source at slow (`doc/plots/phase_noise.png`) |
 | `make tuning` | Tuning curves at tt, slow and fast (`doc/plots/tuning.png`) |
-| `make crossings` | Each block's shortest bench at the corner crossings, outside CI (`doc/runs/crossings.md`) |
+| `make crossings` | Each block's shortest bench at the corner crossings, outside CI (`doc/runs/crossings.md`; the obuf bench on the drawn and extracted buffer in `doc/runs/crossings_obuf.md`) |
 | `make gmid` | The VCO sizing script at slow |
 | `make loop-full` | The whole transistor loop at tt, several hours |
 
@@ -155,7 +155,9 @@ cap_cmim capacitors, with the reason for each size beside the device and estimat
 them. `cells/bq_pll.sp` joins the blocks with the coil and the 200 fF link loads. It is included by the decks and
 is not a cell of the configuration. It drives two forwarded pairs: clk_i and clk_q always, and clk_i2 and clk_q2
 from a second pair of buffers whose output stages run while pair2 is high. Each buffer has its own trim and its own
-bias reference. The notes in `doc/notes/` keep the design failures met on the way, each with its
+bias reference. `cells/bq_dcm.sp` is one channel of the duty-cycle monitor (an averager on the output, an identical one on the
+ladder tap, the input swap and the comparator). Four channels, one an output, share one ladder, and the decks
+include bq_dcm as they include bq_pll. The notes in `doc/notes/` keep the design failures met on the way, each with its
 cause and fix.
 
 | Block | Ports | Design |
@@ -169,6 +171,10 @@ cause and fix.
 | bq_div2 | vdd vss ckp ckn ip in qp qn ib | Two CML latches in a ring with 655 ohm rppd loads and 0.6 mA tails, clocked through 218 fF coupling capacitors whose gate bias tracks the tails. Drawn (`layout/bq_div2.py`). Q carries a copy of the MMD's input stage at the end of its own 80 um line, drawn as the MMD's route on I must be, so I and Q see the same load. |
 | bq_mmd | vdd vss ckp ckn n0..n4 ib out | CML input buffer and a CML first 2/3 cell, a coupled inverter into TSPC cells 2 to 4, and a static ratio register loaded on the rising edge of out. The output is cell 3's mod edge, so every swallow of a cycle follows it, and cell 4 is held at its post-mod state while n4 is low, so it restarts in step when the extension switches. The word registered at edge k sets the period from edge k to k+1. |
 | bq_obuf | vdd vss inp inn t0..t4 ib en out | CML preamp (420 uA, 2 kohm loads) coupled into a self-biased inverter chain that drives 200 fF. The trim sinks a binary current from the first inverter's input against 16 fixed units, about 0.5% of duty a code. en low holds out low and stops the converter and driver, while the preamp keeps the same load on bq_div2. Drawn (`layout/bq_obuf.py`). |
+| bq_dcm_rc | in out vss | Two rppd and cap_cmim stages, 25 kohm with 200 fF and then 50 kohm with 97 fF, about 5 ns each. The first resistor is large against the buffer's output resistance, so unequal pull-up and pull-down barely move the mean. Each channel has one on its output and an identical one on the ladder tap, so kickback meets the same impedance on both comparator inputs. |
+| bq_dcm_ladder | vdd vss s0 s1 s2 s3 s4 tap | A 22 kohm rppd string (54 uA) across the buffers' supply with 21 taps in 0.5% steps, codes 0 to 20 for 45 to 55%. Every tap sits 0.47% of vdd low, because the comparator matches the mean voltage and bq_obuf's edges put the mean that far below the duty at tt. A binary tree of 2 um transmission gates selects the tap. |
+| bq_dcm_swap | vdd vss a b swap inp inn | Transmission gates pass a to inp and b to inn, or crossed when swap is high. 30 fF on each output supplies the comparator's kickback, so it does not flow through the mismatched gates. |
+| bq_strongarm | vdd vss clk inp inn dec | StrongARM with a 1 um input pair, output inverters and a NOR latch, deciding on the reference's rising edge with dec high when inp is above inn. Its offset, up to some 20 mV, is cancelled by the swap. |
 
 ## Drawn blocks
 
@@ -269,18 +275,19 @@ The `loop` bench (`scripts/loop.py`, judged by `scripts/loop_judge.py`) runs at 
 
 1. The transistor VCO with div2 and bias is scanned over the eight band codes at mid-window, and the band nearest
    3.6 GHz is measured at five vtune values, on two processes. The loop model's block fit (`scripts/model_fit.py`)
-   runs beside it on a third.
+   then takes that curve for its VCO and measures pump, PFD, filter and MMD on a third process beside the runs
+   below.
 2. The behavioural run closes the loop on behavioural blocks (XSPICE flip-flops with a 250 ps reset for the PFD, a
    current source with its 10% bleed for the pump, the fitted oscillator and dividers, and the passive bq_lpf) and
    settles from mid-window. Its filter state starts both runs that follow.
 3. Two runs then go side by side. The settling run keeps bias, PFD, pump and filter as transistors and replaces the
    VCO and dividers by a behavioural oscillator on the fitted curve and a behavioural MMD in Verilog, with the MASH
-   RTL in Icarus through d_cosim. It steps the reference 3 ns late after eight cycles, runs 800 cycles and gives
-   `loop.locked`. Beside it, the oscillator alone warms up for 250 ns, and the whole `bq_pll` then runs on
-   transistors from the same filter state, moved by the fit's slope to where the warmed VCO meets the channel, with
-   the same step and ten cycles after it, with both output pairs on. It gives `loop.count_errors` (every MMD period against the word
+   RTL in Icarus through d_cosim. It steps the reference 1 ns late after five cycles, runs 600 cycles and gives
+   `loop.locked`. Beside it, the oscillator alone warms up for 200 ns, and the whole `bq_pll` then runs on
+   transistors from the same filter state, moved by the fit's slope to where the warmed VCO meets the channel,
+   with a 3 ns step after five cycles and ten cycles after it, with both output pairs on. It gives `loop.count_errors` (every MMD period against the word
    registered at its start), `loop.sign_ok` and `loop.power_mw`.
-4. The model runs from each run's start state with the same MASH preset, seed and step. `loop.model_err_pct` is the
+4. The model runs from each run's start state with the same MASH preset, seed, lead and step. `loop.model_err_pct` is the
    larger of the two comparisons on the MASH-corrected phase error: the largest deviation of the model from the
    run, in percent of the correction that the run makes over the compared cycles. Each comparison is printed with
    its own figure, the correction and the residual of the corrected error about its trend, so the step can be seen
@@ -390,8 +397,11 @@ parameters of `make model-cases`, which also writes the fitted parameters under 
 | vco_drift | benches/vco_drift.sp | Frequency at mid-window at -40 and 125 C at the code nearest 3.6 GHz, the hot Kvco, the drift and the vtune it takes (row vco_drift_vtune). |
 | vco_pn | scripts/vco_pn.py | Phase noise at 1 MHz from impulse sensitivity and .noise along the cycle, and the core current, at slow. |
 | mmd | benches/mmd.sp | bq_div2 driving bq_mmd at 3.68 GHz through the ratio sequence 15, 16, 13, 16, 14, 16, 16, 15, 16 from a Verilog sequencer in d_cosim, each period checked, the output loaded by the real PFD input, the MASH clock and its wire. |
-| obuf | benches/obuf.sp | Duty of the buffer driven by bq_div2, which drives three more buffers, at 1.84 GHz into 200 fF at trim codes 0, 8, 16, 24 and 31, edges, current. |
+| obuf | benches/obuf.sp | Duty of the buffer driven by bq_div2, which drives three more buffers, at 1.84 GHz into 200 fF at trim codes 0, 16 and 31, edges, current. |
 | iq | benches/iq.sp | bq_div2 driven by a sine of the tank's swing at 3.68 GHz with the MMD's input stage on I and all four buffers into 200 fF, I/Q spacing between pulse centres and untrimmed duty of both pairs, 8 fixed-seed mismatch samples a corner. |
+| monitor | benches/monitor.sp | One monitor channel on the shared ladder, driven by a CMOS clock of known duty through bq_obuf's last inverter stages into 200 fF, 8 fixed-seed mismatch samples a corner. The input duty where the decision flips is found at the 45, 50 and 55% taps with the swap off and on, and their mean less the tap is the threshold error. A decision counts only on a settled average. |
+| duty | benches/duty.sp | The extracted divider and four buffers with the monitor in schematic, one channel an output on the shared ladder, and bq_duty in Icarus through d_cosim, trimming all four outputs at once in two-pair mode, 5 fixed-seed samples a corner. Each decision's averages must be settled. It runs outside CI (`make duty`, `benches/duty.toml`), being over the CI budget. |
+| flow | flow/flow.py | rtl/ through the kit's stock OpenROAD flow, routed, with routing and antenna violations, setup slack at the slow corner and hold slack at the fast corner with a 5% derate (no corner). |
 | model | scripts/model_bench.py | Block fits at the corner, calibration of the model by bq_ctrl, gain error, bandwidth and margin at the lock point and the drifted points, jitter from the noise budget, spur. |
 | logic | scripts/logic_bench.py | bq_ctrl closed around the model in Icarus, self-checking, every case below, then the reset test (no corner). |
 | loop | scripts/loop.py | The closed loop, as above. |

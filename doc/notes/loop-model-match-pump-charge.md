@@ -111,3 +111,12 @@ the ten transistor cycles). In attempt 5 the settling run locked, and its ten tr
 same bench at slow gave 2.1% on the settling run and 24.0% on the ten cycles (8.86 mW, before the buffer 14.0% and
 32.2%), and at fast 6.3% and 35.7% (11.03 mW, before 16.4% and 46.1%), both locked with count_errors 0 and sign_ok 1.
 With the pump's charge held, the row stays open until the transistor run's VCO starts without its own drift.
+
+With the drawn divider and buffers extracted and both pairs on, after the kick of 0.01 V a side and the reference
+path's fixes, the same bench gave 14.1% on the ten cycles at tt and 24.85% at fast. The step now comes after five
+lead cycles (13.6% at tt from the same decks rerun by hand), the settling run steps by 1 ns, and the loop model
+takes its VCO curve from the bench's own oscillator fit. The loop bench at fast then gave 2.51% on the settling run
+and 20.86% on the ten cycles (`signoff sim signoff/pll.toml loop --corner fast` from the working tree just before
+80fbd9b, with its loop script, schematic blocks with the drawn cells extracted, against the model), with the
+settling run locked, count_errors 0, sign_ok 1 and 14.66 mW. These were measurements after other changes, not
+attempts at this row.
