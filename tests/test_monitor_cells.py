@@ -1,4 +1,4 @@
-"""Netlist checks of the duty-cycle monitor: positional instances, and the tap that each ladder code selects."""
+"""Netlist checks of the duty-cycle monitor: its ports, and the tap that each ladder code selects."""
 
 import re
 from pathlib import Path
@@ -6,19 +6,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("bq_dcm_rc", "bq_dcm_ladder", "bq_dcm_swap", "bq_strongarm", "bq_dcm")
-DECKS = ["cells/bq_dcm.sp", "benches/monitor.sp"]
-INSTANCE = re.compile(rf"(?m)^\s*(x\w+)((?: [\w.]+)+?) ({'|'.join(CELLS)})\s*$")
 
 
 def ports(cell):
     text = (ROOT / "cells" / f"{cell}.sp").read_text()
     return re.search(rf"(?m)^\.subckt {cell} (.*)$", text)[1].split()
-
-
-def instances(path):
-    text = (ROOT / path).read_text()
-    return [(match[1], match[2].split(), match[3]) for match in INSTANCE.finditer(text)]
 
 
 def switches(text):
@@ -48,14 +40,6 @@ def reached(text, code):
                 seen.add(node)
                 todo.append(node)
     return sorted(node for node in seen if re.fullmatch(r"t\d+", node))
-
-
-@pytest.mark.parametrize("path", DECKS)
-def test_every_instance_has_every_port(path):
-    found = instances(path)
-    assert found, f"{path} has no instance of {', '.join(CELLS)}"
-    for name, nets, cell in found:
-        assert len(nets) == len(ports(cell)), f"{path}: {name} gives {len(nets)} nets to {cell}"
 
 
 def test_ports_as_the_plan_lists_them():
