@@ -93,9 +93,9 @@ is named.
      - 5 ns averager stages, precharged averagers, a search started near the predicted code.
      - The ``monitor`` bench runs one reference period a transient run, each from the averager state that the last
        run left, and counts a decision only when the averagers' difference is back within 0.01% of the supply one
-       period later, printing that figure as ``monitor.settle_pct`` (0.0099 to 0.0100 at tt, slow and fast, 8
-       samples each). Its 24 runs took 47 to 77 core-minutes before the CI run against the plan's 20, because the
-       comparator's raw offset of up to 1.6% of duty widens each search. The ``duty`` bench checks the same way
+       period later, printing that figure as ``monitor.settle_pct`` (at most 0.0100 over the 24 runs of the
+       ``.ci/run`` at 4e2f71d). Those runs took 66 minutes against the plan's 20, because the comparator's raw
+       offset of up to 1.6% of duty widens each search. The ``duty`` bench checks the same way
        on both averagers before each of bq_duty's decisions and found most of them unsettled (``make duty``,
        ``doc/notes/duty-trim-decisions-unsettled.md``). It takes 9 to 24 minutes a run, some 200 to 250
        core-minutes for its 15 runs against the plan's 40, so it runs outside CI, and R10 stays open
@@ -199,8 +199,10 @@ buffers.
        Benches share no results.
      - CI prints each bench's minutes and ms a point, and the README keeps the table with its core-minutes.
        The ``.ci/run`` at 41e07d1 took 42.7 minutes and 249 CPU-minutes on 8 cores, and the one at 5fda064, the
-       first with the extracted drawn cells and the second pair, 54.1 minutes and 292 CPU-minutes. R13 stays open
-       (README, Time, and ``ci_time_budget`` in ``signoff/pending``).
+       first with the extracted drawn cells and the second pair, 54.1 minutes and 292 CPU-minutes. The one at
+       4e2f71d, with the monitor and flow benches added and the loop, model and block benches cut, took 50.7
+       minutes and 315.5 CPU-minutes. R13 stays open (README, Time, and ``ci_time_budget`` in
+       ``signoff/pending``).
    * - R14 second pair never trimmed, one-pair mode ends in cal_fail
      - With the second pair off its outputs are static and a duty search runs to a rail. With it on, nothing trims
        clk_i2 and clk_q2.
