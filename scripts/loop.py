@@ -19,7 +19,7 @@ from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lockmeasure  # noqa: E402
-from spicerun import ROOT, WORKERS, Corner, SimulationError, ngspice  # noqa: E402
+from spicerun import ROOT, WORKERS, Corner, SimulationError, groups, ngspice  # noqa: E402
 from loop_judge import (TREF, compare, cycle_errors, mash_corrected, paired_dividers, running_mean,  # noqa: E402
                         trend, worst)
 import mash  # noqa: E402
@@ -223,11 +223,6 @@ vb1 b1 0 {{{vdd} * (floor(code / 2) - 2 * floor(code / 4))}}
 vb2 b2 0 {{{vdd} * floor(code / 4)}}
 .ic v(vco_p)={vdd / 2 + KICK:.3f} v(vco_n)={vdd / 2 - KICK:.3f} v(ip)={vdd - 0.05:.3f} v(in)={vdd - 0.35:.3f}
 """
-
-
-def groups(count, workers):
-    """Indices 0..count-1 dealt over the worker processes."""
-    return [list(range(count))[first::workers] for first in range(max(1, min(workers, count)))]
 
 
 def scan_decks(vdd, prefix, parameter, values, length, band, vtune, workers):

@@ -9,7 +9,7 @@ import lockmeasure
 import rawfile
 from concurrent.futures import ThreadPoolExecutor
 
-from spicerun import WORKERS, SimulationError, ngspice
+from spicerun import WORKERS, SimulationError, groups, ngspice
 
 CODES = 16
 BANDS = 8
@@ -516,13 +516,13 @@ def measure(corner, bands=None, curve=None, pool=None, on_channel=None):
             band = bands[0]
             points = drift_points(vdd, vtune, measured[:1])[1]
         else:
-            groups = [list(range(BANDS))[first::max(1, WORKERS)] for first in range(min(max(1, WORKERS), BANDS))]
+            dealt = groups(BANDS, WORKERS)
             scans = [run(f"vco_scan{number}", scan_deck(netlist, vdd, group, f"vco_scan{number}"))
-                     for number, group in enumerate(groups)]
+                     for number, group in enumerate(dealt)]
             for future in scans:
                 future.result()
             scan = np.array([scan_frequency(rawfile.read(corner.folder / f"vco_scan{number}_band{band}.raw"))
-                             for band in range(BANDS) for number, group in enumerate(groups) if band in group])
+                             for band in range(BANDS) for number, group in enumerate(dealt) if band in group])
             # Every band that the logic's search runs in is measured whole. The search is then followed again on
             # the whole curves and the scan's bands moved by the scan's measured offset, until it needs no other.
             whole = {}

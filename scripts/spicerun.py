@@ -59,6 +59,12 @@ def ngspice(corner, name, body, every_point=True):
     return log
 
 
+def groups(count, workers):
+    """Indices 0..count-1 dealt over the worker processes."""
+    workers = max(1, min(workers, count))
+    return [list(range(count))[first::workers] for first in range(workers)]
+
+
 def ngspice_many(corner, decks, workers=WORKERS):
     """Run {name: body} side by side; returns {name: log}. The first failure stops the bench."""
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
