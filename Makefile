@@ -194,6 +194,6 @@ iq-mmd-copy: layout
 flow:
 	$(PYTHON) flow/flow.py --work build/flow/work
 
-# The duty bench at every corner, outside CI
+# The duty bench alone at every corner, five samples each
 duty: layout
-	signoff sim benches/duty.toml duty --corner tt,slow,fast -j 2 --out build/signoff/duty
+	signoff sim $(CONFIG) duty --corner tt,slow,fast -j 2 --out build/signoff/duty

@@ -115,8 +115,8 @@ cdec3 dec3 0 2f
 set xtrtol=7
 shell iverilog -g2012 -s bq_duty_cosim -o duty.vvp $ROOT/behav/bq_duty_cosim.sv $ROOT/rtl/bq_duty.sv
 
-* The search takes ten decisions six reference cycles apart from the fourth reference edge, so the last one
-* comes at 504 ns. A code change reaches the output's duty with an overshoot that decays at some 6 ns, so
+* The search takes ten decisions eight reference cycles apart from the fourth reference edge, so the last
+* one comes at 664 ns. A code change reaches the output's duty with an overshoot that decays at some 6 ns, so
 * the trimmed outputs are read over eight cycles from 30 ns and again from 36 ns after it. 25 steps a VCO cycle
 * read the duty within 0.015% of 50 steps.
 save v(vdd) v(ref) v(strobe) v(done) v(fail) v(busy) v(swap) v(dec0) v(dec1) v(dec2) v(dec3)
@@ -126,7 +126,7 @@ save v(ti2_0) v(ti2_1) v(ti2_2) v(ti2_3) v(ti2_4) v(tq2_0) v(tq2_1) v(tq2_2) v(t
 save v(xmi.avg_out) v(xmi.avg_tap) v(xmq.avg_out) v(xmq.avg_tap)
 save v(xmi2.avg_out) v(xmi2.avg_tap) v(xmq2.avg_out) v(xmq2.avg_tap)
 shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
-tran 10.8p 546n 0 10.8p
+tran 10.8p 706n 0 10.8p
 set filetype=binary
 write duty.raw
 set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
@@ -155,25 +155,35 @@ while d lt decisions
 end
 
 * settling of the averagers before each decision
-* The logic decides on the comparison of two reference edges earlier, four cycles after the last code
-* change. The averagers' difference is read just before that edge and just before the deciding one,
-* when nothing has changed in between, so any move is settling still under way.
+* The logic decides on the comparison of two reference edges earlier, six cycles after the last code change.
+* The averagers' difference is averaged over four whole output periods ending just before that edge, and
+* again ending just before the deciding one, when nothing has changed in between, so any move is settling
+* still under way. Whole periods cancel the 1.84 GHz ripple, which alone moves an instantaneous reading by
+* up to 0.09%, and the windows hold no reference edge and lag the averager by only 1 ns.
+let period = 1 / 1.84e9
+let window = 4 * period
 let unsettled = 0
+let misplaced = 0
 let worst = 0
 let d = 0
 while d lt decisions
   let cycle = floor(stamps[$&d] / 8n)
+  if cycle ne 11 + 8 * d
+    let misplaced = misplaced + 1
+  end
   let tdecide = cycle * 8n
   let tcompare = tdecide - 16n
+  let tcompare_from = tcompare - window
+  let tdecide_from = tdecide - window
   foreach channel xmi xmq xmi2 xmq2
     let ao = -1
     let at = -1
     let bo = -1
     let bt = -1
-    meas tran ao find v({$channel}.avg_out) at=$&tcompare
-    meas tran at find v({$channel}.avg_tap) at=$&tcompare
-    meas tran bo find v({$channel}.avg_out) at=$&tdecide
-    meas tran bt find v({$channel}.avg_tap) at=$&tdecide
+    meas tran ao avg v({$channel}.avg_out) from=$&tcompare_from to=$&tcompare
+    meas tran at avg v({$channel}.avg_tap) from=$&tcompare_from to=$&tcompare
+    meas tran bo avg v({$channel}.avg_out) from=$&tdecide_from to=$&tdecide
+    meas tran bt avg v({$channel}.avg_tap) from=$&tdecide_from to=$&tdecide
     if ao lt 0 | at lt 0 | bo lt 0 | bt lt 0
       set meas_ok = 0
     end
@@ -189,13 +199,13 @@ while d lt decisions
   let d = d + 1
 end
 
-* untrimmed outputs, at code 16 before the first decision, and trimmed ones after the last
+* untrimmed outputs, at code 16 until the first decision at 88 ns, and trimmed ones after the last
 let tdone = 0
 if decisions gt 0
   let tdone = stamps[decisions - 1]
 end
 let twindow = vector(3)
-let twindow[0] = 60n
+let twindow[0] = 76n
 let twindow[1] = tdone + 30n
 let twindow[2] = tdone + 36n
 foreach out clk_i clk_q clk_i2 clk_q2
@@ -247,7 +257,7 @@ let finished = v(done)[last] gt vh
 let failed = v(fail)[last] gt vh
 
 * figures only when the search ended right, every decision met a settled average and the outputs stand still
-if $meas_ok = 1 & decisions = 10 & finished = 1 & failed = 0 & unsettled = 0 & moving = 0
+if $meas_ok = 1 & decisions = 10 & misplaced = 0 & finished = 1 & failed = 0 & unsettled = 0 & moving = 0
   echo untrimmed_pct = $&duty_clk_i_0
   echo untrimmed_pct = $&duty_clk_q_0
   echo untrimmed_pct = $&duty_clk_i2_0
@@ -257,7 +267,7 @@ if $meas_ok = 1 & decisions = 10 & finished = 1 & failed = 0 & unsettled = 0 & m
   echo trimmed_pct = $&duty_clk_i2_2
   echo trimmed_pct = $&duty_clk_q2_2
 else
-  echo duty bench: edges found $meas_ok, decisions $&decisions, done $&finished, fail $&failed, unsettled $&unsettled, moving $&moving
+  echo duty bench: no trimmed figure: edges found $meas_ok, decisions $&decisions, off the 8-cycle grid $&misplaced, done $&finished, fail $&failed, unsettled $&unsettled, moving $&moving
   echo duty bench: untrimmed $&duty_clk_i_0 $&duty_clk_q_0 $&duty_clk_i2_0 $&duty_clk_q2_0 % (not judged)
   echo duty bench: trimmed $&duty_clk_i_2 $&duty_clk_q_2 $&duty_clk_i2_2 $&duty_clk_q2_2 % (not judged)
 end

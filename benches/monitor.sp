@@ -2,7 +2,7 @@
 
 .param tper={1/1.84g} tref={15 * tper} tedge=40p
 .param pd=0.48 swp=0 c0=0 c1=0 c2=0 c3=0 c4=0
-.param pom=0.6 poo=0.6 ptm=0.6 pto=0.6 pam=0.6 pao=0.6 pbm=0.6 pbo=0.6 pcm=0.6 pco=0.6
+.param pom=0.6 poo=0.6 ptm=0.6 pto=0.6 pam=0.6 pao=0.6 pbm=0.6 pbo=0.6 pcm=0.6 pco=0.6 pother=0.6
 
 vsup vdd 0 {vdd}
 
@@ -34,16 +34,16 @@ vs3 s3 0 {c3 * vdd}
 vs4 s4 0 {c4 * vdd}
 vswap swap 0 {swp * vdd}
 
-* ladder, the channel, and the tap averagers of the other three channels
+* ladder, the channel, and the other three channels
+* The other channels load the tap with their averagers, swaps and reservoirs, and their comparators kick it
+* on the same reference edge. Their outputs are held 0.5% above the tap so that they decide one way.
 .include $ROOT/cells/bq_dcm.sp
 xladder vdd 0 s0 s1 s2 s3 s4 tap bq_dcm_ladder
 xch vdd 0 ref clk tap swap dec bq_dcm
-xtapa tap tapa 0 bq_dcm_rc
-xtapb tap tapb 0 bq_dcm_rc
-xtapc tap tapc 0 bq_dcm_rc
-cinq tapa 0 5f
-cinr tapb 0 5f
-cins tapc 0 5f
+vother other 0 {pother}
+xcha vdd 0 ref other tap swap deca bq_dcm
+xchb vdd 0 ref other tap swap decb bq_dcm
+xchc vdd 0 ref other tap swap decc bq_dcm
 
 * decision into a register input
 xnd decb dec 0 0 sg13_lv_nmos w=0.5u l=0.13u
@@ -51,7 +51,10 @@ xpd decb dec vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * averagers precharged from the state that the last run left
 .ic v(xch.xrco.mid)={pom} v(xch.avg_out)={poo} v(xch.xrct.mid)={ptm} v(xch.avg_tap)={pto}
-.ic v(xtapa.mid)={pam} v(tapa)={pao} v(xtapb.mid)={pbm} v(tapb)={pbo} v(xtapc.mid)={pcm} v(tapc)={pco}
+.ic v(xcha.xrct.mid)={pam} v(xcha.avg_tap)={pao} v(xchb.xrct.mid)={pbm} v(xchb.avg_tap)={pbo}
+.ic v(xchc.xrct.mid)={pcm} v(xchc.avg_tap)={pco}
+.ic v(xcha.xrco.mid)={pother} v(xcha.avg_out)={pother} v(xchb.xrco.mid)={pother} v(xchb.avg_out)={pother}
+.ic v(xchc.xrco.mid)={pother} v(xchc.avg_out)={pother}
 
 .option method=trap
 .control
@@ -60,9 +63,8 @@ xpd decb dec vdd vdd sg13_lv_pmos w=1u l=0.13u
 * and each proves that its decision met a settled average by the averagers' difference returning to its start
 * value one period later within 0.01% of vdd, which holds the decision's error under about 0.03%. A run that
 * misses it does not count and is repeated from where it ended. A short run of five clock periods first
-* measures the input's mean and duty. The first decision gets three more periods to settle and each change of
-* tap one, because the kickback lifts the averagers by a few mV before each decision and that offset settles
-* over some 20 ns, and longer on the tap's side at slow.
+* measures the input's mean and duty. The first decision gets two more periods to settle, because the four
+* comparators' kickback lifts the tap's averagers, which settle through the ladder over some 20 ns.
 shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
 let points = 0
 let runs = 0
@@ -110,6 +112,8 @@ while j lt 4
   alterparam pbo = $r_tap0
   alterparam pcm = $r_tap0
   alterparam pco = $r_tap0
+  let other = $r_tap0 + 0.006
+  alterparam pother = $&other
   reset
   let tend = 5 * tclock
   tran 10p $&tend 0 10p
@@ -155,7 +159,7 @@ let tapnow = vtaps[0]
 let centre = 100 * tapnow / supply + edge
 let pdnow = pdk[1]
 let meanest = mk[1]
-let ripple = supply * (centre / 100) * (1 - centre / 100) * tclock / 5n
+let ripple = supply * (centre / 100) * (1 - centre / 100) * tclock / 2.5n
 let st0 = meanest - ripple / 2
 let st1 = meanest
 let st2 = tapnow
@@ -166,7 +170,7 @@ let st6 = tapnow
 let st7 = tapnow
 let st8 = tapnow
 let st9 = tapnow
-let span = 4
+let span = 3
 
 * search state
 let ti = 0
@@ -210,6 +214,8 @@ while finished = 0
   alterparam pbo = $&st7
   alterparam pcm = $&st8
   alterparam pco = $&st9
+  let other = tapnow + 0.006
+  alterparam pother = $&other
   let tend = span * tperiod
   let tlast = tend - tperiod
   reset
@@ -257,12 +263,12 @@ while finished = 0
   let end1 = v(xch.avg_out)[last]
   let end2 = v(xch.xrct.mid)[last]
   let end3 = v(xch.avg_tap)[last]
-  let end4 = v(xtapa.mid)[last]
-  let end5 = v(tapa)[last]
-  let end6 = v(xtapb.mid)[last]
-  let end7 = v(tapb)[last]
-  let end8 = v(xtapc.mid)[last]
-  let end9 = v(tapc)[last]
+  let end4 = v(xcha.xrct.mid)[last]
+  let end5 = v(xcha.avg_tap)[last]
+  let end6 = v(xchb.xrct.mid)[last]
+  let end7 = v(xchb.avg_tap)[last]
+  let end8 = v(xchc.xrct.mid)[last]
+  let end9 = v(xchc.avg_tap)[last]
   set r_points = "$&runpoints"
   set r_drift = "$&drift"
   set r_decision = "$&decision"
@@ -420,7 +426,6 @@ while finished = 0
         let st0 = st0 + correction
         let st1 = st1 + correction
         let step = resolution
-        let span = 2
       end
     end
     let haslo = 0

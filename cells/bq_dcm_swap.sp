@@ -7,7 +7,7 @@ xni swapb swap vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpi swapb swap vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * straight, swap low
-xna a swapb inp vss sg13_lv_nmos w=0.5u l=0.13u     $ small, its charge lands on 97 fF at each swap
+xna a swapb inp vss sg13_lv_nmos w=0.5u l=0.13u     $ small, its charge lands on the reservoir and c2 at each swap
 xpa a swap inp vdd sg13_lv_pmos w=0.5u l=0.13u
 xnb b swapb inn vss sg13_lv_nmos w=0.5u l=0.13u
 xpb b swap inn vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -6,7 +6,7 @@
 // mean, so the comparator offset cancels. In the field a read holds the trims and scans every tap with
 // both swaps for one output, and a retrim walks the live trims one code a step to the same mean.
 module bq_duty #(
-    parameter int         SETTLE = 6,     // reference cycles a decision, for the averagers
+    parameter int         SETTLE = 8,     // reference cycles a decision
     parameter logic [4:0] CENTER = 5'd10, // the 50% tap
     parameter int         TAPS   = 21
 ) (
@@ -33,8 +33,13 @@ module bq_duty #(
 
     typedef enum logic [2:0] {IDLE, SEARCH, READ, WALK_OFF, WALK_ON, MOVE} state_t;
 
+    // The decision register takes dec one edge after the comparator resolves, so a decision rests on the
+    // comparison two edges back, SETTLE - 2 cycles after the code change. That must come after the buffer's
+    // overshoot (some 6 ns) and the averager's settling to 0.05%, hence SETTLE 8.
+    typedef logic [$clog2(SETTLE)-1:0] timer_t;
+
     state_t     state;
-    logic [2:0] timer;
+    timer_t     timer;
     logic [3:0] decision;
     logic [3:0] enabled;
     logic [4:0] trim [4];
@@ -152,12 +157,12 @@ module bq_duty #(
         end else begin
             done  <= 1'b0;
             fail  <= 1'b0;
-            timer <= timer == 0 ? 3'(SETTLE - 1) : timer - 1'b1;
+            timer <= timer == 0 ? timer_t'(SETTLE - 1) : timer - 1'b1;
 
             if (start) begin
                 // Search from the middle code with the swap off; a start overrides a field command
                 state     <= SEARCH;
-                timer     <= 3'(SETTLE - 1);
+                timer     <= timer_t'(SETTLE - 1);
                 enabled   <= {pair2_on, pair2_on, 2'b11};
                 bit_index <= 3'd4;
                 tap       <= CENTER;
@@ -169,7 +174,7 @@ module bq_duty #(
                 end
             end else if (read && state == IDLE) begin
                 state         <= READ;
-                timer         <= 3'(SETTLE - 1);
+                timer         <= timer_t'(SETTLE - 1);
                 chosen        <= select;
                 above_count   <= '0;
                 tap           <= 5'd0;
@@ -177,7 +182,7 @@ module bq_duty #(
                 reading_valid <= 1'b0;
             end else if (retrim && state == IDLE) begin
                 state         <= WALK_OFF;
-                timer         <= 3'(SETTLE - 1);
+                timer         <= timer_t'(SETTLE - 1);
                 enabled       <= {pair2_on, pair2_on, 2'b11};
                 tap           <= CENTER;
                 swap          <= 1'b0;

@@ -21,7 +21,7 @@ CROSSINGS = [
     ("fast_passives_wcs", "ff, 1.26 V, -40 C, passives wcs", ["--corner", "fast_passives_wcs"]),
 ]
 
-BENCHES = ["bias", "pfd", "cp", "lpf", "vco", "vco_drift", "mmd", "obuf"]
+BENCHES = ["bias", "pfd", "cp", "lpf", "vco", "vco_drift", "mmd", "obuf", "monitor"]
 
 
 def simulate(crossing, bench, arguments, runs):
