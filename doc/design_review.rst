@@ -90,16 +90,14 @@ is named.
    * - R10 duty and monitor benches over their CPU budget
      - 20 decisions of two 30 ns averager stages need 160 to 860 core-minutes.
      - high
-     - 5 ns averager stages, precharged averagers, a search started near the predicted code.
+     - Fast averager stages, precharged averagers, a search started near the predicted code in the monitor bench.
+       The duty bench keeps bq_duty's own search from code 16, because a start near the predicted code would skip
+       the 8-code steps that test the settle rule (R19).
      - The ``monitor`` bench runs one reference period a transient run, each from the averager state that the last
        run left, and counts a decision only when the averagers' difference is back within 0.01% of the supply one
-       period later, printing that figure as ``monitor.settle_pct`` (at most 0.0100 over the 24 runs of the
-       ``.ci/run`` at 4e2f71d). Those runs took 66 minutes against the plan's 20, because the comparator's raw
-       offset of up to 1.6% of duty widens each search. The ``duty`` bench checks the same way
-       on both averagers before each of bq_duty's decisions and found most of them unsettled (``make duty``,
-       ``doc/notes/duty-trim-decisions-unsettled.md``). It takes 9 to 24 minutes a run, some 200 to 250
-       core-minutes for its 15 runs against the plan's 40, so it runs outside CI, and R10 stays open
-       (``duty_trimmed`` and ``ci_time_budget`` in ``signoff/pending``).
+       period later (``monitor.settle_pct``). The ``duty`` bench precharges its averagers and checks every
+       decision (R19, R27), and runs in ``signoff/pll.toml`` at every corner. Both are still over their shares of
+       the plan's first table, which R18 and R24 replaced (``ci_time_budget`` in ``signoff/pending``).
    * - R11 MOS capacitor for C2
      - An nMOS C2 at 0.3 V falls to a third, moving the zero to 461 kHz.
      - medium
@@ -267,3 +265,87 @@ beside it shows it.
      - The README describes the varactor as the netlist ties it.
    * - VCO drift over temperature (S5).
      - See S5 and R15.
+
+Review of the landed project
+----------------------------
+
+The project as landed was read against the specification, and a reviewer read the revised plan against the
+findings. R19, R26 and R27 are the duty trim's and are answered below with their runs. The others are answered in
+the plan and stay open here until their runs exist, each with its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18 CI cannot land on a two-core machine
+     - CI took 58 minutes and 361 CPU-minutes on 8 cores before the duty bench joined it.
+     - high
+     - Each bench at the least cost that reads its figure, the whole of CI within 80 minutes on 8 cores, and the
+       two-core landing listed with its measured total.
+     - Open (``ci_time_budget`` in ``signoff/pending``). CI prints each bench's minutes and ms a point.
+   * - R19 the duty trim decides on averages that are still moving
+     - With SETTLE 6 a decision used a comparison 4 cycles after the code change while the averager's slow pole sat
+       near 10.8 ns. The duty bench at tt without mismatch found 16 of 40 decisions unsettled, by up to 0.134% of
+       vdd (``doc/notes/duty-settle-rule.md``).
+     - high
+     - ``bq_dcm_rc`` is 4.2 kohm into 603 fF, then 38 kohm into 14 fF, and the ladder is 11 kohm with 6 um mux
+       gates. ``bq_duty`` decides every 8 reference cycles, so a comparison comes 6 cycles after the change.
+     - The ``duty`` bench in ``signoff/pll.toml`` (row ``duty_trimmed``, 5 samples a corner, extracted divider and
+       buffers, monitor in schematic). Before the CI run, at tt: 0 of 200 decisions unsettled, worst move 0.022%,
+       trimmed duty 49.53 to 50.20% (``doc/notes/duty-settle-rule.md``). The averager's slow time constant at the
+       comparator is 3.55 ns at tt but 4.49 ns at slow (``monitor_averager_corners`` in ``signoff/pending``).
+   * - R20 buffer delay mismatch of 1.8 ps
+     - 4 of 48 I/Q pairs fall outside 87 to 93 degrees.
+     - high
+     - At most 0.9 ps sigma a buffer, from longer multi-finger first inverters and a steeper preamp edge.
+     - Open (``pll:spec:iq_spacing``).
+   * - R21 the ten transistor cycles measure the tank's start-up
+     - model_match 35.95% at slow on the ten cycles, under 4% on the settling run.
+     - high
+     - Continue the oscillator from its own state with every node from an operating point of the whole loop.
+     - Open (``pll:spec:model_match``).
+   * - R22 blocks that stop at legal operating points
+     - bq_obuf gives no edges at codes 0 and 31 and the mmd bench's operating point fails at ss, 1.14 V, -40 C.
+     - high
+     - The buffer toggles at every code and the MMD counts right at every crossing, and the monitor runs there.
+     - The monitor bench ran without mismatch at the four crossings and meets its row at three. At ss, 1.14 V,
+       -40 C its tap side does not settle within the bench's repeats (``crossing_monitor_slow_cold``). The obuf and
+       mmd crossings stay open (``crossing_obuf_*``, ``crossing_mmd_slow_cold``).
+   * - R23 bandwidth after a hot drift 1.4% above its floor
+     - 0.710 MHz at the lock point moved to 125 C at tt, against 0.7.
+     - medium
+     - A pump reference whose temperature coefficient offsets Kvco's, or a centred trim target.
+     - Open. The ``model`` bench judges bandwidth at the lock point and the four moved points.
+   * - R24 CI set by assignment
+     - The first fix set 200 core-minutes, while the runs cost near 400.
+     - high
+     - The plan's cost table is derived from runs, and the two-core landing is listed.
+     - Open with R18.
+   * - R25 uic starts unset nodes at 0 V
+     - The filter's cap_cmim internal nodes and the bias start at 0 V under uic.
+     - high
+     - Every node from an operating point of the whole loop, overlaid with the warm-up's oscillator state.
+     - Open with R21.
+   * - R26 settle rule of six cycles
+     - After 8- and 16-code steps the buffer's overshoot and the averager leave 0.06 to 0.14%.
+     - high
+     - SETTLE 8 with the faster averager.
+     - ``rtl/bq_duty.sv`` (SETTLE 8, the timer sized from it) and the ``duty`` bench as for R19. The ``logic``
+       bench's duty cases pass with it (row ``logic_bench``).
+   * - R27 settle check at two instants
+     - Ripple alone moves an instantaneous reading by up to 0.09% between two instants.
+     - medium
+     - Compare averages over whole output periods.
+     - The ``duty`` bench compares the mean of the averagers' difference over four whole 1.84 GHz periods ending at
+       the comparison edge and at the deciding edge. On the old averager that mean agreed with ngspice's own
+       average to four digits, and the two-instant reading differed from it by up to 0.03%.
+   * - R28 I/Q split in sigma terms
+     - One buffer sigma of 1 ps sums to 3.9 to 4.3 degrees at the worst of 48 pairs.
+     - medium
+     - Divider 0.5 degrees, drawn divider 0.5, buffers 2 degrees, so at most 0.9 ps sigma a buffer.
+     - Open with R20.

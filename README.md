@@ -135,7 +135,7 @@ every bench run, for the CI log). Other targets:
 | `make tuning` | Tuning curves at tt, slow and fast (`doc/plots/tuning.png`) |
 | `make crossings` | Each block's shortest bench at the corner crossings, outside CI (`doc/runs/crossings.md`; the obuf bench on the drawn and extracted buffer in `doc/runs/crossings_obuf.md`) |
 | `make flow` | The logic through the kit's stock OpenROAD flow, as the flow bench runs it |
-| `make duty` | The duty bench at tt, slow and fast, outside CI (`benches/duty.toml`) |
+| `make duty` | The duty bench alone at tt, slow and fast |
 | `make results` | The results tables of this README and of `doc/datasheet.md` from the last sign-off run |
 | `make gmid` | The VCO sizing script at slow |
 | `make loop-full` | The whole transistor loop at tt, several hours |
@@ -163,8 +163,8 @@ cause and fix.
 | bq_div2 | vdd vss ckp ckn ip in qp qn ib | Two CML latches in a ring with 655 ohm rppd loads and 0.6 mA tails, clocked through 218 fF coupling capacitors whose gate bias tracks the tails. Drawn (`layout/bq_div2.py`). Q carries a copy of the MMD's input stage at the end of its own 80 um line, drawn as the MMD's route on I must be, so I and Q see the same load. |
 | bq_mmd | vdd vss ckp ckn n0..n4 ib out | CML input buffer and a CML first 2/3 cell, a coupled inverter into TSPC cells 2 to 4, and a static ratio register loaded on the rising edge of out. The output is cell 3's mod edge, so every swallow of a cycle follows it, and cell 4 is held at its post-mod state while n4 is low, so it restarts in step when the extension switches. The word registered at edge k sets the period from edge k to k+1. |
 | bq_obuf | vdd vss inp inn t0..t4 ib en out | CML preamp (420 uA, 2 kohm loads) coupled into a self-biased inverter chain that drives 200 fF. The trim sinks a binary current from the first inverter's input against 16 fixed units, about 0.5% of duty a code. en low holds out low and stops the converter and driver, while the preamp keeps the same load on bq_div2. Drawn (`layout/bq_obuf.py`). |
-| bq_dcm_rc | in out vss | Two rppd and cap_cmim stages, 25 kohm with 200 fF and then 50 kohm with 97 fF, about 5 ns each. The first resistor is large against the buffer's output resistance, so unequal pull-up and pull-down barely move the mean. Each channel has one on its output and an identical one on the ladder tap, so kickback meets the same impedance on both comparator inputs. |
-| bq_dcm_ladder | vdd vss s0 s1 s2 s3 s4 tap | A 22 kohm rppd string (54 uA) across the buffers' supply with 21 taps in 0.5% steps, codes 0 to 20 for 45 to 55%. Every tap sits 0.47% of vdd low, because the comparator matches the mean voltage and bq_obuf's edges put the mean that far below the duty at tt. A binary tree of 2 um transmission gates selects the tap. |
+| bq_dcm_rc | in out vss | Two rppd and cap_cmim stages, 4.2 kohm into 603 fF (2.5 ns) and then 38 kohm into 14 fF, so the second stage barely loads the first. The swap's gate and its 30 fF reservoir add a third pole of some 0.5 ns before the comparator. The slow time constant at the comparator is 3.55 ns at tt, and the 1.76 GHz ripple there 0.040% of vdd (2.8 to 4.5 ns and 0.016 to 0.096% over the corners, `doc/notes/monitor-averager-slow-pole.md`). Each channel has one on its output and an identical one on the ladder tap, so kickback meets the same impedance on both comparator inputs. |
+| bq_dcm_ladder | vdd vss s0 s1 s2 s3 s4 tap | An 11 kohm rppd string (108 uA) across the buffers' supply with 21 taps in 0.5% steps, codes 0 to 20 for 45 to 55%. Every tap sits 0.47% of vdd low, because the comparator matches the mean voltage and bq_obuf's edges put the mean that far below the duty at tt. A binary tree of 6 um transmission gates selects the tap, so the four tap averagers see some 6.8 kohm at tt. |
 | bq_dcm_swap | vdd vss a b swap inp inn | Transmission gates pass a to inp and b to inn, or crossed when swap is high. 30 fF on each output supplies the comparator's kickback, so it does not flow through the mismatched gates. |
 | bq_strongarm | vdd vss clk inp inn dec | StrongARM with a 1 um input pair, output inverters and a NOR latch, deciding on the reference's rising edge with dec high when inp is above inn. Its offset, up to some 20 mV, is cancelled by the swap. |
 
@@ -385,7 +385,7 @@ parameters of `make model-cases`, which also writes the fitted parameters under 
 | obuf | benches/obuf.sp | Duty of the buffer driven by bq_div2, which drives three more buffers, at 1.84 GHz into 200 fF at trim codes 0, 16 and 31, edges, current. |
 | iq | benches/iq.sp | bq_div2 driven by a sine of the tank's swing at 3.68 GHz with the MMD's input stage on I and all four buffers into 200 fF, I/Q spacing between pulse centres and untrimmed duty of both pairs, 8 fixed-seed mismatch samples a corner. |
 | monitor | benches/monitor.sp | One monitor channel on the shared ladder, driven by a CMOS clock of known duty through bq_obuf's last inverter stages into 200 fF, 8 fixed-seed mismatch samples a corner. The input duty where the decision flips is found at the 45, 50 and 55% taps with the swap off and on, and their mean less the tap is the threshold error. A decision counts only on a settled average. |
-| duty | benches/duty.sp | The extracted divider and four buffers with the monitor in schematic, one channel an output on the shared ladder, and bq_duty in Icarus through d_cosim, trimming all four outputs at once in two-pair mode, 5 fixed-seed samples a corner. Each decision's averages must be settled. It runs outside CI (`make duty`, `benches/duty.toml`), being over the CI budget. |
+| duty | benches/duty.sp | The extracted divider and four buffers with the monitor in schematic, one channel an output on the shared ladder, and bq_duty in Icarus through d_cosim, trimming all four outputs at once in two-pair mode, 5 fixed-seed samples a corner. bq_duty runs its own start-up search from code 16, ten decisions 8 reference cycles apart. Each decision counts only if the mean of the averagers' difference over four whole output periods moves by at most 0.05% of vdd between the comparison it used and the deciding edge, and trimmed_pct is printed only when every decision was settled and the trimmed outputs stand still. |
 | flow | flow/flow.py | rtl/ through the kit's stock OpenROAD flow, routed, with routing and antenna violations, setup slack at the slow corner and hold slack at the fast corner with a 5% derate (no corner). |
 | model | scripts/model_bench.py | Block fits at the corner, calibration of the model by bq_ctrl, gain error, bandwidth and margin at the lock point and the drifted points, jitter from the noise budget, spur. |
 | logic | scripts/logic_bench.py | bq_ctrl closed around the model in Icarus, self-checking, every case below, then the reset test (no corner). |

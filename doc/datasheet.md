@@ -115,7 +115,9 @@ A write of start runs the sequence below, all timed by the reference clock.
    VCO gain there, and the pump code is chosen to hold the loop gain within 8% of its target.
 4. Loop closure just after a divider edge crosses a reference edge, so the loop starts with a phase error near 1 ns.
 5. Lock wait: four 1024-cycle windows within one count of the target, with a time-out after 16 windows.
-6. Duty trim of every output that is on, with the monitor's swap off and on, so the comparator offset cancels.
+6. Duty trim of every output that is on, with the monitor's swap off and on, so the comparator offset cancels. Each
+   search is five decisions from code 16 with the swap off and five with it on, one every 8 reference cycles, and
+   the trims are set to the mean of the two flip points. The ten decisions take 640 ns.
 7. ready is asserted.
 
 A failed step or a loss of lock starts the sequence again. After two failed retries it stops with a sticky cal_fail.
