@@ -52,12 +52,17 @@ SETTLE_COMPARED = 64
 # Reference cycles of the whole transistor run (make loop-full), some three and a half hours at tt. The filter
 # zero's slow tail (R2 C2 = 1.65 us) still moved the mean PFD error by 23 ps a window at the end, where lock needs 20.
 FULL_CYCLES = 320
-# Reference cycles before the step, for the start-up of the transistor VCO and MMD to pass. The tank restarts from
-# a kick. The step came after eight cycles; after five, the model matched the ten cycles as closely (13.6 against
-# 14.1% at tt, the tt decks of the loop bench rerun by hand) with 15% fewer points. The VCO's frequency before the
-# step is measured from START_CYCLE on.
+# Reference cycles of the settling run before its step. Its VCO's frequency before the step is measured from
+# START_CYCLE on.
 LEAD_CYCLES = 5
 START_CYCLE = 2
+# Reference cycles of the ten transistor cycles before their step. The oscillator continues its warm-up, so the lead
+# serves only the PFD, which leaves its operating point on the first edges, and the MASH preset, which puts two
+# periods of 16 into the compared cycles after this lead. The VCO's frequency before the step is measured over the
+# whole lead.
+TRANSISTOR_LEAD_CYCLES = 2
+# Reference cycles after the step whose VCO frequency is printed beside the lead's
+SHOWN_CYCLES = 5
 VARACTOR_LOAD = "1p"
 CURVE_POINTS = 5
 CLOCK_TO_OUT_PS = 1000
@@ -76,13 +81,11 @@ MMD_HIGH = 6
 ACC1_PRESET, ACC2_PRESET = 0, 39424
 # The oscillator's slow nodes settle over some 200 ns of start-up: the bank plates in 40 ns, the varactor gate
 # bias ghi with a time constant near 75 ns, which moved the frequency by 9 MHz at tt, 0.2 MHz of it after 200 ns.
-# The transistor loop therefore starts from the VCO and div2 nodes of a warm-up of the oscillator alone at the
-# channel's vtune.
+# The transistor loop therefore continues a warm-up of the oscillator alone at the channel's vtune.
 WARM_UP = 200e-9
-QUIET_RIPPLE = 0.02
-# The tank's start: each side this far from mid-supply. The operating point drives a DC current through the coil
-# between them, and at 0.1 V the oscillator deck stopped at fast (timestep too small 13 ps in), while at 0.01 V the
-# swing was whole within 2 ns.
+# The tank's start in the oscillator deck: each side this far from mid-supply. The operating point drives a DC
+# current through the coil between them, and at 0.1 V the oscillator deck stopped at fast (timestep too small 13 ps
+# in), while at 0.01 V the swing was whole within 2 ns.
 KICK = 0.01
 # The model is held against runs whose correction is at least this many times the corrected error's own scatter
 RESOLUTION = 10.0
@@ -108,7 +111,7 @@ def mash_preset():
     if FRAC == mash.FRAC_14_4:
         return ACC1_PRESET, ACC2_PRESET
     for crossings in (2, 1, 0):
-        found = mash.find_presets(FRAC, NINT, LEAD_CYCLES + TRANSISTOR_CYCLES, crossings)
+        found = mash.find_presets(FRAC, NINT, TRANSISTOR_LEAD_CYCLES + TRANSISTOR_CYCLES, crossings)
         if found:
             return found[0][:2]
     raise SimulationError(f"no MASH preset for FRAC {FRAC}")
@@ -504,10 +507,10 @@ PLL = """xpll vdd 0 en ref div n0 n1 n2 n3 n4 b0 b1 b2 icp0 icp1 icp2 icp3 prese
 + pair2 ti2_0 ti2_1 ti2_2 ti2_3 ti2_4 tq2_0 tq2_1 tq2_2 tq2_3 tq2_4 clk_i2 clk_q2 bq_pll"""
 
 
-def pll_deck(corner, band, logic, initial, stop, name, saved):
-    """bq_pll with its codes, the logic in d_cosim, and the given initial conditions."""
+def pll_deck(corner, band, logic, initial, stop, name, saved, extra=""):
+    """bq_pll with its codes, the logic in d_cosim, the given initial conditions, and extra lines."""
     vdd = corner.vdd
-    conditions = "\n".join(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in list(initial.items())[index:index + 8])
+    conditions = "\n".join(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in list(initial.items())[index:index + 8])
                            for index in range(0, len(initial), 8))
     # ngspice's own trtol of 7 here, where no behavioural oscillator integrates phase: the frequency is 2 MHz
     # below that with trtol 1, in both runs alike, at half the time
@@ -547,6 +550,7 @@ aref [ref_d] [ref_source] dac_reference
 rref ref_source ref 50
 
 {conditions}
+{extra}
 .control
 set filetype=binary
 save {saved}
@@ -563,49 +567,69 @@ def compile_logic(corner, name, acc1, acc2, lead_ps, step_after=0, step_ps=0):
                     ["behav/bq_mash11_cosim.sv", "behav/bq_reference.sv", "rtl/bq_mash11.sv"])
 
 
+@dataclass
+class Warm:
+    frequency: float
+    state: dict
+    coil: dict
+
+
 def warm_up(corner, band, vtune):
     """The oscillator alone (VCO, coil, div2 and bias, as in the fit) at the given band and vtune until its slow
-    nodes settle. Returns its frequency over the last 10 ns and, as initial conditions of bq_pll, the VCO's and
-    div2's nodes (quiet_nodes). Everything else starts from its operating point in the transistor run."""
+    nodes settle. Returns its frequency over the last 10 ns and its state at the last instant (tank_state)."""
     vdd = corner.vdd
     control = (f"\n.control\nset filetype=binary\ntran 5p {WARM_UP:.6e} {WARM_UP - 10e-9:.6e} 5p\n"
                "write warm.raw\n.endc")
     run_deck(corner, "warm", oscillator_deck(vdd, band, vtune) + control, every_point=False)
     data = rawfile.read(corner.folder / "warm.raw")
-    return frequency_of(data, WARM_UP - 10e-9), quiet_nodes(data, WARM_UP - 5e-9)
+    return Warm(frequency_of(data, WARM_UP - 10e-9), *tank_state(data, WARM_UP - 1e-9))
 
 
-def quiet_nodes(data, after):
-    """Nodes of the oscillator deck's VCO and div2, renamed as inside bq_pll: the mean after the given time of every
-    VCO node and of every div2 node whose ripple there is under QUIET_RIPPLE. Nodes inside kit devices are left out,
-    since an .ic across a device's own series resistance makes an operating point that can't be met. The bias is
-    left out too, since four of its outputs have no load in the oscillator deck and sit at a rail there."""
-    last = data["time"] > after
-    quiet = {}
+def tank_state(data, after):
+    """The oscillator deck's last instant under bq_pll names: the voltages of the VCO's and div2's own nodes and of
+    the nets between them, and the coil's current with its series resistance, fitted over the record after the given
+    time. Nodes inside kit devices are left out, since an .ic on both ends of a device's own series resistance makes
+    an operating point that can't be met, and so is the bias, four of whose outputs have no load in this deck."""
+    voltages = {}
     for name, values in data.items():
-        match = re.fullmatch(r"v\((x(vco|div2)\.\w+)\)", name)
-        if not match:
-            continue
-        # The VCO's plates, tail and varactor gates swing, and their means are what settles slowly
-        if match[2] == "vco" or np.ptp(values[last]) < QUIET_RIPPLE:
-            quiet["xpll." + match[1]] = float(np.mean(values[last]))
-    return quiet
+        match = re.fullmatch(r"v\(((?:xvco|xdiv2)\.\w+|vco_p|vco_n|ip|in|qp|qn)\)", name)
+        if match:
+            voltages["xpll." + match[1]] = float(values[-1])
+    needed = ("i(l.xcoil.l1)", "v(xcoil.mid)", "v(vco_n)")
+    if "xpll.vco_p" not in voltages or any(name not in data for name in needed):
+        raise SimulationError("the warm-up kept no tank voltage or coil current")
+    last = data["time"] > after
+    current = data["i(l.xcoil.l1)"][last]
+    drop = (data["v(xcoil.mid)"] - data["v(vco_n)"])[last]
+    coil = {"current": float(data["i(l.xcoil.l1)"][-1]), "resistance": float(np.dot(drop, current) / np.dot(current, current))}
+    return voltages, coil
 
 
-def transistor_loop(corner, band, filter_nodes, quiet, lock_error, acc1, acc2, name, lead_cycles, cycles, step_ps):
-    """The whole transistor loop from the quiet nodes and the given filter state. The reference starts lock_error
-    after the divider's first edge, and after lead_cycles it steps late by step_ps."""
-    vdd = corner.vdd
+def coil_source(state, coil):
+    """A current source at the coil's inner node that gives the coil its current in the operating point. The
+    operating point holds both tank nodes at their instant and shorts the inductance, so that the series resistance
+    alone would set the coil's current. The source ends after the first femtosecond."""
+    extra = coil["current"] - (state["xpll.vco_p"] - state["xpll.vco_n"]) / coil["resistance"]
+    return f"icoil xpll.xcoil.mid 0 dc {extra:.6e} pwl(0 {extra:.6e} 1f 0)"
+
+
+def transistor_loop(corner, band, filter_nodes, warm, lock_error, acc1, acc2, name, lead_cycles, cycles, step_ps):
+    """The whole transistor loop continuing the oscillator's warm-up, from the given filter state. The reference
+    starts lock_error after the divider's first edge, and after lead_cycles it steps late by step_ps."""
     lead_ps = round(lock_error * 1e12) - TRANSISTOR_REFERENCE_PATH_PS
     compile_logic(corner, f"{name}.vvp", acc1, acc2, lead_ps, lead_cycles, step_ps)
-    initial = dict(quiet)
-    initial.update({"vtune": filter_nodes["vtune"], "xpll.cp_out": filter_nodes["cp_out"],
-                    "xpll.xlpf.mid": filter_nodes["xlpf.mid"], "xpll.vco_p": vdd / 2 + KICK, "xpll.vco_n": vdd / 2 - KICK})
+    # The operating point holds the filter state and the oscillator's last instant, and gives every other node,
+    # kit-internal ones included. Under uic the nodes inside the compact models, which take no .ic, would start at
+    # 0 V and throw the tank off its swing and frequency.
+    initial = {"vtune": filter_nodes["vtune"], "xpll.cp_out": filter_nodes["cp_out"],
+               "xpll.xlpf.mid": filter_nodes["xlpf.mid"]}
+    initial.update(warm.state)
     # The MMD's first edge came near 12 ns at tt and fast once the drawn cells and the second pair loaded the
     # divider, so the run ends a little later than it used to
     stop = 20e-9 + lock_error + step_ps * 1e-12 + (lead_cycles + cycles) * TREF
     saved = "v(ref) v(div) v(xpll.ip) v(xpll.in) v(vtune) v(xpll.cp_out) v(n0) v(n1) v(n2) v(n3) v(n4) i(vdd)"
-    log = run_deck(corner, name, pll_deck(corner, band, f"{name}.vvp", initial, stop, name, saved))
+    deck = pll_deck(corner, band, f"{name}.vvp", initial, stop, name, saved, coil_source(warm.state, warm.coil))
+    log = run_deck(corner, name, deck)
     return rawfile.read(corner.folder / f"{name}.raw"), reference_step(log, name)
 
 
@@ -637,8 +661,12 @@ def judge_cycles(data, vdd, lock_error, step_time, cycles):
         raise SimulationError(f"{len(judged)} reference edges after the step and {len(divider)} divider edges")
     # d_cosim can drop an output edge (doc/notes/loop-cosim-lost-reference-edge.md), so every period is checked
     first = int(np.searchsorted(reference, step_time))
-    periods = np.delete(np.diff(reference[:first + cycles + 1]), first - 1) if first else np.diff(judged)
-    if np.any(np.abs(periods - TREF) > 0.01 * TREF):
+    periods = np.diff(reference[:first + cycles + 1]) if first else np.diff(judged)
+    # The period across the step is longer by the step, which stays under half a period
+    stepped = np.zeros(len(periods), dtype=bool)
+    stepped[first - 1] = first > 0
+    if (np.any(np.abs(periods[~stepped] - TREF) > 0.01 * TREF)
+            or np.any((periods[stepped] < TREF) | (periods[stepped] > 1.5 * TREF))):
         raise SimulationError("the reference edges are not one period apart")
 
     # The word on n4..n0 just before edge k sets the period from k to k+1
@@ -657,12 +685,33 @@ def judge_cycles(data, vdd, lock_error, step_time, cycles):
     window = (time_axis >= judged[0]) & (time_axis <= judged[-1])
     supply = -np.trapezoid(data["i(vdd)"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
     pump = data.get("v(xpll.cp_out)")
-    # The VCO before the step, from the I clock itself, since the MMD's delay still drifts after its start-up
-    running = iclock[(iclock > reference[START_CYCLE]) & (iclock < reference[first])]
-    start_frequency = 2 * (len(running) - 1) / (running[-1] - running[0])
+
+    # The VCO over the lead and each cycle up to SHOWN_CYCLES after the step, from the I clock itself, since the
+    # MMD's delay still drifts after its start-up
+    start_frequency = vco_frequency(iclock, reference[0], reference[first]) if first else np.nan
+    shown = reference[:first + SHOWN_CYCLES + 1]
+    cycle_frequency = np.array([vco_frequency(iclock, start, end) for start, end in zip(shown[:-1], shown[1:])])
+    cycle_vtune = np.array([mean_over(time_axis, data["v(vtune)"], start, end)
+                            for start, end in zip(shown[:-1], shown[1:])])
+    nearest = np.argmin(np.abs(divider[:len(shown) - 1, None] - iclock[None, :]), axis=1)
+    mmd_lag = divider[:len(shown) - 1] - iclock[nearest]
     return dict(start_frequency=start_frequency, count_errors=count_errors, counts=counts, words=words[:-1], corrected=corrected, sign_ok=sign_ok,
-                power_mw=supply * vdd * 1e3, reference=reference, divider=divider, iclock=iclock,
+                power_mw=supply * vdd * 1e3, reference=reference, divider=divider, iclock=iclock, lead_cycles=first,
+                cycle_frequency=cycle_frequency, cycle_vtune=cycle_vtune, mmd_lag=mmd_lag,
                 pump_range=(float(np.min(pump[window])), float(np.max(pump[window]))) if pump is not None else None)
+
+
+def vco_frequency(iclock, start, end):
+    """The VCO's mean frequency, twice the I clock's, from its rising edges between two times."""
+    inside = iclock[(iclock > start) & (iclock < end)]
+    if len(inside) < 2:
+        raise SimulationError(f"{len(inside)} I-clock edges between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+    return 2 * (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def mean_over(time_axis, values, start, end):
+    inside = (time_axis >= start) & (time_axis <= end)
+    return float(np.trapezoid(values[inside], time_axis[inside]) / (time_axis[inside][-1] - time_axis[inside][0]))
 
 
 # Reports
@@ -800,15 +849,16 @@ def model_runs(corner, params, band, runs):
 # Runs
 
 def warmed_cycles(corner, fit, target_vtune, settle_start, lock_error, acc1, acc2, step_ps):
-    """The oscillator's warm-up at the fit's vtune for the channel, then the ten transistor cycles from the settled
-    state of the behavioural run, moved by the fit's slope to where the warmed oscillator meets the channel."""
-    frequency, quiet = warm_up(corner, fit.band, target_vtune)
-    shift = (TARGET - frequency) / fit.spline()(target_vtune, 1)
+    """The oscillator's warm-up at the fit's vtune for the channel, then the ten transistor cycles continuing it from
+    the settled state of the behavioural run, moved by the fit's slope to where the warmed oscillator meets the
+    channel."""
+    warm = warm_up(corner, fit.band, target_vtune)
+    shift = (TARGET - warm.frequency) / fit.spline()(target_vtune, 1)
     move = target_vtune + shift - settle_start["vtune"]
     start = {node: value + move for node, value in settle_start.items()}
-    data, step_time = transistor_loop(corner, fit.band, start, quiet, lock_error, acc1, acc2, "cycles", LEAD_CYCLES,
-                                      TRANSISTOR_CYCLES, step_ps)
-    return dict(frequency=frequency, quiet=quiet, shift=shift, start=start, data=data, step_time=step_time)
+    data, step_time = transistor_loop(corner, fit.band, start, warm, lock_error, acc1, acc2, "cycles",
+                                      TRANSISTOR_LEAD_CYCLES, TRANSISTOR_CYCLES, step_ps)
+    return dict(warm=warm, shift=shift, start=start, data=data, step_time=step_time)
 
 
 def name_runs(run, figures):
@@ -851,8 +901,8 @@ def two_runs(corner):
         acc1, acc2 = mash_preset()
         step_ps, settle_step_ps = round(STEP * 1e12), round(SETTLE_STEP * 1e12)
         print(f"# settling run beside the oscillator's warm-up and the ten transistor cycles at {corner.name}, from the "
-              f"behavioural run's settled state, the reference {settle_step_ps} and {step_ps} ps late after "
-              f"{LEAD_CYCLES} cycles")
+              f"behavioural run's settled state, the reference {settle_step_ps} ps late after {LEAD_CYCLES} cycles "
+              f"and {step_ps} ps late after {TRANSISTOR_LEAD_CYCLES} cycles")
         with step("runs"):
             futures = {
                 "settling run": pool.submit(settle, corner, fit, settle_start, lock_error, settle_step_ps),
@@ -862,7 +912,7 @@ def two_runs(corner):
             outcome = {name: outcome_of(future) for name, future in futures.items()}
         params = outcome_of(params)
 
-    failures, compared, runs = [], {}, {}
+    failures, compared, runs, beside = [], {}, {}, {}
     print(f"# settling run at {corner.name}: transistor bias, PFD, pump and filter, behavioural oscillator and "
           f"dividers fitted at {corner.name}; loop.locked (lock_typical, lock_every_corner) comes from this run")
     settled = outcome["settling run"]
@@ -880,13 +930,17 @@ def two_runs(corner):
                                 SETTLE_STEP, LEAD_CYCLES)
 
     print(f"# ten transistor cycles at {corner.name}: whole bq_pll on transistors with the MASH RTL (preset {acc1}, "
-          f"{acc2}), after a warm-up of the oscillator alone; count_errors, sign_ok and power_mw come from this run")
+          f"{acc2}), continuing a warm-up of the oscillator alone; count_errors, sign_ok and power_mw come from this "
+          f"run")
     try:
         if isinstance(outcome["ten transistor cycles"], Exception):
             raise outcome["ten transistor cycles"]
         warmed = outcome["ten transistor cycles"]
-        print(f"warm_frequency_ghz = {warmed['frequency'] / 1e9:.5f}")
-        print(f"warm_quiet_nodes = {len(warmed['quiet'])}")
+        warm = warmed["warm"]
+        print(f"warm_frequency_ghz = {warm.frequency / 1e9:.5f}")
+        print(f"warm_state_nodes = {len(warm.state)}")
+        print(f"warm_coil_ma = {warm.coil['current'] * 1e3:.3f}")
+        print(f"warm_coil_ohm = {warm.coil['resistance']:.3f}")
         print(f"vtune_shift_mv = {warmed['shift'] * 1e3:.2f}")
         print(f"transistor_start_vtune_v = {warmed['start']['vtune']:.5f}")
         transistor_start = warmed["start"]
@@ -903,12 +957,15 @@ def two_runs(corner):
         report_resolution("cycles", cycles["corrected"])
         compared["ten transistor cycles"] = cycles["corrected"] + lock_error
         runs["ten transistor cycles"] = (transistor_start, cycles["start_frequency"], acc1, acc2, lock_error,
-                                         TRANSISTOR_CYCLES, STEP, LEAD_CYCLES)
+                                         TRANSISTOR_CYCLES, STEP, TRANSISTOR_LEAD_CYCLES)
+        beside["ten transistor cycles"] = vco_drift(cycles, fit)
 
     # The model runs take a second or so each, after the runs that give their starting frequency
     print(f"# model at {corner.name} against the settling run and the ten transistor cycles, from the same filter "
           f"state moved to each run's VCO frequency before the step, the same MASH presets and seed; model_err_pct is "
           f"the larger of the two")
+    for lines in beside.values():
+        print("\n".join(lines))
     if not isinstance(params, Exception) and len(runs) == len(PREFIXES):
         with step("model"):
             try:
@@ -929,6 +986,24 @@ def outcome_of(future):
 
 
 PREFIXES = {"settling run": "settle", "ten transistor cycles": "cycles"}
+
+
+def vco_drift(cycles, fit):
+    """Lines on the transistor VCO over the lead and the first compared cycles: its frequency, vtune, its distance
+    from the fit's curve at that vtune, and the MMD's edge less the nearest I-clock edge. The loop's correction moves
+    vtune and the frequency with it, so a drift of the oscillator's own shows as a change of the distance."""
+    lead = cycles["lead_cycles"]
+    distance = cycles["cycle_frequency"] - fit.spline()(cycles["cycle_vtune"])
+
+    def row(values, scale, digits):
+        text = [f"{value * scale:.{digits}f}" for value in values]
+        return " ".join(text[:lead]) + " | " + " ".join(text[lead:])
+
+    return [f"cycles_vco_ghz: {row(cycles['cycle_frequency'], 1e-9, 5)}",
+            f"cycles_vtune_v: {row(cycles['cycle_vtune'], 1, 4)}",
+            f"cycles_vco_from_fit_mhz: {row(distance, 1e-6, 2)}",
+            f"cycles_mmd_lag_ps: {row(cycles['mmd_lag'], 1e12, 1)}",
+            f"cycles_vco_drift_mhz = {(distance[-1] - distance[0]) * 1e-6:.2f}"]
 
 
 def model_report(outcome, params, compared):
@@ -975,13 +1050,13 @@ def full_run(corner):
     target_vtune = channel_vtune(fit)
     print(f"vtune_fit = {target_vtune:.4f}")
     print(f"# warm-up at {corner.name}: the oscillator alone on transistors, vtune held")
-    frequency, quiet = warm_up(corner, fit.band, target_vtune)
-    start = target_vtune + (TARGET - frequency) / fit.spline()(target_vtune, 1)
+    warm = warm_up(corner, fit.band, target_vtune)
+    start = target_vtune + (TARGET - warm.frequency) / fit.spline()(target_vtune, 1)
     print(f"vtune_start = {start:.4f}")
     print(f"# whole transistor run at {corner.name}: bq_pll on transistors with the MASH RTL, the reference "
           f"{PHASE_ERROR * 1e12:.0f} ps late from the first cycle, {FULL_CYCLES} cycles")
     nodes = {"vtune": start, "cp_out": start, "xlpf.mid": start}
-    data, step_time = transistor_loop(corner, fit.band, nodes, quiet, OFFSET, 0, 0, "full", 0, FULL_CYCLES,
+    data, step_time = transistor_loop(corner, fit.band, nodes, warm, OFFSET, 0, 0, "full", 0, FULL_CYCLES,
                                       round(PHASE_ERROR * 1e12))
     cycles = judge_cycles(data, corner.vdd, OFFSET, step_time, FULL_CYCLES)
     verdict = lockmeasure.judge(cycles["reference"], cycles["divider"], cycles["iclock"], TREF, RATIO, OFFSET)

@@ -37,14 +37,15 @@ def record(trend, words=None, supply_ma=5.0):
     # The MASH's own phase moves each divider edge; the reference is periodic
     mash_phase = np.concatenate([[0], np.cumsum(np.array(PERIODS) - loop.RATIO)]) * T_I
     reference = []
+    lead = loop.TRANSISTOR_LEAD_CYCLES
     for k in range(len(divider)):
-        lead = loop.LEAD_CYCLES
         error = LOCK + (STEP + trend(k - lead) if k >= lead else 0.0)
         reference.append(divider[k] - mash_phase[k] + error)
-    step_time = (reference[loop.LEAD_CYCLES - 1] + reference[loop.LEAD_CYCLES]) / 2
+    step_time = (reference[lead - 1] + reference[lead]) / 2
     data = {"time": time_axis, "v(ref)": VDD * square(time_axis, reference, 4e-9),
             "v(div)": VDD * square(time_axis, divider, 2.2e-9),
             "v(xpll.ip)": 0.9 + 0.2 * iclock, "v(xpll.in)": 0.9 - 0.2 * iclock,
+            "v(vtune)": 0.6 + 1e-3 * time_axis / 185e-9,
             "i(vdd)": np.full_like(time_axis, -supply_ma * 1e-3)}
     # Word k, which sets the period from edge k to k+1, is on the lines from 1 ns after edge k-1 until 1 ns after
     # edge k
@@ -116,7 +117,7 @@ def test_missing_reference_edges_fail():
 def test_a_reference_edge_lost_before_the_step_fails():
     data, step_time = record(lambda k: -8e-12 * k)
     rises = loop.edges(data["time"], data["v(ref)"], VDD / 2)
-    lost = (data["time"] > rises[2] - 1e-9) & (data["time"] < rises[2] + 5e-9)
+    lost = (data["time"] > rises[1] - 1e-9) & (data["time"] < rises[1] + 5e-9)
     data["v(ref)"] = np.where(lost, 0.0, data["v(ref)"])
     with pytest.raises(loop.SimulationError):
         judge(data, step_time)
@@ -182,8 +183,17 @@ def test_preset_at_another_ratio_crosses_into_16():
         acc1, acc2 = loop.mash_preset()
     finally:
         loop.set_ratio("14.4")
-    periods = mash.mmd_periods(mash.mash_sequence(47186, 14, loop.LEAD_CYCLES + loop.TRANSISTOR_CYCLES, True, acc1, acc2))
+    cycles = loop.TRANSISTOR_LEAD_CYCLES + loop.TRANSISTOR_CYCLES
+    periods = mash.mmd_periods(mash.mash_sequence(47186, 14, cycles, True, acc1, acc2))
     assert mash.crossings_into_16(periods) >= 2
+
+
+def test_the_preset_at_14_4_enters_16_twice_in_the_compared_cycles():
+    cycles = loop.TRANSISTOR_LEAD_CYCLES + loop.TRANSISTOR_CYCLES
+    periods = mash.mmd_periods(mash.mash_sequence(loop.FRAC, 14, cycles, True, loop.ACC1_PRESET, loop.ACC2_PRESET))
+    # Period k runs from divider edge k to k + 1, and compared edge k is reached through period k - 1
+    compared = periods[loop.TRANSISTOR_LEAD_CYCLES - 1:cycles - 1]
+    assert list(compared).count(16) >= 2
 
 
 # MASH-corrected error
@@ -371,16 +381,72 @@ def test_model_runner_with_half_the_pump_or_no_loop_misses_the_row(model_runs, c
     assert loop_judge.compare(transistor, model_runs[scale][:cycles]).deviation_pct > 25
 
 
-def test_warm_up_keeps_the_vco_and_quiet_div2_nodes_under_their_bq_pll_names():
-    time_axis = np.linspace(0, 10e-9, 101)
-    swing = 0.3 * np.sin(2 * np.pi * 1.8e9 * time_axis)
-    data = {"time": time_axis, "v(xbias.pg)": np.full(101, 0.7), "v(xbias.osc)": 0.6 + swing,
-            "v(xvco.ghi)": 0.4 + swing, "v(ib_vco)": np.full(101, 0.5), "v(vco_p)": 0.6 + swing,
-            "v(xvco.xr1a.nr1#i1)": np.zeros(101), "v(xmmd.t3)": np.full(101, 0.3)}
-    data.update({"v(xdiv2.tail)": np.full(101, 0.2), "v(xdiv2.out)": 0.6 + swing})
-    quiet = loop.quiet_nodes(data, 5e-9)
-    assert set(quiet) == {"xpll.xvco.ghi", "xpll.xdiv2.tail"}
-    assert quiet["xpll.xvco.ghi"] == pytest.approx(0.4, abs=0.02)
+def warm_record():
+    """The oscillator deck's last 10 ns: a tank at 3.6 GHz whose coil of 1.64 nH and 3.658 ohm carries its current."""
+    time_axis = np.linspace(0, 10e-9, 2001)
+    phase = 2 * np.pi * 3.6e9 * time_axis
+    current = 0.01 * np.cos(phase)
+    return {"time": time_axis, "v(xbias.pg)": np.full_like(time_axis, 0.7), "v(ib_vco)": np.full_like(time_axis, 0.5),
+            "v(vco_p)": 0.6 + 0.4 * np.sin(phase), "v(vco_n)": 0.6 - 0.4 * np.sin(phase),
+            "v(xcoil.mid)": 0.6 - 0.4 * np.sin(phase) + 3.658 * current, "i(l.xcoil.l1)": current,
+            "v(xvco.ghi)": np.full_like(time_axis, 0.37), "v(xvco.xctg1.1)": np.full_like(time_axis, 0.9),
+            "v(n.xvco.xmn1.nsg13_lv_nmos#gp)": np.zeros_like(time_axis), "v(xdiv2.ta)": 0.6 + 0.3 * np.sin(phase / 2),
+            "v(ip)": 0.9 + 0.2 * np.sin(phase / 2), "v(vtune)": np.full_like(time_axis, 0.5),
+            "i(vdd)": np.full_like(time_axis, -5e-3)}
+
+
+def test_tank_state_takes_the_oscillators_own_nodes_at_the_last_instant():
+    data = warm_record()
+    voltages, coil = loop.tank_state(data, 9e-9)
+    assert set(voltages) == {"xpll.vco_p", "xpll.vco_n", "xpll.xvco.ghi", "xpll.xdiv2.ta", "xpll.ip"}
+    assert voltages["xpll.vco_p"] == pytest.approx(data["v(vco_p)"][-1])
+    assert voltages["xpll.xdiv2.ta"] == pytest.approx(data["v(xdiv2.ta)"][-1])
+    assert coil["current"] == pytest.approx(data["i(l.xcoil.l1)"][-1])
+    assert coil["resistance"] == pytest.approx(3.658, rel=1e-9)
+
+
+def test_a_warm_up_without_its_coil_current_fails():
+    data = warm_record()
+    del data["i(l.xcoil.l1)"]
+    with pytest.raises(loop.SimulationError):
+        loop.tank_state(data, 9e-9)
+
+
+def test_the_coil_source_leaves_the_coil_its_current_in_the_operating_point():
+    # In the operating point the inductance is a short, so the inner node sits at vco_p, and the series resistance
+    # carries (vco_p - vco_n) / r; the source at the inner node takes the rest of it
+    state = {"xpll.vco_p": 0.79, "xpll.vco_n": 0.02}
+    coil = {"current": -9.3e-3, "resistance": 3.658}
+    line = loop.coil_source(state, coil)
+    found = re.fullmatch(r"icoil xpll\.xcoil\.mid 0 dc (\S+) pwl\(0 (\S+) 1f 0\)", line)
+    assert found and found[1] == found[2]
+    through_resistance = (state["xpll.vco_p"] - state["xpll.vco_n"]) / coil["resistance"]
+    assert through_resistance + float(found[1]) == pytest.approx(coil["current"], abs=1e-6)
+
+
+def test_a_continued_run_holds_its_start_and_takes_the_coil_source():
+    corner = loop.Corner("tt", VDD, 27, Path("header.spice"), Path("cells.spice"), Path("."))
+    deck = loop.pll_deck(corner, 3, "cycles.vvp", {"vtune": 0.6, "xpll.vco_p": 0.9}, 100e-9, "cycles", "v(ref)",
+                         "icoil xpll.xcoil.mid 0 dc -0.2 pwl(0 -0.2 1f 0)")
+    assert re.search(r"(?m)^tran 5p 1\.000000e-07 0 5p$", deck)
+    assert ".ic v(vtune)=0.6 v(xpll.vco_p)=0.9" in deck
+    assert re.search(r"(?m)^icoil xpll\.xcoil\.mid 0 ", deck)
+
+
+def test_the_vco_is_printed_over_the_lead_and_the_first_compared_cycles():
+    cycles = judge(*record(lambda k: -8e-12 * k))
+    lead = loop.TRANSISTOR_LEAD_CYCLES
+    assert cycles["lead_cycles"] == lead
+    assert len(cycles["cycle_frequency"]) == lead + loop.SHOWN_CYCLES
+    assert cycles["cycle_frequency"] == pytest.approx(2 / T_I, rel=1e-4)
+    assert cycles["start_frequency"] == pytest.approx(2 / T_I, rel=1e-4)
+    fit = loop.Fit(3, [], np.array([0.3, 0.45, 0.6, 0.75, 0.9]), 2 / T_I + 1e6 * np.arange(5))
+    lines = loop.vco_drift(cycles, fit)
+    assert lines[0].startswith("cycles_vco_ghz: ") and lines[0].count("|") == 1
+    assert len(lines[0].split(": ")[1].split("|")[0].split()) == lead
+    drift = float(re.search(r"cycles_vco_drift_mhz = (\S+)", lines[-1])[1])
+    # vtune rises by some 40 uV over the shown cycles, and the fit's 6.7 MHz/V takes it as no drift
+    assert abs(drift) < 0.01
 
 
 def test_bench_time_is_reported_from_the_runs(capsys, monkeypatch):

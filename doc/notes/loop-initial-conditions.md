@@ -13,6 +13,9 @@ first five cycles. The transistor run therefore runs five cycles before its refe
 cycles after it.
 
 The warm-up is now a run of the oscillator alone (VCO, coil, div2 and bias), and only the VCO's and div2's nodes are
-held, so the bias, pump, MMD and buffers all start from their operating point. The transistor run takes eight cycles
-before its step, since the tank restarts from its kick and the VCO still rose through the fifth cycle
-(loop-model-match-pump-charge.md).
+held, so the bias, pump, MMD and buffers all start from their operating point. The held values are the warm-up's
+last instant, not its means, and a current source gives the coil its current in the operating point, so that the
+transistor run continues the oscillator rather than restarting it from a kick. The nodes of the VCO and div2 below
+their own level, inside kit devices, are still left to the operating point. The run now takes two cycles before its
+step, and the MMD's own start-up drift still shows in its delay over the compared cycles (note "Ten transistor cycles
+that continue the oscillator's warm-up").

@@ -103,6 +103,7 @@ the fit, the warm-up and the transistor run now start from that. The tt and slow
 | 3 | Warm-up of the oscillator alone for 250 ns (bq_cp's mirror gates filtered since attempt 2) | 14.5% | 43.9% |
 | 4 | Eight lead cycles before the step (bq_vco reworked again since attempt 3) | 17.5% | 46.3% |
 | 5 | Dump buffer with a class-A output stage in bq_cp | 0.97% | 24.7% |
+| 6 | Ten transistor cycles continue the oscillator's warm-up, two lead cycles | 3.82% | 5.04% |
 
 All figures are from the loop bench at tt, the schematic against the model. Attempt 4 was recorded in
 doc/runs/loop_tt.log, which now holds a later run at tt with the old pump (12.1% on the settling run and 31.2% on
@@ -120,3 +121,12 @@ and 20.86% on the ten cycles (`signoff sim signoff/pll.toml loop --corner fast` 
 80fbd9b, with its loop script, schematic blocks with the drawn cells extracted, against the model), with the
 settling run locked, count_errors 0, sign_ok 1 and 14.66 mW. These were measurements after other changes, not
 attempts at this row.
+
+In attempt 6 the ten transistor cycles continue the oscillator from the warm-up's last instant, held in their
+operating point with the coil's current, instead of restarting the tank from a kick (note "Ten transistor cycles that
+continue the oscillator's warm-up"). The loop bench gave 5.04% at tt (12.67% before, in build/h_loop/before_tt) and
+24.98% at slow and 7.65% at fast (build/h_loop/after_tt, after_slow and after_fast, schematic blocks with bq_div2 and
+bq_obuf extracted, against the model), with the settling run locked, count_errors 0 and sign_ok 1 at all three. The
+row stays missed at slow with 24.98% as its best figure there. The residual is the settled VCO tuning some 4% less
+than the fit's curve, the varactor bias still settling after the warm-up, and the MMD's delay moving after its own
+start, each measured in that note.
