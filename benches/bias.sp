@@ -8,9 +8,9 @@ rctl ctl ctli 50
 xenp en ctli vdd vdd sg13_lv_pmos w=1u l=0.13u
 xenn en ctli 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
-xbias vddb 0 en icp ivco idiv2 immd iobi iobq iobi2 iobq2 imon bq_bias
+xbias vddb 0 en icp ivco idiv2 immd iobi iobq iobi2 iobq2 bq_bias
 
-* consumer inputs as drawn in the pump, VCO, divider, MMD and buffers; the monitor's is a stand-in
+* consumer inputs as drawn in the pump, VCO, divider, MMD and buffers
 vmcp pcp icp 0
 xlcp pcp pcp vdd vdd sg13_lv_pmos w=14u l=2u ng=14
 vmvco pvco ivco 0
@@ -29,8 +29,6 @@ vmobi2 iobi2 nobi2 0
 xlobi2 nobi2 nobi2 0 0 sg13_lv_nmos w=5u l=1u
 vmobq2 iobq2 nobq2 0
 xlobq2 nobq2 nobq2 0 0 sg13_lv_nmos w=5u l=1u
-vmmon imon nmon 0
-xlmon nmon nmon 0 0 sg13_lv_nmos w=4u l=1u
 
 .option method=trap
 .control
@@ -40,7 +38,7 @@ tran 2n 7u
 let ok = 1
 let measok = 1
 let offsum = 0
-foreach name cp vco div2 mmd obi obq obi2 obq2 mon
+foreach name cp vco div2 mmd obi obq obi2 obq2
   let early_$name = -1
   let final_$name = -1
   meas tran early_$name find i(vm$name) at=1.2u
@@ -67,7 +65,6 @@ echo ib_obi_ua = $&ib_obi_ua
 echo ib_obq_ua = $&ib_obq_ua
 echo ib_obi2_ua = $&ib_obi2_ua
 echo ib_obq2_ua = $&ib_obq2_ua
-echo ib_mon_ua = $&ib_mon_ua
 echo start_ok = $&ok
 echo supply_ua = $&supply_ua
 echo off_ua = $&off_ua

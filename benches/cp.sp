@@ -2,7 +2,7 @@
 .param vs=0 vk=0 c0=0 c1=0 c2=0 c3=1 vp=0 p0=0 p1=0 pulsed=0 vf=0.6 rf=1
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vdd ibcp ibvco ibd2 ibmmd ibobi ibobq ibobi2 ibobq2 ibmon bq_bias
+xbias vdd 0 vdd ibcp ibvco ibd2 ibmmd ibobi ibobq ibobi2 ibobq2 bq_bias
 
 * inputs of the other bias consumers, as drawn
 xlvco ibvco ibvco vdd vdd sg13_lv_pmos w=14u l=0.3u ng=2
@@ -14,7 +14,6 @@ xlobi ibobi ibobi 0 0 sg13_lv_nmos w=5u l=1u
 xlobq ibobq ibobq 0 0 sg13_lv_nmos w=5u l=1u
 xlobi2 ibobi2 ibobi2 0 0 sg13_lv_nmos w=5u l=1u
 xlobq2 ibobq2 ibobq2 0 0 sg13_lv_nmos w=5u l=1u
-xlmon ibmon ibmon 0 0 sg13_lv_nmos w=4u l=1u
 
 * switch inputs from real inverters, static or pulsed like the PFD in lock
 vsin sin 0 pulse({vs*vdd} {pulsed*vdd} 2n 50p 50p 0.95n 8n)

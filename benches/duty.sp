@@ -11,10 +11,9 @@ rsp ckp_src ckp 10
 rsn ckn_src ckn 10
 
 * bias, consumer diodes on the outputs that feed no block here
-xbias vdd 0 vdd icp ivco idiv2 immd iobi iobq iobi2 iobq2 imon bq_bias
+xbias vdd 0 vdd icp ivco idiv2 immd iobi iobq iobi2 iobq2 bq_bias
 xlcp icp icp vdd vdd sg13_lv_pmos w=2u l=1u
 xlvco ivco ivco vdd vdd sg13_lv_pmos w=10u l=0.5u
-xlmon imon imon 0 0 sg13_lv_nmos w=4u l=0.5u
 
 * divider
 * The latch ring starts from its balanced DC point, so a 100 ps kick on ip sets its phase.

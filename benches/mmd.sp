@@ -7,10 +7,9 @@ vdiv vdd_div 0 {vdd}
 vmmd vdd_mmd 0 {vdd}
 
 * bias and the loads of its other outputs
-xbias vdd 0 vdd ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 ib_mon bq_bias
+xbias vdd 0 vdd ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 bq_bias
 xlcp ib_cp ib_cp vdd vdd sg13_lv_pmos w=2u l=1u
 xlvco ib_vco ib_vco vdd vdd sg13_lv_pmos w=10u l=1u
-xlmon ib_mon ib_mon 0 0 sg13_lv_nmos w=2u l=1u
 
 * VCO stand-in, vdd/2 plus and minus 0.3 V with 40 ps edges through 50 ohm
 vckp vcp 0 pulse({vdd/2-swing} {vdd/2+swing} 0 40p 40p {0.5/fvco-40p} {1/fvco})

@@ -17,10 +17,9 @@ xrsp ckp_src ckp 0 rppd w=2u l=0.7u
 xrsn ckn_src ckn 0 rppd w=2u l=0.7u
 
 * bias, with consumer diodes on the outputs that feed no block here
-xbias vdd 0 vdd icp ivco idiv2 immd iobi iobq iobi2 iobq2 imon bq_bias
+xbias vdd 0 vdd icp ivco idiv2 immd iobi iobq iobi2 iobq2 bq_bias
 xlcp icp icp vdd vdd sg13_lv_pmos w=2u l=1u
 xlvco ivco ivco vdd vdd sg13_lv_pmos w=10u l=0.5u
-xlmon imon imon 0 0 sg13_lv_nmos w=4u l=0.5u
 
 * divider, with a copy of the MMD input stage on I as bq_div2 has on Q
 xdiv2 vdd 0 ckp ckn ip in qp qn idiv2 bq_div2

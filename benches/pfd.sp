@@ -3,7 +3,7 @@
 .param hi={vdd * narrow}
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vdd ibcp ibvco ibd2 ibmmd ibobi ibobq ibobi2 ibobq2 ibmon bq_bias
+xbias vdd 0 vdd ibcp ibvco ibd2 ibmmd ibobi ibobq ibobi2 ibobq2 bq_bias
 
 * inputs of the other bias consumers, as drawn
 xlvco ibvco ibvco vdd vdd sg13_lv_pmos w=14u l=0.3u ng=2
@@ -15,7 +15,6 @@ xlobi ibobi ibobi 0 0 sg13_lv_nmos w=5u l=1u
 xlobq ibobq ibobq 0 0 sg13_lv_nmos w=5u l=1u
 xlobi2 ibobi2 ibobi2 0 0 sg13_lv_nmos w=5u l=1u
 xlobq2 ibobq2 ibobq2 0 0 sg13_lv_nmos w=5u l=1u
-xlmon ibmon ibmon 0 0 sg13_lv_nmos w=4u l=1u
 
 * reference through 50 ohm, divider edge from a CMOS driver standing in for the MMD output
 vref refs refn pulse(0 {vdd - hi} 6n 100p 100p 3.9n 8n)

@@ -11,14 +11,13 @@ xdiv2 vdd 0 outp outn ip in qp qn idiv2 bq_div2
 ikick 0 ip pulse(0 100u 20p 10p 10p 100p 1)
 
 * bias, other outputs into consumer diodes
-xbias vdd 0 vdd icp ib idiv2 immd iobi iobq iobi2 iobq2 imon bq_bias
+xbias vdd 0 vdd icp ib idiv2 immd iobi iobq iobi2 iobq2 bq_bias
 xlcp icp icp vdd vdd sg13_lv_pmos w=2u l=1u
 xlmmd immd immd 0 0 sg13_lv_nmos w=4u l=0.5u
 xlobi iobi iobi 0 0 sg13_lv_nmos w=4u l=0.5u
 xlobq iobq iobq 0 0 sg13_lv_nmos w=4u l=0.5u
 xlobi2 iobi2 iobi2 0 0 sg13_lv_nmos w=4u l=0.5u
 xlobq2 iobq2 iobq2 0 0 sg13_lv_nmos w=4u l=0.5u
-xlmon imon imon 0 0 sg13_lv_nmos w=4u l=0.5u
 
 vtune vtune 0 {vdd / 2 + dv}
 vb0 b0 0 {b0v*vdd}

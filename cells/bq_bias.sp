@@ -1,5 +1,5 @@
 * bq_bias: constant-gm core and a supply-over-rppd leg
-.subckt bq_bias vdd vss en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 ib_mon
+.subckt bq_bias vdd vss en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2
 
 * enable
 xmeni enb en vss vss sg13_lv_nmos w=0.5u l=0.13u        $ logic inverter
@@ -40,8 +40,6 @@ xmo3 po3 pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4        $ mirror of mp2
 xmo3c ib_obi pc po3 vdd sg13_lv_pmos w=16u l=1u ng=4    $ cascode
 xmo4 po4 pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4        $ mirror of mp2
 xmo4c ib_obq pc po4 vdd sg13_lv_pmos w=16u l=1u ng=4    $ cascode
-xmo5 po5 pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4        $ mirror of mp2
-xmo5c ib_mon pc po5 vdd sg13_lv_pmos w=16u l=1u ng=4    $ cascode
 * Each buffer of the second pair gets its own copy, because two buffers on one
 * reference would split it and widen their trim step.
 xmo6 po6 pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4        $ mirror of mp2

@@ -4,7 +4,7 @@
 + pair2 ti2_0 ti2_1 ti2_2 ti2_3 ti2_4 tq2_0 tq2_1 tq2_2 tq2_3 tq2_4 clk_i2 clk_q2
 
 * bias
-xbias vdd vss en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 ib_mon bq_bias
+xbias vdd vss en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 bq_bias
 
 * phase detector and pump; Kvco is negative, so up drives the sink pair
 xpfd vdd vss ref div up upb dn dnb bq_pfd
@@ -34,6 +34,4 @@ xobi2 vdd vss ip in ti2_0 ti2_1 ti2_2 ti2_3 ti2_4 ib_obi2 pair2 clk_i2 bq_obuf
 xobq2 vdd vss qp qn tq2_0 tq2_1 tq2_2 tq2_3 tq2_4 ib_obq2 pair2 clk_q2 bq_obuf
 xload_i2 clk_i2 vss cap_cmim w=11.5u l=11.5u  $ 200 fF link input
 xload_q2 clk_q2 vss cap_cmim w=11.5u l=11.5u  $ 200 fF link input
-
-* ib_mon feeds the duty-cycle monitor, which is not in this netlist
 .ends bq_pll

@@ -460,10 +460,10 @@ def check_deck(corner, code, vtune):
     ]
     if have_bias:
         lines += [
-            "xbias vdd 0 vdd icp ibx idiv2 immd iobi iobq iobi2 iobq2 imon bq_bias",
+            "xbias vdd 0 vdd icp ibx idiv2 immd iobi iobq iobi2 iobq2 bq_bias",
             "xlcp icp icp vdd vdd sg13_lv_pmos w=2u l=1u",
         ]
-        loads = ("immd", "iobi", "iobq", "iobi2", "iobq2", "imon")
+        loads = ("immd", "iobi", "iobq", "iobi2", "iobq2")
         if "bq_div2" not in present:
             loads = ("idiv2", *loads)
         lines += [f"xl{name} {name} {name} 0 0 sg13_lv_nmos w=4u l=0.5u" for name in loads]

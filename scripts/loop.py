@@ -217,7 +217,7 @@ def oscillator_deck(vdd, band, vtune):
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vtune vtune 0 {{vt}}
-xbias vdd 0 en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 ib_mon bq_bias
+xbias vdd 0 en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 bq_bias
 xvco vdd 0 vco_p vco_n vtune b0 b1 b2 ib_vco bq_vco
 xcoil vco_p vco_n 0 bq_coil
 xdiv2 vdd 0 vco_p vco_n ip in qp qn ib_div2 bq_div2
@@ -358,7 +358,7 @@ cw_vtune vtune 0 20f
 """
 
 TRANSISTOR_PUMP = """* transistors
-xbias vdd 0 en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 ib_mon bq_bias
+xbias vdd 0 en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 bq_bias
 xpfd vdd 0 ref div up upb dn dnb bq_pfd
 xcp vdd 0 dn dnb up upb ib_cp icp0 icp1 icp2 icp3 preset pt0 pt1 cp_out bq_cp
 xlpf cp_out vtune 0 bq_lpf

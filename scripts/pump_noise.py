@@ -54,7 +54,7 @@ def deck(vdd, code, state):
     drives = "\n".join(f"v{name} {name}_q 0 {vdd * level}\nr{name} {name}_q {name} 1k" for name, level in levels.items())
     return f"""
 vsup vdd 0 {vdd}
-xbias vdd 0 vdd ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 ib_mon bq_bias
+xbias vdd 0 vdd ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 bq_bias
 xlvco ib_vco ib_vco vdd vdd sg13_lv_pmos w=14u l=0.3u ng=2
 xld2 ib_div2 ib_div2 0 0 sg13_lv_nmos w=1u l=0.5u
 xlmmd ib_mmd ib_mmd 0 0 sg13_lv_nmos w=1u l=0.5u
@@ -62,7 +62,6 @@ xlobi ib_obi ib_obi 0 0 sg13_lv_nmos w=5u l=1u
 xlobq ib_obq ib_obq 0 0 sg13_lv_nmos w=5u l=1u
 xlobi2 ib_obi2 ib_obi2 0 0 sg13_lv_nmos w=5u l=1u
 xlobq2 ib_obq2 ib_obq2 0 0 sg13_lv_nmos w=5u l=1u
-xlmon ib_mon ib_mon 0 0 sg13_lv_nmos w=4u l=1u
 {drives}
 xcp vdd 0 src srcb snk snkb ib_cp icp0 icp1 icp2 icp3 preset pt0 pt1 out bq_cp
 vhold out 0 dc {vdd / 2:.4f} ac 1

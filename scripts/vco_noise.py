@@ -67,7 +67,7 @@ vmvco vdd vdd_vco 0
 xvco vdd_vco 0 outp outn vtune b0 b1 b2 ib bq_vco
 xcoil outp outn 0 bq_coil
 xdiv2 vdd 0 outp outn ip in qp qn idiv2 bq_div2
-xbias vdd 0 vdd icp ibias idiv2 immd iobi iobq iobi2 iobq2 imon bq_bias
+xbias vdd 0 vdd icp ibias idiv2 immd iobi iobq iobi2 iobq2 bq_bias
 vmib ib ibias 0
 xlcp icp icp vdd vdd sg13_lv_pmos w=2u l=1u
 xlmmd immd immd 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -75,7 +75,6 @@ xlobi iobi iobi 0 0 sg13_lv_nmos w=4u l=0.5u
 xlobq iobq iobq 0 0 sg13_lv_nmos w=4u l=0.5u
 xlobi2 iobi2 iobi2 0 0 sg13_lv_nmos w=4u l=0.5u
 xlobq2 iobq2 iobq2 0 0 sg13_lv_nmos w=4u l=0.5u
-xlmon imon imon 0 0 sg13_lv_nmos w=4u l=0.5u
 vtune vtune 0 {{vt}}
 vb0 b0 0 {{{vdd} * (code - 2 * floor(code / 2))}}
 vb1 b1 0 {{{vdd} * (floor(code / 2) - 2 * floor(code / 4))}}

@@ -155,7 +155,7 @@ cause and fix.
 
 | Block | Ports | Design |
 |---|---|---|
-| bq_bias | vdd vss en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 ib_mon | Constant-gm core of 20 uA a branch on an rppd, with a start-up injector that a copy of the core current turns off. A second leg holds vdd/4 across a 30 kohm rppd and sinks ib_cp (10 uA) and ib_vco (50 uA), so the pump current times R2 and the VCO core current do not follow mobility. Seven cascoded 20 uA outputs feed the CML blocks, each of the four buffers and the monitor, and their cascodes are biased from a 10 uA branch so that the core still starts within 0.2 us of the supply ramp at slow. |
+| bq_bias | vdd vss en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 | Constant-gm core of 20 uA a branch on an rppd, with a start-up injector that a copy of the core current turns off. A second leg holds vdd/4 across a 30 kohm rppd and sinks ib_cp (10 uA) and ib_vco (50 uA), so the pump current times R2 and the VCO core current do not follow mobility. Six cascoded 20 uA outputs feed the CML blocks and each of the four buffers, and their cascodes are biased from a 10 uA branch so that the core still starts within 0.2 us of the supply ramp at slow. The monitor takes no reference, since its StrongARM comparator is clocked and its ladder is a resistor string. |
 | bq_pfd | vdd vss ref div up upb dn dnb | Tri-state PFD of two edge-triggered dynamic flip-flops, each of which disarms its evaluate stack once set and holds its state until the reset, whatever its input does. The reset pulse is about 250 ps at tt (182 to 350 ps over the corners), long enough for the pump switches to deliver charge near zero phase error. |
 | bq_cp | vdd vss src srcb snk snkb ib icp0..icp3 preset pt0 pt1 out | Current-steering pump whose switches make before they break, with a dump node held at out by a buffer whose complementary input pairs drive a class-A output stage able to give or take the whole pump current. The 4-bit code is the product of a fine and a coarse one-of-four mirror stage built of whole fingers, 60, 100 and 156 uA at codes 0, 8 and 15 (tt, schematic, cp bench). The output mirrors take their gates through 6.5 Mohm and 15 or 9.6 pF MIM low-passes, shorted while preset is high, so that the noise of the bias and DAC chain stays out of the loop band. A bleed of 10% from the same DAC sinks from out. preset parks the switches and ties out to an 8 x 2 kohm rppd ladder at 3/8, 1/2 or 5/8 of the supply. |
 | bq_lpf | in out vss | 5.5 kohm, 300 pF (twelve 25 pF cap_cmim), 15 pF, 2 kohm, 2 pF, designed from the exact impedance with C3 below C1/5. The zero is at 96.5 kHz. |
