@@ -1,4 +1,5 @@
-* MMD bench: bq_div2 drives bq_mmd through the ratio sequence 15, 16, 13, 16, 14, 16, 16, 15, 16
+* MMD bench: bq_div2 drives bq_mmd through the ratio sequence 15, 16, 13, 16, 14, 16, 16, 15, 16,
+* then two set-up trials of the ratio register
 .param fvco=3.68g swing=0.3
 
 * supplies, split to measure the dividers
@@ -75,18 +76,24 @@ rw3 d3 n3 1k
 rw4 d4 n4 1k
 
 .option method=trap
+* The kit's OSDI devices take no gmin, so a TSPC node that a stopped clock leaves to leakage has no
+* conductance at the operating point, and at ss and -40 C none was found. A 10 Tohm shunt on every node
+* stands in for that leakage. It carries 0.1 pA at 1 V, against microamperes in every running branch.
+.option rshunt=1e13
 
 .control
 set num_threads=1
 * d_cosim would lower trtol to 1 for the whole deck. We keep the analog default,
-* since the word changes 1 ns away from any edge that is counted.
+* since the word changes 1 ns away from any edge that is counted. Near the two set-up
+* trials the 10 ps step bounds the timing, against some 40 ps between trial leads.
 set xtrtol=7
 shell iverilog -g2012 -o mmd_sequence.vvp $ROOT/benches/mmd_sequence.v
 * The bench counts periods, so steps of up to 10 ps do. Against 5 ps steps they move the out delay
 * by 0.7 ps and the I/Q spacing by 0.01 deg at tt, with 40% fewer points.
 * ngspice has no wall clock, so python3 times the run through the shell
 shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
-tran 5p 98n 0 10p
+* The two set-up trials add four periods after the sequence, 55 to 86 I periods in all.
+tran 5p 142n 0 10p
 set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
 let ms_per_point = 1000 * $seconds / length(time)
 echo ms_per_point = $&ms_per_point
@@ -156,19 +163,25 @@ let checked = 0
 let wrong = 0
 let phase_cos = 0
 let phase_sin = 0
-dowhile k < out_edges
+let last_checked = 10
+if out_edges - 1 < last_checked
+  let last_checked = out_edges - 1
+end
+dowhile k le last_checked
   let span = (out_time[k] - out_time[k - 1]) / period_ip
   let count = floor(span + 0.5)
   let checked = checked + 1
   let phase_cos = phase_cos + cos(2 * pi * out_delay[k - 1] / period_ip)
   let phase_sin = phase_sin + sin(2 * pi * out_delay[k - 1] / period_ip)
+  let period_end = out_time[k]
+  let period_word = out_word[k - 1]
   if abs(span - count) > 0.25
     let wrong = wrong + 1
-    echo period ending at $&out_time[k] s is $&span I periods
+    echo period ending at $&period_end s is $&span I periods
   else
-    if count ne out_word[k - 1]
+    if count ne period_word
       let wrong = wrong + 1
-      echo period ending at $&out_time[k] s holds $&count I periods, ratio $&out_word[k - 1]
+      echo period ending at $&period_end s holds $&count I periods, ratio $&period_word
     end
   end
   let k = k + 1
@@ -192,5 +205,122 @@ let delay_ps = 1e12 * period_ip * phase / (2 * pi)
 echo period_errors = $&period_errors
 echo periods_checked = $&periods_checked
 echo delay_ps = $&delay_ps
+
+* Set-up of the ratio register
+* At out edges 11 and 13 the sequencer changes every bit at its own lead, from 16 to 15
+* and back. The period that follows holds the word that the register took, so a bit
+* counts as taken when that period's count has the bit's new value. Its lead is taken
+* from the pin's own crossing of vdd/2.
+let step = time[1] - time[0]
+let lead_ps = vector(10) * 0
+let took = vector(10) * 0
+let power = vector(6)
+let power[0] = 1
+let power[1] = 2
+let power[2] = 4
+let power[3] = 8
+let power[4] = 16
+let power[5] = 32
+let found = 0
+let trial = 0
+dowhile trial < 2
+  let edge_index = 11 + 2 * trial
+  if edge_index + 1 < out_edges
+    let edge_time = out_time[edge_index]
+    let next_time = out_time[edge_index + 1]
+    let span = (next_time - edge_time) / period_ip
+    let held = floor(span + 0.5)
+    echo set-up trial $&trial period holds $&span I periods
+    if abs(span - held) le 0.25
+      let first_index = floor((edge_time - 1e-9 - time[0]) / step)
+      let last_index = floor((edge_time + 0.3e-9 - time[0]) / step)
+      let bit = 0
+      dowhile bit < 5
+        if bit eq 0
+          let pin = v(n0) - half
+        end
+        if bit eq 1
+          let pin = v(n1) - half
+        end
+        if bit eq 2
+          let pin = v(n2) - half
+        end
+        if bit eq 3
+          let pin = v(n3) - half
+        end
+        if bit eq 4
+          let pin = v(n4) - half
+        end
+        let expected = (bit lt 4) * (trial eq 0) + (bit eq 4) * (trial eq 1)
+        let low_power = power[bit]
+        let high_power = power[bit + 1]
+        let held_bit = floor(held / low_power) - 2 * floor(held / high_power)
+        let crossing = 0
+        let i = first_index + 1
+        dowhile i le last_index
+          let before = pin[i - 1]
+          let after = pin[i]
+          if before * after le 0
+            if before ne after
+              let crossing = time[i - 1] + (time[i] - time[i - 1]) * before / (before - after)
+            end
+          end
+          let i = i + 1
+        end
+        let point = 5 * trial + bit
+        if crossing > 0
+          let found = found + 1
+          let lead_ps[point] = 1e12 * (edge_time - crossing)
+          let took[point] = 1 - abs(held_bit - expected)
+        end
+        let point_lead = lead_ps[point]
+        let point_took = took[point]
+        echo set-up trial $&trial bit $&bit lead $&point_lead ps taken $&point_took
+        let bit = bit + 1
+      end
+    end
+  end
+  let trial = trial + 1
+end
+
+* The set-up is the shortest lead taken above the longest lead missed. It is bounded
+* only when some lead was missed and every longer one taken.
+let longest_missed = -1e3
+let point = 0
+dowhile point < 10
+  let point_lead = lead_ps[point]
+  let point_took = took[point]
+  if point_took eq 0
+    if point_lead > longest_missed
+      let longest_missed = point_lead
+    end
+  end
+  let point = point + 1
+end
+let setup_ps = 1e3
+let point = 0
+dowhile point < 10
+  let point_lead = lead_ps[point]
+  let point_took = took[point]
+  if point_took eq 1
+    if point_lead > longest_missed
+      if point_lead < setup_ps
+        let setup_ps = point_lead
+      end
+    end
+  end
+  let point = point + 1
+end
+let setup_bounded = 0
+if found eq 10
+  if longest_missed > -999
+    if setup_ps < 999
+      let setup_bounded = 1
+    end
+  end
+end
+let setup_ns = setup_ps / 1000
+echo setup_bounded = $&setup_bounded
+echo setup_ns = $&setup_ns
 .endc
 .end

@@ -8,20 +8,20 @@ xmt tail ib vss vss sg13_lv_nmos w=110u l=1u ng=22       $ x22 mirror in the dio
 * preamp
 * The chain takes pan, so out follows inp.
 xm1 pan inp tail vss sg13_lv_nmos w=6u l=0.13u ng=3      $ wide for gain on the 0.3 V input at ss and -40 C, 10 fF a side
-xm2 pap inn tail vss sg13_lv_nmos w=6u l=0.13u ng=3
+xm2 pap inn tail vss sg13_lv_nmos w=6u l=0.13u ng=3      $ matches xm1, so inn loads the divider as inp
 xr1 vdd pan vss rppd w=0.5u l=3.9u                       $ 2 kohm, 0.5 V of swing at 1.84 GHz
-xr2 vdd pap vss rppd w=0.5u l=3.9u
+xr2 vdd pap vss rppd w=0.5u l=3.9u                       $ matches xr1
 
 * coupling and self-bias
 * The first inverter's input is coupled in and biased from a replica of that
 * inverter, so it slices at its own threshold at every corner.
 xc1 pan gp cap_cmim w=12u l=12u                          $ 218 fF, passes 0.75 of the swing
-xc2 pap gn cap_cmim w=12u l=12u
+xc2 pap gn cap_cmim w=12u l=12u                          $ matches xc1
 xrtp vm gp vss rppd w=0.5u l=5u                          $ 2.6 kohm, 0.7 ns with the coupling cap
-xrtn vm gn vss rppd w=0.5u l=5u
+xrtn vm gn vss rppd w=0.5u l=5u                          $ matches xrtp
 xcd gn vss cap_cmim w=5u l=5u                            $ 38 fF, stands for the first inverter on pap's side
 xnr vm vm vss vss sg13_lv_nmos w=4u l=0.13u ng=2         $ replica, same fingers as the first inverter
-xpr vm vm vr vdd sg13_lv_pmos w=8u l=0.13u ng=2          $ replica
+xpr vm vm vr vdd sg13_lv_pmos w=8u l=0.13u ng=2          $ replica of xp1
 xhr vr vss vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4       $ always on, copies the first inverter's enable header
 xcv vm vss cap_cmim w=12u l=12u                          $ 218 fF, keeps gp and gn apart
 
@@ -62,13 +62,13 @@ xnoff x1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u         $ holds x1 low when dis
 
 * converter and driver
 xn1 x1 gp vss vss sg13_lv_nmos w=4u l=0.13u ng=2         $ 2 um fingers for matching with the replica
-xp1 x1 gp v1 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xp1 x1 gp v1 vdd sg13_lv_pmos w=8u l=0.13u ng=2          $ 4 um fingers as the replica, twice xn1
 xn2 x2 x1 vss vss sg13_lv_nmos w=1u l=0.13u              $ small, keeps x1 fast
-xp2 x2 x1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp2 x2 x1 vdd vdd sg13_lv_pmos w=2u l=0.13u              $ twice xn2
 xn3 x3 x2 vss vss sg13_lv_nmos w=2.5u l=0.13u            $ fan-out 2.5
-xp3 x3 x2 vdd vdd sg13_lv_pmos w=5u l=0.13u
+xp3 x3 x2 vdd vdd sg13_lv_pmos w=5u l=0.13u              $ twice xn3
 xn4 x4 x3 vss vss sg13_lv_nmos w=5u l=0.13u ng=2         $ fan-out 2
 xp4 x4 x3 vdd vdd sg13_lv_pmos w=8.6u l=0.13u ng=2       $ sets the untrimmed duty, 51% here so that the drawn buffer sits near 50%
 xn5 out x4 vss vss sg13_lv_nmos w=12u l=0.13u ng=4       $ 45 ps edges into 200 fF at tt
-xp5 out x4 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
+xp5 out x4 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4       $ twice xn5, equal edges
 .ends bq_obuf

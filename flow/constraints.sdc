@@ -32,8 +32,10 @@ set_input_delay -clock ref -min 0.4 $analog_inputs
 set_output_delay -clock ref -max [expr {0.2 * $ref_period}] $analog_outputs
 set_output_delay -clock ref -min 0.0 $analog_outputs
 
-# MMD ratio word: settled 6 I periods (3.26 ns at 1.84 GHz) after the clk_div edge, less 0.26 ns of the MMD register's set-up
-set_max_delay 3.0 -from [get_clocks mmd] -to [get_ports {ratio[*]}]
+# MMD ratio word: settled 6 I periods (3.26 ns at 1.84 GHz) after the clk_div edge, less the MMD register's set-up
+# The mmd bench measures that set-up (row mmd_setup, at most 0.01 ns at slow). It read -0.004 ns at slow and 0.0007
+# at tt on the schematic, within its 40 ps ladder of leads, so we take no credit for a negative figure and use 0.01 ns.
+set_max_delay 3.25 -from [get_clocks mmd] -to [get_ports {ratio[*]}]
 
 # Derate of the slack reports, kept in the repair too
 set_timing_derate -early 0.95

@@ -277,12 +277,20 @@ def chain_slot(devices):
         same = "n" in column and column["n"]["drain"] == column["p"]["drain"]
         joined.append(column["p"]["drain"] if same else None)
         if same:
-            pairs = zip(stripes[index, "n"], stripes[index, "p"])
-            odd = [xn for k, ((xn, _), (xp, _)) in enumerate(pairs) if k % 2 == 1 and abs(xn - xp) < 0.01]
-            assert len(odd) == len(stripes[index, "n"]) // 2, column
-            for xs in odd:
-                box(slot.cell, "M1", xs - 0.08, column["n"]["finger"], xs + 0.08, y_p)
-            column["odd"] = odd
+            drains_n = [xs for k, (xs, _) in enumerate(stripes[index, "n"]) if k % 2 == 1]
+            drains_p = [xs for k, (xs, _) in enumerate(stripes[index, "p"]) if k % 2 == 1]
+            if drains_n == drains_p:
+                for xs in drains_n:
+                    box(slot.cell, "M1", xs - 0.08, column["n"]["finger"], xs + 0.08, y_p)
+            else:
+                # Devices of unequal length or finger count: each drain meets the middle line on its own
+                for xs in drains_n:
+                    box(slot.cell, "M1", xs - 0.08, column["n"]["finger"] - 0.1, xs + 0.08, y_mid)
+                for xs in drains_p:
+                    box(slot.cell, "M1", xs - 0.08, y_mid, xs + 0.08, y_p + 0.1)
+            column["odd"] = sorted(set(drains_n + drains_p))
+            column["drain_n"] = drains_n[0]
+            column["drain_p"] = drains_p[0]
 
         # sources and unjoined drains to the rails or the upper bars
         for k, (xs, net) in enumerate(stripes.get((index, "n"), [])):
@@ -314,7 +322,7 @@ def chain_slot(devices):
     for index, column in enumerate(columns_of):
         if "jump" in column:
             xs, net = column["jump"]
-            target = next(c["odd"][0] for c, j in zip(columns_of, joined) if j == net)
+            target = next(c["drain_n"] for c, j in zip(columns_of, joined) if j == net)
             via(slot.cell, "Metal1", "Metal2", target, y_jump)
             box(slot.cell, "M2", min(xs, target) - 0.15, y_jump - 0.15, max(xs, target) + 0.15, y_jump + 0.15)
 
@@ -341,9 +349,9 @@ def chain_slot(devices):
                 y_far = y_mid + 0.62
                 box(slot.cell, "M1", gate_x - 0.15, y_mid, gate_x + 0.15, y_far + 0.1)
                 via(slot.cell, "Metal1", "Metal2", gate_x, y_far)
-                via(slot.cell, "Metal1", "Metal2", column["odd"][0], y_far)
-                box(slot.cell, "M2", min(gate_x, column["odd"][0]) - 0.15, y_far - 0.15,
-                    max(gate_x, column["odd"][0]) + 0.15, y_far + 0.15)
+                via(slot.cell, "Metal1", "Metal2", column["drain_p"], y_far)
+                box(slot.cell, "M2", min(gate_x, column["drain_p"]) - 0.15, y_far - 0.15,
+                    max(gate_x, column["drain_p"]) + 0.15, y_far + 0.15)
 
     # rails and their ties
     width = x - 0.7 + 2.4

@@ -58,6 +58,8 @@ for 1% of tail current, while 5% more load resistance moves it by only 0.08 ps.
 | Three inverters in place of five | 2.36 ps at 0.13 um, 2.17 ps at 0.18 um, the first inverter slows under its larger load, dropped | `build/obuf/sens/c3a_tt`, `c3b_tt` |
 | Tail at 2 um, chain in 4 or 8 fingers, xn2/xp2 2/4 um, xn3/xp3 3/6 um | linear 1.36 ps, but 1.84 ps against 1.79 ps in 24 split samples of a close variant (xn2 and xn3 in two fingers) | `build/obuf/sens/lin_h1`, `f1_tt` |
 | As above, first inverter and replica nMOS at 0.4 um and pMOS at 0.18 um | linear 1.18 ps, 59 uA more, not drawn because the layout script joins an inverter's drains straight through and needs equal length and fingers in both devices | `build/obuf/sens/lin_g2` |
+| Third attempt, first variant: first inverter and replica nMOS at 0.3 um and pMOS at 0.15 um, second and third inverters at 0.3/0.15 and 0.2/0.15 um in two to four fingers, xp4 and xp5 in 4 and 8 fingers, tail mirror at 2 um, drawn | iq at tt 88.28 to 92.00 degrees, 0 of 16 outside, 1.52 ps a buffer, but a trim step of 0.88% at slow and 0.64% at fast, dropped | `build/h_obuf/iq_tt_chain03`, `build/h_obuf/obuf_slow_chain03` |
+| Third attempt, second variant: every inverter at its old length with its pMOS in 2 to 8 fingers and the first inverter, replica and second inverter's nMOS in 1 um and 0.5 um fingers, tail mirror and trim copy at 2 um, trim current 0.9 of its value, drawn | iq at tt 86.98 to 93.20 degrees, 2 of 16 outside, 1.87 ps a buffer, at slow 86.37 to 94.04, 4 of 16 outside, and 62.36% at code 16 in the slow-cold crossing, dropped | `build/h_obuf/iq_tt_fingers`, `iq_slow_fingers`, `cross_slow_cold_fingers` |
 
 The third change was drawn and run on the extracted benches. Its trim reference mirror xmib must follow the
 diode to 2 um, or the trim step doubles. Even with xmib at 2 um the step rose to 0.67% a code at slow and 0.65%
@@ -72,7 +74,51 @@ same 16 samples, also 3 of 32 outside, with 2.42 degrees between the pairs and a
 (`build/obuf/base_iq_tt16`). That is 1.81 ps a buffer against 2.06 ps, no gain within the scatter of 16 samples.
 Note that the duty of the drawn buffer leaves the stretch window in sample 12, beyond the 8 samples of the row.
 
-bq_obuf is therefore unchanged. The linear sum leaves out the mobility term, the bias reference of each buffer
-and any interaction between stages, and we have not found which of these hides the gain that it predicts. The
-first inverter's input slope is the lever that every term shares, so the next thing to try is a preamp that
-hands gp a steeper edge within the 1.5 mA, rather than more area in the chain.
+## Third attempt
+
+The study was repeated on the schematics with scripts of its own (`build/h_obuf/study.py`, runs in
+`build/h_obuf/runs`): one bq_obuf with the kit's mismatch and a twin without it on bq_div2, every finger its own
+instance as after extraction, ideal 20 uA references, and the shift of the pulse centre between the two read at tt.
+The drawn buffer gives 2.05 ps over 12 samples (`runs/base`). With mismatch left on only in one group of devices,
+the first variant above gives 0.76 ps from the inverters, 0.54 ps from the preamp and tail and 0.06 ps from the
+coupling, replica and trim devices (12, 12 and 8 samples, `runs/v2_gC`, `runs/v2_gA`, `runs/v1_gB`), while all
+devices together give 1.27 ps over 16 samples (`runs/v2`). The groups do not add up to the whole within the
+scatter of these sample counts, which we have not explained.
+
+A linear sum on the first variant (`build/h_obuf/linsum.py`, `build/h_obuf/lin/v2`, lengths and widths only, since
+its threshold runs lost their gate source) shows that the pMOS length still dominates the inverters even at 0.15 um:
+0.29, 0.37, 0.32, 0.35 and 0.24 ps for xp1 to xp5, while no nMOS length term reaches 0.11 ps. A DC sweep of the
+kit's devices at mid-rail gate voltage (`build/h_obuf/dl`) gives the reason. A 2 nm longer pMOS loses 1.86% of its
+current at 0.13 um, 1.05% at 0.15 um and 0.57% at 0.2 um, and an nMOS gains 2.4% at 0.13 um but only 0.12% at
+0.26 um, where its halo also gives it 1.9 times the current of a 0.13 um device.
+
+The first variant was drawn with the layout script's new join for inverters of unequal length and finger count,
+passed DRC and LVS, and reached 88.28 to 92.00 degrees at tt with all 16 pairs inside. It slowed the first
+inverter, though, and the trim step rose to 0.555% at tt, 0.883% at slow and 0.640% at fast (extracted,
+`build/h_obuf/obuf_*_chain03`). No single trim current then holds both slow and fast below 0.6% with 6% of reach at
+tt, so the variant was dropped.
+
+The second variant kept every length of the old chain and only added fingers, which averages the pMOS length
+error without moving the corners. Scaling the old terms by the root of the finger count (derived, not rerun) takes
+xp1 to xp5 from 0.51, 0.71, 0.74, 0.52 and 0.37 ps to 0.36, 0.50, 0.37, 0.37 and 0.26 ps, and the tail mirror at
+2 um halves the threshold spread of the diode. With the trim current at 0.9 of its value (the step had risen to
+0.614% at slow and 0.632% at fast, `build/h_obuf/obuf_slow_trim150`, `obuf_fast_trim150`) the obuf rows held, with
+a step of 0.472, 0.558 and 0.579% at tt, slow and fast (`build/h_obuf/obuf_*_fingers`). The iq bench did not follow
+the derived sum, though. At tt it read 86.98 to 93.20 degrees with 2 of 16 pairs outside and 2.48 degrees rms
+between the two pairs of one sample, which is 1.87 ps a buffer, and at slow 86.37 to 94.04 degrees with 4 of 16
+outside (fast was not run). The duty at code 16 in the slow-cold crossing also moved from 54.89% to 62.36%
+(`build/h_obuf/cross_slow_cold_fingers`). That variant was dropped too.
+
+## State
+
+bq_obuf is drawn as before, and the I/Q spacing stays missed after three recorded attempts. Its best figure on
+the drawn buffer is still the one of the design review, 87.65 to 94.58 degrees with 4 of 48 pairs outside. The best
+figure of any attempt is the first variant's 88.28 to 92.00 degrees at tt with none of 16 outside, at the cost of a
+trim step that the obuf rows do not allow. The layout script now draws an inverter whose nMOS and pMOS differ in
+length or finger count, so a longer chain can be drawn once its trim step is held.
+
+Both samplings above say that the pMOS length error is not the whole spread. The groups of the schematic study do
+not add up, and the extracted bench moved little when the length terms fell. We expect the remaining part to come
+from the slow edge at gp acting on every stage at once, which a second preamp stage would steepen. The slow-cold
+note shows that such a stage also brings the buffer back at codes 0 and 31 there, but it costs some 0.14 mA and
+needs a trim reference whose reach follows the swing at gp.

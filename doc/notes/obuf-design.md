@@ -47,7 +47,7 @@ The input capacitance was 10 fF a side for a differential signal and 5 fF for a 
 
 ## Layout
 
-layout/bq_obuf.py draws the cell into build/layout/bq_obuf.gds (121.9 x 44.2 um, doc/plots/layout_obuf.png) from the kit's PCells and its own wiring. The preamp's pair and tail, the bias diode and the trim reference sit in a bottom row, and the caps, the loads, the trim sinks and the inverter chain in a top row, with Metal4 tracks between the rows. The two halves of the input pair are drawn alike and reach the channel on tracks of equal length, so inp and inn carry 3.9 fF of wiring each, and the loads and coupling caps lie in mirror image about the pair. The chain is drawn as one row of shared-gate inverters, and the trim sinks stand in one column beside the coupling cap, so gp stays within the top row. The cell is DRC clean in the kit's deck and matches the schematic in signoff's LVS, and its extraction carries 233 fF of wiring capacitance in all, of which gp has 15 fF, pan and pap 9 and 10 fF, x1 to x4 2 to 4 fF and out 9 fF.
+layout/bq_obuf.py draws the cell into build/layout/bq_obuf.gds (121.9 x 44.2 um, doc/plots/layout_obuf.png) from the kit's PCells and its own wiring. The preamp's pair and tail, the bias diode and the trim reference sit in a bottom row, and the caps, the loads, the trim sinks and the inverter chain in a top row, with Metal4 tracks between the rows. The two halves of the input pair are drawn alike and reach the channel on tracks of equal length, so inp and inn carry 3.9 fF of wiring each, and the loads and coupling caps lie in mirror image about the pair. The chain is drawn as one row of shared-gate inverters. Where an inverter's nMOS and pMOS differ in length or finger count, each drain is led on Metal1 to the middle line that joins them, so the script takes any pair of sizes. The trim sinks stand in one column beside the coupling cap, so gp stays within the top row. The cell is DRC clean in the kit's deck and matches the schematic in signoff's LVS, and its extraction carries 233 fF of wiring capacitance in all, of which gp has 15 fF, pan and pap 9 and 10 fF, x1 to x4 2 to 4 fF and out 9 fF.
 
 The row obuf_duty_untrimmed of signoff/iq.toml, whose iq bench drives the extracted divider from a sine at the tank's swing and loads it with four extracted buffers, reads 49.98% at tt, 49.33% at slow and 50.33% at fast (`signoff sim signoff/iq.toml obuf`). It reads about 1% lower than the obuf bench at tt and 1.7% lower at slow, which is why the schematic sits above 50%. With the extracted buffer in all four places of the obuf bench (private scratch configuration, bq_div2 and bq_bias as schematics), the figures are these.
 
