@@ -10,7 +10,9 @@ module bq_gain #(
     parameter int  WIDTH         = 13,
     parameter int  SETTLE        = 1250,   // 10 us at 125 MHz after each tap change
     parameter int  LENGTH        = 4096,
-    parameter real TARGET        = 20320,  // uA x MHz/V, 0.9 MHz of loop bandwidth
+    // Some 5% above the 0.9 MHz point, so that Kvco's fall at 125 C and its rise at -40 C leave the bandwidth
+    // floor and the jitter row some 7% each. Much higher, a Kvco of 150 MHz/V needs more than code 15.
+    parameter real TARGET        = 21270,  // uA x MHz/V, 0.94 MHz on the plan's filter
     parameter real ICP_MIN       = 61,     // uA at code 0
     parameter real ICP_MAX       = 160,    // uA at code 15
     parameter real TAP_SPAN      = 0.3,    // V between the two outer taps

@@ -183,12 +183,10 @@ def gain_errors(params, code, kvco, vtune):
     return 100 * (gain / gain_target() - 1), 100 * (product / gain_target() - 1)
 
 
-def jitter(params, calibration, vco, corner):
-    """The noise budget of the trimmed loop at its lock point."""
-    band, code, vtune = calibration["band"], calibration["icp"], calibration["vtune"]
-    pump = pump_noise.measure(corner, code, params["pfd"]["reset"])
-    loop = noise_budget.Loop(icp=model_params.pump_current(params, code, vtune),
-                             kvco=float(model_params.kvco(params, band, vtune)), ratio=2 * RATIO,
+def jitter(params, code, kvco, vtune, vco, pump, corner):
+    """The noise budget of the trimmed loop with the pump and varactor at vtune. The VCO's and the pump's noise
+    are those measured at the corner, so at a moved point only the loop's transfer moves."""
+    loop = noise_budget.Loop(icp=model_params.pump_current(params, code, vtune), kvco=float(kvco), ratio=2 * RATIO,
                              lpf=model_params.loop_filter(params, c_load=model_params.varactor_at(params, vtune)))
     return noise_budget.budget(loop, vco.noise, pump, corner.temp + 273.15)
 
@@ -274,9 +272,15 @@ def main():
         print(f"# jitter at {corner.name}: {noise_budget.ESTIMATE}; VCO noise at band {band}, vtune {expected:.4f} V, "
               f"pump noise at code {calibration['icp']}, the loop above at its lock point")
         print(f"vco_pn_1mhz_dbc = {vco.pn_1mhz_dbc:.2f}")
-        result = jitter(params, calibration, vco, corner)
-        print("\n".join(result.lines()))
-        print(f"jitter_ps = {result.total * 1e12:.4f}")
+        pump = pump_noise.measure(corner, calibration["icp"], params["pfd"]["reset"])
+        for number, (name, vtune, kvco, bandwidth, _) in enumerate(points):
+            result = jitter(params, calibration["icp"], kvco, vtune, vco, pump, corner)
+            if number == 0:
+                print("\n".join(result.lines()))
+            else:
+                print(f"# jitter at {name}: the same sources, the loop at vtune {vtune:.4f} V with "
+                      f"{bandwidth / 1e6:.4f} MHz, MASH alone {result.jitter['mash'] * 1e12:.4f} ps")
+            print(f"jitter_ps = {result.total * 1e12:.4f}")
 
         print(f"# fractional spur at {corner.name}: output phase of the {HOLD_CYCLES} locked cycles, sampled at the "
               f"reference edges")

@@ -186,7 +186,7 @@ def test_preset_released_at_the_alignment_limit_without_a_crossing(tmp_path, aft
 
 # bq_gain on known counts
 
-TARGET = 20320
+TARGET = float(re.search(r"parameter\s+real\s+TARGET\s*=\s*([0-9.]+)", (RTL / "bq_gain.sv").read_text())[1])
 STEP = (160 / 61) ** (1 / 15)
 
 
@@ -211,9 +211,9 @@ def test_gain_code_from_the_count_difference(tmp_path, difference, frac):
 
 
 def test_gain_codes_at_the_plan_kvco():
-    # 220 MHz/V at tt picks a code below 8; 150 and 250 MHz/V sit near codes 12 and 4
+    # 220 MHz/V at tt picks a code below 8; 150 and 250 MHz/V sit near codes 13 and 5
     assert expected_code(37.5, 14.4) < 8
-    assert expected_code(150 / 5.859, 14.4) == 12 and expected_code(250 / 5.859, 14.4) == 4
+    assert expected_code(150 / 5.859, 14.4) == 13 and expected_code(250 / 5.859, 14.4) == 5
 
 
 @pytest.mark.parametrize("low, high", [(2030, 2067), (2048, 2048), (2080, 2070), (2110, 2010)])

@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -82,3 +83,25 @@ def test_pfd_summary_counts_cycles_of_the_wrong_sign(tmp_path):
     path.write_text("8000.0 800.0 0.7\n")
     with pytest.raises(ValueError):
         pfd_histogram.read_errors(path)
+
+
+class FlatNoise:
+    def __init__(self, level):
+        self.level = level
+
+    def density(self, offset):
+        return np.full_like(np.asarray(offset, dtype=float), self.level)
+
+
+def test_jitter_at_a_moved_point_follows_the_loop_alone():
+    params = synthetic()
+    vco = SimpleNamespace(noise=SimpleNamespace(frequency=3.6e9, density=lambda offset: 1e-11 * (1e6 / offset) ** 2))
+    pump = FlatNoise(1e-24)
+    corner = SimpleNamespace(temp=27.0)
+    lock = model_bench.jitter(params, 8, KVCO, 0.6, vco, pump, corner)
+    hot = model_bench.jitter(params, 8, 0.8 * KVCO, 0.6, vco, pump, corner)
+    cold = model_bench.jitter(params, 8, 1.2 * KVCO, 0.6, vco, pump, corner)
+    # A wider loop lets more of the MASH through and takes more of the VCO's noise out
+    assert hot.jitter["mash"] < lock.jitter["mash"] < cold.jitter["mash"]
+    assert hot.jitter["vco"] > lock.jitter["vco"] > cold.jitter["vco"]
+    assert lock.total == pytest.approx(np.sqrt(sum(value ** 2 for value in lock.jitter.values())))
