@@ -73,12 +73,18 @@ let settle = 0
 let resolution = 0.0005
 let limit = 0.01
 let repeats = 0
+let differencelast = 0
+let alternations = 0
+let abovelast = 0
+let pdlast = 0
 let codes = vector(3)
 let codes[0] = 0
 let codes[1] = 10
 let codes[2] = 20
 let vtaps = vector(3)
 let flips = vector(6)
+let kickoffsets = vector(3)
+let kickpeaks = vector(3)
 let tclock = 1 / 1.84g
 let tperiod = 15 * tclock
 
@@ -228,6 +234,8 @@ while finished = 0
   meas tran outstart find v(xch.avg_out) at=$&tlast
   meas tran tapstart find v(xch.avg_tap) at=$&tlast
   let drift = abs(v(xch.avg_out)[last] - v(xch.avg_tap)[last] - outstart + tapstart) / supply * 100
+  let differencestart = outstart - tapstart
+  let differenceend = v(xch.avg_out)[last] - v(xch.avg_tap)[last]
   let decision = v(dec)[last]
 
   * input duty at the monitor and its mean, over the last period
@@ -257,6 +265,25 @@ while finished = 0
   meas tran area integ v(clk) from=$&tlast to=$&tend
   let mean = area / (tend - tlast)
 
+  * the difference at the comparator against the input's mean less the tap, and its peak about its average
+  let avgp = -1
+  let avgn = -1
+  meas tran avgp avg v(xch.inp) from=$&tlast to=$&tend
+  meas tran avgn avg v(xch.inn) from=$&tlast to=$&tend
+  if avgp le 0 | avgn le 0
+    let edges = 0
+  end
+  let difference = avgp - avgn
+  if sw = 1
+    let difference = avgn - avgp
+  end
+  let kickoffset = 100 * (difference - mean + vtaps[$&ti]) / supply
+  let excursion = v(xch.inp) - v(xch.inn) - avgp + avgn
+  let kickpeak = -1
+  if span = 1
+    let kickpeak = 100 * vecmax(abs(excursion)) / supply
+  end
+
   * hand on the state, and return to the constants' plot
   let runpoints = length(time)
   let end0 = v(xch.xrco.mid)[last]
@@ -270,7 +297,11 @@ while finished = 0
   let end8 = v(xchc.xrct.mid)[last]
   let end9 = v(xchc.avg_tap)[last]
   set r_points = "$&runpoints"
+  set r_kickoffset = "$&kickoffset"
+  set r_kickpeak = "$&kickpeak"
   set r_drift = "$&drift"
+  set r_differencestart = "$&differencestart"
+  set r_differenceend = "$&differenceend"
   set r_decision = "$&decision"
   set r_edges = "$&edges"
   set r_duty = "$&duty"
@@ -311,6 +342,10 @@ while finished = 0
   if counted = 1 & drift gt settle
     let settle = drift
   end
+  if counted = 1 & $r_kickpeak ge 0
+    let kickoffsets[$&ti] = $r_kickoffset
+    let kickpeaks[$&ti] = $r_kickpeak
+  end
   if abs(decision - vh) lt 0.4 * supply
     echo monitor bench: the decision is not a logic level in run $&runs
     let failed = 1
@@ -330,6 +365,24 @@ while finished = 0
   end
   let chain = duty / 100 - pdnow
   echo run $&runs: code $&code swap $&sw pulse $&pdnow duty $&duty above $&above drift $&drift
+
+  * Near the flip a decision's own kickback can move the averagers across it, so that the decisions alternate
+  * and the difference swings by a few hundredths of a percent every period. Such a cycle is settled when the
+  * difference returns within the limit to its value two periods earlier, twice running, and the flip then
+  * lies at this pulse. A single return is not enough, since a settling step can be undone by one kickback.
+  let cycled = 0
+  let cyclereturn = 100 * abs($r_differenceend - differencelast) / supply
+  if counted = 0 & searchruns gt 1 & abs(pdnow - pdlast) lt 1e-9 & above ne abovelast & cyclereturn le limit
+    let alternations = alternations + 1
+    echo run $&runs: decisions alternate, and the difference returned within $&cyclereturn % over two periods
+  else
+    let alternations = 0
+  end
+  if alternations ge 2
+    let cycled = 1
+  end
+  let differencelast = $r_differencestart
+  let abovelast = above
   let pdlast = pdnow
   let meanlast = mean
   let span = 1
@@ -337,14 +390,25 @@ while finished = 0
   * A decision on an average that still moved is not counted, and the run is repeated from where it ended.
   let next = pdnow
   let done = 0
-  if counted = 0
+  if cycled = 1
+    let repeats = 0
+    if cyclereturn gt settle
+      let settle = cyclereturn
+    end
+    let dutylo = duty
+    let dutyhi = duty
+    let done = 1
+    let alternations = 0
+  end
+  if counted = 0 & cycled = 0
     let repeats = repeats + 1
     if repeats gt 8
       echo monitor bench: the average did not settle at code $&code, swap $&sw
       let failed = 1
       let finished = 1
     end
-  else
+  end
+  if counted = 1
     let repeats = 0
 
     * bracket of the flip in pulse duty, widened until found, then halved
@@ -441,6 +505,77 @@ while finished = 0
   let pdnow = next
 end
 
+* step response of the averagers at the last tap
+* The pulse moves 2% above the last flip, and the output's averager starts a further 2% of vdd above its new
+* mean, while the four tap averagers start 2% below theirs, so that no decision changes and the kickback
+* repeats every period. Consecutive period averages then give each side's slow time constant.
+let tauout = -1
+let tautap = -1
+if failed = 0
+  let far = 0.02
+  let pdstep = pdnow + far
+  alterparam pd = $&pdstep
+  alterparam swp = 1
+  let up = 2 * far * supply
+  let down = far * supply
+  let h0 = st0 + up
+  let h1 = st1 + up
+  let h2 = st2 - down
+  let h3 = st3 - down
+  let h4 = st4 - down
+  let h5 = st5 - down
+  let h6 = st6 - down
+  let h7 = st7 - down
+  let h8 = st8 - down
+  let h9 = st9 - down
+  alterparam pom = $&h0
+  alterparam poo = $&h1
+  alterparam ptm = $&h2
+  alterparam pto = $&h3
+  alterparam pam = $&h4
+  alterparam pao = $&h5
+  alterparam pbm = $&h6
+  alterparam pbo = $&h7
+  alterparam pcm = $&h8
+  alterparam pco = $&h9
+  let tend = 4 * tperiod
+  reset
+  tran 10p $&tend 0 10p
+
+  * with the swap on, inn carries the output's side and inp the tap's
+  let o1 = -1
+  let o2 = -1
+  let o3 = -1
+  let p1 = -1
+  let p2 = -1
+  let p3 = -1
+  let ta = tperiod
+  let tb = 2 * tperiod
+  let tc = 3 * tperiod
+  meas tran o1 avg v(xch.inn) from=$&ta to=$&tb
+  meas tran o2 avg v(xch.inn) from=$&tb to=$&tc
+  meas tran o3 avg v(xch.inn) from=$&tc to=$&tend
+  meas tran p1 avg v(xch.inp) from=$&ta to=$&tb
+  meas tran p2 avg v(xch.inp) from=$&tb to=$&tc
+  meas tran p3 avg v(xch.inp) from=$&tc to=$&tend
+  let ratioout = (o1 - o2) / (o2 - o3)
+  let ratiotap = (p1 - p2) / (p2 - p3)
+  let stepdecision = v(dec)[length(time) - 1]
+  let runpoints = length(time)
+  set r_points = "$&runpoints"
+  set r_ratioout = "$&ratioout"
+  set r_ratiotap = "$&ratiotap"
+  set r_stepdecision = "$&stepdecision"
+  destroy all
+  let points = points + $r_points
+  if $r_ratioout gt 1 & $r_ratiotap gt 1 & $r_stepdecision lt vh
+    let tauout = 1e9 * tperiod / ln($r_ratioout)
+    let tautap = 1e9 * tperiod / ln($r_ratiotap)
+  else
+    echo monitor bench: the averagers' step response did not decay period by period, or a decision changed
+  end
+end
+
 set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
 let ms_per_point = 1000 * $seconds / points
 
@@ -457,7 +592,15 @@ if failed = 0 & settle le limit
     echo tap_pct = $&tappct
     echo threshold_err_pct = $&error
     echo offset_raw_pct = $&offset
+    let kickoffset = kickoffsets[$&ti]
+    let kickpeak = kickpeaks[$&ti]
+    echo kick_offset_pct = $&kickoffset
+    echo kick_peak_pct = $&kickpeak
     let ti = ti + 1
+  end
+  if tauout gt 0
+    echo tau_out_ns = $&tauout
+    echo tau_tap_ns = $&tautap
   end
 else
   echo monitor bench: a search failed or a decision met an unsettled average

@@ -1,18 +1,36 @@
 `timescale 1ps / 1fs
 
 // Duty-cycle monitor, one channel an output. Each output and the shared ladder tap go through two RC stages,
-// and a comparator clocked by the reference decides a little after the edge, so the logic reads the decision
-// on the next edge. Duties and taps are in percent.
-module bq_dcm_model (
+// the tap's slower because the four channels' tap averagers settle through the ladder, and a comparator
+// clocked by the reference decides a little after the edge, so the logic reads the decision on the next edge.
+// Duties and taps are in percent, and the figures are those of the transistor monitor bench.
+module bq_dcm_model #(
+    // Monitor bench at tt with 8 mismatch samples, schematic (signoff sim signoff/pll.toml monitor --corner tt,
+    // build/h_mon/monitor_tt): means at the 50% tap, in percent of vdd
+    parameter real TAU_OUT = 2.91e-9,     // equal stages for tau_out_ns 3.52 (3.47 to 3.58)
+    parameter real TAU_TAP = 9.56e-9,     // equal stages for tau_tap_ns 19.3 (19.1 to 19.5)
+    parameter real LADDER = -0.475,       // ladder_pct less 50 (-0.479 to -0.470)
+    parameter real ASYMMETRY = -0.551,    // edge_pct with its sign turned (0.523 to 0.610)
+    parameter real KICKBACK = 0.037,      // kick_offset_pct (0.025 to 0.046)
+    parameter real RESIDUAL = 0.155,      // what threshold_err_pct leaves of the three above (0.116 to 0.196)
+    parameter real OFFSET_I = 1.177,      // offset_raw_pct of sample 1 with its sign turned, mean of the three taps
+    parameter real OFFSET_Q = -0.108,     // sample 2
+    parameter real OFFSET_I2 = -1.102,    // sample 3
+    parameter real OFFSET_Q2 = -0.847,    // sample 4
+
+    // The plan's budget, since the bench neither times the decision nor separates the ripple
+    parameter real DECIDE = 100e-12,
+    parameter real RIPPLE = 0.05
+) (
     input  logic       ref_clk,
     input  logic [4:0] tap,
     input  logic       swap,
     output logic [3:0] dec = 4'b0
 );
-    import bq_model_pkg::*;
 
-    real tau_ps, decide_ps;
-    real ladder_error, asymmetry, residual, ripple, offset_raw;
+    real tau_ps[5];
+    real decide_ps;
+    real offset_raw[4];
 
     // Averager states, two stages a channel and two for the tap
     real stage1[5];
@@ -25,14 +43,13 @@ module bq_dcm_model (
     int  tap_errors = 0;
 
     initial begin
-        tau_ps = get("mon_tau") * 1e12;
-        decide_ps = get("mon_decide") * 1e12;
-        ladder_error = get("mon_ladder");
-        asymmetry = get("mon_asymmetry");
-        residual = get("mon_residual");
-        ripple = get("mon_ripple");
-        offset_raw = get("mon_offset_raw");
+        decide_ps = DECIDE * 1e12;
+        offset_raw[0] = OFFSET_I;
+        offset_raw[1] = OFFSET_Q;
+        offset_raw[2] = OFFSET_I2;
+        offset_raw[3] = OFFSET_Q2;
         for (int k = 0; k < 5; k++) begin
+            tau_ps[k] = (k == 4 ? TAU_TAP : TAU_OUT) * 1e12;
             stage1[k] = 0.0;
             stage2[k] = 0.0;
             inputs[k] = 0.0;
@@ -53,12 +70,13 @@ module bq_dcm_model (
 
     // Two equal stages, exact for inputs held since the last call
     function automatic void settle(real elapsed_ps);
-        real e, y1;
-        e = $exp(-elapsed_ps / tau_ps);
+        real e, y1, ratio;
         for (int k = 0; k < 5; k++) begin
+            ratio = elapsed_ps / tau_ps[k];
+            e = $exp(-ratio);
             y1 = stage1[k];
             stage1[k] = inputs[k] + (y1 - inputs[k]) * e;
-            stage2[k] = inputs[k] + (stage2[k] - inputs[k] + (y1 - inputs[k]) * elapsed_ps / tau_ps) * e;
+            stage2[k] = inputs[k] + (stage2[k] - inputs[k] + (y1 - inputs[k]) * ratio) * e;
         end
     endfunction
 
@@ -79,9 +97,9 @@ module bq_dcm_model (
         catch_up();
         for (int k = 0; k < 4; k++) begin
             lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-            noise = ripple * (2.0 * lfsr[7:0] / 255.0 - 1.0);
-            margin = stage2[k] + asymmetry + residual + noise - (stage2[4] + ladder_error);
-            decision[k] = (swap ? -margin : margin) + offset_raw > 0.0;
+            noise = RIPPLE * (2.0 * lfsr[7:0] / 255.0 - 1.0);
+            margin = stage2[k] + ASYMMETRY + KICKBACK + RESIDUAL + noise - (stage2[4] + LADDER);
+            decision[k] = (swap ? -margin : margin) + offset_raw[k] > 0.0;
         end
         dec <= #(decide_ps) decision;
     endtask

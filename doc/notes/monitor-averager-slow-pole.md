@@ -85,13 +85,53 @@ r1 is a sixth of what it was and the buffer's pull-up and pull-down resistances 
 some -0.08% at tt. The ladder's end resistors were left at 89.06 and 90.94 units, since every corner stays
 inside the 0.75% limit with margin.
 
+The ladder's multiplexer gates were later widened to 36 um nMOS and 18 um pMOS for the slow and cold crossing
+(Monitor tap settled slowly at slow and cold). The bench now also closes a cycle of alternating decisions as
+the flip, and prints the kickback offset, the kickback peak and each side's slow time constant for the monitor
+model (Monitor model fitted to the monitor bench).
+
+| Corner | Threshold error | Runs, seconds a sample | tau_out_ns | tau_tap_ns |
+|---|---|---|---|---|
+| tt | -0.157 to -0.023% | 28 to 45, 146 to 226 s | 3.47 to 3.58 | 19.1 to 19.5 |
+| slow | +0.139 to +0.426% | 40 to 78, 217 to 386 s | 4.40 to 4.58 | 20.4 to 21.2 |
+| fast, 3 of 8 samples | -0.363 to -0.314% | 38 to 48, 219 to 281 s | 2.76 to 2.80 | 17.8 to 18.0 |
+
+Eight mismatch samples a corner, schematic, `signoff sim signoff/pll.toml monitor --corner CORNER -j 1 --out
+build/h_mon/monitor_CORNER`. The run at fast was stopped after three samples for lack of time, so the fast row
+is not shown to hold on the new multiplexer. The run at tt used the bench before the cycle rule. Its logs show no two
+alternations in a row, which the rule needs, so the final bench takes the same decisions there.
+
+The duty bench, on the same cells, gave a trimmed duty of 49.53 to 50.20% at tt with its five samples, with no
+decision taken on an unsettled average (`signoff sim signoff/pll.toml duty --corner tt -j 1 --out
+build/h_mon/duty_tt`, extracted divider and buffers, monitor in schematic). It was not run again at slow and
+fast.
+
 ## Crossings
 
-The monitor bench ran once without mismatch at each crossing (`signoff sim crossings/pll_crossings.toml monitor
---corner CROSSING --samples 0 -j 1`, into build/signoff/crossings/CROSSING/monitor, schematic, with --corner slow
---at temp=-40 for slow_cold). The threshold error was -0.52 to -0.39% at fast_hot_low, -0.01 to +0.05% at
-slow_passives_bcs and -0.36 to -0.29% at fast_passives_wcs. At slow_cold the bench stopped: after the change to
-the 50% tap the averagers' difference fell only some 0.89 a reference period (0.073 to 0.013% of vdd), and after
-eight repeated runs at code 10, swap off, it gave up. The tap side settles through the ladder and its
-multiplexer, which are slowest there. That is the likely cause but it is not confirmed, and the crossing stays
-listed in signoff/pending.
+Without mismatch the monitor bench first ran once at each crossing, before the ladder's multiplexer was widened
+(`signoff sim crossings/pll_crossings.toml monitor --corner CROSSING --samples 0 -j 1`, into
+build/signoff/crossings/CROSSING/monitor, schematic, with --corner slow --at temp=-40 for slow_cold). The threshold
+error was -0.52 to -0.39% at fast_hot_low, -0.01 to +0.05% at slow_passives_bcs and -0.36 to -0.29% at
+fast_passives_wcs, and at slow_cold the bench stopped at the 50% tap. The cause was the multiplexer's resistance
+at ss, 1.14 V and -40 C, and once that was mended, a cycle of alternating decisions near the flip that the bench
+did not know (Monitor tap settled slowly at slow and cold).
+
+With the 36 um multiplexer and the bench's cycle rule the monitor bench ran at slow_cold with its eight mismatch
+samples (schematic, `signoff sim crossings/pll_crossings.toml monitor --corner slow --at temp=-40 -j 1 --out
+build/h_mon/slow_cold`).
+
+| Figure at slow_cold, 8 samples, 45 to 55% taps | Value |
+|---|---|
+| Threshold error | -0.06 to +0.23% |
+| Offset before the swap | -1.15 to +1.73% |
+| Largest drift of a counted decision (settle_pct) | 0.0073 to 0.0098% |
+| Flips taken from a cycle of alternating decisions | 14 of 48, the difference back within 0.0062% after two periods |
+| Runs, seconds a sample | 40 to 68, 194 to 332 s |
+| tau_out_ns, tau_tap_ns | 5.29 to 6.36, 20.8 to 25.2 |
+
+The other three crossings were not run again in full after the multiplexer and the bench changed, since the
+runs of record at tt, slow and fast and the duty bench took the time first. At fast_hot_low one sample of eight
+completed, with a threshold error of -0.44 to -0.37% (`signoff sim crossings/pll_crossings.toml monitor --corner
+fast --at vdd=1.14 --at temp=125 -j 1 --out build/h_mon/fast_hot_low`, stopped in its second sample).
+slow_passives_bcs and fast_passives_wcs were not run. The figures without mismatch above stand for them, on the
+6 um multiplexer, and crossing_monitor_samples stays open for these three crossings.
