@@ -270,8 +270,8 @@ Review of the landed project
 ----------------------------
 
 The project as landed was read against the specification, and a reviewer read the revised plan against the
-findings. R19, R26 and R27 are the duty trim's and are answered below with their runs. The others are answered in
-the plan and stay open here until their runs exist, each with its row in ``signoff/pending``.
+findings. Each finding is answered below with the runs that cover it, and what is still open keeps its row in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -303,24 +303,38 @@ the plan and stay open here until their runs exist, each with its row in ``signo
      - 4 of 48 I/Q pairs fall outside 87 to 93 degrees.
      - high
      - At most 0.9 ps sigma a buffer, from longer multi-finger first inverters and a steeper preamp edge.
-     - Open (``pll:spec:iq_spacing``).
+     - Open after its third recorded attempt (``pll:spec:iq_spacing``). ``layout/bq_obuf.py`` draws an inverter's
+       two devices at unequal length and finger count. Longer channels in the chain and the replica read 88.28 to
+       92.00 degrees at tt, 0 of 16 pairs outside (1.52 ps a buffer, extracted iq bench at tt), but took the trim
+       step to 0.883% a code at slow, so bq_obuf is drawn as before (``doc/notes/iq-spacing-buffer-mismatch.md``).
    * - R21 the ten transistor cycles measure the tank's start-up
      - model_match 35.95% at slow on the ten cycles, under 4% on the settling run.
      - high
      - Continue the oscillator from its own state with every node from an operating point of the whole loop.
-     - Open (``pll:spec:model_match``).
+     - The ten cycles continue the warm-up's last instant, two lead cycles, and the bench prints the VCO
+       frequency over them. model_match reads 5.04% at tt and 7.65% at fast, but 24.98% at slow, where the settled
+       VCO tunes 4% below the fit and the MMD's delay still moves (``pll:spec:model_match``, six attempts,
+       ``doc/notes/loop-continued-oscillator.md``; loop bench runs before the CI run, schematic with the drawn
+       cells extracted).
    * - R22 blocks that stop at legal operating points
      - bq_obuf gives no edges at codes 0 and 31 and the mmd bench's operating point fails at ss, 1.14 V, -40 C.
      - high
      - The buffer toggles at every code and the MMD counts right at every crossing, and the monitor runs there.
-     - The monitor bench ran without mismatch at the four crossings and meets its row at three. At ss, 1.14 V,
-       -40 C its tap side does not settle within the bench's repeats (``crossing_monitor_slow_cold``). The obuf and
-       mmd crossings stay open (``crossing_obuf_*``, ``crossing_mmd_slow_cold``).
+     - ``make crossings`` (``doc/runs/crossings.md``). The monitor's ladder multiplexer is wider, so its tap
+       settles at ss, 1.14 V, -40 C, where monitor_threshold reads -0.06 to +0.23% with 8 samples
+       (``doc/notes/monitor-ladder-slow-cold.md``). The mmd bench's operating point converges at every crossing,
+       but at the two slow crossings the MMD does not count, because the bias gives ib_mmd 12.6 uA at -40 C
+       (``crossing_mmd_slow_cold``). bq_obuf still gives no edges at codes 0 and 31 at ss, 1.14 V, -40 C, where
+       the divider hands it 0.25 V (``crossing_obuf_slow_cold``, cause in ``doc/notes/obuf-slow-cold.md``).
    * - R23 bandwidth after a hot drift 1.4% above its floor
      - 0.710 MHz at the lock point moved to 125 C at tt, against 0.7.
      - medium
      - A pump reference whose temperature coefficient offsets Kvco's, or a centred trim target.
-     - Open. The ``model`` bench judges bandwidth at the lock point and the four moved points.
+     - ``bq_gain``'s target is 21270 (was 20320). The ``model`` bench prints bandwidth and jitter at the lock point
+       and the four moved points, and the loop_bandwidth and jitter rows judge all five. Least margins 7.6% on the
+       bandwidth floor (tt, 125 C) and 8.1% on jitter (fast, lock point), model fitted to the schematic blocks
+       (``doc/notes/loop-gain-target-drift.md``). The Kvco 150 MHz/V case of the ``logic`` bench keeps -11.3%
+       against 13%, so the target has a window near 1% wide.
    * - R24 CI set by assignment
      - The first fix set 200 core-minutes, while the runs cost near 400.
      - high
@@ -330,7 +344,10 @@ the plan and stay open here until their runs exist, each with its row in ``signo
      - The filter's cap_cmim internal nodes and the bias start at 0 V under uic.
      - high
      - Every node from an operating point of the whole loop, overlaid with the warm-up's oscillator state.
-     - Open with R21.
+     - ngspice refuses an initial condition on the nodes inside the kit's device models, 990 of 1151, and under
+       uic they start at 0 V and drop the tank's swing. The run therefore keeps its operating point, which holds the
+       warm-up's last instant on every VCO and divider node and the filter, and a 1 fs current source sets the
+       coil's current (``doc/notes/loop-continued-oscillator.md``).
    * - R26 settle rule of six cycles
      - After 8- and 16-code steps the buffer's overshoot and the averager leave 0.06 to 0.14%.
      - high
@@ -348,4 +365,4 @@ the plan and stay open here until their runs exist, each with its row in ``signo
      - One buffer sigma of 1 ps sums to 3.9 to 4.3 degrees at the worst of 48 pairs.
      - medium
      - Divider 0.5 degrees, drawn divider 0.5, buffers 2 degrees, so at most 0.9 ps sigma a buffer.
-     - Open with R20.
+     - Open with R20. The drawn divider reads 89.92 degrees in ``signoff/iq.toml``.

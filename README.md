@@ -165,7 +165,7 @@ cause and fix.
 | bq_mmd | vdd vss ckp ckn n0..n4 ib out | CML input buffer and a CML first 2/3 cell, a coupled inverter into TSPC cells 2 to 4, and a static ratio register loaded on the rising edge of out. The output is cell 3's mod edge, so every swallow of a cycle follows it, and cell 4 is held at its post-mod state while n4 is low, so it restarts in step when the extension switches. The word registered at edge k sets the period from edge k to k+1. |
 | bq_obuf | vdd vss inp inn t0..t4 ib en out | CML preamp (420 uA, 2 kohm loads) coupled into a self-biased inverter chain that drives 200 fF. The trim sinks a binary current from the first inverter's input against 16 fixed units, about 0.5% of duty a code. en low holds out low and stops the converter and driver, while the preamp keeps the same load on bq_div2. Drawn (`layout/bq_obuf.py`). |
 | bq_dcm_rc | in out vss | Two rppd and cap_cmim stages, 4.2 kohm into 603 fF (2.5 ns) and then 38 kohm into 14 fF, so the second stage barely loads the first. The swap's gate and its 30 fF reservoir add a third pole of some 0.5 ns before the comparator. The slow time constant at the comparator is 3.55 ns at tt, and the 1.76 GHz ripple there 0.040% of vdd (2.8 to 4.5 ns and 0.016 to 0.096% over the corners, `doc/notes/monitor-averager-slow-pole.md`). Each channel has one on its output and an identical one on the ladder tap, so kickback meets the same impedance on both comparator inputs. |
-| bq_dcm_ladder | vdd vss s0 s1 s2 s3 s4 tap | An 11 kohm rppd string (108 uA) across the buffers' supply with 21 taps in 0.5% steps, codes 0 to 20 for 45 to 55%. Every tap sits 0.47% of vdd low, because the comparator matches the mean voltage and bq_obuf's edges put the mean that far below the duty at tt. A binary tree of 6 um transmission gates selects the tap, so the four tap averagers see some 6.8 kohm at tt. |
+| bq_dcm_ladder | vdd vss s0 s1 s2 s3 s4 tap | An 11 kohm rppd string (108 uA) across the buffers' supply with 21 taps in 0.5% steps, codes 0 to 20 for 45 to 55%. Every tap sits 0.47% of vdd low, because the comparator matches the mean voltage and bq_obuf's edges put the mean that far below the duty at tt. A binary tree of transmission gates (36 um nMOS, 18 um pMOS) selects the tap, so the four tap averagers see at most 8.1 kohm even at ss, 1.14 V, -40 C. |
 | bq_dcm_swap | vdd vss a b swap inp inn | Transmission gates pass a to inp and b to inn, or crossed when swap is high. 30 fF on each output supplies the comparator's kickback, so it does not flow through the mismatched gates. |
 | bq_strongarm | vdd vss clk inp inn dec | StrongARM with a 1 um input pair, output inverters and a NOR latch, deciding on the reference's rising edge with dec high when inp is above inn. Its offset, up to some 20 mV, is cancelled by the swap. |
 
@@ -209,7 +209,7 @@ fails on a latch, an undriven or multiply driven net, or any x constant in the n
 | bq_regs | reference | Register block, integer word clamp and its flag, field commands |
 | bq_seq | reference | Bias settle, band search, gain trim, phase-aligned loop closure, lock wait, duty trim, ready; two retries, then a sticky cal_fail; a ratio change runs it all again |
 | bq_band | reference | Bank code by successive approximation on 2048-cycle counts at mid-window, then the nearer of the two neighbours; fails at code 0 or 7 more than half a step off |
-| bq_gain | reference | Counts at the mid tap and at the mid +-0.15 V taps over 4096 reference cycles each, finds the coming lock point and the slope there from a parabola through the three counts, and picks the pump code that holds Icp times that Kvco within 8% of its target |
+| bq_gain | reference | Counts at the mid tap and at the mid +-0.15 V taps over 4096 reference cycles each, finds the coming lock point and the slope there from a parabola through the three counts, and picks the pump code that holds Icp times that Kvco within 8% of its target, 21270 uA MHz/V. The target sits some 5% above the 0.9 MHz point, so that Kvco's fall at 125 C and its rise at -40 C leave the bandwidth floor and the jitter row some 7% each (`doc/notes/loop-gain-target-drift.md`) |
 | bq_lock | reference | Lock on four 1024-cycle windows within one count (total within one), loss on a window off by two or a 16-window total off by two, time-out after 16 windows |
 | bq_duty | reference | Start-up search of all trims at once with the swap off and on, field read of one output, one-code-a-step retrim; skips the second pair when it is off |
 | bq_meter | reference | Edges over a counting window after a settling wait |
@@ -276,9 +276,13 @@ The `loop` bench (`scripts/loop.py`, judged by `scripts/loop_judge.py`) runs at 
 3. Two runs then go side by side. The settling run keeps bias, PFD, pump and filter as transistors and replaces the
    VCO and dividers by a behavioural oscillator on the fitted curve and a behavioural MMD in Verilog, with the MASH
    RTL in Icarus through d_cosim. It steps the reference 1 ns late after five cycles, runs 600 cycles and gives
-   `loop.locked`. Beside it, the oscillator alone warms up for 200 ns, and the whole `bq_pll` then runs on
-   transistors from the same filter state, moved by the fit's slope to where the warmed VCO meets the channel,
-   with a 3 ns step after five cycles and ten cycles after it, with both output pairs on. It gives `loop.count_errors` (every MMD period against the word
+   `loop.locked`. Beside it, the oscillator alone warms up for 200 ns, and the whole `bq_pll` then continues on
+   transistors from the warm-up's last instant: its operating point holds every VCO and divider node where the
+   warm-up left it and the filter at the same state, moved by the fit's slope to where the warmed VCO meets the
+   channel, and a current source of 1 fs sets the coil's current. ngspice refuses an initial condition on the
+   nodes inside the kit's device models, so a plain uic start would drop the tank's swing. The run takes a 3 ns
+   step after two lead cycles and ten cycles after it, with both output pairs on, and prints the VCO frequency
+   over the lead and compared cycles. It gives `loop.count_errors` (every MMD period against the word
    registered at its start), `loop.sign_ok` and `loop.power_mw`.
 4. The model runs from each run's start state with the same MASH preset, seed, lead and step. `loop.model_err_pct` is the
    larger of the two comparisons on the MASH-corrected phase error: the largest deviation of the model from the
@@ -289,8 +293,9 @@ The `loop` bench (`scripts/loop.py`, judged by `scripts/loop_judge.py`) runs at 
 Every figure that the bench prints is followed by a `FIGURE_run:` line naming its run: settling run, ten transistor
 cycles, or model. 
 
-The figures below come from the loop bench in the `.ci/run` at 4e2f71d (schematic blocks with the drawn cells
-extracted, against the model).
+The figures below come from the loop bench run once at each corner with the loop script of 4085932 (`signoff sim`,
+schematic blocks with the drawn cells extracted, against the model; logs in `doc/runs/loop_tt.log`,
+`loop_slow.log` and `loop_fast.log`).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -298,15 +303,15 @@ extracted, against the model).
 | locked | 1 | 1 | 1 | settling run |
 | count_errors | 0 | 0 | 0 | ten transistor cycles |
 | sign_ok | 1 | 1 | 1 | ten transistor cycles |
-| power_mw | 12.86 | 11.89 | 14.66 | ten transistor cycles |
+| power_mw | 12.86 | 11.89 | 14.67 | ten transistor cycles |
 | model_err_pct on the settling run (correction, residual) | 3.82 (1478, 0.15 ps) | 0.95 (1487, 0.11 ps) | 2.51 (1492, 0.18 ps) | model against the settling run |
-| model_err_pct on the ten cycles (correction, residual) | 12.67 (288, 1.79 ps) | 35.95 (245, 2.69 ps) | 20.86 (281, 1.44 ps) | model against the ten transistor cycles |
-| bench minutes, core-minutes | 32.5, 52.8 | 25.8, 44.3 | 35.2, 54.1 | |
+| model_err_pct on the ten cycles (correction, residual) | 5.04 (238, 2.96 ps) | 24.98 (157, 4.56 ps) | 7.65 (250, 2.24 ps) | model against the ten transistor cycles |
+| bench minutes, core-minutes | 20.3, 31.4 | 14.9, 24.8 | 29.1, 43.4 | |
 
-The model corrects the step faster than the transistors over the ten transistor cycles at slow and fast, and
-`model_match` is not met. The settling run matches the model within 4% at every corner. The rest is the
-transistor VCO's drift after its start from a kick in the ten-cycle run
-(`doc/notes/loop-model-match-pump-charge.md`).
+Continued from its own state, the transistor loop matches the model at tt and fast. At slow the transistors
+correct 157 ps where the model corrects 195 ps, and `model_match` is not met. There the settled VCO tunes at 228
+MHz/V against the fit's 238, the varactor bias still rises after the warm-up, and the MMD's delay moves 23 ps over
+the first compared cycles (`doc/notes/loop-continued-oscillator.md`).
 
 ![Settling run at tt](doc/plots/lock_tt.png)
 
@@ -341,7 +346,7 @@ The `model` bench (`scripts/model_bench.py`) measures the blocks at the corner t
 from a committed table. The bq_ctrl RTL then calibrates the model in Icarus from cold start to ready and holds 8192
 locked cycles. The bench prints the loop gain after the trim against bq_gain's target (`model.gain_error_pct`), the
 closed-loop bandwidth and phase margin at the lock point, at the lock points moved by the drift to -40 and 125 C and
-at mid-window +-0.25 V (each printed value is judged), the fractional spur, and the jitter from the noise budget.
+at mid-window +-0.25 V, the jitter from the noise budget at the same five points (each printed value is judged), and the fractional spur.
 
 The noise budget (`scripts/noise_budget.py`) takes the VCO's phase noise from its impulse sensitivity and device
 noise (`scripts/vco_noise.py`: 20 to 50 small charge kicks in one transient, and .noise at bias points along the
