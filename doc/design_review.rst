@@ -312,7 +312,7 @@ findings. Each finding is answered below with the runs that cover it, and what i
      - high
      - Continue the oscillator from its own state with every node from an operating point of the whole loop.
      - The ten cycles continue the warm-up's last instant, two lead cycles, and the bench prints the VCO
-       frequency over them. model_match reads 5.04% at tt and 7.65% at fast, but 24.98% at slow, where the settled
+       frequency over them. model_match reads 5.01 to 7.65% at tt and fast, but 24.77% at slow (``.ci/run`` at d257b96), where the settled
        VCO tunes 4% below the fit and the MMD's delay still moves (``pll:spec:model_match``, six attempts,
        ``doc/notes/loop-continued-oscillator.md``; loop bench runs before the CI run, schematic with the drawn
        cells extracted).
@@ -320,9 +320,10 @@ findings. Each finding is answered below with the runs that cover it, and what i
      - bq_obuf gives no edges at codes 0 and 31 and the mmd bench's operating point fails at ss, 1.14 V, -40 C.
      - high
      - The buffer toggles at every code and the MMD counts right at every crossing, and the monitor runs there.
-     - ``make crossings`` (``doc/runs/crossings.md``). The monitor's ladder multiplexer is wider, so its tap
-       settles at ss, 1.14 V, -40 C, where monitor_threshold reads -0.06 to +0.23% with 8 samples
-       (``doc/notes/monitor-ladder-slow-cold.md``). The mmd bench's operating point converges at every crossing,
+     - ``make crossings`` (``doc/runs/crossings.md``). A wider ladder multiplexer let the monitor's tap settle
+       at ss, 1.14 V, -40 C and met monitor_threshold at all four crossings with 8 samples, but the duty bench then
+       found unsettled decisions at slow (``.ci/run`` at d257b96), so it did not land
+       (``crossing_monitor_slow_cold``, ``doc/notes/monitor-ladder-slow-cold.md``). The mmd bench's operating point converges at every crossing,
        but at the two slow crossings the MMD does not count, because the bias gives ib_mmd 12.6 uA at -40 C
        (``crossing_mmd_slow_cold``). bq_obuf still gives no edges at codes 0 and 31 at ss, 1.14 V, -40 C, where
        the divider hands it 0.25 V (``crossing_obuf_slow_cold``, cause in ``doc/notes/obuf-slow-cold.md``).
@@ -331,9 +332,9 @@ findings. Each finding is answered below with the runs that cover it, and what i
      - medium
      - A pump reference whose temperature coefficient offsets Kvco's, or a centred trim target.
      - ``bq_gain``'s target is 21270 (was 20320). The ``model`` bench prints bandwidth and jitter at the lock point
-       and the four moved points, and the loop_bandwidth and jitter rows judge all five. Least margins 7.6% on the
-       bandwidth floor (tt, 125 C) and 8.1% on jitter (fast, lock point), model fitted to the schematic blocks
-       (``doc/notes/loop-gain-target-drift.md``). The Kvco 150 MHz/V case of the ``logic`` bench keeps -11.3%
+       and the four moved points, and the loop_bandwidth and jitter rows judge all five. Least margins 6.9% on the
+       bandwidth floor (slow, mid-window -0.25 V) and 8.7% on jitter (fast), model fitted to the schematic blocks
+       (``.ci/run`` at d257b96, ``doc/notes/loop-gain-target-drift.md``). The Kvco 150 MHz/V case of the ``logic`` bench keeps -11.3%
        against 13%, so the target has a window near 1% wide.
    * - R24 CI set by assignment
      - The first fix set 200 core-minutes, while the runs cost near 400.

@@ -165,7 +165,7 @@ cause and fix.
 | bq_mmd | vdd vss ckp ckn n0..n4 ib out | CML input buffer and a CML first 2/3 cell, a coupled inverter into TSPC cells 2 to 4, and a static ratio register loaded on the rising edge of out. The output is cell 3's mod edge, so every swallow of a cycle follows it, and cell 4 is held at its post-mod state while n4 is low, so it restarts in step when the extension switches. The word registered at edge k sets the period from edge k to k+1. |
 | bq_obuf | vdd vss inp inn t0..t4 ib en out | CML preamp (420 uA, 2 kohm loads) coupled into a self-biased inverter chain that drives 200 fF. The trim sinks a binary current from the first inverter's input against 16 fixed units, about 0.5% of duty a code. en low holds out low and stops the converter and driver, while the preamp keeps the same load on bq_div2. Drawn (`layout/bq_obuf.py`). |
 | bq_dcm_rc | in out vss | Two rppd and cap_cmim stages, 4.2 kohm into 603 fF (2.5 ns) and then 38 kohm into 14 fF, so the second stage barely loads the first. The swap's gate and its 30 fF reservoir add a third pole of some 0.5 ns before the comparator. The slow time constant at the comparator is 3.55 ns at tt, and the 1.76 GHz ripple there 0.040% of vdd (2.8 to 4.5 ns and 0.016 to 0.096% over the corners, `doc/notes/monitor-averager-slow-pole.md`). Each channel has one on its output and an identical one on the ladder tap, so kickback meets the same impedance on both comparator inputs. |
-| bq_dcm_ladder | vdd vss s0 s1 s2 s3 s4 tap | An 11 kohm rppd string (108 uA) across the buffers' supply with 21 taps in 0.5% steps, codes 0 to 20 for 45 to 55%. Every tap sits 0.47% of vdd low, because the comparator matches the mean voltage and bq_obuf's edges put the mean that far below the duty at tt. A binary tree of transmission gates (36 um nMOS, 18 um pMOS) selects the tap, so the four tap averagers see at most 8.1 kohm even at ss, 1.14 V, -40 C. |
+| bq_dcm_ladder | vdd vss s0 s1 s2 s3 s4 tap | An 11 kohm rppd string (108 uA) across the buffers' supply with 21 taps in 0.5% steps, codes 0 to 20 for 45 to 55%. Every tap sits 0.47% of vdd low, because the comparator matches the mean voltage and bq_obuf's edges put the mean that far below the duty at tt. A binary tree of 6 um transmission gates selects the tap, so the four tap averagers see some 6.8 kohm at tt. |
 | bq_dcm_swap | vdd vss a b swap inp inn | Transmission gates pass a to inp and b to inn, or crossed when swap is high. 30 fF on each output supplies the comparator's kickback, so it does not flow through the mismatched gates. |
 | bq_strongarm | vdd vss clk inp inn dec | StrongARM with a 1 um input pair, output inverters and a NOR latch, deciding on the reference's rising edge with dec high when inp is above inn. Its offset, up to some 20 mV, is cancelled by the swap. |
 
@@ -355,15 +355,18 @@ the MASH's quantization noise shaped as the MMD steps whole I/Q periods. It inte
 10 kHz to 62.5 MHz. The figure is an estimate from simulated sensitivities and device noise, not from a noisy
 transient. `make phase-noise` draws the phase noise by source at slow, the VCO's worst corner.
 
-The model bench in the `.ci/run` at 4e2f71d (model fitted to the schematic blocks at each corner with the drawn
-cells extracted, bq_ctrl RTL) gave the figures below. The five bandwidth and margin values are those at the lock
-point, at the lock points moved by the drift to -40 C and 125 C, and at mid-window -0.25 V and +0.25 V.
+The model bench in the `.ci/run` at d257b96 (model fitted to the schematic blocks at each corner with the drawn
+cells extracted, bq_ctrl RTL) gave the figures below. The five bandwidth, margin and jitter values are those at
+the lock point, at the lock points moved by the drift to -40 C and 125 C, and at mid-window -0.25 V and +0.25 V.
 
 | Corner | Band, pump code | Gain error | Bandwidth (MHz) | Least margin (deg) | Jitter (ps) | VCO, pump, MASH (ps) | Spur (dBc) | Ready (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4, 6 | -3.78% | 0.710 to 0.955 | 60.2 | 1.19 | 0.69, 0.31, 0.90 | -57.5 | 340.0 |
-| slow | 4, 6 | +7.56% | 0.740 to 1.166 | 54.9 | 1.10 | 0.47, 0.35, 0.90 | -59.8 | 341.9 |
-| fast | 2, 7 | -1.33% | 0.712 to 0.888 | 61.6 | 1.35 | 0.82, 0.28, 1.02 | -55.6 | 339.7 |
+| tt | 4, 7 | -2.58% | 0.752 to 1.011 | 59.7 | 1.15 to 1.28 | 0.67, 0.30, 0.95 | -56.9 | 340.0 |
+| slow | 4, 6 | +2.58% | 0.748 to 1.163 | 54.9 | 0.98 to 1.28 | 0.47, 0.35, 0.90 | -58.4 | 339.6 |
+| fast | 2, 8 | +0.40% | 0.758 to 0.946 | 61.4 | 1.29 to 1.37 | 0.78, 0.28, 1.08 | -55.1 | 339.9 |
+
+The least bandwidth keeps 6.9% above the 0.7 MHz floor (slow, mid-window -0.25 V) and the largest jitter 8.7%
+below 1.5 ps (fast). The shares are those at the lock point.
 
 The MASH's shaped quantization noise is now the largest share of the jitter, after the VCO's tail-gate low-pass
 (`doc/notes/vco-phase-noise-tail-current.md`) and the pump's gate filters (`doc/notes/cp-noise-in-lock.md`). The

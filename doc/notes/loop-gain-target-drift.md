@@ -56,3 +56,10 @@ The gain error at fast after the change is the run at 21550 (-0.97%) taken to th
 ## Limits of these figures
 
 The jitter at a moved point keeps the VCO's and the pump's noise as measured at the corner's own temperature and moves only the loop's transfer, so it carries the MASH's share exactly and the VCO's share at the corner's phase noise. The MASH alone gives 1.18 ps at slow and -40 C after the change. All points are at the 3.6 GHz channel (ratio 14.4). The other ends of the ratio, the corner crossings and the transistor loop were not run with the new target, and a channel whose product sits more than 1.8% from this one at some corner can take the neighbouring code there. The logic bench passes with the new target (`signoff sim signoff/pll.toml logic`, build/h_gain/logic_21270, RTL around the model): the Kvco 150 MHz/V cases trim to code 15 with -11.3% of loop gain and the 250 MHz/V case to code 8 with -2.5%, against 13%. The Kvco 150 case keeps 1.7% of that budget, where it kept 5.9% at the old target.
+
+## In the CI run
+
+The `.ci/run` at d257b96 picked code 7 at tt, 6 at slow and 8 at fast, with gain errors of -2.58, +2.58 and
++0.40%. At slow that is one code below the run above, and the least bandwidth there is 0.748 MHz at mid-window
+-0.25 V, 6.9% above the floor. The largest jitter is 1.37 ps at fast, 8.7% below 1.5 ps. We have not traced why
+slow took code 6 in CI.

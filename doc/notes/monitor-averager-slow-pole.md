@@ -86,7 +86,8 @@ some -0.08% at tt. The ladder's end resistors were left at 89.06 and 90.94 units
 inside the 0.75% limit with margin.
 
 The ladder's multiplexer gates were later widened to 36 um nMOS and 18 um pMOS for the slow and cold crossing
-(Monitor tap settled slowly at slow and cold). The bench now also closes a cycle of alternating decisions as
+(Monitor tap settled slowly at slow and cold), and the table below was run with them. The duty bench then failed
+at slow, so the gates are back at 6 um and the figures below are not those of the landed ladder. The bench now also closes a cycle of alternating decisions as
 the flip, and prints the kickback offset, the kickback peak and each side's slow time constant for the monitor
 model (Monitor model fitted to the monitor bench).
 

@@ -75,3 +75,14 @@ neither settles nor closes a cycle is still repeated and still stops the bench a
 At ss, 1.14 V and -40 C with eight samples, 14 of the 48 flips came from such cycles, with the difference back
 within 0.0062% after two periods, and the threshold error was -0.06 to +0.23% (build/h_mon/slow_cold, schematic;
 Monitor averager's slow pole, section Crossings). At slow one flip of 48 came from a cycle, and at tt none.
+
+## Not landed
+
+The wider multiplexer did not survive the duty bench. In the `.ci/run` at d257b96 (5 samples a corner, extracted
+divider and buffers, monitor on its schematic) every slow sample found 4 decisions taken on an unsettled average,
+and fast sample 2 ended with a failed search, so duty_trimmed gave no figure in 6 of 15 runs. At tt all five
+samples trimmed to 49.19 to 50.49%. The larger gates load the tap and the select lines, and the duty trim's
+8-cycle decisions come before the tap side has settled at slow. The ladder is therefore back at 6 um gates, and
+the slow-cold crossing stays open. The cycle rule of the bench stays, since it does not depend on the gates. A
+mend must settle the tap at ss, 1.14 V, -40 C without slowing it at slow and fast, for example by gates sized per
+level of the tree, and must be run on the duty bench at every corner before it lands.

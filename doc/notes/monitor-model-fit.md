@@ -65,3 +65,10 @@ carries the averagers by a few hundredths of a percent (Monitor tap settled slow
 kickback offset and the residual together stay near 0.19%, as at tt. The output side's slow time constant
 exceeds the plan's 4 ns at slow and further at slow and cold, and the 48 ns between a code change and the
 comparison that bq_duty decides on still span 7.5 of its longest.
+
+## Ladder of the fit
+
+The runs above were made with the ladder multiplexer at 36 um nMOS and 18 um pMOS, which did not land (see
+`monitor-ladder-slow-cold.md`). The landed ladder has 6 um gates, with a tap source of some 6.8 kohm at tt
+against the wider gates' smaller one, so TAU_TAP is likely low for it. The averager, the swap and the comparator
+are the same in both, so TAU_OUT, KICKBACK and the offsets hold. A refit on the landed ladder has not been run.

@@ -2,7 +2,7 @@
 
 # Crossings
 
-The figures below come from the spec tables of the `signoff sim` runs of `crossings/pll_crossings.toml` that `make crossings` made from 70601cd to 4d7c9e2, each bench from the commit that last changed its cells or deck (bias, pfd, cp, lpf, vco and vco_drift at 70601cd, mmd at 8ca4988, monitor at 4d7c9e2, obuf at 88ecc71 with the layout script's unequal inverter halves, which draw the same geometry). Netlists: schematic.
+The figures below come from the spec tables of the `signoff sim` runs of `crossings/pll_crossings.toml` that `make crossings` made from 70601cd to d257b96, each bench from the commit that last changed its cells or deck (bias, pfd, cp, lpf, vco and vco_drift at 70601cd, mmd at 8ca4988, obuf at 88ecc71 with the layout script's unequal inverter halves, which draw the same geometry); the monitor has no row, since its crossing runs were made with a wider ladder multiplexer that did not land. Netlists: schematic.
 
 Each block's shortest bench runs once at each crossing below. Every cell gives the worst figure at that crossing and signoff's status against the row's limit. A row with corners of its own is written for those corners, so its status at a crossing is for information only.
 
@@ -18,7 +18,6 @@ Each block's shortest bench runs once at each crossing below. Every cell gives t
 | vco_low_end | Lowest VCO frequency over bank codes and the vtune window (transistors, VCO bench) | at most 3.52 | GHz | all | 3.3814 (met on the schematic) | 3.3399 (met on the schematic) | 3.4674 (met on the schematic) | 3.2574 (met on the schematic) |
 | vco_high_end | Highest VCO frequency over bank codes and the vtune window (transistors, VCO bench) | at least 3.68 | GHz | all | 4.0245 (met on the schematic) | 3.7851 (met on the schematic) | 3.9713 (met on the schematic) | 3.8113 (met on the schematic) |
 | vco_band_overlap | Least overlap of adjacent bank codes, in code steps (transistors, VCO bench) | at least 0.25 | step | all | 1.3268 (met on the schematic) | 1.1359 (met on the schematic) | 1.1243 (met on the schematic) | 1.4445 (met on the schematic) |
-| monitor_threshold | Monitor threshold less the selected tap, over 45 to 55% input, after the swap, under mismatch (transistors, monitor bench) | at least -0.75, at most 0.75 | % | tt, slow, fast | 0.2283 (met on the schematic) | -0.51728 (met on the schematic) | 0.2124 (met on the schematic) | -0.35475 (met on the schematic) |
 | lpf_zero_vs_vtune | Shift of the filter zero between vtune 0.3 V, vdd/2 and vdd - 0.3 V (schematic, .ac) | at most 10 | % | all | 8.6885e-05 (met on the schematic) | 8.5686e-05 (met on the schematic) | 8.5686e-05 (met on the schematic) | 0.00011171 (met on the schematic) |
 | bias_vco_current_tt | VCO tail reference, x44 in the VCO (schematic, bias bench) | at least 47.5, at most 52.5 | uA | tt | 43.485 (missed on the schematic) | 53.309 (missed on the schematic) | 52.014 (met on the schematic) | 48.461 (met on the schematic) |
 | bias_vco_current_slow | VCO tail reference at slow, keeping the core near 1.9 mA against the 2.5 mA row (schematic, bias bench) | at least 40, at most 45 | uA | slow | 43.485 (met on the schematic) | 53.309 (missed on the schematic) | 52.014 (missed on the schematic) | 48.461 (missed on the schematic) |
