@@ -86,3 +86,7 @@ samples trimmed to 49.19 to 50.49%. The larger gates load the tap and the select
 the slow-cold crossing stays open. The cycle rule of the bench stays, since it does not depend on the gates. A
 mend must settle the tap at ss, 1.14 V, -40 C without slowing it at slow and fast, for example by gates sized per
 level of the tree, and must be run on the duty bench at every corner before it lands.
+
+With the 6 um gates back and the cycle rule kept, the monitor bench meets its row at every corner with 8 samples:
+-0.227 to -0.049% at tt, +0.079 to +0.351% at slow and -0.450 to -0.329% at fast (schematic, `signoff sim
+signoff/pll.toml monitor --corner CORNER --out build/me/mon_old_CORNER`, from 0ba28fe's cells and bench).

@@ -72,3 +72,7 @@ The runs above were made with the ladder multiplexer at 36 um nMOS and 18 um pMO
 `monitor-ladder-slow-cold.md`). The landed ladder has 6 um gates, with a tap source of some 6.8 kohm at tt
 against the wider gates' smaller one, so TAU_TAP is likely low for it. The averager, the swap and the comparator
 are the same in both, so TAU_OUT, KICKBACK and the offsets hold. A refit on the landed ladder has not been run.
+
+The bench on the landed ladder at tt (8 samples, schematic, `signoff sim signoff/pll.toml monitor --corner tt -j 2
+--out build/me/mon_old_tt`) prints tau_out_ns 3.47 to 3.52, as with the wider gates, and tau_tap_ns 24.6 to 25.5
+against 19.1 to 19.5, so the model's TAU_TAP is some 30% short for it.
