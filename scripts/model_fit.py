@@ -12,7 +12,7 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_measure  # noqa: E402
 import model_params  # noqa: E402
-from model_params import MONITOR, VCO_START, ParameterError, check, write_json, write_params  # noqa: E402,F401
+from model_params import VCO_START, ParameterError, check, write_json, write_params  # noqa: E402,F401
 from spicerun import Corner, SimulationError  # noqa: E402
 
 CHANNEL = model_measure.CHANNEL
@@ -180,7 +180,6 @@ def fit(raw, corner_name):
         "mmd": {"delay": raw["mmd_delay"], "high": raw["mmd_high"]},
         "obuf": {"codes": list(raw.get("obuf_codes", UNMEASURED_OBUF["codes"])),
                  "duty": list(raw.get("obuf_duty", UNMEASURED_OBUF["duty"]))},
-        "monitor": dict(MONITOR),
     }
     if len(bands) != model_params.BANDS:
         params["vco"]["measured_bands"] = [int(value) for value in bands]

@@ -7,10 +7,6 @@ import numpy as np
 
 BANDS = 8
 CODES = 16
-# Monitor figures of the plan's budget until the monitor is built, in percent of duty. The raw comparator offset
-# is our pick for a StrongARM of this size before the swap cancels it.
-MONITOR = {"tau": 5e-9, "decide": 100e-12, "ladder": 0.15, "asymmetry": 0.2, "residual": 0.1, "ripple": 0.05,
-           "offset_raw": 1.5}
 # Oscillator start after the bias is enabled; the bias bench holds every output within 20% 0.2 us after its
 # supply ramp
 VCO_START = 200e-9
@@ -63,8 +59,6 @@ def check(params):
         _finite("obuf.duty", params["obuf"]["duty"], positive=True)
         if not 2 <= len(codes) <= 8 or len(codes) != len(params["obuf"]["duty"]) or not np.all(np.diff(codes) > 0):
             raise ParameterError("obuf needs 2 to 8 rising trim codes, each with its duty")
-        for key in MONITOR:
-            _finite(f"monitor.{key}", params["monitor"][key])
         _finite("vco_start", params["vco_start"])
     except (KeyError, TypeError) as missing:
         raise ParameterError(f"the parameter set lacks {missing}") from None
@@ -94,7 +88,6 @@ def write_params(params, path, header=""):
     lines.append(f"obuf_points {len(params['obuf']['codes'])}")
     lines += [f"obuf_code {i} {int(code)}" for i, code in enumerate(params["obuf"]["codes"])]
     lines += [f"obuf_duty {i} {duty:.6g}" for i, duty in enumerate(params["obuf"]["duty"])]
-    lines += [f"mon_{key} {params['monitor'][key]:.6g}" for key in MONITOR]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

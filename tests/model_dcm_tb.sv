@@ -32,7 +32,8 @@ module model_dcm_tb #(
                 @(negedge ref_clk);
                 tap = code;
                 monitor.dcm.drive(duty, 50.0, 50.0, 0.0);
-                repeat (6) @(posedge ref_clk);
+                // The tap side settles within 0.001% of vdd in 12 periods
+                repeat (12) @(posedge ref_clk);
                 #200;
                 if ((dec[0] ^ swap) == 1'b0) begin
                     $display("flip swap %0d tap %0d other %b", s, code, dec[3:1] ^ {3{swap}});

@@ -27,8 +27,6 @@ def synthetic(kvco=KVCO, pump_scale=1.0, c2=300e-12):
         "varactor_c": 1e-12,
         "mmd": {"delay": 300e-12, "high": 6},
         "obuf": {"codes": [0, 8, 16, 24, 31], "duty": [43.6, 46.8, 50.0, 53.2, 56.4]},
-        "monitor": {"tau": 5e-9, "decide": 100e-12, "ladder": 0.15, "asymmetry": 0.2, "residual": 0.1,
-                    "ripple": 0.05, "offset_raw": 1.5},
     }
 
 
