@@ -46,6 +46,12 @@ landed ladder with 6 um multiplexer gates). The model's threshold error at the 5
 bench's mean. The bench's offset before the swap is the comparator's flip with the swap off less the one with it
 on, halved, and the model's offset has the other sign because the model adds it to the decision's margin.
 
+With these figures the logic bench met logic_bench and logic_reset (`signoff sim signoff/pll.toml logic --out
+build/me/logic_tap`), and the model bench at tt met its rows with model_assertions 0 (`signoff sim
+signoff/pll.toml model --corner tt --out build/me/model_tap`, model fitted to the schematic blocks). The model's
+own test waits 12 reference periods after a tap change, since the slower tap side left a 0.5% step 0.03% short
+after the 6 it waited before, enough to move a flip by one tap at a duty that sits on a tap's edge.
+
 ## Over corners
 
 The model has one set of figures. The bench's spread over the corners, with eight samples each:
