@@ -2,36 +2,43 @@
 .subckt bq_mmd vdd vss ckp ckn n0 n1 n2 n3 n4 ib out
 
 * bias
-xrb ib bn vss rppd w=0.5u l=14u                                $ 7.2k, puts ib 0.15 V above the diode to bias the clock gates
-xmb bn bn vss vss sg13_lv_nmos w=1u l=0.5u                     $ diode for 20 uA, long for mirror accuracy
+xmb ib ib vss vss sg13_lv_nmos w=1u l=0.5u                     $ diode for 20 uA, long for mirror accuracy
+
+* clock gate bias
+* The cell 1 clock gates sit one load drop below vdd, as the data levels do, and not at
+* a fixed step above the diode. The tails then keep their headroom when ib falls at ss
+* and -40 C, and the clock pairs stay out of triode when ib rises at ss with bcs passives.
+xcbr vdd cb vss rppd w=0.5u l=31.1u                            $ 16k, 0.32 V below vdd at 20 uA
+xcbm cb ib vss vss sg13_lv_nmos w=1u l=0.5u                    $ copy of the diode, 20 uA
+xcbc cb vss cap_cmim w=5u l=5u                                 $ 37 fF, holds cb against the clock feed-through
 
 * clock buffer
 * This pair is the only load on I, and bq_div2 carries a copy of it on Q.
 cw_ckp ckp vss 8f                                              $ wire estimate, 80 um of Metal4 between grounded lines from bq_div2, as drawn for the copy on Q
 cw_ckn ckn vss 8f                                              $ wire estimate
-xkt kt bn vss vss sg13_lv_nmos w=12u l=0.5u ng=2               $ x12 mirror, 240 uA
+xkt kt ib vss vss sg13_lv_nmos w=12u l=0.5u ng=2               $ x12 mirror, 240 uA
 xkp kn ckp kt vss sg13_lv_nmos w=4u l=0.13u ng=2               $ small pair keeps the load on I near 5 fF
 xkn kp ckn kt vss sg13_lv_nmos w=4u l=0.13u ng=2               $ matches the line above
 xrkp vdd kp vss rppd w=1u l=6.4u                               $ 1.67k, 0.4 V swing
 xrkn vdd kn vss rppd w=1u l=6.4u                               $ matches the line above
 xckcp kp cp cap_cmim w=12u l=12u                               $ 218 fF into about 30 fF of clock gates
 xckcn kn cn cap_cmim w=12u l=12u                               $ matches the line above
-xrcp ib cp vss rppd w=0.5u l=16u                               $ 8.2k, clock gates biased as in bq_div2
-xrcn ib cn vss rppd w=0.5u l=16u                               $ matches the line above
+xrcp cb cp vss rppd w=0.5u l=16u                               $ 8.2k, light against the coupling cap
+xrcn cb cn vss rppd w=0.5u l=16u                               $ matches the line above
 cw_cp cp vss 5f                                                $ wire estimate
 cw_cn cn vss 5f                                                $ wire estimate
 
 * cell 1, t flip-flop master: y = t or (mod and p0 and not q), sampled while cp is low
 * The second branch carries twice the current of the t branch, so y is right in every
 * state. It runs only while mod (m2) and p0 are both high.
-xt1tm tma bn vss vss sg13_lv_nmos w=5u l=0.5u                  $ x5 mirror, 100 uA
+xt1tm tma ib vss vss sg13_lv_nmos w=5u l=0.5u                  $ x5 mirror, 100 uA
 xt1ms tms cn tma vss sg13_lv_nmos w=4u l=0.13u                 $ clock pair
 xt1mh tmh cp tma vss sg13_lv_nmos w=4u l=0.13u                 $ matches the line above
 xt1a1 yb t1p tms vss sg13_lv_nmos w=4u l=0.13u                 $ sample pair
 xt1a2 ya t1n tms vss sg13_lv_nmos w=4u l=0.13u                 $ matches the line above
 xt1h1 yb ya tmh vss sg13_lv_nmos w=3u l=0.13u                  $ hold pair
 xt1h2 ya yb tmh vss sg13_lv_nmos w=3u l=0.13u                  $ matches the line above
-xt1bt tbt bn vss vss sg13_lv_nmos w=10u l=0.5u ng=2            $ x10 mirror, 200 uA
+xt1bt tbt ib vss vss sg13_lv_nmos w=10u l=0.5u ng=2            $ x10 mirror, 200 uA
 xt1bp tbp p0 tbt vss sg13_lv_nmos w=4u l=0.13u                 $ p0 switch
 xt1bm tbs m2x tbp vss sg13_lv_nmos w=4u l=0.13u                $ mod switch
 xt1bc tbc cn tbs vss sg13_lv_nmos w=8u l=0.13u                 $ clock pair for the swallow branch
@@ -42,7 +49,7 @@ xrya vdd ya vss rppd w=0.5u l=6.8u                             $ 3.5k, 0.35 V sw
 xryb vdd yb vss rppd w=0.5u l=6.8u                             $ matches the line above
 
 * cell 1, t flip-flop slave, t = not y
-xt1ts tsa bn vss vss sg13_lv_nmos w=5u l=0.5u                  $ x5 mirror, 100 uA
+xt1ts tsa ib vss vss sg13_lv_nmos w=5u l=0.5u                  $ x5 mirror, 100 uA
 xt1ss tss cp tsa vss sg13_lv_nmos w=4u l=0.13u                 $ as the master
 xt1sh tsh cn tsa vss sg13_lv_nmos w=4u l=0.13u                 $ matches the line above
 xt1s1 t1n yb tss vss sg13_lv_nmos w=4u l=0.13u                 $ matches the line above
@@ -59,7 +66,7 @@ cw_t1n t1n vss 3f                                              $ wire estimate
 * cell 1, q flip-flop master: z = (not t) and mod, steered by mod at CMOS levels
 * Cell 1 reads mod only at edges where t is low, so m2 has two I periods to arrive
 * through the converter and cell 2.
-xq1tm qma bn vss vss sg13_lv_nmos w=5u l=0.5u                  $ x5 mirror, 100 uA
+xq1tm qma ib vss vss sg13_lv_nmos w=5u l=0.5u                  $ x5 mirror, 100 uA
 xq1ms qms cn qma vss sg13_lv_nmos w=4u l=0.13u                 $ clock pair
 xq1mh qmh cp qma vss sg13_lv_nmos w=4u l=0.13u                 $ matches the line above
 xq1e1 qme m2x qms vss sg13_lv_nmos w=4u l=0.13u                $ switch, low drop
@@ -72,7 +79,7 @@ xrza vdd za vss rppd w=0.5u l=6.8u                             $ 3.5k
 xrzb vdd zb vss rppd w=0.5u l=6.8u                             $ matches the line above
 
 * cell 1, q flip-flop slave
-xq1ts qsa bn vss vss sg13_lv_nmos w=5u l=0.5u                  $ x5 mirror, 100 uA
+xq1ts qsa ib vss vss sg13_lv_nmos w=5u l=0.5u                  $ x5 mirror, 100 uA
 xq1ss qss cp qsa vss sg13_lv_nmos w=4u l=0.13u                 $ as the master
 xq1sh qsh cn qsa vss sg13_lv_nmos w=4u l=0.13u                 $ matches the line above
 xq1s1 q1n za qss vss sg13_lv_nmos w=4u l=0.13u                 $ matches the line above
@@ -83,18 +90,17 @@ xrqp vdd q1p vss rppd w=0.5u l=6.8u                            $ 3.5k
 xrqn vdd q1n vss rppd w=0.5u l=6.8u                            $ matches the line above
 
 * CML to CMOS
-* t1 is coupled into an inverter biased at its own threshold by a replica, so one
-* gate swings rail to rail. It sits in the loop through cell 2 back to cell 1,
-* which must close within two I periods.
-xccvp t1p cg cap_cmim w=8u l=8u                                $ 97 fF into about 3 fF of gate
-xccvn t1n cgn cap_cmim w=8u l=8u                               $ same load on t1n
-xrcvp vm cg vss rppd w=0.5u l=97u                              $ 50k, 5 ns with the coupling cap, light on t1
-xrcvn vm cgn vss rppd w=0.5u l=97u                             $ matches the line above
-xcvrn vm vm vss vss sg13_lv_nmos w=0.6u l=0.13u                $ replica of the first inverter
-xcvrp vm vm vdd vdd sg13_lv_pmos w=1.2u l=0.13u                $ replica of the first inverter
-xccvm vm vss cap_cmim w=8u l=8u                                $ holds the threshold
-xci1p ckb2 cg vdd vdd sg13_lv_pmos w=1.2u l=0.13u              $ slices t1 at the replica threshold
-xci1n ckb2 cg vss vss sg13_lv_nmos w=0.6u l=0.13u              $ slices t1 at the replica threshold
+* A differential pair with a mirror load takes t1 whole, so the CMOS edge does not
+* hang on one inverter's threshold, which leaves almost no overdrive at ss and -40 C.
+* It sits in the loop through cell 2 back to cell 1, which must close within two
+* I periods.
+xcvt cvs ib vss vss sg13_lv_nmos w=4u l=0.5u                   $ x4 mirror, 80 uA
+xcv1 cvd t1p cvs vss sg13_lv_nmos w=2u l=0.13u                 $ input pair, small load on t1
+xcv2 cg t1n cvs vss sg13_lv_nmos w=2u l=0.13u                  $ matches the line above
+xcv3 cvd cvd vdd vdd sg13_lv_pmos w=2u l=0.13u                 $ mirror load, short for speed
+xcv4 cg cvd vdd vdd sg13_lv_pmos w=2u l=0.13u                  $ matches the line above
+xci1p ckb2 cg vdd vdd sg13_lv_pmos w=1.2u l=0.13u              $ squares the pair's output
+xci1n ckb2 cg vss vss sg13_lv_nmos w=0.6u l=0.13u              $ squares the pair's output
 xci2p ck2 ckb2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u             $ drives the cell 2 clock
 xci2n ck2 ckb2 vss vss sg13_lv_nmos w=1.2u l=0.13u             $ drives the cell 2 clock
 cw_ck2 ck2 vss 2f                                              $ wire estimate
@@ -179,10 +185,10 @@ xf3m6 f3mb t2x vss vss sg13_lv_nmos w=0.6u l=0.13u             $ TSPC flip-flop
 xf3m7 m3 f3my vdd vdd sg13_lv_pmos w=0.8u l=0.13u              $ TSPC flip-flop
 xf3m8 m3 t2x f3mc vss sg13_lv_nmos w=0.6u l=0.13u              $ TSPC flip-flop
 xf3m9 f3mc f3my vss vss sg13_lv_nmos w=0.6u l=0.13u            $ TSPC flip-flop
-xb3m1p m3b m3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u              $ logic inverter
-xb3m1n m3b m3 vss vss sg13_lv_nmos w=0.4u l=0.13u              $ logic inverter
-xb3m2p m3x m3b vdd vdd sg13_lv_pmos w=0.8u l=0.13u             $ logic inverter
-xb3m2n m3x m3b vss vss sg13_lv_nmos w=0.4u l=0.13u             $ logic inverter
+xb3m1p m3b m3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u              $ drives the wider inverter below
+xb3m1n m3b m3 vss vss sg13_lv_nmos w=0.6u l=0.13u              $ drives the wider inverter below
+xb3m2p m3x m3b vdd vdd sg13_lv_pmos w=2.4u l=0.13u             $ wide, so the out edge hardly depends on the word
+xb3m2n m3x m3b vss vss sg13_lv_nmos w=1.2u l=0.13u             $ wide, so the out edge hardly depends on the word
 
 * cell 4 (TSPC), clocked by t3
 * While run is low it is held at t = 0, m = 1, its state just after the mod edge,
@@ -231,10 +237,10 @@ xb4m2n m4x m4b vss vss sg13_lv_nmos w=0.4u l=0.13u             $ logic inverter
 * output, rising with the mod edge of cell 3
 * Every swallow of a cycle comes after this edge, so the word registered here sets
 * the next period, and the register has four I periods before cell 1 reads p0.
-xo1p outa m3x vdd vdd sg13_lv_pmos w=1.2u l=0.13u              $ logic inverter
-xo1n outa m3x vss vss sg13_lv_nmos w=0.6u l=0.13u              $ logic inverter
-xo2p out outa vdd vdd sg13_lv_pmos w=2.4u l=0.13u              $ drives the PFD, the MASH and the ratio register
-xo2n out outa vss vss sg13_lv_nmos w=1.2u l=0.13u              $ drives the PFD, the MASH and the ratio register
+xo1p outa m3x vdd vdd sg13_lv_pmos w=2.4u l=0.13u              $ drives the wide inverter below
+xo1n outa m3x vss vss sg13_lv_nmos w=1.2u l=0.13u              $ drives the wide inverter below
+xo2p out outa vdd vdd sg13_lv_pmos w=4.8u l=0.13u              $ drives the PFD, the MASH and the ratio register, wide so their state hardly moves the edge
+xo2n out outa vss vss sg13_lv_nmos w=2.4u l=0.13u              $ drives the PFD, the MASH and the ratio register, wide so their state hardly moves the edge
 xo3p outb out vdd vdd sg13_lv_pmos w=1.2u l=0.13u              $ logic inverter
 xo3n outb out vss vss sg13_lv_nmos w=0.6u l=0.13u              $ logic inverter
 xo4p outc outb vdd vdd sg13_lv_pmos w=1.2u l=0.13u             $ logic inverter
@@ -324,4 +330,21 @@ xr4hn r4d outb r4e vss sg13_lv_nmos w=0.3u l=0.13u             $ minimum transmi
 xr4hp r4d outc r4e vdd sg13_lv_pmos w=0.3u l=0.13u             $ minimum transmission gate
 xrrp runb run vdd vdd sg13_lv_pmos w=0.8u l=0.13u              $ logic inverter
 xrrn runb run vss vss sg13_lv_nmos w=0.4u l=0.13u              $ logic inverter
+
+* keepers on the TSPC outputs
+* A stopped clock leaves these outputs held by nothing, and the kit's transistors add no
+* conductance there, so the operating point was lost at some corners. Weak keepers make
+* each output static. They are some twenty times weaker than the stages that drive them.
+xkt2p t2 t2b vdd vdd sg13_lv_pmos w=0.15u l=0.5u               $ minimum, long and weak
+xkt2n t2 t2b vss vss sg13_lv_nmos w=0.15u l=0.5u               $ minimum, long and weak
+xkm2p m2 m2b vdd vdd sg13_lv_pmos w=0.15u l=0.5u               $ minimum, long and weak
+xkm2n m2 m2b vss vss sg13_lv_nmos w=0.15u l=0.5u               $ minimum, long and weak
+xkt3p t3 t3b vdd vdd sg13_lv_pmos w=0.15u l=0.5u               $ minimum, long and weak
+xkt3n t3 t3b vss vss sg13_lv_nmos w=0.15u l=0.5u               $ minimum, long and weak
+xkm3p m3 m3b vdd vdd sg13_lv_pmos w=0.15u l=0.5u               $ minimum, long and weak
+xkm3n m3 m3b vss vss sg13_lv_nmos w=0.15u l=0.5u               $ minimum, long and weak
+xkt4p t4 t4b vdd vdd sg13_lv_pmos w=0.15u l=0.5u               $ minimum, long and weak
+xkt4n t4 t4b vss vss sg13_lv_nmos w=0.15u l=0.5u               $ minimum, long and weak
+xkm4p m4 m4b vdd vdd sg13_lv_pmos w=0.15u l=0.5u               $ minimum, long and weak
+xkm4n m4 m4b vss vss sg13_lv_nmos w=0.15u l=0.5u               $ minimum, long and weak
 .ends bq_mmd

@@ -2,8 +2,9 @@
 
 At ss, 1.14 V and -40 C, and at ss with bcs passives at 125 C, the mmd bench stopped before its first time
 step (gmin stepping, source stepping and the transient operating point all failed), so mmd_periods was not
-measured there (build/h_mmd/slow_cold0 shows it at ss and -40 C). Once the operating point was found, the MMD still gave no count at ss and -40 C. The first
-failure lies in the bench and is mended. The second lies in the circuit and is not mended yet.
+measured there (build/h_mmd/slow_cold0 shows it at ss and -40 C). Once the operating point was found, the MMD
+still gave no count at either crossing. The first failure lies in the bench and is mended there. The second lies
+in cell 1's clock bias and in the CML-to-CMOS converter, and the third attempt below mends it.
 
 ## Operating point
 
@@ -26,7 +27,7 @@ wcs passives, and 1e14 failed at ss and -40 C and at ff with wcs passives. 1e13 
 fast, ss at -40 C, ss with bcs passives and ff with wcs passives in those decks, and the bench with it found one
 at every corner and crossing in the table below. The PFD's nodeset on xpfd.da stays.
 
-## Count at the corners and crossings
+## Count with the first cell
 
 All runs use `signoff sim` with `-j 1`, the schematic bq_mmd, bq_pfd and bq_bias, and the extracted bq_div2.
 
@@ -62,6 +63,106 @@ ss with bcs passives ck2 took runt pulses from the clock feed-through on t1 and 
 The cell went back to its previous sizes, which hold every row at tt, slow and fast above.
 
 With the previous sizes, ss with bcs passives gave two out edges in 98 ns in a scratch run (build/h_mmd/dbg2,
-shunt 1e12), so the MMD stops there too, and its cause is not yet isolated. The lever we see for both is a
-converter that takes t1 differentially, or cell 1 clock gates biased with more headroom than ib gives at
-ss and -40 C, with the mod loop timed again at slow. mmd_periods stays missed at these crossings.
+shunt 1e12), so the MMD stopped there too.
+
+## Cell 1 stuck at ss with bcs passives
+
+At ss with bcs passives ib_mmd is 29 uA, and the 7.2 kohm resistor put ib and the clock gates 0.19 V above the
+diode, at 0.856 V against 0.662 V. That is within 70 mV of t1's common level of 0.925 V. The clock pairs' drains,
+which are the data pairs' sources, sat at 0.39 V and their sources at 0.22 V, so with 0.63 V across gate and
+source the clock pairs were in triode and no longer steered the tail current. The sample and hold pairs of master
+and slave then conducted together, and the toggle loop stayed at its balanced point. t1p and t1n stayed between
+0.91 and 0.95 V with 37 mV of clock feed-through at the I rate, ck2 between 0.32 and 0.50 V, and out had no edge
+in 40 ns (build/h_mmd2/dbg/spb0, scratch, 40 ns of the bench deck at that crossing, schematic MMD and extracted
+bq_div2, as for every scratch run below).
+
+With the clock gates held by a source 0.15 V above the diode (0.811 V) cell 1 toggled and out counted there, and
+with 0.22 V (0.881 V) it stayed stuck (dv0.15_spb, dv0.22_spb). At ss and -40 C the same two settings (0.705 and
+0.775 V) lifted the tails to 107 and 158 mV, but t1 swung only 0.18 and 0.21 V and ck2 reached 0.47 and 0.63 V,
+so cells 2 to 4 still stood (dv0.15_sc, dv0.22_sc). A step above the diode cannot serve both crossings, since the
+cold one needs more than 0.2 V and the hot one less than 0.19 V, and at ss and -40 C the coupled inverter does not
+square the swing that cell 1 gives.
+
+## Second attempt
+
+The second attempt changed four things in bq_mmd and left bq_bias and the clock buffer's input pair as they were.
+
+- The clock gates are biased from cb, 16 kohm below vdd carrying a 20 uA copy of the diode current, so they sit
+  some 0.32 V below vdd, as t1's levels hang from vdd. The 7.2 kohm resistor is gone and ib is the diode itself.
+  The clock buffer's tail mirrors the same diode, so its current and the load on I are unchanged.
+- The coupled inverter and its replica gave way to a differential pair on t1p and t1n with a pMOS mirror load and
+  an 80 uA tail (x4 of the diode), followed by the two inverters that were there. This also takes the two 97 fF
+  coupling caps off t1.
+- With that converter the operating point failed again at ss and -40 C (dbg/cv1_sc), and with keepers on cell 3
+  alone at ss with bcs passives (dbg/cv1k_spb). Weak keepers (0.15/0.5 um) on the six TSPC outputs t2, m2, t3,
+  m3, t4 and m4 make them static, and the operating point has converged in every run since.
+- The m3x inverter went from 0.8/0.4 to 1.6/0.8 um and its predriver from 0.8/0.4 to 1.2/0.6 um. Without this, the
+  scratch run at slow (dbg/F1_slow) counted every period right but gave setup_ns 0.0127 (see the note on the out
+  edge and the ratio word).
+
+In the scratch runs of the same cell 1 (dbg/F1_*), cb and the tail of cell 1 read:
+
+| Corner | ib (V) | cb (V) | Tail (mV) | t1, differential (V pp) |
+|---|---|---|---|---|
+| ss, 1.14 V, -40 C | 0.555 | 0.895 | 250 | 0.53 |
+| ss, 1.14 V, 125 C, bcs passives | 0.676 | 0.682 | 141 | 0.57 |
+| slow | 0.622 | 0.709 | 167 | 0.68 |
+
+ck2 swung from rail to rail at each. The mod loop from an ip edge through cell 1, the converter and cell 2 to
+m2x took 623 to 695 ps at ss and -40 C (dbg/F1_sc), and with the third attempt 595 to 664 ps at slow and 586 to
+650 ps at ss with bcs passives (dbg/A3_slow, dbg/A3_spb), against the two I periods of 1,087 ps that it has.
+
+Runs of `signoff sim` with `-j 1`, schematic bq_mmd, bq_pfd and bq_bias, and
+the extracted bq_div2:
+
+| Corner | Run folder | mmd_periods | Periods checked | delay_ps | idd_mmd_ma | setup_ns |
+|---|---|---|---|---|---|---|
+| ss, 1.14 V, 125 C, bcs passives | build/h_mmd2/a2_spb | 0 | 9 | 2.2 | 0.976 | 0.0103 |
+| ss, 1.14 V, -40 C | build/h_mmd2/a2_sc | 0 | 9 | 42.9 | 0.664 | 0.0085 |
+| tt | build/h_mmd2/a2_tt | 0 | 9 | 295.9 | 0.916 | 0.0101 |
+| slow | build/h_mmd2/a2_slow | 0 | 9 | 16.8 | 0.865 | 0.0093 |
+| fast | build/h_mmd2/a2_fast | 0 | 9 | 118.0 | 0.915 | -0.0066 |
+| ff, 1.14 V, 125 C | build/h_mmd2/a2_fh | 0 | 9 | 206.0 | 1.159 | -0.0052 |
+| ff, 1.26 V, -40 C, wcs passives | build/h_mmd2/a2_fpw | 0 | 9 | 155.7 | 0.750 | -0.0037 |
+
+Every period counted right at all seven, and setup_bounded was 1 at all seven. setup_ns missed 0.01 ns at tt and
+at ss with bcs passives.
+
+## Third attempt
+
+The third attempt kept the second and widened the path from cell 3's mod output to out: the m3x inverter to
+2.4/1.2 um, the first output inverter from 1.2/0.6 to 2.4/1.2 um and the out driver from 2.4/1.2 to 4.8/2.4 um.
+In the scratch run at slow (dbg/A3_slow) out's delay after a period with a swallow exceeded that after a period
+of 16 by 2.6 ps, against 7.4 ps in dbg/F1_slow.
+
+Runs of `signoff sim` as above:
+
+| Corner | Run folder | mmd_periods | Periods checked | delay_ps | idd_mmd_ma | setup_ns |
+|---|---|---|---|---|---|---|
+| ss, 1.14 V, 125 C, bcs passives | build/h_mmd2/a3_spb | 0 | 9 | 525.1 | 0.979 | 0.0092 |
+| ss, 1.14 V, -40 C | build/h_mmd2/a3_sc | 0 | 9 | 23.5 | 0.667 | 0.0051 |
+| tt | build/h_mmd2/a3_tt | 0 | 9 | 281.3 | 0.920 | -0.0041 |
+| slow | build/h_mmd2/a3_slow | 0 | 9 | 539.7 | 0.868 | 0.0090 |
+| fast | build/h_mmd2/a3_fast | 0 | 9 | 108.8 | 0.918 | -0.0054 |
+| ff, 1.14 V, 125 C | build/h_mmd2/a3_fh | 0 | 9 | 194.0 | 1.162 | 0.0096 |
+| ff, 1.26 V, -40 C, wcs passives | build/h_mmd2/a3_fpw | 0 | 9 | 146.4 | 0.752 | -0.0013 |
+
+Every period counted right, setup_bounded was 1 and setup_ns stayed within 0.01 ns at all seven, so
+mmd_periods, mmd_setup and mmd_setup_bounded are met at tt, slow and fast and at the four crossings. At slow
+and at ss with bcs passives out now comes 4 and 18 ps before an ip edge rather than after one, which the bench's
+span count takes in its stride. setup_ns keeps only about 1 ps of margin at slow, at ss with bcs passives and at
+ff, 1.14 V and 125 C (see the note on the out edge and the ratio word). The MMD draws 0.92 mA at tt against
+0.755 mA before, mostly the converter's 80 uA tail and the 20 uA of cb. The I/Q spacing that the bench reads at
+the divider was 89.556 degrees at tt against 89.561 before (build/h_mmd/row_tt), and the iq bench was not run.
+
+## Status
+
+The third attempt is the cell in bq_mmd now. Its cell 1 core, sizes and mod loop are those of the first cell,
+and only its clock bias and what follows t1 changed.
+
+The loop bench ran once at slow with it (`signoff sim signoff/pll.toml loop --corner slow --out
+build/h_mmd2/loop_slow -j 1`, schematic blocks and the extracted bq_div2). The settling run locked (locked 1,
+mean PFD error 790.4 ps, drift -2.1 ps, offset -9.6 ps), the ten transistor cycles counted every MMD period right
+(count_errors 0) with a correction of the right sign (sign_ok 1), model_match read 11.01% and power 11.95 mW.
+The loop bench was not run at tt or fast with this cell, and the bias bench was not run, since bq_bias did not
+change.
