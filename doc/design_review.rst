@@ -312,10 +312,10 @@ findings. Each finding is answered below with the runs that cover it, and what i
      - high
      - Continue the oscillator from its own state with every node from an operating point of the whole loop.
      - The ten cycles continue the warm-up's last instant, two lead cycles, and the bench prints the VCO
-       frequency over them. model_match reads 5.01 to 7.65% at tt and fast, but 24.77% at slow (``.ci/run`` at d257b96), where the settled
-       VCO tunes 4% below the fit and the MMD's delay still moves (``pll:spec:model_match``, six attempts,
-       ``doc/notes/loop-continued-oscillator.md``; loop bench runs before the CI run, schematic with the drawn
-       cells extracted).
+       frequency over them. With the MMD's differential converter (R22) its lag holds within 4 ps over the compared
+       cycles, and model_match reads 4.38% at tt, 11.01% at slow and 2.91% at fast (loop bench runs before the CI
+       run, schematic with the drawn cells extracted, ``doc/notes/loop-continued-oscillator.md``, section MMD
+       converter).
    * - R22 blocks that stop at legal operating points
      - bq_obuf gives no edges at codes 0 and 31 and the mmd bench's operating point fails at ss, 1.14 V, -40 C.
      - high
@@ -323,9 +323,10 @@ findings. Each finding is answered below with the runs that cover it, and what i
      - ``make crossings`` (``doc/runs/crossings.md``). A wider ladder multiplexer let the monitor's tap settle
        at ss, 1.14 V, -40 C and met monitor_threshold at all four crossings with 8 samples, but the duty bench then
        found unsettled decisions at slow (``.ci/run`` at d257b96), so it did not land
-       (``crossing_monitor_slow_cold``, ``doc/notes/monitor-ladder-slow-cold.md``). The mmd bench's operating point converges at every crossing,
-       but at the two slow crossings the MMD does not count, because the bias gives ib_mmd 12.6 uA at -40 C
-       (``crossing_mmd_slow_cold``). bq_obuf still gives no edges at codes 0 and 31 at ss, 1.14 V, -40 C, where
+       (``crossing_monitor_slow_cold``, ``doc/notes/monitor-ladder-slow-cold.md``). bq_mmd biases cell 1's clock
+       gates a load drop below vdd and takes t1 into a differential converter, and every MMD period counts right at
+       tt, slow, fast and all four crossings (mmd bench, ``doc/notes/mmd-operating-point-at-crossings.md``, third
+       attempt). bq_obuf still gives no edges at codes 0 and 31 at ss, 1.14 V, -40 C, where
        the divider hands it 0.25 V (``crossing_obuf_slow_cold``, cause in ``doc/notes/obuf-slow-cold.md``).
    * - R23 bandwidth after a hot drift 1.4% above its floor
      - 0.710 MHz at the lock point moved to 125 C at tt, against 0.7.

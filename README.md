@@ -162,7 +162,7 @@ cause and fix.
 | bq_vco | vdd vss outp outn vtune b0 b1 b2 ib | Complementary cross-coupled core sized by `scripts/gmid.py` at slow: nMOS 150 um and pMOS 300 um at 0.13 um, each built of 10 um four-finger RF cells, at gm/ID near 13 and alpha 3. A 616 um pMOS tail mirrors ib_vco 44 to 1 (2.1 mA at tt, 1.8 mA at slow) through a 200 kohm, 40 pF low-pass on its gate (20 kHz), which keeps the reference's noise and the diode's flicker out of the tail current. The varactor is split in two halves, each reaching the tank through cap_cmim. The low half (2 x 140 um nMOS, 0.54 pF) has its gate on vtune and its source and drain on the coupled node, held at glo over 2 kohm, with its body on vss. The high half (2 x 100 um pMOS, 2.1 pF) has its source and drain on vtune, its well on vdd and its gates held at ghi over 2 kohm. glo and ghi (about 20 mV and 0.37 V at tt) come from nMOS source followers on a 5 uA rppd ladder, whose gate-source drop falls with temperature as the varactor thresholds do, so the tuning curve stays put over temperature (doc/notes/vco-temperature-drift.md). The 3-bit bank switches 94 fF cap_cmim units, one, two and four a side, through nMOS switches whose plates are held at vdd over 50 kohm when off. |
 | bq_coil | p n sub | Pi model of the tank coil, outside the VCO: 1.64 nH with 3.66 ohm in series, Q 10 at 3.6 GHz, and 32.8 fF from each end to the substrate. The inductance is the one for which `scripts/gmid.py` finds the least core current at slow that meets alpha and the phase-noise target. |
 | bq_div2 | vdd vss ckp ckn ip in qp qn ib | Two CML latches in a ring with 655 ohm rppd loads and 0.6 mA tails, clocked through 218 fF coupling capacitors whose gate bias tracks the tails. Drawn (`layout/bq_div2.py`). Q carries a copy of the MMD's input stage at the end of its own 80 um line, drawn as the MMD's route on I must be, so I and Q see the same load. |
-| bq_mmd | vdd vss ckp ckn n0..n4 ib out | CML input buffer and a CML first 2/3 cell, a coupled inverter into TSPC cells 2 to 4, and a static ratio register loaded on the rising edge of out. The output is cell 3's mod edge, so every swallow of a cycle follows it, and cell 4 is held at its post-mod state while n4 is low, so it restarts in step when the extension switches. The word registered at edge k sets the period from edge k to k+1. |
+| bq_mmd | vdd vss ckp ckn n0..n4 ib out | CML input buffer and a CML first 2/3 cell with its clock gates biased a load drop below vdd, a differential pair with a mirror load into TSPC cells 2 to 4 (weak keepers on their outputs), and a static ratio register loaded on the rising edge of out. The output is cell 3's mod edge, so every swallow of a cycle follows it, and cell 4 is held at its post-mod state while n4 is low, so it restarts in step when the extension switches. The word registered at edge k sets the period from edge k to k+1. |
 | bq_obuf | vdd vss inp inn t0..t4 ib en out | CML preamp (420 uA, 2 kohm loads) coupled into a self-biased inverter chain that drives 200 fF. The trim sinks a binary current from the first inverter's input against 16 fixed units, about 0.5% of duty a code. en low holds out low and stops the converter and driver, while the preamp keeps the same load on bq_div2. Drawn (`layout/bq_obuf.py`). |
 | bq_dcm_rc | in out vss | Two rppd and cap_cmim stages, 4.2 kohm into 603 fF (2.5 ns) and then 38 kohm into 14 fF, so the second stage barely loads the first. The swap's gate and its 30 fF reservoir add a third pole of some 0.5 ns before the comparator. The slow time constant at the comparator is 3.55 ns at tt, and the 1.76 GHz ripple there 0.040% of vdd (2.8 to 4.5 ns and 0.016 to 0.096% over the corners, `doc/notes/monitor-averager-slow-pole.md`). Each channel has one on its output and an identical one on the ladder tap, so kickback meets the same impedance on both comparator inputs. |
 | bq_dcm_ladder | vdd vss s0 s1 s2 s3 s4 tap | An 11 kohm rppd string (108 uA) across the buffers' supply with 21 taps in 0.5% steps, codes 0 to 20 for 45 to 55%. Every tap sits 0.47% of vdd low, because the comparator matches the mean voltage and bq_obuf's edges put the mean that far below the duty at tt. A binary tree of 6 um transmission gates selects the tap, so the four tap averagers see some 6.8 kohm at tt. |

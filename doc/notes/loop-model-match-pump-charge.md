@@ -130,3 +130,10 @@ bq_obuf extracted, against the model), with the settling run locked, count_error
 row stays missed at slow with 24.98% as its best figure there. The residual is the settled VCO tuning some 4% less
 than the fit's curve, the varactor bias still settling after the warm-up, and the MMD's delay moving after its own
 start, each measured in that note.
+
+In attempt 7 bq_mmd's converter is a differential pair in place of the replica-biased inverter, with the clock gates
+of cell 1 biased from vdd, made for the MMD's slow crossings. The MMD's lag then held within 4 ps over the compared
+cycles, and the loop bench met the row at every corner: 4.38% at tt, 11.01% at slow and 2.91% at fast, each locked
+with count_errors 0 and sign_ok 1 (build/me/loop_mmd_tt, build/h_mmd2/loop_slow, build/me/loop_mmd_fast, schematic
+blocks with the drawn cells extracted, against the model; note "Ten transistor cycles that continue the oscillator's
+warm-up", section MMD converter).
