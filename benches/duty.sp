@@ -138,8 +138,10 @@ let last = length(time) - 1
 set meas_ok = 1
 
 * decisions, one at each toggle of strobe
+* Round the count, since the mean times the length can land just below a whole number and then fail the test
+* for ten decisions below.
 let toggled = v(strobe) gt vh
-let decisions = mean(abs(toggled[1,last] - toggled[0,last - 1])) * last
+let decisions = floor(mean(abs(toggled[1,last] - toggled[0,last - 1])) * last + 0.5)
 let stamps = vector(decisions + 1)
 let d = 0
 while d lt decisions
@@ -161,13 +163,16 @@ end
 * up to 0.09%, and the windows hold no reference edge and lag the averager by only 1 ns.
 let period = 1 / 1.84e9
 let window = 4 * period
+* bq_duty's first decision comes on reference cycle 11, then one every SETTLE = 8 cycles
+let firstcycle = 11
+let settle = 8
 let unsettled = 0
 let misplaced = 0
 let worst = 0
 let d = 0
 while d lt decisions
   let cycle = floor(stamps[$&d] / 8n)
-  if cycle ne 11 + 8 * d
+  if cycle ne firstcycle + settle * d
     let misplaced = misplaced + 1
   end
   let tdecide = cycle * 8n

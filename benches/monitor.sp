@@ -194,6 +194,7 @@ let dutylo = 0
 let dutyhi = 0
 let step = 0.004
 let searchruns = 0
+let decided = 0
 
 while finished = 0
   * code, swap, duty and precharge of this run
@@ -410,6 +411,7 @@ while finished = 0
   end
   if counted = 1
     let repeats = 0
+    let decided = decided + 1
 
     * bracket of the flip in pulse duty, widened until found, then halved
     if above = 1
@@ -435,7 +437,9 @@ while finished = 0
       end
       let step = 2 * step
     end
-    if searchruns gt 20 | hi lt lo
+    * The bound counts settled decisions only. At slow each step takes up to three runs to settle, and
+    * repeats have a bound of their own.
+    if decided gt 20 | hi lt lo
       echo monitor bench: no flip found at code $&code, swap $&sw
       let failed = 1
     end
@@ -497,6 +501,7 @@ while finished = 0
     let lo = 0
     let hi = 1
     let searchruns = 0
+    let decided = 0
   end
 
   * the output's averager follows the change of input mean

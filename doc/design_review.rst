@@ -293,8 +293,8 @@ findings. Each finding is answered below with the runs that cover it, and what i
        near 10.8 ns. The duty bench at tt without mismatch found 16 of 40 decisions unsettled, by up to 0.134% of
        vdd (``doc/notes/duty-settle-rule.md``).
      - high
-     - ``bq_dcm_rc`` is 4.2 kohm into 603 fF, then 38 kohm into 14 fF, and the ladder is 11 kohm with 6 um mux
-       gates. ``bq_duty`` decides every 8 reference cycles, so a comparison comes 6 cycles after the change.
+     - ``bq_dcm_rc`` is 4.2 kohm into 603 fF, then 38 kohm into 14 fF, and the ladder is 11 kohm with one decoded
+       switch a tap. ``bq_duty`` decides every 8 reference cycles, so a comparison comes 6 cycles after the change.
      - The ``duty`` bench in ``signoff/pll.toml`` (row ``duty_trimmed``, 5 samples a corner, extracted divider and
        buffers, monitor in schematic). Before the CI run, at tt: 0 of 200 decisions unsettled, worst move 0.022%,
        trimmed duty 49.53 to 50.20% (``doc/notes/duty-settle-rule.md``). The averager's slow time constant at the
@@ -320,10 +320,12 @@ findings. Each finding is answered below with the runs that cover it, and what i
      - bq_obuf gives no edges at codes 0 and 31 and the mmd bench's operating point fails at ss, 1.14 V, -40 C.
      - high
      - The buffer toggles at every code and the MMD counts right at every crossing, and the monitor runs there.
-     - ``make crossings`` (``doc/runs/crossings.md``). A wider ladder multiplexer let the monitor's tap settle
-       at ss, 1.14 V, -40 C and met monitor_threshold at all four crossings with 8 samples, but the duty bench then
-       found unsettled decisions at slow (``.ci/run`` at d257b96), so it did not land
-       (``crossing_monitor_slow_cold``, ``doc/notes/monitor-ladder-slow-cold.md``). bq_mmd biases cell 1's clock
+     - ``make crossings`` (``doc/runs/crossings.md``). The ladder selects its tap through one transmission gate
+       a tap, decoded, in place of a five-level tree, so the tap's source is 4.5 kohm at most at ss, 1.14 V, -40 C.
+       The monitor meets monitor_threshold there with 8 samples, and the duty bench trimmed every output with no
+       unsettled decision at tt, slow and fast with 5 samples each (runs before the CI run, schematic monitor,
+       ``doc/notes/monitor-ladder-slow-cold.md``, third attempt). A wider tree had met the monitor row but left the
+       first duty decision unsettled at slow, from the select lines' charge on the tap. bq_mmd biases cell 1's clock
        gates a load drop below vdd and takes t1 into a differential converter, and every MMD period counts right at
        tt, slow, fast and all four crossings (mmd bench, ``doc/notes/mmd-operating-point-at-crossings.md``, third
        attempt). bq_obuf still gives no edges at codes 0 and 31 at ss, 1.14 V, -40 C, where

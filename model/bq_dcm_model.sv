@@ -6,17 +6,17 @@
 // Duties and taps are in percent, and the figures are those of the transistor monitor bench.
 module bq_dcm_model #(
     // Monitor bench at tt with 8 mismatch samples, schematic (signoff sim signoff/pll.toml monitor --corner tt,
-    // build/me/mon_old_tt, ladder with 6 um multiplexer gates): means at the 50% tap, in percent of vdd
-    parameter real TAU_OUT = 2.91e-9,     // equal stages for tau_out_ns 3.52 (3.47 to 3.57)
-    parameter real TAU_TAP = 10.85e-9,    // equal stages for tau_tap_ns 25.1 (24.6 to 25.5)
+    // build/h_mon3/mon_corners, decoded ladder): means at the 50% tap, in percent of vdd
+    parameter real TAU_OUT = 2.91e-9,     // equal stages for tau_out_ns 3.52 (3.49 to 3.57)
+    parameter real TAU_TAP = 8.39e-9,     // equal stages for tau_tap_ns 15.15 (15.06 to 15.20)
     parameter real LADDER = -0.475,       // ladder_pct less 50 (-0.479 to -0.470)
-    parameter real ASYMMETRY = -0.551,    // edge_pct with its sign turned (0.523 to 0.610)
-    parameter real KICKBACK = 0.084,      // kick_offset_pct (0.072 to 0.092)
-    parameter real RESIDUAL = 0.158,      // what threshold_err_pct leaves of the three above (0.088 to 0.198)
-    parameter real OFFSET_I = 1.179,      // offset_raw_pct of sample 1 with its sign turned, mean of the three taps
-    parameter real OFFSET_Q = -0.107,     // sample 2
-    parameter real OFFSET_I2 = -1.110,    // sample 3
-    parameter real OFFSET_Q2 = -0.846,    // sample 4
+    parameter real ASYMMETRY = -0.551,    // edge_pct with its sign turned (0.523 to 0.609)
+    parameter real KICKBACK = 0.055,      // kick_offset_pct (0.042 to 0.063)
+    parameter real RESIDUAL = 0.144,      // what threshold_err_pct leaves of the three above (0.114 to 0.171)
+    parameter real OFFSET_I = -1.251,     // offset_raw_pct of sample 1 with its sign turned, mean of the three taps
+    parameter real OFFSET_Q = -0.054,     // sample 2
+    parameter real OFFSET_I2 = 2.179,     // sample 3
+    parameter real OFFSET_Q2 = 0.946,     // sample 4
 
     // The plan's budget, since the bench neither times the decision nor separates the ripple
     parameter real DECIDE = 100e-12,

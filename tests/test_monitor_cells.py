@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+LADDER = ROOT / "cells" / "bq_dcm_ladder.sp"
 
 
 def ports(cell):
@@ -13,33 +14,57 @@ def ports(cell):
     return re.search(rf"(?m)^\.subckt {cell} (.*)$", text)[1].split()
 
 
-def switches(text):
-    """Transistors of the ladder's multiplexer as (type, drain, gate, source)."""
-    found = re.findall(r"(?m)^x([np])\d_\d+ (\S+) (\S+) (\S+) \S+ sg13_lv_[np]mos", text)
-    return [(kind, drain, gate, source) for kind, drain, gate, source in found]
+def transistors(text):
+    """Every transistor of the ladder as (name, type, drain, gate, source)."""
+    found = re.findall(r"(?m)^(x\S+) (\S+) (\S+) (\S+) \S+ sg13_lv_([np])mos", text)
+    return [(name, kind, drain, gate, source) for name, drain, gate, source, kind in found]
+
+
+def logic_levels(devices, code):
+    """Switch-level settle of the select logic: a node is 1 when conducting pMOS reach vdd, 0 when nMOS reach vss."""
+    levels = {"vdd": 1, "vss": 0}
+    levels.update({f"s{bit}": (code >> bit) & 1 for bit in range(5)})
+    for _ in range(len(devices)):
+        changed = False
+        for node in {d for _, _, d, _, _ in devices} | {s for _, _, _, _, s in devices}:
+            if node in ("vdd", "vss") or re.fullmatch(r"s\d", node):
+                continue
+            for rail, kind, on in (("vdd", "p", 0), ("vss", "n", 1)):
+                seen, todo = {node}, [node]
+                while todo:
+                    here = todo.pop()
+                    for _, k, drain, gate, source in devices:
+                        if k != kind or levels.get(gate) != on or here not in (drain, source):
+                            continue
+                        other = source if here == drain else drain
+                        if other not in seen:
+                            seen.add(other)
+                            todo.append(other)
+                if rail in seen and levels.get(node) != levels[rail]:
+                    levels[node] = levels[rail]
+                    changed = True
+        if not changed:
+            break
+    return levels
 
 
 def reached(text, code):
-    """Ladder nodes joined to tap by switches that conduct at code, walking the tree from tap."""
-    levels = {f"s{bit}": (code >> bit) & 1 for bit in range(5)}
-    levels.update({f"sb{bit}": 1 - ((code >> bit) & 1) for bit in range(5)})
+    """String nodes joined to tap by complementary switches that conduct at code."""
+    devices = transistors(text)
+    levels = logic_levels(devices, code)
     pairs = {}
-    for kind, drain, gate, source in switches(text):
-        pairs.setdefault((drain, source), {})[kind] = levels[gate]
-    edges = {}
-    for (drain, source), gates in pairs.items():
-        assert set(gates) == {"n", "p"}, f"{drain}-{source} is not a transmission gate"
-        assert gates["n"] != gates["p"], f"{drain}-{source}: nMOS and pMOS gates are not complementary"
+    for _, kind, drain, gate, source in devices:
+        if "tap" in (drain, source):
+            node = source if drain == "tap" else drain
+            pairs.setdefault(node, {})[kind] = levels.get(gate)
+    taps = []
+    for node, gates in pairs.items():
+        assert set(gates) == {"n", "p"}, f"{node}: not a transmission gate"
+        assert None not in gates.values(), f"{node}: a switch gate has no level at code {code}"
+        assert gates["n"] != gates["p"], f"{node}: nMOS and pMOS gates are not complementary at code {code}"
         if gates["n"]:
-            edges.setdefault(drain, set()).add(source)
-            edges.setdefault(source, set()).add(drain)
-    seen, todo = {"tap"}, ["tap"]
-    while todo:
-        for node in edges.get(todo.pop(), ()):
-            if node not in seen:
-                seen.add(node)
-                todo.append(node)
-    return sorted(node for node in seen if re.fullmatch(r"t\d+", node))
+            taps.append(node)
+    return sorted(taps)
 
 
 def test_ports_as_the_plan_lists_them():
@@ -51,26 +76,24 @@ def test_ports_as_the_plan_lists_them():
 
 @pytest.mark.parametrize("code", range(21))
 def test_each_code_selects_its_own_tap(code):
-    text = (ROOT / "cells" / "bq_dcm_ladder.sp").read_text()
-    assert reached(text, code) == [f"t{code}"]
+    assert reached(LADDER.read_text(), code) == [f"t{code}"]
 
 
 @pytest.mark.parametrize("code", range(21, 32))
 def test_codes_past_the_ladder_select_no_tap(code):
-    text = (ROOT / "cells" / "bq_dcm_ladder.sp").read_text()
-    assert reached(text, code) == []
+    assert reached(LADDER.read_text(), code) == []
 
 
 def test_string_has_twenty_equal_units_between_the_ends():
-    text = (ROOT / "cells" / "bq_dcm_ladder.sp").read_text()
+    text = LADDER.read_text()
     units = re.findall(r"(?m)^xru(\d+) t(\d+) t(\d+) \S+ rppd (w=\S+ l=\S+)", text)
     assert [(int(a), int(b)) for _, a, b, _ in units] == [(k, k + 1) for k in range(20)]
     assert len({size for *_, size in units}) == 1
 
 
 def test_a_broken_gate_is_caught():
-    text = (ROOT / "cells" / "bq_dcm_ladder.sp").read_text()
-    broken = re.sub(r"(?m)^(xp0_3 \S+) sb0 ", r"\1 s0 ", text)
+    text = LADDER.read_text()
+    broken = re.sub(r"(?m)^(xps3 \S+) enb3 ", r"\1 en3 ", text)
     assert broken != text
     with pytest.raises(AssertionError):
         reached(broken, 3)

@@ -165,7 +165,7 @@ cause and fix.
 | bq_mmd | vdd vss ckp ckn n0..n4 ib out | CML input buffer and a CML first 2/3 cell with its clock gates biased a load drop below vdd, a differential pair with a mirror load into TSPC cells 2 to 4 (weak keepers on their outputs), and a static ratio register loaded on the rising edge of out. The output is cell 3's mod edge, so every swallow of a cycle follows it, and cell 4 is held at its post-mod state while n4 is low, so it restarts in step when the extension switches. The word registered at edge k sets the period from edge k to k+1. |
 | bq_obuf | vdd vss inp inn t0..t4 ib en out | CML preamp (420 uA, 2 kohm loads) coupled into a self-biased inverter chain that drives 200 fF. The trim sinks a binary current from the first inverter's input against 16 fixed units, about 0.5% of duty a code. en low holds out low and stops the converter and driver, while the preamp keeps the same load on bq_div2. Drawn (`layout/bq_obuf.py`). |
 | bq_dcm_rc | in out vss | Two rppd and cap_cmim stages, 4.2 kohm into 603 fF (2.5 ns) and then 38 kohm into 14 fF, so the second stage barely loads the first. The swap's gate and its 30 fF reservoir add a third pole of some 0.5 ns before the comparator. The slow time constant at the comparator is 3.55 ns at tt, and the 1.76 GHz ripple there 0.040% of vdd (2.8 to 4.5 ns and 0.016 to 0.096% over the corners, `doc/notes/monitor-averager-slow-pole.md`). Each channel has one on its output and an identical one on the ladder tap, so kickback meets the same impedance on both comparator inputs. |
-| bq_dcm_ladder | vdd vss s0 s1 s2 s3 s4 tap | An 11 kohm rppd string (108 uA) across the buffers' supply with 21 taps in 0.5% steps, codes 0 to 20 for 45 to 55%. Every tap sits 0.47% of vdd low, because the comparator matches the mean voltage and bq_obuf's edges put the mean that far below the duty at tt. A binary tree of 6 um transmission gates selects the tap, so the four tap averagers see some 6.8 kohm at tt. |
+| bq_dcm_ladder | vdd vss s0 s1 s2 s3 s4 tap | An 11 kohm rppd string (108 uA) across the buffers' supply with 21 taps in 0.5% steps, codes 0 to 20 for 45 to 55%. Every tap sits 0.47% of vdd low, because the comparator matches the mean voltage and bq_obuf's edges put the mean that far below the duty at tt. One transmission gate a tap (24 um nMOS, 12 um pMOS), enabled by a NAND2 of predecoded select lines, joins it to the tap node, so the four tap averagers see some 2.9 kohm at tt and 4.5 kohm at most at ss, 1.14 V, -40 C. |
 | bq_dcm_swap | vdd vss a b swap inp inn | Transmission gates pass a to inp and b to inn, or crossed when swap is high. 30 fF on each output supplies the comparator's kickback, so it does not flow through the mismatched gates. |
 | bq_strongarm | vdd vss clk inp inn dec | StrongARM with a 1 um input pair, output inverters and a NOR latch, deciding on the reference's rising edge with dec high when inp is above inn. Its offset, up to some 20 mV, is cancelled by the swap. |
 

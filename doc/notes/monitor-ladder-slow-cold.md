@@ -90,3 +90,97 @@ level of the tree, and must be run on the duty bench at every corner before it l
 With the 6 um gates back and the cycle rule kept, the monitor bench meets its row at every corner with 8 samples:
 -0.227 to -0.049% at tt, +0.079 to +0.351% at slow and -0.450 to -0.329% at fast (schematic, `signoff sim
 signoff/pll.toml monitor --corner CORNER --out build/me/mon_old_CORNER`, from 0ba28fe's cells and bench).
+
+## Cause of the duty failure with the wider gates
+
+Every unsettled decision of the `.ci/run` at d257b96 was the first one, at 88 ns, and it was unsettled in all
+four channels at once. At slow the first decision moved by 0.052 to 0.053%, at tt by 0.041 to 0.046% and at fast
+by 0.031 to 0.035%, while no later decision moved by more than 0.015% at any corner (logs of that run, copied to
+build/h_mon3/ci_duty_attempt2). With the 6 um gates the first decision at slow moved by 0.024% (samples 1 and 2,
+`signoff sim signoff/pll.toml duty --corner slow --samples 2 -j 2 --out build/h_mon3/duty_slow_base6u`, both
+trimmed, 49.89 to 50.49%). The decisions after a code step settled as well with the wide gates as with the narrow
+ones, so the slow tap side was not the cause.
+
+The first decision reads the start of the bench. The trim logic drives the tap select only after its reset at the
+first reference edge, so the ladder starts at code 0 and moves to code 10, the 50% tap, about 1 ns in, with s1
+and s3 rising. In the tree each select line drives half the gates of a level, and a change turns one gate of a
+level on and its neighbour off. Their channel and overlap charge lands on the selected path and so on the tap. With
+36 um gates the tap node jumped from 0.555 to 0.588 V within 1 ns and then decayed through the four averagers
+with some 23 ns, which left 0.052% for the first decision (nominal slow, start-up only, scratch deck
+build/h_mon3/scratch/dstart_w36_0.sp, run build/h_mon3/scratch/dstart_w36_0_slow). Held at code 10 from the start,
+the same ladder left 0.013% (dstart_w36_1_slow), and the 6 um ladder so held 0.018% (dstart_w6_1_slow). Gates of
+36 um on both sides, which balance the nMOS and pMOS charge, made it worse, 0.074% (dstart_t36b_0_slow), so the
+charge grows with the width and does not cancel in the tree.
+
+The failed search of fast sample 2 was the bench's count of decisions, not the ladder (Duty bench miscounted
+its decisions, section Cause).
+
+## Third attempt: one switch a tap
+
+The tree is replaced by a decoded one-of-21 selection. Each tap reaches the tap node through a single
+transmission gate of 24 um nMOS and 12 um pMOS, enabled by a NAND2 of a predecoded line of s1 and s0 (four lines)
+and one of s4, s3 and s2 (six lines) and an inverter. A tap's source passes one switch instead of five, and a code
+change turns one switch off and another on, both at the tap node, so that their charges cancel there. The string
+and its taps are unchanged. Codes 21 to 31 still select no switch.
+
+| Tap source resistance, kohm (45, 50, 55% tap) | 36 um nMOS, 18 um pMOS tree | one 24 um nMOS, 12 um pMOS switch |
+|---|---|---|
+| tt | 3.1, 3.3, 3.6 | 2.85, 2.94, 3.01 |
+| slow | 3.6, 3.9, 4.3 | 3.24, 3.35, 3.46 |
+| ss, 1.14 V, -40 C, wcs | 3.74, 4.68, 8.07 | 3.24, 3.60, 4.51 |
+| fast | not measured | 2.52, 2.58, 2.61 |
+| ff, 1.14 V, 125 C, bcs | 2.8, 2.9, 3.0 | 2.61, 2.66, 2.67 |
+
+(.ac at 1 kHz of the ladder alone, schematic, scratch deck build/h_mon3/scratch/chk_d24.sp, `signoff sim
+build/h_mon3/scratch/scratch.toml chk_d24 --corner CORNER --samples 0 -j 1`, runs chk_d24_tt, _slow, _sc, _fast
+and _fh in build/h_mon3/scratch. The tree's figures at ss, 1.14 V, -40 C are from chk_w36_sc, the others from
+the first table above.) Every code 0 to 20 selected its own tap, within 0.0005% of vdd of its string node
+at all five corners.
+
+In the start-up deck at nominal slow the first decision moved by 0.011% with the new selection and the bench's
+code change left in (dstart_d24_0_slow), less than the 6 um tree with the select held.
+
+### Duty bench
+
+The duty bench held at slow, fast and tt with five samples each. Every run trimmed, with no unsettled decision
+(extracted divider and buffers, monitor in schematic, bq_duty in Icarus).
+
+| Corner | trimmed_pct | untrimmed_pct | settle_pct | Run |
+|---|---|---|---|---|
+| slow | 49.81 to 50.76 | 47.37 to 50.98 | 0.0117 to 0.0124 | build/h_mon3/duty_slow |
+| fast | 49.01 to 50.12 | 47.59 to 52.23 | 0.0107 to 0.0145 | build/h_mon3/duty_fast |
+| tt | 49.60 to 50.20 | 47.56 to 51.48 | 0.0075 to 0.0128 | build/h_mon3/duty_tt |
+
+The runs were `signoff sim signoff/pll.toml duty --corner CORNER --out build/h_mon3/duty_CORNER -j 5`. The
+worst decision at slow moved by 0.012%, half the 0.024% of the 6 um tree.
+
+### Monitor bench
+
+At ss, 1.14 V and -40 C the monitor bench completed all eight samples and met monitor_threshold, with threshold
+errors of +0.033 to +0.271% over the 24 values, settle_pct 0.0080 to 0.0100, 35 to 67 runs a sample and tau_tap_ns
+18.9 to 25.7 (`signoff sim crossings/pll_crossings.toml monitor --corner slow --at temp=-40 -j 3 --out
+build/h_mon3/mon_slow_cold`, monitor in schematic).
+
+At tt all eight samples met the row, -0.150 to -0.044%, with tau_tap_ns 15.06 to 15.20 and tau_out_ns 3.49 to
+3.57. At slow seven samples met it, +0.177 to +0.329%, with tau_tap_ns 18.23 to 18.52, against
+33.5 to 36.1 ns for the 6 um tree (build/me/mon_old_slow). Slow sample 3 gave no figure. Its comparator put the
+flip at the 45% tap with the swap off at 42.94%, 2.06% below the tap, where the 6 um tree's samples at slow had
+raw offsets of -1.48 to +1.60%. The search widened its bracket nine times, each pulse took two or three runs to
+settle, and it closed its bracket on the 21st run, one past the bench's limit of 20 search runs, so the bench
+stopped with "no flip found". The decoder adds devices ahead of the comparators in the netlist, which probably
+changes their mismatch draws, so sample 3 here need not be the comparator of sample 3 before (tt sample 3 now
+has a raw offset of -2.18 to -2.26%).
+
+The bound of 20 counted every run of a search, repeats on an unsettled average among them, while repeats have
+their own bound of eight. At slow each pulse takes two or three runs to settle, and sample 1 also used exactly
+20. The bound now counts settled decisions only, 20 of them, which no search at tt, slow or fast had reached
+(`benches/monitor.sp`). With it slow sample 3 closed its searches and met the row (see Over the corners below).
+At fast all eight samples met the row, -0.411 to -0.341%, with tau_tap_ns
+12.40 to 12.44 (`signoff sim signoff/pll.toml monitor --corner tt,slow,fast -j 5 --out
+build/h_mon3/mon_corners`, monitor in schematic).
+
+### Not run
+
+The monitor bench has not been run with the new selection at the fast-hot crossing (ff, 1.14 V, 125 C) or at
+slow_passives_bcs and fast_passives_wcs. The netlist check of the ladder in the project's tests walks a tree of
+select lines and does not read the decoded selection. No layout of the ladder exists.
