@@ -179,8 +179,24 @@ At fast all eight samples met the row, -0.411 to -0.341%, with tau_tap_ns
 12.40 to 12.44 (`signoff sim signoff/pll.toml monitor --corner tt,slow,fast -j 5 --out
 build/h_mon3/mon_corners`, monitor in schematic).
 
-### Not run
+### Over the corners
 
-The monitor bench has not been run with the new selection at the fast-hot crossing (ff, 1.14 V, 125 C) or at
-slow_passives_bcs and fast_passives_wcs. The netlist check of the ladder in the project's tests walks a tree of
-select lines and does not read the decoded selection. No layout of the ladder exists.
+With the search bound on settled decisions, slow sample 3 met the row, and so did the other seven:
++0.177 to +0.379% over the 24 values at slow (`signoff sim signoff/pll.toml monitor --corner slow -j 3 --out
+build/me/mon_dec_slow`). The decoded ladder then meets monitor_threshold with 8 samples at tt, slow, fast and at
+the four crossings (schematic monitor).
+
+| Corner | threshold_err_pct over 24 values | Run |
+|---|---|---|
+| tt | -0.150 to -0.044 | build/h_mon3/mon_corners |
+| slow | +0.177 to +0.379 | build/me/mon_dec_slow |
+| fast | -0.411 to -0.341 | build/h_mon3/mon_corners |
+| ss, 1.14 V, -40 C, wcs | +0.033 to +0.271 | build/h_mon3/mon_slow_cold |
+| ff, 1.14 V, 125 C | -0.522 to -0.342 | build/signoff/crossings/fast_hot_low/monitor |
+| ss, 1.14 V, 125 C, bcs | -0.051 to +0.185 | build/signoff/crossings/slow_passives_bcs/monitor |
+| ff, 1.26 V, -40 C, wcs | -0.365 to -0.242 | build/signoff/crossings/fast_passives_wcs/monitor |
+
+The three crossing runs in build/signoff/crossings are `signoff sim crossings/pll_crossings.toml monitor` at the
+crossing's corner (doc/runs/crossings.md). The ladder's netlist test in tests/test_monitor_cells.py now settles
+the decoder's switch levels for each code and checks that exactly one tap reaches the tap node. No layout of the
+ladder exists.

@@ -2,7 +2,7 @@
 
 # Crossings
 
-The figures below come from the spec tables of the `signoff sim` runs of `crossings/pll_crossings.toml` that `make crossings` made from 70601cd to d257b96, each bench from the commit that last changed its cells or deck (bias, pfd, cp, lpf, vco and vco_drift at 70601cd, mmd at 8ca4988, obuf at 88ecc71 with the layout script's unequal inverter halves, which draw the same geometry); the monitor has no row, since its crossing runs were made with a wider ladder multiplexer that did not land. Netlists: schematic.
+The figures below come from the spec tables of the `signoff sim` runs of `crossings/pll_crossings.toml` that `make crossings` made from 70601cd to 099eb03, each bench at a commit that holds its cells and deck as they stand (bias, pfd, cp, lpf, vco and vco_drift at 70601cd, obuf at 88ecc71 with the layout script's unequal inverter halves, which draw the same geometry, mmd at ef13762, monitor at 099eb03, its slow_cold run from the same ladder before the bench's search bound counted settled decisions only, which moves no search that ended within 20 runs). Netlists: schematic.
 
 Each block's shortest bench runs once at each crossing below. Every cell gives the worst figure at that crossing and signoff's status against the row's limit. A row with corners of its own is written for those corners, so its status at a crossing is for information only.
 
@@ -18,6 +18,7 @@ Each block's shortest bench runs once at each crossing below. Every cell gives t
 | vco_low_end | Lowest VCO frequency over bank codes and the vtune window (transistors, VCO bench) | at most 3.52 | GHz | all | 3.3814 (met on the schematic) | 3.3399 (met on the schematic) | 3.4674 (met on the schematic) | 3.2574 (met on the schematic) |
 | vco_high_end | Highest VCO frequency over bank codes and the vtune window (transistors, VCO bench) | at least 3.68 | GHz | all | 4.0245 (met on the schematic) | 3.7851 (met on the schematic) | 3.9713 (met on the schematic) | 3.8113 (met on the schematic) |
 | vco_band_overlap | Least overlap of adjacent bank codes, in code steps (transistors, VCO bench) | at least 0.25 | step | all | 1.3268 (met on the schematic) | 1.1359 (met on the schematic) | 1.1243 (met on the schematic) | 1.4445 (met on the schematic) |
+| monitor_threshold | Monitor threshold less the selected tap, over 45 to 55% input, after the swap, under mismatch (transistors, monitor bench) | at least -0.75, at most 0.75 | % | tt, slow, fast | 0.27117 (met on the schematic) | -0.5222 (met on the schematic) | 0.18482 (met on the schematic) | -0.36495 (met on the schematic) |
 | lpf_zero_vs_vtune | Shift of the filter zero between vtune 0.3 V, vdd/2 and vdd - 0.3 V (schematic, .ac) | at most 10 | % | all | 8.6885e-05 (met on the schematic) | 8.5686e-05 (met on the schematic) | 8.5686e-05 (met on the schematic) | 0.00011171 (met on the schematic) |
 | bias_vco_current_tt | VCO tail reference, x44 in the VCO (schematic, bias bench) | at least 47.5, at most 52.5 | uA | tt | 43.485 (missed on the schematic) | 53.309 (missed on the schematic) | 52.014 (met on the schematic) | 48.461 (met on the schematic) |
 | bias_vco_current_slow | VCO tail reference at slow, keeping the core near 1.9 mA against the 2.5 mA row (schematic, bias bench) | at least 40, at most 45 | uA | slow | 43.485 (met on the schematic) | 53.309 (missed on the schematic) | 52.014 (missed on the schematic) | 48.461 (missed on the schematic) |
@@ -40,9 +41,9 @@ Each block's shortest bench runs once at each crossing below. Every cell gives t
 | pfd_reset | Reset pulse of the PFD, long enough for the pump switches (schematic, pfd bench) | at least 120, at most 400 | ps | all | 344.6 (met on the schematic) | 231.14 (met on the schematic) | 355.07 (met on the schematic) | 182.52 (met on the schematic) |
 | pfd_narrow_pulses | Net up less dn width against the phase offset when the leading input's pulse ends before the other edge (schematic, pfd bench) | at most 30 | ps | all | 13.016 (met on the schematic) | 12 (met on the schematic) | 10.111 (met on the schematic) | 15.229 (met on the schematic) |
 | pfd_frequency_detection | The leading output stays high through a second edge of its input (schematic, pfd bench) | at least 1 |  | all | 1 (met on the schematic) | 1 (met on the schematic) | 1 (met on the schematic) | 1 (met on the schematic) |
-| mmd_periods | Wrong MMD periods over the sequence 15, 16, 13, 16, 14, 16, 16, 15, 16, out loaded by the PFD, the MASH clock and its wire (transistors, MMD bench) | at most 0 |  | all | 9 (missed on the schematic) | 0 (met on the schematic) | 9 (missed on the schematic) | 0 (met on the schematic) |
-| mmd_setup | Set-up of the MMD's ratio register before out's edge, from the two timed ratio changes after the sequence (transistors, MMD bench) | at most 0.01 | ns | slow | 1 (missed on the schematic) | -0.0069189 (met on the schematic) | 1 (missed on the schematic) | -0.0049368 (met on the schematic) |
-| mmd_setup_bounded | The timed ratio changes bound the set-up from both sides (transistors, MMD bench) | at least 1 |  | slow | 0 (missed on the schematic) | 1 (met on the schematic) | 0 (missed on the schematic) | 1 (met on the schematic) |
+| mmd_periods | Wrong MMD periods over the sequence 15, 16, 13, 16, 14, 16, 16, 15, 16, out loaded by the PFD, the MASH clock and its wire (transistors, MMD bench) | at most 0 |  | all | 0 (met on the schematic) | 0 (met on the schematic) | 0 (met on the schematic) | 0 (met on the schematic) |
+| mmd_setup | Set-up of the MMD's ratio register before out's edge, from the two timed ratio changes after the sequence (transistors, MMD bench) | at most 0.01 | ns | slow | 0.0050796 (met on the schematic) | 0.0096311 (met on the schematic) | 0.0092213 (met on the schematic) | -0.0012864 (met on the schematic) |
+| mmd_setup_bounded | The timed ratio changes bound the set-up from both sides (transistors, MMD bench) | at least 1 |  | slow | 1 (met on the schematic) | 1 (met on the schematic) | 1 (met on the schematic) | 1 (met on the schematic) |
 | obuf_duty_untrimmed | Duty at the untrimmed code 16, driven by bq_div2 with all four buffers on it at 1.84 GHz into 200 fF (schematic, obuf bench) | at least 48.5, at most 51.5 | % | all | not measured | 52.052 (missed on the schematic) | 49.769 (met on the schematic) | 49.797 (met on the schematic) |
 | obuf_trim_low | Duty at trim code 0, so the trim reaches 6% below 50 (schematic, obuf bench) | at most 44 | % | all | not measured | 44.975 (missed on the schematic) | 41.591 (met on the schematic) | 36.005 (met on the schematic) |
 | obuf_trim_high | Duty at trim code 31, so the trim reaches 6% above 50 (schematic, obuf bench) | at least 56 | % | all | not measured | 59.157 (met on the schematic) | 57.742 (met on the schematic) | 62.867 (met on the schematic) |
