@@ -12,7 +12,7 @@ LAYOUTS := bq_div2 bq_obuf
 
 all: loop
 
-# signoff sim exits 1 while a row of the bench is missed (model_match is open). The old run is removed first, so
+# signoff sim exits 1 while a row of the bench is missed. The old run is removed first, so
 # the record fails on its own if the bench wrote none.
 loop:
 	rm -rf build/signoff/pll.sim.loop

@@ -293,9 +293,9 @@ The `loop` bench (`scripts/loop.py`, judged by `scripts/loop_judge.py`) runs at 
 Every figure that the bench prints is followed by a `FIGURE_run:` line naming its run: settling run, ten transistor
 cycles, or model. 
 
-The figures below come from the loop bench run once at each corner with the loop script of 4085932 (`signoff sim`,
-schematic blocks with the drawn cells extracted, against the model; logs in `doc/runs/loop_tt.log`,
-`loop_slow.log` and `loop_fast.log`).
+The figures below come from the loop bench run once at each corner with the cells of d522131 and the loop script
+of 4085932 (`signoff sim`, schematic blocks with the drawn cells extracted, against the model; logs in
+`doc/runs/loop_tt.log`, `loop_slow.log` and `loop_fast.log`).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -303,15 +303,16 @@ schematic blocks with the drawn cells extracted, against the model; logs in `doc
 | locked | 1 | 1 | 1 | settling run |
 | count_errors | 0 | 0 | 0 | ten transistor cycles |
 | sign_ok | 1 | 1 | 1 | ten transistor cycles |
-| power_mw | 12.86 | 11.89 | 14.67 | ten transistor cycles |
-| model_err_pct on the settling run (correction, residual) | 3.82 (1478, 0.15 ps) | 0.95 (1487, 0.11 ps) | 2.51 (1492, 0.18 ps) | model against the settling run |
-| model_err_pct on the ten cycles (correction, residual) | 5.04 (238, 2.96 ps) | 24.98 (157, 4.56 ps) | 7.65 (250, 2.24 ps) | model against the ten transistor cycles |
-| bench minutes, core-minutes | 20.3, 31.4 | 14.9, 24.8 | 29.1, 43.4 | |
+| power_mw | 13.06 | 11.95 | 14.91 | ten transistor cycles |
+| model_err_pct on the settling run (correction, residual) | 3.99 (1481, 0.15 ps) | 0.87 (1487, 0.11 ps) | 2.50 (1491, 0.18 ps) | model against the settling run |
+| model_err_pct on the ten cycles (correction, residual) | 4.38 (246, 1.54 ps) | 11.01 (170, 1.67 ps) | 2.91 (256, 1.15 ps) | model against the ten transistor cycles |
+| bench minutes, core-minutes | 25.1, 34.5 | 15.5, 27.0 | 30.2, 39.4 | |
 
-Continued from its own state, the transistor loop matches the model at tt and fast. At slow the transistors
-correct 157 ps where the model corrects 195 ps, and `model_match` is not met. There the settled VCO tunes at 228
-MHz/V against the fit's 238, the varactor bias still rises after the warm-up, and the MMD's delay moves 23 ps over
-the first compared cycles (`doc/notes/loop-continued-oscillator.md`).
+Continued from its own state, the transistor loop matches the model at every corner. The last residual at slow
+was the MMD's delay, which moved 23 ps over the first compared cycles while its replica-biased converter settled.
+With the differential converter it holds within 4 ps, and the settled VCO's tuning, some 4% below the fit's
+curve there, is what is left (`doc/notes/loop-continued-oscillator.md`). The tt and fast runs took one ngspice
+process at a time (BQ_WORKERS=1), the slow run three.
 
 ![Settling run at tt](doc/plots/lock_tt.png)
 
