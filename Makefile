@@ -57,8 +57,7 @@ ci: check synth signoff bench-times
 
 # Minutes and ms a point of every bench run of the last signoff runs, for the CI log
 bench-times:
-	$(PYTHON) scripts/bench_times.py build/signoff/pll/spec
-	$(PYTHON) scripts/bench_times.py build/signoff/iq/spec
+	$(PYTHON) scripts/bench_times.py build/signoff/pll build/signoff/iq
 
 # The results tables of the README and the datasheet from the last signoff run, named by RUN
 RUN ?= .ci/run at $(COMMIT)

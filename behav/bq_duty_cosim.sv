@@ -3,7 +3,7 @@
 // bq_duty for ngspice d_cosim in the duty bench, both pairs on, with its own reset and start. It toggles
 // strobe at every decision so that the bench can find the comparison that each decision used.
 module bq_duty_cosim #(
-    parameter int START_EDGE = 4
+    parameter int START_EDGE = 2
 ) (
     input  logic       clk,
     input  logic [3:0] dec,
@@ -20,9 +20,9 @@ module bq_duty_cosim #(
 );
 
     // d_cosim passes on an output only at an input event, so a reset edge of its own at 1 ps would reach the
-    // bench one reference cycle late. Reset is held over the first reference pulse instead. The search
-    // starts at the fourth rising edge, 24 ns in, once the outputs have left their start-up, which pulls
-    // their averagers some 3% low over the first 8 ns.
+    // bench one reference cycle late. Reset is held over the first reference pulse instead, and the search
+    // starts at the second rising edge, 8 ns in. The start-up pulls the averagers some 3% low over the first
+    // 8 ns, and their 4.5 ns slow pole has taken that below 0.05% well before the first comparison at 56 ns.
     int   rises = 0;
     int   falls = 0;
     logic rst_n;

@@ -114,10 +114,11 @@ cdec3 dec3 0 2f
 set xtrtol=7
 shell iverilog -g2012 -s bq_duty_cosim -o duty.vvp $ROOT/behav/bq_duty_cosim.sv $ROOT/rtl/bq_duty.sv
 
-* The search takes ten decisions eight reference cycles apart from the fourth reference edge, so the last
-* one comes at 664 ns. A code change reaches the output's duty with an overshoot that decays at some 6 ns, so
-* the trimmed outputs are read over eight cycles from 30 ns and again from 36 ns after it. 25 steps a VCO cycle
-* read the duty within 0.015% of 50 steps.
+* The search takes ten decisions eight reference cycles apart from the second reference edge, so the last
+* one comes at 648 ns. A code change reaches the output's duty with an overshoot that decays at some 6 ns, so
+* the trimmed outputs are read over eight cycles from 30 ns and again from 36 ns after it, which ends by 689 ns.
+* At 16.2 ps largest steps the averagers' settle moves carried up to 0.02% of vdd of step noise, so the step
+* stays at 10.8 ps, 25 steps a VCO cycle.
 save v(vdd) v(ref) v(strobe) v(done) v(fail) v(busy) v(swap) v(dec0) v(dec1) v(dec2) v(dec3)
 save v(clk_i) v(clk_q) v(clk_i2) v(clk_q2) v(s0) v(s1) v(s2) v(s3) v(s4)
 save v(ti0) v(ti1) v(ti2) v(ti3) v(ti4) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4)
@@ -125,7 +126,7 @@ save v(ti2_0) v(ti2_1) v(ti2_2) v(ti2_3) v(ti2_4) v(tq2_0) v(tq2_1) v(tq2_2) v(t
 save v(xmi.avg_out) v(xmi.avg_tap) v(xmq.avg_out) v(xmq.avg_tap)
 save v(xmi2.avg_out) v(xmi2.avg_tap) v(xmq2.avg_out) v(xmq2.avg_tap)
 shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
-tran 10.8p 706n 0 10.8p
+tran 10.8p 690n 0 10.8p
 set filetype=binary
 write duty.raw
 set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
@@ -163,8 +164,8 @@ end
 * up to 0.09%, and the windows hold no reference edge and lag the averager by only 1 ns.
 let period = 1 / 1.84e9
 let window = 4 * period
-* bq_duty's first decision comes on reference cycle 11, then one every SETTLE = 8 cycles
-let firstcycle = 11
+* bq_duty's first decision comes on reference cycle 9, then one every SETTLE = 8 cycles
+let firstcycle = 9
 let settle = 8
 let unsettled = 0
 let misplaced = 0
@@ -203,13 +204,13 @@ while d lt decisions
   let d = d + 1
 end
 
-* untrimmed outputs, at code 16 until the first decision at 88 ns, and trimmed ones after the last
+* untrimmed outputs, at code 16 until the first decision at 72 ns, and trimmed ones after the last
 let tdone = 0
 if decisions gt 0
   let tdone = stamps[decisions - 1]
 end
 let twindow = vector(3)
-let twindow[0] = 76n
+let twindow[0] = 60n
 let twindow[1] = tdone + 30n
 let twindow[2] = tdone + 36n
 foreach out clk_i clk_q clk_i2 clk_q2

@@ -51,10 +51,11 @@ xload_q2 clk_q2 0 cap_cmim w=11.5u l=11.5u
 .option method=trap
 .control
 * The bias mirrors and the AC-coupled gates of divider and buffers move the spacing by some 3 degrees over
-* the first 5 ns, with a time constant near 2.5 ns, so the measure takes eight output cycles from 10 ns.
-* 50 steps a VCO cycle read the spacing within 0.02 degrees of 100 steps.
+* the first 5 ns, with a time constant near 2.5 ns, so the measure takes four output cycles from 10 ns.
+* The spacing still creeps by some 0.01 degrees a ns there. 25 steps a VCO cycle read the spacing within
+* 0.03 degrees and the duty within 0.02% of 50 steps.
 shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
-tran 5.4p 15n 0 5.4p
+tran 10.8p 13n 0 10.8p
 set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
 let ms_per_point = 1000 * $seconds / length(time)
 
@@ -76,14 +77,14 @@ foreach pair 1 2
   let ta = -1
   let tb = -1
   meas tran ta when v($ci)=$&vh rise=1 td=10n
-  meas tran tb when v($ci)=$&vh rise=9 td=10n
+  meas tran tb when v($ci)=$&vh rise=5 td=10n
   if ta < 0 | tb <= ta
     set meas_ok = 0
   end
   let lag_rise = 0
   let lag_fall = 0
   let j = 1
-  while j <= 8
+  while j <= 4
     let tir = -1
     let tqr = -1
     let tif = -1
@@ -107,10 +108,10 @@ end
 let ta = -1
 let tb = -1
 meas tran ta when v(ip)=v(in) rise=1 td=10n
-meas tran tb when v(ip)=v(in) rise=9 td=10n
+meas tran tb when v(ip)=v(in) rise=5 td=10n
 let lag = 0
 let j = 1
-while j <= 8
+while j <= 4
   let tir = -1
   let tqr = -1
   let tif = -1
@@ -127,18 +128,18 @@ while j <= 8
 end
 let div2_spacing = 180 * lag / (tb - ta)
 
-* duty of the four outputs over the same eight cycles
+* duty of the four outputs over the same four cycles
 foreach out clk_i clk_q clk_i2 clk_q2
   let ta = -1
   let tb = -1
   meas tran ta when v($out)=$&vh rise=1 td=10n
-  meas tran tb when v($out)=$&vh rise=9 td=10n
+  meas tran tb when v($out)=$&vh rise=5 td=10n
   if ta < 0 | tb <= ta
     set meas_ok = 0
   end
   let high = 0
   let j = 1
-  while j <= 8
+  while j <= 4
     let tr = -1
     let tf = -1
     meas tran tr when v($out)=$&vh rise=$&j td=10n

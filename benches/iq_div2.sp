@@ -56,7 +56,7 @@ xload_q2 clk_q2 0 cap_cmim w=11.5u l=11.5u
 .option method=trap
 .control
 * The bias mirrors and the AC-coupled gates move the spacing for some 8 ns after the kick, so the measure
-* takes eight output cycles from 10 ns, at 50 steps a VCO cycle.
+* takes four output cycles from 10 ns, at 25 steps a VCO cycle.
 set runs = ( 0 )
 if copy = 0
   set runs = ( 0 1 )
@@ -75,7 +75,7 @@ foreach run $runs
   end
 
   shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
-  tran 5.4p 15n 0 5.4p
+  tran 10.8p 13n 0 10.8p
   set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
   let ms_per_point = 1000 * $seconds / length(time)
 
@@ -84,13 +84,13 @@ foreach run $runs
   let ta = -1
   let tb = -1
   meas tran ta when v(ip)=v(in) rise=1 td=10n
-  meas tran tb when v(ip)=v(in) rise=9 td=10n
+  meas tran tb when v(ip)=v(in) rise=5 td=10n
   if ta < 0 | tb <= ta
     set meas_ok = 0
   end
   let lag = 0
   let j = 1
-  while j <= 8
+  while j <= 4
     let tir = -1
     let tqr = -1
     let tif = -1
@@ -105,7 +105,7 @@ foreach run $runs
     let lag = lag + tqr - tir + tqf - tif
     let j = j + 1
   end
-  let period = (tb - ta) / 8
+  let period = (tb - ta) / 4
   let spacing = 180 * lag / (tb - ta)
   let out_freq_ghz = 1e-9 / period
   meas tran swing_pp pp v(ip) from=$&ta to=$&tb
@@ -124,7 +124,7 @@ foreach run $runs
       * top of the band plan, 3.82 GHz: the ring must still divide by two
       alterparam fck=3.82g
       reset
-      tran 5.2p 8n 0 5.2p
+      tran 10.4p 8n 0 10.4p
       let top_a = -1
       let top_b = -1
       meas tran top_a when v(ip)=v(in) rise=1 td=4n

@@ -52,9 +52,9 @@ xload_q2 clk_q2 0 cap_cmim w=11.5u l=11.5u
 .option method=trap
 .control
 * The bias mirrors and the AC-coupled gates move the duty for some 8 ns after the kick, so the measure
-* takes eight output cycles from 10 ns, at 50 steps a VCO cycle.
+* takes four output cycles from 10 ns, at 25 steps a VCO cycle.
 shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
-tran 5.4p 15n 0 5.4p
+tran 10.8p 13n 0 10.8p
 set seconds = `python3 -c "import time; print(round(time.monotonic() - float(open('clock').read()), 4))"`
 let ms_per_point = 1000 * $seconds / length(time)
 
@@ -63,13 +63,13 @@ set meas_ok = 1
 let ta = -1
 let tb = -1
 meas tran ta when v(clk_i)=$&vh rise=1 td=10n
-meas tran tb when v(clk_i)=$&vh rise=9 td=10n
+meas tran tb when v(clk_i)=$&vh rise=5 td=10n
 if ta < 0 | tb <= ta
   set meas_ok = 0
 end
 let high = 0
 let j = 1
-while j <= 8
+while j <= 4
   let tr = -1
   let tf = -1
   meas tran tr when v(clk_i)=$&vh rise=$&j td=10n
@@ -81,7 +81,7 @@ while j <= 8
   let j = j + 1
 end
 let duty = 100 * high / (tb - ta)
-let out_freq_ghz = 8e-9 / (tb - ta)
+let out_freq_ghz = 4e-9 / (tb - ta)
 
 if $meas_ok = 1
   echo duty_mid_pct = $&duty

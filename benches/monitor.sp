@@ -65,12 +65,13 @@ xpd decb dec vdd vdd sg13_lv_pmos w=1u l=0.13u
 * misses it does not count and is repeated from where it ended. A short run of five clock periods first
 * measures the input's mean and duty. The first decision gets two more periods to settle, because the four
 * comparators' kickback lifts the tap's averagers, which settle through the ladder over some 20 ns.
+set tmax = 15p
 shell python3 -c "import time; open('clock', 'w').write(str(time.monotonic()))"
 let points = 0
 let runs = 0
 let failed = 0
 let settle = 0
-let resolution = 0.0005
+let resolution = 0.001
 let limit = 0.01
 let repeats = 0
 let differencelast = 0
@@ -121,6 +122,8 @@ while j lt 4
   let other = $r_tap0 + 0.006
   alterparam pother = $&other
   reset
+  * These short runs keep a 10 ps step, since edge_pct and the precharge read one clock period's integral,
+  * which a coarser step moved by up to 0.09%.
   let tend = 5 * tclock
   tran 10p $&tend 0 10p
   let area = 0
@@ -177,6 +180,8 @@ let st7 = tapnow
 let st8 = tapnow
 let st9 = tapnow
 let span = 3
+let gain = (mk[1] - mk[0]) / (supply * (pdk[1] - pdk[0]))
+let tapchanged = 0
 
 * search state
 let ti = 0
@@ -226,7 +231,7 @@ while finished = 0
   let tend = span * tperiod
   let tlast = tend - tperiod
   reset
-  tran 10p $&tend 0 10p
+  tran $tmax $&tend 0 $tmax
 
   * decision of the last period, which opens it, and the averagers' difference over it
   let last = length(time) - 1
@@ -362,6 +367,7 @@ while finished = 0
         echo monitor bench: the input mean moved $&slope times the pulse duty
         let failed = 1
       end
+      let gain = slope
     end
   end
   let chain = duty / 100 - pdnow
@@ -423,6 +429,7 @@ while finished = 0
       let dutylo = duty
       let haslo = 1
     end
+    * The search stops at a bracket of 0.1% of pulse duty, which puts the flip within 0.05% of duty.
     if haslo = 1 & hashi = 1
       if hi - lo le resolution + 1e-9
         let done = 1
@@ -494,6 +501,7 @@ while finished = 0
         let st0 = st0 + correction
         let st1 = st1 + correction
         let step = resolution
+        let tapchanged = 1
       end
     end
     let haslo = 0
@@ -505,8 +513,15 @@ while finished = 0
   end
 
   * the output's averager follows the change of input mean
-  let st0 = st0 + supply * (next - pdnow)
-  let st1 = st1 + supply * (next - pdnow)
+  * Within a tap the chain's last measured duty gain scales the step, since a gain of 1.01 to 1.02 left the
+  * precharge short by enough to repeat most runs after a step of 0.4% or more.
+  let moved = supply * (next - pdnow)
+  if tapchanged = 0
+    let moved = gain * moved
+  end
+  let st0 = st0 + moved
+  let st1 = st1 + moved
+  let tapchanged = 0
   let pdnow = next
 end
 
@@ -543,6 +558,7 @@ if failed = 0
   alterparam pbo = $&h7
   alterparam pcm = $&h8
   alterparam pco = $&h9
+  * The step run keeps a 10 ps step as well, since at 15 ps tau_out_ns read up to 2% short.
   let tend = 4 * tperiod
   reset
   tran 10p $&tend 0 10p

@@ -51,11 +51,12 @@ xload_q2 clk_q2 0 cap_cmim w=11.5u l=11.5u
 
 .option method=trap
 .control
-* duty over five output cycles after 5 ns of settling, at 200 steps a cycle
+* duty over five output cycles after 5 ns of settling, at 100 steps a cycle
+* 67 steps a cycle moved the current by 0.008 mA, most of the tenth of its margin, so the step stays at 5.4 ps.
 foreach k 16 0 31
   alterparam code = $k
   reset
-  tran 2.7p 8.6n 0 2.7p
+  tran 5.4p 8.6n 0 5.4p
   let vh = 0.5 * v(vdd)[0]
   meas tran ta when v(clk_i)=$&vh rise=1 td=5n
   meas tran tb when v(clk_i)=$&vh rise=6 td=5n

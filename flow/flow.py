@@ -171,6 +171,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    own = resource.getrusage(resource.RUSAGE_SELF)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"route_violations = {violations + unrouted}")
     print(f"drc_violations = {violations}")
@@ -182,7 +183,7 @@ def main():
     print(f"cells = {cells}")
     print(f"cell_area_um2 = {area:.1f}")
     print(f"wall_seconds = {time.monotonic() - started:.1f}")
-    print(f"cpu_seconds = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"bench_cpu_seconds = {own.ru_utime + own.ru_stime + used.ru_utime + used.ru_stime:.1f}")
     return 0
 
 

@@ -8,10 +8,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from spicerun import WORKERS, cpu_seconds
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "logic"
 CASES_DIR = ROOT / "tests" / "cases"
-WORKERS = int(os.environ.get("BQ_WORKERS", "2"))
 
 
 class BenchError(RuntimeError):
@@ -155,6 +156,7 @@ def main():
         print(f"reset_unknowns = {unknowns}")
     print(f"cycles = {cycles}")
     print(f"wall_seconds = {wall:.1f}")
+    print(f"bench_cpu_seconds = {cpu_seconds():.1f}")
     # A benchmark of the model and logic together, judged by no row
     if cycles:
         print(f"cycles_per_second = {cycles / wall:.0f}")

@@ -2,7 +2,6 @@
 """The model bench at one corner: block fits, calibration of the loop model by the logic, and the loop figures."""
 
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -292,9 +291,6 @@ def main():
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     print(f"total_minutes = {(time.monotonic() - started) / 60:.2f}")
-    # Processor time of every ngspice and Icarus run, which is what the bench costs on shared cores
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"core_minutes = {(children.ru_utime + children.ru_stime) / 60:.2f}")
     return 0
 
 

@@ -211,30 +211,33 @@ def merge(runs):
     return merged
 
 
-def cells_for(row, line, reason):
+def cells_for(row, line, reason, brief=False):
+    """A row's cells. brief leaves the run to the table's caption and the pending reason to signoff/pending."""
     if line is None:
         status = "not run"
         cells = [row.limit, "", "", row.unit, "", "", "", status]
     else:
         status = line.status
+        source = source_text(row, line) if brief else f"{source_text(row, line)}, {line.run}"
         cells = [line.limit, line.worst, line.where, line.unit, line.least, line.greatest,
-                 f"{source_text(row, line)}, {line.run}" if line.worst else "", status]
+                 source if line.worst else "", status]
     if reason:
-        cells[-1] = f"{status} (pending: {reason})"
+        cells[-1] = f"{status} (pending)" if brief else f"{status} (pending: {reason})"
     return [row.name, row.label] + cells
 
 
-def table(rows, merged, configuration, pending):
-    header = ["Row", "What", "Limit", "Worst", "At", "Unit", "Least", "Greatest", "Source and run", "Status"]
+def table(rows, merged, configuration, pending, brief=False):
+    header = ["Row", "What", "Limit", "Worst", "At", "Unit", "Least", "Greatest",
+              "Source" if brief else "Source and run", "Status"]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for row in rows:
-        cells = cells_for(row, merged.get(row.name), pending_reason(row.name, configuration, pending))
+        cells = cells_for(row, merged.get(row.name), pending_reason(row.name, configuration, pending), brief)
         lines.append("| " + " | ".join(cell.replace("|", "/") for cell in cells) + " |")
     return "\n".join(lines)
 
 
-def render(runs, config=ROOT / "signoff/pll.toml", pending=ROOT / "signoff/pending", root=ROOT):
-    """runs is [(folder, label)]."""
+def render(runs, config=ROOT / "signoff/pll.toml", pending=ROOT / "signoff/pending", root=ROOT, brief=False):
+    """runs is [(folder, label)]. brief gives the specification's rows alone, for the README's front page."""
     if not runs:
         raise TableError("no run given")
     rows = read_config(config, root)
@@ -246,6 +249,14 @@ def render(runs, config=ROOT / "signoff/pll.toml", pending=ROOT / "signoff/pendi
     specification = [row for row in rows if row.specification]
     own = [row for row in rows if not row.specification]
     parts = []
+    if brief:
+        if not specification:
+            raise TableError(f"{config} includes no rows of the specification")
+        names = " and ".join(label for _, label in runs)
+        return (f"Rows of the specification, from {names}:\n\n"
+                f"{table(specification, merged, configuration, waiting, brief=True)}\n\n"
+                f"The reasons of pending rows are in `signoff/pending`, and the project's own rows in "
+                f"`doc/datasheet.md`.\n")
     if specification:
         parts.append(f"Rows of the specification:\n\n{table(specification, merged, configuration, waiting)}\n")
     if own:
@@ -274,10 +285,11 @@ def main():
     parser.add_argument("--config", default=str(ROOT / "signoff/pll.toml"))
     parser.add_argument("--pending", default=str(ROOT / "signoff/pending"))
     parser.add_argument("--readme")
+    parser.add_argument("--brief", action="store_true", help="the specification's rows alone, without reasons")
     arguments = parser.parse_args()
     runs = [(Path(folder), label) for folder, label in arguments.run]
     try:
-        text = render(runs, arguments.config, arguments.pending)
+        text = render(runs, arguments.config, arguments.pending, brief=arguments.brief)
         if arguments.readme:
             into_readme(arguments.readme, text, runs)
         else:

@@ -1,7 +1,9 @@
 """ngspice runs of a command bench in the corner's own folder, one thread a run."""
 
+import atexit
 import os
 import re
+import resource
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,8 +11,26 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-# Processes a bench may run side by side; signoff runs corners and benches beside each other as well
-WORKERS = int(os.environ.get("BQ_WORKERS", "3"))
+
+
+def workers_for(cores):
+    """ngspice processes that one bench runs side by side on a machine of this many cores. signoff runs benches
+    and corners beside each other as well, so a bench takes half the cores and never more than three."""
+    return min(3, max(1, cores // 2))
+
+
+WORKERS = int(os.environ.get("BQ_WORKERS") or workers_for(len(os.sched_getaffinity(0))))
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every process that it waited for (ngspice, Icarus, the compilers)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu_seconds():
+    print(f"bench_cpu_seconds = {cpu_seconds():.1f}", flush=True)
 
 
 class SimulationError(RuntimeError):
@@ -28,12 +48,16 @@ class Corner:
 
     @classmethod
     def from_environment(cls):
+        """The corner that signoff runs the bench at. The bench's CPU seconds are printed when it ends, for the
+        CI log's table of bench times."""
         try:
-            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                       float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
-                       Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+            corner = cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                         float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
+                         Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+        atexit.register(print_cpu_seconds)
+        return corner
 
 
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|error:|time is behind")

@@ -23,7 +23,7 @@ from scipy.optimize import minimize  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rawfile  # noqa: E402
-from spicerun import SimulationError, ngspice, ngspice_many  # noqa: E402
+from spicerun import WORKERS, SimulationError, ngspice, ngspice_many  # noqa: E402
 
 TARGET = 3.6e9
 OFFSET = 1e6
@@ -120,7 +120,7 @@ def scan(corner):
         for code in range(4 * half, 4 * half + 4):
             control += f"alterparam code = {code}\nreset\ntran 5p 10n 0 5p\nwrite pn_scan{code}.raw v(outp) v(outn)\ndestroy all\n"
         decks[f"pn_scan{half}"] = oscillator(vdd, 0, vdd / 2) + start(vdd) + control + ".endc"
-    ngspice_many(corner, decks, workers=2)
+    ngspice_many(corner, decks, workers=min(2, WORKERS))
     result = []
     for code in range(8):
         data = rawfile.read(corner.folder / f"pn_scan{code}.raw")
@@ -523,7 +523,7 @@ def load_noise(record):
 def run_all(corner, decks, pool=None):
     """The decks side by side, on two processes of their own or queued on a caller's pool."""
     if pool is None:
-        return ngspice_many(corner, decks, workers=2)
+        return ngspice_many(corner, decks, workers=min(2, WORKERS))
     futures = {name: pool.submit(ngspice, corner, name, deck) for name, deck in decks.items()}
     return {name: future.result() for name, future in futures.items()}
 
@@ -534,7 +534,7 @@ def confirm(corner, band, vtune):
     for name, value in (("pn_confirm_low", vtune - SLOPE_STEP), ("pn_confirm_high", vtune + SLOPE_STEP)):
         decks[name] = oscillator(corner.vdd, band, value) + start(corner.vdd) + (
             f".control\nset filetype=binary\ntran 5p 16n 0 5p\nwrite {name}.raw v(outp) v(outn)\n.endc")
-    ngspice_many(corner, decks, workers=2)
+    ngspice_many(corner, decks, workers=min(2, WORKERS))
     found = []
     for name in decks:
         data = rawfile.read(corner.folder / f"{name}.raw")

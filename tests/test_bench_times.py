@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import bench_times  # noqa: E402
 
@@ -12,24 +14,59 @@ def write(path, text, mtime):
     os.utime(path, (mtime, mtime))
 
 
-def test_minutes_and_points(tmp_path):
+def test_deck_minutes_and_points(tmp_path):
     run = tmp_path / "spec" / "cp" / "tt"
     write(run / "run.sp", "deck\n", 1000.0)
     write(run / "run.log", "No. of Data Rows : 400\nx = 1\nNo. of Data Rows : 600\n", 1120.0)
     runs = bench_times.collect(tmp_path / "spec")
-    assert runs == [("cp", "tt", 120.0, 1000)]
+    assert runs == [("cp", "tt", 120.0, 120.0, 1000)]
     text = bench_times.table(runs)
-    assert "| cp | tt | 2.00 | 1000 | 120.00 |" in text
+    assert "| cp | tt | 2.00 | 2.00 | 1000 | 120.00 |" in text
 
 
-def test_run_without_points_says_so(tmp_path):
+def test_command_bench_takes_its_last_cpu_line(tmp_path):
+    run = tmp_path / "spec" / "loop" / "tt"
+    write(run / "command.log", "bench_cpu_seconds = 60.0\nlocked = 1\nbench_cpu_seconds = 540.0\n", 10.0)
+    write(run / "fit.log", "No. of Data Rows : 1000\n", 250.0)
+    runs = bench_times.collect(tmp_path / "spec")
+    assert runs == [("loop", "tt", 240.0, 540.0, 1000)]
+    assert "| loop | tt | 4.00 | 9.00 | 1000 | 240.00 |" in bench_times.table(runs)
+
+
+def test_command_bench_without_cpu_line_fails(tmp_path):
     run = tmp_path / "spec" / "logic" / "tt"
     write(run / "command.log", "failures = 0\n", 10.0)
     write(run / "case.txt", "done\n", 70.0)
-    text = bench_times.table(bench_times.collect(tmp_path / "spec"))
-    assert "| logic | tt | 1.00 | 0 | no ngspice points |" in text
+    with pytest.raises(bench_times.TimeError):
+        bench_times.collect(tmp_path / "spec")
 
 
-def test_missing_folder_fails(tmp_path, capsys):
+def test_garbled_cpu_line_fails(tmp_path):
+    run = tmp_path / "spec" / "logic" / "tt"
+    write(run / "command.log", "bench_cpu_seconds = many\n", 10.0)
+    with pytest.raises(bench_times.TimeError):
+        bench_times.collect(tmp_path / "spec")
+
+
+def test_totals_and_faults(tmp_path, capsys):
+    write(tmp_path / "spec" / "vco" / "tt" / "run.log", "No. of Data Rows : 10\n", 0.0)
+    write(tmp_path / "spec" / "vco" / "tt" / "run.sp", "deck\n", 60.0)
+    write(tmp_path / "spec" / "vco" / "slow" / "run.log", "No. of Data Rows : 10\n", 0.0)
+    write(tmp_path / "spec" / "vco" / "slow" / "run.sp", "deck\n", 180.0)
+    fault = tmp_path / "faults" / "fault_bank" / "run" / "spec" / "vco" / "tt"
+    write(fault / "run.log", "No. of Data Rows : 10\n", 0.0)
+    write(fault / "run.sp", "deck\n", 120.0)
+    sys.argv = ["bench_times.py", str(tmp_path)]
+    assert bench_times.main() == 0
+    text = capsys.readouterr().out
+    assert "| fault_bank: vco | tt | 2.00 | 2.00 | 10 | 12000.00 |" in text
+    assert "| vco | 4.0 | 4.0 |" in text
+    assert "| fault_bank: vco | 2.0 | 2.0 |" in text
+    assert "6.0 run-minutes, 6.0 core-minutes" in text
+    # the larger bench first
+    assert text.index("| vco | 4.0") < text.index("| fault_bank: vco | 2.0")
+
+
+def test_missing_folder_fails(tmp_path):
     sys.argv = ["bench_times.py", str(tmp_path / "absent")]
     assert bench_times.main() == 1

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("bq_bias", "bq_obuf", "bq_pll", "bq_dcm_rc", "bq_dcm_ladder", "bq_dcm_swap", "bq_strongarm", "bq_dcm")
 DECKS = ["benches/bias.sp", "benches/cp.sp", "benches/mmd.sp", "benches/pfd.sp", "benches/vco.sp",
-         "benches/vco_drift.sp", "cells/bq_pll.sp", "scripts/gmid.py", "scripts/loop.py", "scripts/pump_noise.py",
+         "benches/vco_drift.sp", "cells/bq_pll.sp", "scripts/gmid.py", "scripts/loop_decks.py", "scripts/pump_noise.py",
          "scripts/vco_noise.py", "cells/bq_dcm.sp", "benches/monitor.sp", "benches/duty.sp"]
 INSTANCE = re.compile(rf"(?m)(?:^|\")\s*(x\w+)((?: [\w.]+)+?) ({'|'.join(CELLS)})\b")
 

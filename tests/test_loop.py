@@ -7,12 +7,21 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import loop_cosim  # noqa: E402
+import loop_cycles  # noqa: E402
+import loop_decks  # noqa: E402
+import loop_fit  # noqa: E402
+import loop_match  # noqa: E402
+import loop_plan  # noqa: E402
+import loop_report  # noqa: E402
+import loop_spice  # noqa: E402
+import loop_warmup  # noqa: E402
+import spicerun  # noqa: E402
 import loop_judge  # noqa: E402
 import mash  # noqa: E402
 
 VDD = 1.2
-T_I = loop.TREF / loop.RATIO
+T_I = loop_judge.TREF / loop_plan.RATIO
 PERIODS = [14, 14, 15, 13, 16, 13, 15, 15, 13, 16, 13, 15, 15, 13, 16, 13, 15, 15, 13, 16, 13]
 LOCK = 0.8e-9
 STEP = 1.0e-9
@@ -35,9 +44,9 @@ def record(trend, words=None, supply_ma=5.0):
     divider = start + 300e-12 + np.concatenate([[0], np.cumsum(PERIODS)]) * T_I
     iclock = np.sin(2 * np.pi * (time_axis - start) / T_I - 1e-6)
     # The MASH's own phase moves each divider edge; the reference is periodic
-    mash_phase = np.concatenate([[0], np.cumsum(np.array(PERIODS) - loop.RATIO)]) * T_I
+    mash_phase = np.concatenate([[0], np.cumsum(np.array(PERIODS) - loop_plan.RATIO)]) * T_I
     reference = []
-    lead = loop.TRANSISTOR_LEAD_CYCLES
+    lead = loop_plan.TRANSISTOR_LEAD_CYCLES
     for k in range(len(divider)):
         error = LOCK + (STEP + trend(k - lead) if k >= lead else 0.0)
         reference.append(divider[k] - mash_phase[k] + error)
@@ -58,7 +67,7 @@ def record(trend, words=None, supply_ma=5.0):
 
 
 def judge(data, step_time):
-    return loop.judge_cycles(data, VDD, LOCK, step_time, loop.TRANSISTOR_CYCLES)
+    return loop_cycles.judge_cycles(data, VDD, LOCK, step_time, loop_plan.TRANSISTOR_CYCLES)
 
 
 def test_counts_and_a_shrinking_error():
@@ -80,7 +89,7 @@ def test_mmd_edges_beside_an_iclock_edge_count_by_their_span():
     iclock = 1e-9 + np.arange(400) * T_I
     # Each MMD edge 5 ps after its I-clock edge, give or take 7 ps, as at slow
     divider = iclock[np.concatenate([[0], np.cumsum(PERIODS)])] + 5e-12 + np.tile([-7e-12, 7e-12], 11)[:len(PERIODS) + 1]
-    counts, whole = loop.mmd_periods(divider, iclock)
+    counts, whole = loop_cycles.mmd_periods(divider, iclock)
     assert list(counts) == PERIODS and whole.all()
     naive = [np.sum((iclock > start) & (iclock <= end)) for start, end in zip(divider[:-1], divider[1:])]
     assert naive != PERIODS
@@ -89,7 +98,7 @@ def test_mmd_edges_beside_an_iclock_edge_count_by_their_span():
 def test_an_mmd_period_off_the_iclock_grid_is_an_error():
     iclock = 1e-9 + np.arange(60) * T_I
     divider = iclock[[0, 14, 28, 42]] + np.array([0, 0, 0.4 * T_I, 0.4 * T_I])
-    counts, whole = loop.mmd_periods(divider, iclock)
+    counts, whole = loop_cycles.mmd_periods(divider, iclock)
     assert list(counts) == [14, 14, 14] and list(whole) == [True, False, True]
 
 
@@ -110,89 +119,89 @@ def test_supply_power():
 def test_missing_reference_edges_fail():
     data, step_time = record(lambda k: -8e-12 * k)
     data["v(ref)"] = np.where(data["time"] > 60e-9, 0.0, data["v(ref)"])
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(loop_plan.SimulationError):
         judge(data, step_time)
 
 
 def test_a_reference_edge_lost_before_the_step_fails():
     data, step_time = record(lambda k: -8e-12 * k)
-    rises = loop.edges(data["time"], data["v(ref)"], VDD / 2)
+    rises = loop_spice.edges(data["time"], data["v(ref)"], VDD / 2)
     lost = (data["time"] > rises[1] - 1e-9) & (data["time"] < rises[1] + 5e-9)
     data["v(ref)"] = np.where(lost, 0.0, data["v(ref)"])
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(loop_plan.SimulationError):
         judge(data, step_time)
 
 
 def test_channel_vtune_and_a_band_that_misses():
-    fit = loop.Fit(3, [0] * 8, np.array([0.3, 0.45, 0.6, 0.75, 0.9]), 3.70e9 - 220e6 * np.array([0.0, 0.15, 0.3, 0.45, 0.6]))
-    assert loop.channel_vtune(fit) == pytest.approx(0.3 + (3.70e9 - loop.TARGET) / 220e6, abs=1e-4)
-    with pytest.raises(loop.SimulationError):
-        loop.channel_vtune(loop.Fit(3, [0] * 8, fit.vtune, fit.frequency + 300e6))
+    fit = loop_fit.Fit(3, [0] * 8, np.array([0.3, 0.45, 0.6, 0.75, 0.9]), 3.70e9 - 220e6 * np.array([0.0, 0.15, 0.3, 0.45, 0.6]))
+    assert loop_fit.channel_vtune(fit) == pytest.approx(0.3 + (3.70e9 - loop_plan.TARGET) / 220e6, abs=1e-4)
+    with pytest.raises(loop_plan.SimulationError):
+        loop_fit.channel_vtune(loop_fit.Fit(3, [0] * 8, fit.vtune, fit.frequency + 300e6))
 
 
 def test_oscillator_table_is_half_the_vco_and_extends_linearly():
-    fit = loop.Fit(3, [0] * 8, np.array([0.3, 0.45, 0.6, 0.75, 0.9]), 3.70e9 - 220e6 * np.array([0.0, 0.15, 0.3, 0.45, 0.6]))
+    fit = loop_fit.Fit(3, [0] * 8, np.array([0.3, 0.45, 0.6, 0.75, 0.9]), 3.70e9 - 220e6 * np.array([0.0, 0.15, 0.3, 0.45, 0.6]))
     control, frequency = fit.oscillator()
     assert np.allclose(frequency, (3.70e9 - 220e6 * (control - 0.3)) / 2, rtol=1e-9)
 
 
 def test_iclock_stamps():
     log = "x\niclk_stamp 0 1000.0\niclk_stamp 64 36555.5\niclk_stamp 128 72111.0\n"
-    assert np.allclose(loop.iclock_stamps(log), [1e-9, 36.5555e-9, 72.111e-9])
-    with pytest.raises(loop.SimulationError):
-        loop.iclock_stamps("iclk_stamp 0 1000.0\niclk_stamp 65 36555.5\n")
-    with pytest.raises(loop.SimulationError):
-        loop.iclock_stamps("no stamps here")
+    assert np.allclose(loop_cosim.iclock_stamps(log), [1e-9, 36.5555e-9, 72.111e-9])
+    with pytest.raises(loop_plan.SimulationError):
+        loop_cosim.iclock_stamps("iclk_stamp 0 1000.0\niclk_stamp 65 36555.5\n")
+    with pytest.raises(loop_plan.SimulationError):
+        loop_cosim.iclock_stamps("no stamps here")
 
 
 def test_frequency_of_a_known_tank():
     time_axis = np.arange(0, 20e-9, 1e-12)
     data = {"time": time_axis, "v(vco_p)": 0.6 + 0.4 * np.sin(2 * np.pi * 3.6e9 * time_axis),
             "v(vco_n)": 0.6 - 0.4 * np.sin(2 * np.pi * 3.6e9 * time_axis)}
-    assert loop.frequency_of(data, 5e-9) == pytest.approx(3.6e9, rel=1e-6)
-    with pytest.raises(loop.SimulationError):
-        loop.frequency_of(data, 19.9e-9)
+    assert loop_fit.frequency_of(data, 5e-9) == pytest.approx(3.6e9, rel=1e-6)
+    with pytest.raises(loop_plan.SimulationError):
+        loop_fit.frequency_of(data, 19.9e-9)
 
 
 # Ratio setting and MASH preset
 
 def test_ratio_setting_sets_the_channel():
     try:
-        loop.set_ratio("14.08")
-        assert loop.FRAC == 5243
-        assert loop.TARGET == pytest.approx(3.52e9, rel=1e-5)
-        loop.set_ratio("14.72")
-        assert loop.FRAC == 47186
-        assert loop.TARGET == pytest.approx(3.68e9, rel=1e-5)
+        loop_plan.set_ratio("14.08")
+        assert loop_plan.FRAC == 5243
+        assert loop_plan.TARGET == pytest.approx(3.52e9, rel=1e-5)
+        loop_plan.set_ratio("14.72")
+        assert loop_plan.FRAC == 47186
+        assert loop_plan.TARGET == pytest.approx(3.68e9, rel=1e-5)
     finally:
-        loop.set_ratio("14.4")
-    assert loop.FRAC == 26214
-    assert loop.mash_preset() == (loop.ACC1_PRESET, loop.ACC2_PRESET)
+        loop_plan.set_ratio("14.4")
+    assert loop_plan.FRAC == 26214
+    assert loop_plan.mash_preset() == (loop_plan.ACC1_PRESET, loop_plan.ACC2_PRESET)
 
 
 @pytest.mark.parametrize("text", ["14,4", "abc", "", None, "15.2", "13.9", "nan"])
 def test_a_garbled_or_unreachable_ratio_fails(text):
-    with pytest.raises(loop.SimulationError):
-        loop.set_ratio(text)
-    assert loop.FRAC == 26214
+    with pytest.raises(loop_plan.SimulationError):
+        loop_plan.set_ratio(text)
+    assert loop_plan.FRAC == 26214
 
 
 def test_preset_at_another_ratio_crosses_into_16():
     try:
-        loop.set_ratio("14.72")
-        acc1, acc2 = loop.mash_preset()
+        loop_plan.set_ratio("14.72")
+        acc1, acc2 = loop_plan.mash_preset()
     finally:
-        loop.set_ratio("14.4")
-    cycles = loop.TRANSISTOR_LEAD_CYCLES + loop.TRANSISTOR_CYCLES
+        loop_plan.set_ratio("14.4")
+    cycles = loop_plan.TRANSISTOR_LEAD_CYCLES + loop_plan.TRANSISTOR_CYCLES
     periods = mash.mmd_periods(mash.mash_sequence(47186, 14, cycles, True, acc1, acc2))
     assert mash.crossings_into_16(periods) >= 2
 
 
 def test_the_preset_at_14_4_enters_16_twice_in_the_compared_cycles():
-    cycles = loop.TRANSISTOR_LEAD_CYCLES + loop.TRANSISTOR_CYCLES
-    periods = mash.mmd_periods(mash.mash_sequence(loop.FRAC, 14, cycles, True, loop.ACC1_PRESET, loop.ACC2_PRESET))
+    cycles = loop_plan.TRANSISTOR_LEAD_CYCLES + loop_plan.TRANSISTOR_CYCLES
+    periods = mash.mmd_periods(mash.mash_sequence(loop_plan.FRAC, 14, cycles, True, loop_plan.ACC1_PRESET, loop_plan.ACC2_PRESET))
     # Period k runs from divider edge k to k + 1, and compared edge k is reached through period k - 1
-    compared = periods[loop.TRANSISTOR_LEAD_CYCLES - 1:cycles - 1]
+    compared = periods[loop_plan.TRANSISTOR_LEAD_CYCLES - 1:cycles - 1]
     assert list(compared).count(16) >= 2
 
 
@@ -201,17 +210,17 @@ def test_the_preset_at_14_4_enters_16_twice_in_the_compared_cycles():
 def mash_edges(offset, cycles=40, chirp=0.0):
     """Divider edges from the MASH words on an I clock whose period changes by chirp a period, and reference
     edges at offset from the ideal divider of the mean ratio on that same clock."""
-    words = mash.mmd_periods(mash.mash_sequence(loop.FRAC, 14, cycles + 1, True, loop.ACC1_PRESET, loop.ACC2_PRESET))
+    words = mash.mmd_periods(mash.mash_sequence(loop_plan.FRAC, 14, cycles + 1, True, loop_plan.ACC1_PRESET, loop_plan.ACC2_PRESET))
     count = np.arange(int(np.sum(words)) + 40)
     iclock = 10e-9 + np.cumsum(T_I * (1 + chirp * count))
     divider = iclock[np.concatenate([[0], np.cumsum(words)])]
-    ideal = np.interp(np.arange(cycles) * loop.RATIO, count, iclock)
+    ideal = np.interp(np.arange(cycles) * loop_plan.RATIO, count, iclock)
     return ideal + offset, divider, words
 
 
 def test_corrected_error_is_the_offset_on_a_changing_clock():
     reference, divider, words = mash_edges(800e-12, chirp=2e-6)
-    corrected = loop_judge.mash_corrected(reference, divider, words, loop.RATIO)
+    corrected = loop_judge.mash_corrected(reference, divider, words, loop_plan.RATIO)
     assert np.allclose(corrected, 800e-12, atol=0.05e-12)
     # The raw errors swing with the MASH by hundreds of picoseconds
     assert np.ptp(reference - divider[:len(reference)]) > 300e-12
@@ -219,28 +228,28 @@ def test_corrected_error_is_the_offset_on_a_changing_clock():
 
 def test_corrected_error_with_a_wrong_ratio_drifts():
     reference, divider, words = mash_edges(800e-12)
-    corrected = loop_judge.mash_corrected(reference, divider, words, loop.RATIO + 0.01)
+    corrected = loop_judge.mash_corrected(reference, divider, words, loop_plan.RATIO + 0.01)
     assert corrected[-1] - corrected[0] == pytest.approx(-0.01 * 39 * T_I, rel=0.02)
 
 
 def test_corrected_error_needs_its_edges_and_words():
     reference, divider, words = mash_edges(800e-12)
-    with pytest.raises(loop.SimulationError):
-        loop_judge.mash_corrected(reference, divider, words[:10], loop.RATIO)
-    with pytest.raises(loop.SimulationError):
-        loop_judge.mash_corrected(reference + loop.TREF * 0.6, divider[:5], words, loop.RATIO)
-    with pytest.raises(loop.SimulationError):
-        loop_judge.mash_corrected(np.r_[reference[:3], np.nan], divider, words, loop.RATIO)
+    with pytest.raises(loop_plan.SimulationError):
+        loop_judge.mash_corrected(reference, divider, words[:10], loop_plan.RATIO)
+    with pytest.raises(loop_plan.SimulationError):
+        loop_judge.mash_corrected(reference + loop_judge.TREF * 0.6, divider[:5], words, loop_plan.RATIO)
+    with pytest.raises(loop_plan.SimulationError):
+        loop_judge.mash_corrected(np.r_[reference[:3], np.nan], divider, words, loop_plan.RATIO)
 
 
 def test_divider_words_from_the_log():
     log = "div_word 1000 14\nxx\ndiv_word 9000 15\ndiv_word 17000 13\n"
     divider = np.array([1.13e-9, 9.13e-9, 17.13e-9])
-    assert list(loop.divider_words(log, divider)) == [14, 15, 13]
-    with pytest.raises(loop.SimulationError):
-        loop.divider_words(log, divider - 0.5e-9)
-    with pytest.raises(loop.SimulationError):
-        loop.divider_words("no words", divider)
+    assert list(loop_cosim.divider_words(log, divider)) == [14, 15, 13]
+    with pytest.raises(loop_plan.SimulationError):
+        loop_cosim.divider_words(log, divider - 0.5e-9)
+    with pytest.raises(loop_plan.SimulationError):
+        loop_cosim.divider_words("no words", divider)
 
 
 # Trend, scatter and the model comparison
@@ -269,9 +278,9 @@ def test_trend_scatter_of_a_known_noise(cycles):
 
 
 def test_trend_of_a_short_or_garbled_record_fails():
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(loop_plan.SimulationError):
         loop_judge.trend(np.zeros(4))
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(loop_plan.SimulationError):
         loop_judge.trend(np.r_[np.zeros(9), np.nan])
 
 
@@ -280,7 +289,7 @@ def test_a_matching_model_meets_the_row(cycles):
     transistor = loop_response(3e-9, cycles) + scatter(cycles, 3e-12)
     result = loop_judge.compare(transistor, loop_response(3e-9, cycles))
     assert result.deviation_pct < 20
-    assert result.resolution > loop.RESOLUTION
+    assert result.resolution > loop_match.RESOLUTION
 
 
 # Over ten cycles half the pump corrects about half as much. Over 64 the loop at half gain has caught up a little.
@@ -304,9 +313,9 @@ def test_a_static_offset_of_the_model_is_not_a_deviation():
 
 
 def test_comparison_of_unequal_records_fails():
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(loop_plan.SimulationError):
         loop_judge.compare(loop_response(3e-9, 10), loop_response(3e-9, 9))
-    with pytest.raises(loop.SimulationError):
+    with pytest.raises(loop_plan.SimulationError):
         loop_judge.compare(np.full(10, 3e-9), np.full(10, 3e-9))
 
 
@@ -320,7 +329,7 @@ def test_report_gives_the_larger_of_both_runs(capsys):
     cycles = loop_response(3e-9, 10) + scatter(10, 2e-12)
     settle = loop_response(3e-9, 64) + scatter(64, 2e-12)
     model = {"ten transistor cycles": loop_response(3e-9, 10), "settling run": loop_response(3e-9, 64, gain=0.9)}
-    assert loop.model_report({"model": model}, {}, {"settling run": settle, "ten transistor cycles": cycles}) == []
+    assert loop_match.model_report({"model": model}, {}, {"settling run": settle, "ten transistor cycles": cycles}) == []
     printed = capsys.readouterr().out
     figures = dict(re.findall(r"(?m)^(\w+) = ([-\d.]+)$", printed))
     assert float(figures["model_err_pct"]) == max(float(figures["settle_model_err_pct"]),
@@ -334,17 +343,17 @@ def test_report_gives_no_figure_for_a_correction_lost_in_its_scatter(capsys):
     cycles = loop_response(0.1e-9, 10) + scatter(10, 3e-12)
     settle = loop_response(3e-9, 64)
     model = {"ten transistor cycles": loop_response(0.1e-9, 10), "settling run": loop_response(3e-9, 64)}
-    assert loop.model_report({"model": model}, {}, {"settling run": settle, "ten transistor cycles": cycles}) == []
+    assert loop_match.model_report({"model": model}, {}, {"settling run": settle, "ten transistor cycles": cycles}) == []
     printed = capsys.readouterr().out
     assert not re.search(r"(?m)^model_err_pct =", printed)
     assert "model_err_pct not measured" in printed
 
 
 def test_report_without_a_model_gives_no_figure(capsys):
-    missing = loop.Unmeasured("the loop model is not there")
-    assert loop.model_report({}, missing, {}) == []
+    missing = loop_match.Unmeasured("the loop model is not there")
+    assert loop_match.model_report({}, missing, {}) == []
     assert not re.search(r"(?m)^model_err_pct =", capsys.readouterr().out)
-    assert loop.model_report({"model": RuntimeError("crashed")}, {}, {}) != []
+    assert loop_match.model_report({"model": RuntimeError("crashed")}, {}, {}) != []
 
 
 # The same rows with the loop model's own runner, on the round-number parameter set of tests/model_synthetic.py
@@ -357,24 +366,24 @@ def model_runs(tmp_path_factory):
     runs = {}
     for scale in (1.0, 0.5, 1e-3):
         folder = tmp_path_factory.mktemp(f"pump{scale:g}")
-        runs[scale] = loop.model_step(synthetic(), folder, 3, start, loop.ACC1_PRESET, loop.ACC2_PRESET, 800e-12,
-                                      loop.SETTLE_COMPARED, pump_scale=scale)
+        runs[scale] = loop_match.model_step(synthetic(), folder, 3, start, loop_plan.ACC1_PRESET, loop_plan.ACC2_PRESET, 800e-12,
+                                      loop_plan.SETTLE_COMPARED, pump_scale=scale)
     return runs
 
 
 def test_model_runner_corrects_a_step(model_runs):
     corrected = model_runs[1.0]
-    assert corrected[0] == pytest.approx(800e-12 + loop.STEP, abs=30e-12)
+    assert corrected[0] == pytest.approx(800e-12 + loop_plan.STEP, abs=30e-12)
     assert 150e-12 < corrected[0] - corrected[9] < 600e-12
 
 
-@pytest.mark.parametrize("cycles", [loop.TRANSISTOR_CYCLES, loop.SETTLE_COMPARED])
+@pytest.mark.parametrize("cycles", [loop_plan.TRANSISTOR_CYCLES, loop_plan.SETTLE_COMPARED])
 def test_model_runner_against_itself_meets_the_row(model_runs, cycles):
     transistor = model_runs[1.0][:cycles] + scatter(cycles, 3e-12)
     assert loop_judge.compare(transistor, model_runs[1.0][:cycles]).deviation_pct < 20
 
 
-@pytest.mark.parametrize("cycles", [loop.TRANSISTOR_CYCLES, loop.SETTLE_COMPARED])
+@pytest.mark.parametrize("cycles", [loop_plan.TRANSISTOR_CYCLES, loop_plan.SETTLE_COMPARED])
 @pytest.mark.parametrize("scale", [0.5, 1e-3])
 def test_model_runner_with_half_the_pump_or_no_loop_misses_the_row(model_runs, cycles, scale):
     transistor = model_runs[1.0][:cycles] + scatter(cycles, 3e-12)
@@ -397,7 +406,7 @@ def warm_record():
 
 def test_tank_state_takes_the_oscillators_own_nodes_at_the_last_instant():
     data = warm_record()
-    voltages, coil = loop.tank_state(data, 9e-9)
+    voltages, coil = loop_warmup.tank_state(data, 9e-9)
     assert set(voltages) == {"xpll.vco_p", "xpll.vco_n", "xpll.xvco.ghi", "xpll.xdiv2.ta", "xpll.ip"}
     assert voltages["xpll.vco_p"] == pytest.approx(data["v(vco_p)"][-1])
     assert voltages["xpll.xdiv2.ta"] == pytest.approx(data["v(xdiv2.ta)"][-1])
@@ -408,8 +417,8 @@ def test_tank_state_takes_the_oscillators_own_nodes_at_the_last_instant():
 def test_a_warm_up_without_its_coil_current_fails():
     data = warm_record()
     del data["i(l.xcoil.l1)"]
-    with pytest.raises(loop.SimulationError):
-        loop.tank_state(data, 9e-9)
+    with pytest.raises(loop_plan.SimulationError):
+        loop_warmup.tank_state(data, 9e-9)
 
 
 def test_the_coil_source_leaves_the_coil_its_current_in_the_operating_point():
@@ -417,7 +426,7 @@ def test_the_coil_source_leaves_the_coil_its_current_in_the_operating_point():
     # carries (vco_p - vco_n) / r; the source at the inner node takes the rest of it
     state = {"xpll.vco_p": 0.79, "xpll.vco_n": 0.02}
     coil = {"current": -9.3e-3, "resistance": 3.658}
-    line = loop.coil_source(state, coil)
+    line = loop_warmup.coil_source(state, coil)
     found = re.fullmatch(r"icoil xpll\.xcoil\.mid 0 dc (\S+) pwl\(0 (\S+) 1f 0\)", line)
     assert found and found[1] == found[2]
     through_resistance = (state["xpll.vco_p"] - state["xpll.vco_n"]) / coil["resistance"]
@@ -425,8 +434,8 @@ def test_the_coil_source_leaves_the_coil_its_current_in_the_operating_point():
 
 
 def test_a_continued_run_holds_its_start_and_takes_the_coil_source():
-    corner = loop.Corner("tt", VDD, 27, Path("header.spice"), Path("cells.spice"), Path("."))
-    deck = loop.pll_deck(corner, 3, "cycles.vvp", {"vtune": 0.6, "xpll.vco_p": 0.9}, 100e-9, "cycles", "v(ref)",
+    corner = spicerun.Corner("tt", VDD, 27, Path("header.spice"), Path("cells.spice"), Path("."))
+    deck = loop_decks.pll_deck(corner, 3, "cycles.vvp", {"vtune": 0.6, "xpll.vco_p": 0.9}, 100e-9, "cycles", "v(ref)",
                          "icoil xpll.xcoil.mid 0 dc -0.2 pwl(0 -0.2 1f 0)")
     assert re.search(r"(?m)^tran 5p 1\.000000e-07 0 5p$", deck)
     assert ".ic v(vtune)=0.6 v(xpll.vco_p)=0.9" in deck
@@ -435,13 +444,13 @@ def test_a_continued_run_holds_its_start_and_takes_the_coil_source():
 
 def test_the_vco_is_printed_over_the_lead_and_the_first_compared_cycles():
     cycles = judge(*record(lambda k: -8e-12 * k))
-    lead = loop.TRANSISTOR_LEAD_CYCLES
+    lead = loop_plan.TRANSISTOR_LEAD_CYCLES
     assert cycles["lead_cycles"] == lead
-    assert len(cycles["cycle_frequency"]) == lead + loop.SHOWN_CYCLES
+    assert len(cycles["cycle_frequency"]) == lead + loop_plan.SHOWN_CYCLES
     assert cycles["cycle_frequency"] == pytest.approx(2 / T_I, rel=1e-4)
     assert cycles["start_frequency"] == pytest.approx(2 / T_I, rel=1e-4)
-    fit = loop.Fit(3, [], np.array([0.3, 0.45, 0.6, 0.75, 0.9]), 2 / T_I + 1e6 * np.arange(5))
-    lines = loop.vco_drift(cycles, fit)
+    fit = loop_fit.Fit(3, [], np.array([0.3, 0.45, 0.6, 0.75, 0.9]), 2 / T_I + 1e6 * np.arange(5))
+    lines = loop_report.vco_drift(cycles, fit)
     assert lines[0].startswith("cycles_vco_ghz: ") and lines[0].count("|") == 1
     assert len(lines[0].split(": ")[1].split("|")[0].split()) == lead
     drift = float(re.search(r"cycles_vco_drift_mhz = (\S+)", lines[-1])[1])
@@ -450,8 +459,8 @@ def test_the_vco_is_printed_over_the_lead_and_the_first_compared_cycles():
 
 
 def test_bench_time_is_reported_from_the_runs(capsys, monkeypatch):
-    monkeypatch.setattr(loop, "TALLY", {"seconds": 1800.0, "timed_seconds": 1200.0, "rows": 100000})
-    loop.report_time(loop.time.monotonic() - 600)
+    monkeypatch.setattr(loop_spice, "TALLY", {"seconds": 1800.0, "timed_seconds": 1200.0, "rows": 100000})
+    loop_report.report_time(loop_report.time.monotonic() - 600)
     figures = dict(re.findall(r"(?m)^(\w+) = ([-\d.]+)$", capsys.readouterr().out))
     assert float(figures["bench_minutes"]) == pytest.approx(10, abs=0.05)
     assert float(figures["bench_core_minutes"]) == pytest.approx(30)
@@ -463,24 +472,24 @@ def test_ratio_table_sorts_the_runs_and_fails_on_a_foreign_log(tmp_path):
     high = tmp_path / "high.log"
     low.write_text("ratio = 14.08000\nchannel_ghz = 3.52000\nlock_verdict: locked\nlocked = 1\ncount_errors = 0\n")
     high.write_text("ratio = 14.72001\nlocked = 0\nloop bench failed: the reference never stepped\n")
-    rows = loop.ratio_table([str(high), str(low)]).split("\n")[2:]
+    rows = loop_report.ratio_table([str(high), str(low)]).split("\n")[2:]
     assert rows[0].startswith("| 14.08 | 3.52000 |") and rows[0].endswith("| locked |")
     assert rows[1].startswith("| 14.72 |") and "none" in rows[1] and rows[1].endswith("the reference never stepped |")
     foreign = tmp_path / "other.log"
     foreign.write_text("core_ma = 2.1\n")
-    with pytest.raises(loop.SimulationError):
-        loop.ratio_table([str(low), str(foreign)])
+    with pytest.raises(loop_plan.SimulationError):
+        loop_report.ratio_table([str(low), str(foreign)])
 
 
 def test_neighbour_toward_mid():
     vtune = np.array([0.3, 0.435, 0.57, 0.705, 0.84])
     # slope -240 MHz/V, meeting 3.6 GHz at 0.695 V: above mid (0.57 V) by more than 0.1 V, so the next code down in
     # frequency
-    high = loop.Fit(4, [0] * 8, vtune, loop.TARGET + 240e6 * (0.695 - vtune))
-    assert loop.neighbour_toward_mid(high, 0.57) == 5
-    low = loop.Fit(4, [0] * 8, vtune, loop.TARGET + 240e6 * (0.45 - vtune))
-    assert loop.neighbour_toward_mid(low, 0.57) == 3
-    near = loop.Fit(4, [0] * 8, vtune, loop.TARGET + 240e6 * (0.5 - vtune))
-    assert loop.neighbour_toward_mid(near, 0.57) is None
-    edge = loop.Fit(7, [0] * 8, vtune, loop.TARGET + 240e6 * (0.695 - vtune))
-    assert loop.neighbour_toward_mid(edge, 0.57) is None
+    high = loop_fit.Fit(4, [0] * 8, vtune, loop_plan.TARGET + 240e6 * (0.695 - vtune))
+    assert loop_fit.neighbour_toward_mid(high, 0.57) == 5
+    low = loop_fit.Fit(4, [0] * 8, vtune, loop_plan.TARGET + 240e6 * (0.45 - vtune))
+    assert loop_fit.neighbour_toward_mid(low, 0.57) == 3
+    near = loop_fit.Fit(4, [0] * 8, vtune, loop_plan.TARGET + 240e6 * (0.5 - vtune))
+    assert loop_fit.neighbour_toward_mid(near, 0.57) is None
+    edge = loop_fit.Fit(7, [0] * 8, vtune, loop_plan.TARGET + 240e6 * (0.695 - vtune))
+    assert loop_fit.neighbour_toward_mid(edge, 0.57) is None
