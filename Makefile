@@ -62,7 +62,7 @@ bench-times:
 # The results tables of the README and the datasheet from the last signoff run, named by RUN
 RUN ?= .ci/run at $(COMMIT)
 results:
-	$(PYTHON) scripts/results_table.py --run build/signoff/pll "\`$(RUN)\`" --readme README.md
+	$(PYTHON) scripts/results_table.py --run build/signoff/pll "\`$(RUN)\`" --readme README.md --brief
 	$(PYTHON) scripts/results_table.py --run build/signoff/pll "\`$(RUN)\`" --readme doc/datasheet.md
 
 tuning:

@@ -222,3 +222,23 @@ def test_readme_without_markers_fails(tmp_path):
     results_table.into_readme(readme, "new table", [("f", "run at abc1234")])
     text = readme.read_text()
     assert "new table" in text and "old" not in text and "run at abc1234" in text and text.endswith("rest\n")
+
+
+def test_brief_table_has_the_specification_rows_alone(tmp_path):
+    paths = project(tmp_path)
+    text = results_table.render([(whole_run(tmp_path), "run A")], brief=True, **paths)
+    rows = rows_of(text)
+    assert "own_window" not in rows
+    assert rows["floor"] == "| floor | a floor | at least 1 | 1.5 | slow |  | 1.5 | 3 | schematic | met on the schematic |"
+    assert rows["absent"].endswith("| not measured (pending) |")
+    assert "its bench is not built yet" not in text
+    assert text.startswith("Rows of the specification, from run A:")
+
+
+def test_brief_table_without_specification_rows_fails(tmp_path):
+    paths = project(tmp_path)
+    (tmp_path / "pll.toml").write_text(OWN.replace('include = "limits/pll.limits.toml"', ""))
+    own_only = run_folder(tmp_path, "own", [WINDOW], "own_window,tt,4.5,,layout\n")
+    assert "own_window" in results_table.render([(own_only, "r")], **paths)
+    with pytest.raises(results_table.TableError, match="no rows of the specification"):
+        results_table.render([(own_only, "r")], brief=True, **paths)

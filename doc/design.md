@@ -1,0 +1,400 @@
+# badger-quad design
+
+Every analog block is one hand-written ngspice subcircuit in `cells/` on sg13_lv transistors, rppd resistors and
+cap_cmim capacitors, with the reason for each size beside the device and estimated wire loads on the nets that have
+them. `cells/bq_pll.sp` joins the blocks with the coil and the 200 fF link loads. It is included by the decks and
+is not a cell of the configuration. It drives two forwarded pairs: clk_i and clk_q always, and clk_i2 and clk_q2
+from a second pair of buffers whose output stages run while pair2 is high. Each buffer has its own trim and its own
+bias reference. `cells/bq_dcm.sp` is one channel of the duty-cycle monitor (an averager on the output, an identical one on the
+ladder tap, the input swap and the comparator). Four channels, one an output, share one ladder, and the decks
+include bq_dcm as they include bq_pll. The notes in `doc/notes/` keep the design failures met on the way, each with its
+cause and fix.
+
+| Block | Ports | Design |
+|---|---|---|
+| bq_bias | vdd vss en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2 | Constant-gm core of 20 uA a branch on an rppd, with a start-up injector that a copy of the core current turns off. A second leg holds vdd/4 across a 30 kohm rppd and sinks ib_cp (10 uA) and ib_vco (50 uA), so the pump current times R2 and the VCO core current do not follow mobility. Six cascoded 20 uA outputs feed the CML blocks and each of the four buffers, and their cascodes are biased from a 10 uA branch so that the core still starts within 0.2 us of the supply ramp at slow. The monitor takes no reference, since its StrongARM comparator is clocked and its ladder is a resistor string. |
+| bq_pfd | vdd vss ref div up upb dn dnb | Tri-state PFD of two edge-triggered dynamic flip-flops, each of which disarms its evaluate stack once set and holds its state until the reset, whatever its input does. The reset pulse is about 250 ps at tt (182 to 350 ps over the corners), long enough for the pump switches to deliver charge near zero phase error. |
+| bq_cp | vdd vss src srcb snk snkb ib icp0..icp3 preset pt0 pt1 out | Current-steering pump whose switches make before they break, with a dump node held at out by a buffer whose complementary input pairs drive a class-A output stage able to give or take the whole pump current. The 4-bit code is the product of a fine and a coarse one-of-four mirror stage built of whole fingers, 60, 100 and 156 uA at codes 0, 8 and 15 (tt, schematic, cp bench). The output mirrors take their gates through 6.5 Mohm and 15 or 9.6 pF MIM low-passes, shorted while preset is high, so that the noise of the bias and DAC chain stays out of the loop band. A bleed of 10% from the same DAC sinks from out. preset parks the switches and ties out to an 8 x 2 kohm rppd ladder at 3/8, 1/2 or 5/8 of the supply. |
+| bq_lpf | in out vss | 5.5 kohm, 300 pF (twelve 25 pF cap_cmim), 15 pF, 2 kohm, 2 pF, designed from the exact impedance with C3 below C1/5. The zero is at 96.5 kHz. |
+| bq_vco | vdd vss outp outn vtune b0 b1 b2 ib | Complementary cross-coupled core sized by `scripts/gmid.py` at slow: nMOS 150 um and pMOS 300 um at 0.13 um, each built of 10 um four-finger RF cells, at gm/ID near 13 and alpha 3. A 616 um pMOS tail mirrors ib_vco 44 to 1 (2.1 mA at tt, 1.8 mA at slow) through a 200 kohm, 40 pF low-pass on its gate (20 kHz), which keeps the reference's noise and the diode's flicker out of the tail current. The varactor is split in two halves, each reaching the tank through cap_cmim. The low half (2 x 140 um nMOS, 0.54 pF) has its gate on vtune and its source and drain on the coupled node, held at glo over 2 kohm, with its body on vss. The high half (2 x 100 um pMOS, 2.1 pF) has its source and drain on vtune, its well on vdd and its gates held at ghi over 2 kohm. glo and ghi (about 20 mV and 0.37 V at tt) come from nMOS source followers on a 5 uA rppd ladder, whose gate-source drop falls with temperature as the varactor thresholds do, so the tuning curve stays put over temperature (doc/notes/vco-temperature-drift.md). The 3-bit bank switches 94 fF cap_cmim units, one, two and four a side, through nMOS switches whose plates are held at vdd over 50 kohm when off. |
+| bq_coil | p n sub | Pi model of the tank coil, outside the VCO: 1.64 nH with 3.66 ohm in series, Q 10 at 3.6 GHz, and 32.8 fF from each end to the substrate. The inductance is the one for which `scripts/gmid.py` finds the least core current at slow that meets alpha and the phase-noise target. |
+| bq_div2 | vdd vss ckp ckn ip in qp qn ib | Two CML latches in a ring with 655 ohm rppd loads and 0.6 mA tails, clocked through 218 fF coupling capacitors whose gate bias tracks the tails. Drawn (`layout/bq_div2.py`). Q carries a copy of the MMD's input stage at the end of its own 80 um line, drawn as the MMD's route on I must be, so I and Q see the same load. |
+| bq_mmd | vdd vss ckp ckn n0..n4 ib out | CML input buffer and a CML first 2/3 cell with its clock gates biased a load drop below vdd, a differential pair with a mirror load into TSPC cells 2 to 4 (weak keepers on their outputs), and a static ratio register loaded on the rising edge of out. The output is cell 3's mod edge, so every swallow of a cycle follows it, and cell 4 is held at its post-mod state while n4 is low, so it restarts in step when the extension switches. The word registered at edge k sets the period from edge k to k+1. |
+| bq_obuf | vdd vss inp inn t0..t4 ib en out | CML preamp (420 uA, 2 kohm loads) coupled into a self-biased inverter chain that drives 200 fF. The trim sinks a binary current from the first inverter's input against 16 fixed units, about 0.5% of duty a code. en low holds out low and stops the converter and driver, while the preamp keeps the same load on bq_div2. Drawn (`layout/bq_obuf.py`). |
+| bq_dcm_rc | in out vss | Two rppd and cap_cmim stages, 4.2 kohm into 603 fF (2.5 ns) and then 38 kohm into 14 fF, so the second stage barely loads the first. The swap's gate and its 30 fF reservoir add a third pole of some 0.5 ns before the comparator. The slow time constant at the comparator is 3.55 ns at tt, and the 1.76 GHz ripple there 0.040% of vdd (2.8 to 4.5 ns and 0.016 to 0.096% over the corners, `doc/notes/monitor-averager-slow-pole.md`). Each channel has one on its output and an identical one on the ladder tap, so kickback meets the same impedance on both comparator inputs. |
+| bq_dcm_ladder | vdd vss s0 s1 s2 s3 s4 tap | An 11 kohm rppd string (108 uA) across the buffers' supply with 21 taps in 0.5% steps, codes 0 to 20 for 45 to 55%. Every tap sits 0.47% of vdd low, because the comparator matches the mean voltage and bq_obuf's edges put the mean that far below the duty at tt. One transmission gate a tap (24 um nMOS, 12 um pMOS), enabled by a NAND2 of predecoded select lines, joins it to the tap node, so the four tap averagers see some 2.9 kohm at tt and 4.5 kohm at most at ss, 1.14 V, -40 C. |
+| bq_dcm_swap | vdd vss a b swap inp inn | Transmission gates pass a to inp and b to inn, or crossed when swap is high. 30 fF on each output supplies the comparator's kickback, so it does not flow through the mismatched gates. |
+| bq_strongarm | vdd vss clk inp inn dec | StrongARM with a 1 um input pair, output inverters and a NOR latch, deciding on the reference's rising edge with dec high when inp is above inn. Its offset, up to some 20 mV, is cancelled by the swap. |
+
+## Drawn blocks
+
+bq_div2 and bq_obuf are drawn by one klayout.db script each (`make layout`, into build/layout, never committed),
+with the kit's own PCells for every transistor, rppd and cap_cmim and the wiring drawn by the script.
+`signoff/pll.toml` names their layouts, so every bench and the loop simulate the netlists that signoff extracts
+from them (capacitance only), and the drawn cells carry no wire estimates of their own. `signoff/iq.toml` signs the
+two off as drawn blocks: DRC in the kit's deck, LVS, extraction, and its two locked rows, each block alone on its
+extracted netlist at tt, slow and fast.
+
+| Cell | Size | Layout |
+|---|---|---|
+| bq_div2 | about 130 x 48.5 um | One latch cell placed twice, latch Q the mirror image of latch I. The four outputs run on Metal4 from edge to edge between grounded lines (ground, qn, qp, ground, ip, in, ground), so each carries 24.5 to 25.5 fF of wire and no I line couples to a Q line alone. The copy of the MMD's input stage sits at the end of an 80 um Q line on Metal4 between grounded lines, some 8 fF a side, as the MMD's own route on I. |
+| bq_obuf | 121.9 x 44.2 um | Input pair and loads symmetric, so the divider sees the same load on inp and inn. The same cell is placed four times, one for each output. |
+
+The I/Q figures come from three benches. The div2 bench of `signoff/iq.toml` drives the divider from a sine of the
+tank's swing through 10 ohm, since a trapezoid source already skews the schematic by a degree, and loads it with
+four buffer inputs and the MMD's input stage. The obuf bench there drives one buffer from that divider at its middle
+code. The iq bench of `signoff/pll.toml` runs the whole output path, both pairs, under mismatch. `make
+iq-mmd-copy` runs the div2 bench with and without the copy on Q (design review R8, `doc/runs/iq_mmd_copy.md`).
+The layout fault `tests/faults/crossed_clock.patch` crosses one latch's clock pair in `layout/bq_div2.py` and
+must fail LVS.
+
+![bq_div2](plots/layout_div2.png)
+
+![bq_obuf](plots/layout_obuf.png)
+
+## Logic
+
+The logic is SystemVerilog in rtl/, one module a file, with bq_ctrl as its top. Everything runs on the 125 MHz
+reference clock except bq_mash11 and the counting side of bq_edge_counter, which run on the MMD output. The ratio
+words reach the MASH through bq_handshake, and the MMD edge count comes back Gray-coded, so no multi-bit bus
+crosses raw. Each domain releases its reset on its own clock. `make synth` reads rtl/ with Yosys (read_slang) and
+fails on a latch, an undriven or multiply driven net, or any x constant in the netlist.
+
+| Module | Clock | Job |
+|---|---|---|
+| bq_ctrl | both | Top: joins the blocks below and the two reset synchronisers |
+| bq_regs | reference | Register block, integer word clamp and its flag, field commands |
+| bq_seq | reference | Bias settle, band search, gain trim, phase-aligned loop closure, lock wait, duty trim, ready; two retries, then a sticky cal_fail; a ratio change runs it all again |
+| bq_band | reference | Bank code by successive approximation on 2048-cycle counts at mid-window, then the nearer of the two neighbours; fails at code 0 or 7 more than half a step off |
+| bq_gain | reference | Counts at the mid tap and at the mid +-0.15 V taps over 4096 reference cycles each, finds the coming lock point and the slope there from a parabola through the three counts, and picks the pump code that holds Icp times that Kvco within 8% of its target, 21270 uA MHz/V. The target sits some 5% above the 0.9 MHz point, so that Kvco's fall at 125 C and its rise at -40 C leave the bandwidth floor and the jitter row some 7% each (`doc/notes/loop-gain-target-drift.md`) |
+| bq_lock | reference | Lock on four 1024-cycle windows within one count (total within one), loss on a window off by two or a 16-window total off by two, time-out after 16 windows |
+| bq_duty | reference | Start-up search of all trims at once with the swap off and on, field read of one output, one-code-a-step retrim; skips the second pair when it is off |
+| bq_meter | reference | Edges over a counting window after a settling wait |
+| bq_edge_counter | MMD to reference | Gray-coded edge count and the crossing flag (a reference cycle with no MMD edge or two) |
+| bq_handshake | reference to MMD | Toggle request and acknowledge for the 22-bit ratio word |
+| bq_mash11 | MMD | MASH 1-1 with LSB dither, registered 14 + y for the MMD |
+| bq_sync, bq_reset_sync | either | Two-flop synchroniser, reset released on the domain's clock |
+
+The register block sits on a 4-bit address, 16-bit data and write-enable port on the reference clock. Command bits
+act on the write and read back as zero, and the field commands are taken only while ready is high.
+
+| Address | Register | Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | start | W (reads 0) | 0 | Starts calibration and clears cal_fail |
+| 0x0 | CONTROL | 1 | dither | R/W | 1 | LSB dither of the MASH |
+| 0x0 | CONTROL | 2 | pair2_on | R/W | 0 | Second output pair on; when off, bq_duty skips it |
+| 0x0 | CONTROL | 3 | duty_read | W (reads 0) | 0 | Field read of the selected output's duty at the held trim |
+| 0x0 | CONTROL | 4 | duty_retrim | W (reads 0) | 0 | Field retrim of every output that is on, one code a step |
+| 0x0 | CONTROL | 6:5 | duty_select | R/W | 0 | Output read: 0 clk_i, 1 clk_q, 2 clk_i2, 3 clk_q2 |
+| 0x1 | INTEGER | 4:0 | integer | R/W | 14 | Integer part of the ratio as written |
+| 0x2 | FRACTION | 15:0 | fraction | R/W | 0x6666 | Fractional part in 1/65536 (14.4 is 3.6 GHz) |
+| 0x3 | STATUS | 0 | ready | R | 0 | Calibrated, locked and trimmed |
+| 0x3 | STATUS | 1 | lock | R | 0 | Lock detector |
+| 0x3 | STATUS | 2 | cal_fail | R | 0 | Calibration failed after two retries, or a trim reached a rail (sticky) |
+| 0x3 | STATUS | 3 | clamped | R | 0 | The integer word was clamped |
+| 0x3 | STATUS | 4 | duty_busy | R | 0 | A duty search, read or retrim is running |
+| 0x3 | STATUS | 7:5 | band | R | 3 | Bank code in use |
+| 0x3 | STATUS | 11:8 | icp | R | 8 | Pump code in use |
+| 0x4 | TRIM_PAIR1 | 4:0, 12:8 | trim_i, trim_q | R | 16, 16 | Duty trims of the first pair |
+| 0x5 | TRIM_PAIR2 | 4:0, 12:8 | trim_i2, trim_q2 | R | 16, 16 | Duty trims of the second pair |
+| 0x6 | DUTY | 7:0 | reading | R | 0 | Duty of the last field read in quarter percent (200 is 50%) |
+| 0x6 | DUTY | 8 | valid | R | 0 | The reading is complete |
+| 0x7 | RATIO | 4:0 | ratio_int | R | 14 | Integer word in use after the clamp |
+
+Because the MASH adds -1 to +2 to the integer word and the MMD takes 13 to 16, every integer word other than 14 is
+clamped to 14 and flagged. With the fraction, that covers 3.5 to 3.75 GHz.
+
+`rtl/bq_mash11.sv` is the MASH 1-1 modulator with 16-bit accumulators and LSB dither from a 23-bit LFSR. It gives y = c1[n-1] + c2[n] - c2[n-1] in -1 to 2 and registers 14 + y for the MMD, one cycle before the MMD registers it. `scripts/mash.py` is its bit-exact model.
+
+## The loop
+
+Both varactor halves add capacitance as vtune rises, so Kvco is negative. The bank also lowers the frequency as its code rises. `bq_pll` therefore wires the PFD's up pair to
+the pump's sink inputs and the dn pair to its source inputs, so that a late divider lowers vtune and speeds the VCO.
+The bleed sinks from the filter, so in lock the divider edge leads the reference by 10% of the reference period, 800
+ps, and only the dn pulse varies with the MASH.
+
+`scripts/loopfilter.py` computes the open-loop gain from the filter's exact impedance. At 100 uA, 200 MHz/V and a
+total ratio of 28.8 with 1 pF of varactor on C3, it gives 61 degrees of phase margin at 0.55 MHz and a closed-loop
+bandwidth of 0.89 MHz.
+
+Lock means that over the last two windows of 64 reference cycles the mean PFD error moves by less than 20 ps and lies
+within 200 ps of the bleed's offset, and that the mean I-clock period over those 128 cycles is within 100 ppm of
+Tref / N (`scripts/lockmeasure.py`).
+
+The `loop` bench (`scripts/loop.py`, judged by `scripts/loop_judge.py`) runs at each corner in four steps.
+
+1. The transistor VCO with div2 and bias is scanned over the eight band codes at mid-window, and the band nearest
+   3.6 GHz is measured at five vtune values, on two processes. The loop model's block fit (`scripts/model_fit.py`)
+   then takes that curve for its VCO and measures pump, PFD, filter and MMD on a third process beside the runs
+   below.
+2. The behavioural run closes the loop on behavioural blocks (XSPICE flip-flops with a 250 ps reset for the PFD, a
+   current source with its 10% bleed for the pump, the fitted oscillator and dividers, and the passive bq_lpf) and
+   settles from mid-window. Its filter state starts both runs that follow.
+3. Two runs then go side by side. The settling run keeps bias, PFD, pump and filter as transistors and replaces the
+   VCO and dividers by a behavioural oscillator on the fitted curve and a behavioural MMD in Verilog, with the MASH
+   RTL in Icarus through d_cosim. It steps the reference 1 ns late after five cycles, runs 600 cycles and gives
+   `loop.locked`. Beside it, the oscillator alone warms up for 200 ns, and the whole `bq_pll` then continues on
+   transistors from the warm-up's last instant: its operating point holds every VCO and divider node where the
+   warm-up left it and the filter at the same state, moved by the fit's slope to where the warmed VCO meets the
+   channel, and a current source of 1 fs sets the coil's current. ngspice refuses an initial condition on the
+   nodes inside the kit's device models, so a plain uic start would drop the tank's swing. The run takes a 3 ns
+   step after two lead cycles and ten cycles after it, with both output pairs on, and prints the VCO frequency
+   over the lead and compared cycles. It gives `loop.count_errors` (every MMD period against the word
+   registered at its start), `loop.sign_ok` and `loop.power_mw`.
+4. The model runs from each run's start state with the same MASH preset, seed, lead and step. `loop.model_err_pct` is the
+   larger of the two comparisons on the MASH-corrected phase error: the largest deviation of the model from the
+   run, in percent of the correction that the run makes over the compared cycles. Each comparison is printed with
+   its own figure, the correction and the residual of the corrected error about its trend, so the step can be seen
+   to be large enough (the correction is at least ten times the residual).
+
+Every figure that the bench prints is followed by a `FIGURE_run:` line naming its run: settling run, ten transistor
+cycles, or model. 
+
+The figures below come from the loop bench run once at each corner with the cells of d522131 and the loop script
+of 4085932 (`signoff sim`, schematic blocks with the drawn cells extracted, against the model; logs in
+`doc/runs/loop_tt.log`, `loop_slow.log` and `loop_fast.log`).
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| band, vtune at lock (V) | 4, 0.475 | 4, 0.668 | 2, 0.548 | settling run |
+| locked | 1 | 1 | 1 | settling run |
+| count_errors | 0 | 0 | 0 | ten transistor cycles |
+| sign_ok | 1 | 1 | 1 | ten transistor cycles |
+| power_mw | 13.06 | 11.95 | 14.91 | ten transistor cycles |
+| model_err_pct on the settling run (correction, residual) | 3.99 (1481, 0.15 ps) | 0.87 (1487, 0.11 ps) | 2.50 (1491, 0.18 ps) | model against the settling run |
+| model_err_pct on the ten cycles (correction, residual) | 4.38 (246, 1.54 ps) | 11.01 (170, 1.67 ps) | 2.91 (256, 1.15 ps) | model against the ten transistor cycles |
+| bench minutes, core-minutes | 25.1, 34.5 | 15.5, 27.0 | 30.2, 39.4 | |
+
+Continued from its own state, the transistor loop matches the model at every corner. The last residual at slow
+was the MMD's delay, which moved 23 ps over the first compared cycles while its replica-biased converter settled.
+With the differential converter it holds within 4 ps, and the settled VCO's tuning, some 4% below the fit's
+curve there, is what is left (`doc/notes/loop-continued-oscillator.md`). The tt and fast runs took one ngspice
+process at a time (BQ_WORKERS=1), the slow run three.
+
+![Settling run at tt](plots/lock_tt.png)
+
+![Reference step at tt](plots/step_tt.png)
+
+The whole transistor loop takes 14 to 16 ms a time point and some 300 points a nanosecond, about 35 s a reference
+cycle, so a run from preset to lock would take many hours a corner and CI uses the runs above. The run below was
+made with the first VCO and pump, before their noise and drift mends. `make loop-full` runs
+the whole transistor loop at tt for 320 reference cycles from the band and vtune where the transistor VCO meets the
+channel (steps 1 and 2), the MASH reset and the reference 1 ns late against the bleed's offset. It took 12,220 s at
+15.5 ms a point (run started at commit d3f6dba, schematic, log in `doc/runs/loop_full_tt.log`). All 320 MMD periods
+matched their words and the supply power was 9.28 mW. The 64-cycle mean PFD error fell from 1.62 ns to 681 ps at
+1.3 us and came back to 784 ps by the end, 39 ps from the bleed's offset with a period error of -57 ppm. It still
+moved 23.1 ps between the last two windows, against 20 ps for lock, so the run ends before the plan's lock
+definition is met (`locked = 0`). The slow tail is the filter zero's (R2 C2 = 1.65 us), the same that the settling
+run shows, and the settling run meets the definition within its 640 cycles.
+
+![Whole transistor loop at tt](plots/lock_full_tt.png)
+
+## Loop model and noise budget
+
+Every block has a real-number model in `model/`, one a file: the PFD with its reset pulse, the pump with its code
+table, bleed and compliance, the filter's exact impedance, the VCO with its eight band curves and its drift, the
+divide-by-two, the MMD with its delay, the buffer with its trim table, and the monitor's threshold and offset, which
+take the plan's figures until the monitor is built. `model/bq_pll_model.sv` joins them and steps from event to event
+(reference edges, divider edges, pump pulses) rather than every VCO cycle. Each model asserts what its block needs:
+pump compliance, vtune inside its window, the ratio within 13 to 16 (8 to 31 at the port) and the count of every MMD
+period.
+
+The `model` bench (`scripts/model_bench.py`) measures the blocks at the corner through the corner's own netlists
+(`scripts/model_measure.py`) and fits the model's parameters to them (`scripts/model_fit.py`), so no parameter comes
+from a committed table. The bq_ctrl RTL then calibrates the model in Icarus from cold start to ready and holds 8192
+locked cycles. The bench prints the loop gain after the trim against bq_gain's target (`model.gain_error_pct`), the
+closed-loop bandwidth and phase margin at the lock point, at the lock points moved by the drift to -40 and 125 C and
+at mid-window +-0.25 V, the jitter from the noise budget at the same five points (each printed value is judged), and the fractional spur.
+
+The noise budget (`scripts/noise_budget.py`) takes the VCO's phase noise from its impulse sensitivity and device
+noise (`scripts/vco_noise.py`: 20 to 50 small charge kicks in one transient, and .noise at bias points along the
+cycle), the pump's from .noise with the pump on (`scripts/pump_noise.py`), the filter resistors, the reference, and
+the MASH's quantization noise shaped as the MMD steps whole I/Q periods. It integrates each at the I/Q outputs from
+10 kHz to 62.5 MHz. The figure is an estimate from simulated sensitivities and device noise, not from a noisy
+transient. `make phase-noise` draws the phase noise by source at slow, the VCO's worst corner.
+
+The model bench in the `.ci/run` at d257b96 (model fitted to the schematic blocks at each corner with the drawn
+cells extracted, bq_ctrl RTL) gave the figures below. The five bandwidth, margin and jitter values are those at
+the lock point, at the lock points moved by the drift to -40 C and 125 C, and at mid-window -0.25 V and +0.25 V.
+
+| Corner | Band, pump code | Gain error | Bandwidth (MHz) | Least margin (deg) | Jitter (ps) | VCO, pump, MASH (ps) | Spur (dBc) | Ready (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4, 7 | -2.58% | 0.752 to 1.011 | 59.7 | 1.15 to 1.28 | 0.67, 0.30, 0.95 | -56.9 | 340.0 |
+| slow | 4, 6 | +2.58% | 0.748 to 1.163 | 54.9 | 0.98 to 1.28 | 0.47, 0.35, 0.90 | -58.4 | 339.6 |
+| fast | 2, 8 | +0.40% | 0.758 to 0.946 | 61.4 | 1.29 to 1.37 | 0.78, 0.28, 1.08 | -55.1 | 339.9 |
+
+The least bandwidth keeps 6.9% above the 0.7 MHz floor (slow, mid-window -0.25 V) and the largest jitter 8.7%
+below 1.5 ps (fast). The shares are those at the lock point.
+
+The MASH's shaped quantization noise is now the largest share of the jitter, after the VCO's tail-gate low-pass
+(`doc/notes/vco-phase-noise-tail-current.md`) and the pump's gate filters (`doc/notes/cp-noise-in-lock.md`). The
+vco_pn bench gives -109.8 dBc/Hz at 1 MHz at slow (schematic estimate, `.ci/run` at 4e2f71d).
+
+![Phase noise by source at slow](plots/phase_noise.png)
+
+`make margin-sweep` runs the phase margin over x0.85, x1 and x1.15 of the loop gain at ratios 14.08, 14.4 and 14.72
+at every corner (`doc/runs/margin_sweep.md`), and `make pfd-histogram` runs the model over 100,000 locked cycles at
+3.52, 3.6 and 3.68 GHz and counts the PFD errors that change sign (`doc/runs/pfd_histogram.md`). Both take the
+parameters of `make model-cases`, which also writes the fitted parameters under `tests/cases/` for the logic bench.
+
+## Benches
+
+| Bench | Deck | Checks |
+|---|---|---|
+| bias | benches/bias.sp | Every bias current into consumer-like diodes after a supply ramp, start-up, and the disabled current. |
+| pfd | benches/pfd.sp | Reset pulse, up and dn widths at several phase offsets into the real pump, dead zone, with thresholds at half the corner's supply. |
+| cp | benches/cp.sp | Source and sink currents of all 16 codes against their geometric steps, over the corner's vtune window, bleed share, mismatch (source less sink over their mean), preset taps, dump-node tracking. |
+| lpf | benches/lpf.sp | .ac of the filter at vtune 0.3 V, vdd/2 and vdd - 0.3 V, with the zero found where R2 and C2 share the voltage. |
+| vco | benches/vco.sp | Frequency over the corner's window 0.3 V to vdd - 0.3 V for every band code, coverage, overlap, Kvco at vdd/2 +-0.1 V, its flatness over mid +-0.25 V, and core current. |
+| vco_drift | benches/vco_drift.sp | Frequency at mid-window at -40 and 125 C at the code nearest 3.6 GHz, the hot Kvco, the drift and the vtune it takes (row vco_drift_vtune). |
+| vco_pn | scripts/vco_pn.py | Phase noise at 1 MHz from impulse sensitivity and .noise along the cycle, and the core current, at slow. |
+| mmd | benches/mmd.sp | bq_div2 driving bq_mmd at 3.68 GHz through the ratio sequence 15, 16, 13, 16, 14, 16, 16, 15, 16 from a Verilog sequencer in d_cosim, each period checked, the output loaded by the real PFD input, the MASH clock and its wire. |
+| obuf | benches/obuf.sp | Duty of the buffer driven by bq_div2, which drives three more buffers, at 1.84 GHz into 200 fF at trim codes 0, 16 and 31, edges, current. |
+| iq | benches/iq.sp | bq_div2 driven by a sine of the tank's swing at 3.68 GHz with the MMD's input stage on I and all four buffers into 200 fF, I/Q spacing between pulse centres and untrimmed duty of both pairs, 8 fixed-seed mismatch samples a corner. |
+| monitor | benches/monitor.sp | One monitor channel on the shared ladder, driven by a CMOS clock of known duty through bq_obuf's last inverter stages into 200 fF, 8 fixed-seed mismatch samples a corner. The input duty where the decision flips is found at the 45, 50 and 55% taps with the swap off and on, and their mean less the tap is the threshold error. A decision counts only on a settled average. |
+| duty | benches/duty.sp | The extracted divider and four buffers with the monitor in schematic, one channel an output on the shared ladder, and bq_duty in Icarus through d_cosim, trimming all four outputs at once in two-pair mode, 5 fixed-seed samples a corner. bq_duty runs its own start-up search from code 16, ten decisions 8 reference cycles apart. Each decision counts only if the mean of the averagers' difference over four whole output periods moves by at most 0.05% of vdd between the comparison it used and the deciding edge, and trimmed_pct is printed only when every decision was settled and the trimmed outputs stand still. |
+| flow | flow/flow.py | rtl/ through the kit's stock OpenROAD flow, routed, with routing and antenna violations, setup slack at the slow corner and hold slack at the fast corner with a 5% derate (no corner). |
+| model | scripts/model_bench.py | Block fits at the corner, calibration of the model by bq_ctrl, gain error, bandwidth and margin at the lock point and the drifted points, jitter from the noise budget, spur. |
+| logic | scripts/logic_bench.py | bq_ctrl closed around the model in Icarus, self-checking, every case below, then the reset test (no corner). |
+| loop | scripts/loop.py | The closed loop, as above. |
+| loop_full | scripts/loop.py --full | The whole transistor loop at tt for 320 reference cycles (`make loop-full`). No row uses it. |
+
+The `logic` bench runs these cases, each around the model's parameters fitted at the corner named (`tests/cases/`,
+written by `make model-cases`).
+
+| Case | Model | Checks |
+|---|---|---|
+| cold_start_tt_one_pair_then_hop | tt | Cold start to ready with the second pair off (its trim skipped, no cal_fail), then a 50 MHz ratio hop: ready clears and band search and gain trim run again (S3) |
+| cold_start_{tt,slow,fast}_one_pair_then_channel_sweep | tt, slow, fast | Cold start, then channels over 3.52 to 3.68 GHz with the lock point within 0.15 V of mid-window |
+| two_pair_3520_field_read_retrim | tt | Four trims at once, a duty step, a field read at the held trim and a retrim one code a step (S2) |
+| clock_skew_sweep_3680 | tt | Skew between the MMD and reference clocks from 0 to 2 ns, lock held (S1) |
+| drift_ramp_minus40_to_125c | tt | A -40 to 125 C ramp after ready, vtune kept inside its window |
+| outside_coverage_cal_fail | tt | A target outside the coverage sets cal_fail in bounded time |
+| slip_500ppm_then_recovery | tt | The VCO held 0.05% off loses lock within 16 windows, then recovers (S4) |
+| registers_and_clamp | tt | Register access, the ratio clamp and its flag |
+| kvco_150_seed11, kvco_150_seed12, kvco_250_seed13 | tt | Kvco of 150 and 250 MHz/V with random count phase, gain within 13% after the trim |
+
+Four planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug, must
+turn a passing check into a failing one. Three are in `signoff/pll.toml`: `tests/faults/filter_capacitor.patch` (C2 a
+decade low, phase_margin through the model bench), `tests/faults/bank_capacitor.patch` (one bank unit at twice its
+size, vco_band_overlap) and `tests/faults/mash_carry.patch` (the MASH's second carry without its difference,
+logic_bench). The fourth, `tests/faults/crossed_clock.patch` in `signoff/iq.toml`, crosses a latch's clock pair in
+the divider's layout and must fail LVS.
+
+## Time
+
+`make bench-times` prints the minutes and ms a point of every bench run from the run folders that `signoff run`
+leaves, and `.ci/run` calls it after the sign-off. The tables below are its output for the `.ci/run` at 4e2f71d on 8
+cores, first for `signoff/pll.toml`, then for `signoff/iq.toml`. Minutes are wall time from a run's first file to its
+last, and ms a point divides them by the ngspice points in the run's logs. The loop, model and vco_pn benches run
+two or three processes, so their core-minutes are higher: the loop bench took 52.8, 44.3 and 54.1 core-minutes at
+tt, slow and fast, and the model bench 10.9, 10.4 and 14.2. The flow bench runs OpenROAD on two threads.
+
+| Bench | Corner | Minutes | ngspice points | ms a point |
+|---|---|---|---|---|
+| bias | fast | 0.05 | 3520 | 0.79 |
+| bias | slow | 0.05 | 3519 | 0.84 |
+| bias | tt | 0.05 | 3520 | 0.84 |
+| cp | fast | 1.85 | 2727 | 40.79 |
+| cp | slow | 1.43 | 2727 | 31.43 |
+| cp | tt | 1.46 | 2727 | 32.06 |
+| flow | tt | 14.30 | 0 | no ngspice points |
+| iq | fast_sample_1 | 0.86 | 2800 | 18.51 |
+| iq | fast_sample_2 | 1.01 | 2800 | 21.74 |
+| iq | fast_sample_3 | 0.86 | 2800 | 18.42 |
+| iq | fast_sample_4 | 0.73 | 2800 | 15.69 |
+| iq | fast_sample_5 | 0.74 | 2800 | 15.83 |
+| iq | fast_sample_6 | 0.64 | 2800 | 13.67 |
+| iq | fast_sample_7 | 0.67 | 2800 | 14.32 |
+| iq | fast_sample_8 | 0.61 | 2800 | 13.15 |
+| iq | slow_sample_1 | 0.62 | 2800 | 13.25 |
+| iq | slow_sample_2 | 0.68 | 2800 | 14.64 |
+| iq | slow_sample_3 | 0.67 | 2800 | 14.43 |
+| iq | slow_sample_4 | 0.65 | 2800 | 13.88 |
+| iq | slow_sample_5 | 0.57 | 2800 | 12.14 |
+| iq | slow_sample_6 | 0.61 | 2800 | 13.07 |
+| iq | slow_sample_7 | 0.89 | 2800 | 19.05 |
+| iq | slow_sample_8 | 0.88 | 2800 | 18.82 |
+| iq | tt_sample_1 | 0.71 | 2800 | 15.23 |
+| iq | tt_sample_2 | 0.74 | 2800 | 15.77 |
+| iq | tt_sample_3 | 0.56 | 2800 | 12.06 |
+| iq | tt_sample_4 | 0.57 | 2800 | 12.12 |
+| iq | tt_sample_5 | 0.53 | 2800 | 11.42 |
+| iq | tt_sample_6 | 0.55 | 2800 | 11.77 |
+| iq | tt_sample_7 | 0.67 | 2800 | 14.46 |
+| iq | tt_sample_8 | 0.71 | 2800 | 15.16 |
+| logic | tt | 2.65 | 0 | no ngspice points |
+| loop | fast | 35.15 | 343524 | 6.14 |
+| loop | slow | 25.84 | 272785 | 5.68 |
+| loop | tt | 32.53 | 319375 | 6.11 |
+| lpf | fast | 0.00 | 3003 | 0.07 |
+| lpf | slow | 0.00 | 3003 | 0.08 |
+| lpf | tt | 0.00 | 3003 | 0.09 |
+| mmd | fast | 2.46 | 14676 | 10.06 |
+| mmd | slow | 2.41 | 14626 | 9.88 |
+| mmd | tt | 2.71 | 14653 | 11.09 |
+| model | fast | 10.99 | 188650 | 3.50 |
+| model | slow | 8.35 | 148985 | 3.36 |
+| model | tt | 9.12 | 152387 | 3.59 |
+| monitor | fast_sample_1 | 2.37 | 48156 | 2.96 |
+| monitor | fast_sample_2 | 1.72 | 33819 | 3.05 |
+| monitor | fast_sample_3 | 1.80 | 37764 | 2.86 |
+| monitor | fast_sample_4 | 2.14 | 48097 | 2.67 |
+| monitor | fast_sample_5 | 1.89 | 42098 | 2.69 |
+| monitor | fast_sample_6 | 1.60 | 35929 | 2.67 |
+| monitor | fast_sample_7 | 2.17 | 48180 | 2.70 |
+| monitor | fast_sample_8 | 2.36 | 52999 | 2.67 |
+| monitor | slow_sample_1 | 3.47 | 58051 | 3.58 |
+| monitor | slow_sample_2 | 2.87 | 46913 | 3.66 |
+| monitor | slow_sample_3 | 4.17 | 65104 | 3.84 |
+| monitor | slow_sample_4 | 3.87 | 66188 | 3.51 |
+| monitor | slow_sample_5 | 3.06 | 50134 | 3.66 |
+| monitor | slow_sample_6 | 2.38 | 40924 | 3.50 |
+| monitor | slow_sample_7 | 4.29 | 79215 | 3.25 |
+| monitor | slow_sample_8 | 2.89 | 59003 | 2.94 |
+| monitor | tt_sample_1 | 3.22 | 49256 | 3.92 |
+| monitor | tt_sample_2 | 2.13 | 32840 | 3.90 |
+| monitor | tt_sample_3 | 2.77 | 41996 | 3.96 |
+| monitor | tt_sample_4 | 3.43 | 55217 | 3.73 |
+| monitor | tt_sample_5 | 2.59 | 40946 | 3.79 |
+| monitor | tt_sample_6 | 2.58 | 33707 | 4.60 |
+| monitor | tt_sample_7 | 3.29 | 50002 | 3.95 |
+| monitor | tt_sample_8 | 2.92 | 49959 | 3.51 |
+| obuf | fast | 1.43 | 11232 | 7.64 |
+| obuf | slow | 1.44 | 11232 | 7.71 |
+| obuf | tt | 1.59 | 11232 | 8.49 |
+| pfd | fast | 0.81 | 9122 | 5.35 |
+| pfd | slow | 1.06 | 9116 | 6.97 |
+| pfd | tt | 1.02 | 9116 | 6.72 |
+| vco | fast | 4.67 | 35864 | 7.81 |
+| vco | slow | 3.39 | 24577 | 8.28 |
+| vco | tt | 4.50 | 30075 | 8.99 |
+| vco_drift | fast | 1.07 | 18166 | 3.53 |
+| vco_drift | slow | 1.15 | 17430 | 3.95 |
+| vco_drift | tt | 1.05 | 17656 | 3.55 |
+| vco_pn | slow | 4.71 | 81598 | 3.46 |
+
+Run minutes summed over every bench and corner: 262.0
+
+| Bench | Corner | Minutes | ngspice points | ms a point |
+|---|---|---|---|---|
+| div2 | fast | 1.21 | 4359 | 16.60 |
+| div2 | slow | 1.43 | 4359 | 19.73 |
+| div2 | tt | 1.50 | 4359 | 20.64 |
+| obuf | fast | 0.60 | 2800 | 12.90 |
+| obuf | slow | 0.73 | 2800 | 15.56 |
+| obuf | tt | 0.67 | 2800 | 14.26 |
+
+Run minutes summed over every bench and corner: 6.1
+
+That run took 50.7 minutes and 315.5 CPU-minutes, the sign-off's rows 39.7 minutes and the three planted faults 10.2
+more. It is over the 30 minutes and 240 core-minutes that CI must keep, and `signoff/pending` lists the budget. The
+loop bench at a corner is the long pole, and its ten transistor cycles (1127 to 1434 s a corner) the longest run in
+it. The cuts of this round (the settling run on a 1 ns step for 600 cycles, five lead cycles, the loop model's VCO
+from the bench's own fit, full VCO curves only for the bands that the band search visits, shorter block benches)
+are in `doc/notes/model-bench-cost.md` and `doc/notes/block-bench-cost.md`. The monitor bench (some 65
+core-minutes) is over its share of 20, and the duty bench, some 200 to 250 core-minutes, runs outside CI.
+
+The Python measurements, fits and the noise budget have tests in `tests/` with signals of known answer, worst-case
+picks in both orders and garbled inputs. `tests/test_mash.py` runs the RTL in Icarus against the model and the
+d_cosim set-up in ngspice.
