@@ -64,6 +64,8 @@ RUN ?= .ci/run at $(COMMIT)
 results:
 	$(PYTHON) scripts/results_table.py --run build/signoff/pll "\`$(RUN)\`" --readme README.md --brief
 	$(PYTHON) scripts/results_table.py --run build/signoff/pll "\`$(RUN)\`" --readme doc/datasheet.md
+	$(PYTHON) scripts/bench_times.py build/signoff/pll build/signoff/iq --label "\`$(RUN)\`" \
+	  --brief README.md --full doc/design.md
 
 tuning:
 	signoff sim $(CONFIG) vco --corner tt,slow,fast -j 3 --out build/signoff/vco_plot

@@ -22,6 +22,10 @@ export ABC_CLOCK_PERIOD_IN_PS = 6000
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
 
+# The bench reads only the routed database, the router's DRC report and its log, so the stages' metrics reports
+# are left out
+export SKIP_REPORT_METRICS = 1
+
 # Floorplan and placement
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

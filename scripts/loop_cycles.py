@@ -11,7 +11,7 @@ import rawfile  # noqa: E402
 from loop_cosim import TRANSISTOR_REFERENCE_PATH_PS, compile_logic, reference_step  # noqa: E402
 from loop_decks import pll_deck  # noqa: E402
 from loop_judge import TREF, mash_corrected  # noqa: E402
-from loop_plan import SHOWN_CYCLES, TRANSISTOR_CYCLES, TRANSISTOR_LEAD_CYCLES  # noqa: E402
+from loop_plan import FREE_RUN_FROM, SHOWN_CYCLES, TRANSISTOR_CYCLES, TRANSISTOR_LEAD_CYCLES  # noqa: E402
 from loop_spice import edges, run_deck  # noqa: E402
 from loop_warmup import coil_source, warm_up  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
@@ -90,9 +90,13 @@ def judge_cycles(data, vdd, lock_error, step_time, cycles):
     supply = -np.trapezoid(data["i(vdd)"][window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
     pump = data.get("v(xpll.cp_out)")
 
-    # The VCO over the lead and each cycle up to SHOWN_CYCLES after the step, from the I clock itself, since the
-    # MMD's delay still drifts after its start-up
-    start_frequency = vco_frequency(iclock, reference[0], reference[first]) if first else np.nan
+    # The VCO before the step and over each cycle up to SHOWN_CYCLES after it, from the I clock itself, since the
+    # MMD's delay still drifts after its start-up. With no lead the frequency before the step is the free-running
+    # one before the first reference edge, from FREE_RUN_FROM on, once the outputs have taken their load.
+    if first:
+        start_frequency = vco_frequency(iclock, reference[0], reference[first])
+    else:
+        start_frequency = vco_frequency(iclock, FREE_RUN_FROM, reference[0])
     shown = reference[:first + SHOWN_CYCLES + 1]
     cycle_frequency = np.array([vco_frequency(iclock, start, end) for start, end in zip(shown[:-1], shown[1:])])
     cycle_vtune = np.array([mean_over(time_axis, data["v(vtune)"], start, end)

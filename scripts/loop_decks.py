@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from loop_cosim import COSIM_DELAY_PS  # noqa: E402
 from loop_judge import TREF  # noqa: E402
-from loop_plan import ICP_CODE, LEAD_CYCLES  # noqa: E402
+from loop_plan import ICP_CODE, LEAD_CYCLES, POWER_CORNERS  # noqa: E402
 from spicerun import ROOT, groups  # noqa: E402
 
 
@@ -198,7 +198,7 @@ vrst rstn 0 pwl(0 0 0.2n 0 0.25n {vdd})
 {static_code("tq", 16, 5, vdd)}
 {static_code("ti2_", 16, 5, vdd)}
 {static_code("tq2_", 16, 5, vdd)}
-vpair2 pair2 0 {vdd}
+vpair2 pair2 0 {vdd if corner.name in POWER_CORNERS else 0}
 vpreset preset 0 0
 vpt0 pt0 0 0
 vpt1 pt1 0 0

@@ -40,16 +40,19 @@ FULL_CYCLES = 320
 # START_CYCLE on.
 LEAD_CYCLES = 5
 START_CYCLE = 2
-# Reference cycles of the ten transistor cycles before their step. The oscillator continues its warm-up, so the lead
-# serves only the PFD, which leaves its operating point on the first edges, and the MASH preset, which puts two
-# periods of 16 into the compared cycles after this lead. The VCO's frequency before the step is measured over the
-# whole lead.
-TRANSISTOR_LEAD_CYCLES = 2
+# Reference cycles of the ten transistor cycles before their step. The oscillator and div2 continue their warm-up,
+# so the reference steps on its first edge. The VCO's frequency before the step is read from the I clock between
+# FREE_RUN_FROM and the first reference edge, before the pump has acted.
+TRANSISTOR_LEAD_CYCLES = 0
+FREE_RUN_FROM = 2e-9
+# The second pair's output stages run only at the corner where the power row is read. pair2 low stops only those
+# stages, so the divider keeps its load at every corner.
+POWER_CORNERS = ("tt",)
 # Reference cycles after the step whose VCO frequency is printed beside the lead's
 SHOWN_CYCLES = 5
 
 # Preset for the transistor run at 14.4 (scripts/mash.py): periods 14 14 15 13 16 13 15 15 13 16 13 15 15 13 16
-# from reset, so the ten cycles after the lead-in enter 16 twice
+# from reset, so the ten MMD periods of the run enter 16 twice
 ACC1_PRESET, ACC2_PRESET = 0, 39424
 
 
@@ -69,7 +72,7 @@ def set_ratio(text):
 
 def mash_preset():
     """Accumulator preset of the transistor run: the one above at 14.4, else the first that crosses into 16 most
-    often in the lead-in and judged cycles."""
+    often in the run's MMD periods."""
     if FRAC == mash.FRAC_14_4:
         return ACC1_PRESET, ACC2_PRESET
     for crossings in (2, 1, 0):

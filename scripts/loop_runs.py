@@ -17,7 +17,7 @@ from loop_fit import channel_vtune, fit_oscillator  # noqa: E402
 from loop_judge import TREF, cycle_errors, running_mean  # noqa: E402
 from loop_match import PREFIXES, fit_model, model_report, model_runs  # noqa: E402
 from loop_plan import (FULL_CYCLES, LEAD_CYCLES, OFFSET, PHASE_ERROR, SETTLE_COMPARED, SETTLE_STEP, STEP,  # noqa: E402
-                       TRANSISTOR_CYCLES, TRANSISTOR_LEAD_CYCLES, mash_preset)
+                       POWER_CORNERS, TRANSISTOR_CYCLES, TRANSISTOR_LEAD_CYCLES, mash_preset)
 from loop_report import (name_runs, report_cycles, report_fit, report_lock, report_resolution, report_time,  # noqa: E402
                          vco_drift)
 from loop_settle import settle  # noqa: E402
@@ -91,6 +91,7 @@ def two_runs(corner):
     print(f"# ten transistor cycles at {corner.name}: whole bq_pll on transistors with the MASH RTL (preset {acc1}, "
           f"{acc2}), continuing a warm-up of the oscillator alone; count_errors, sign_ok and power_mw come from this "
           f"run")
+    print(f"pair2_on = {int(corner.name in POWER_CORNERS)}")
     try:
         if isinstance(outcome["ten transistor cycles"], Exception):
             raise outcome["ten transistor cycles"]

@@ -60,13 +60,35 @@ def test_totals_and_faults(tmp_path, capsys):
     assert bench_times.main() == 0
     text = capsys.readouterr().out
     assert "| fault_bank: vco | tt | 2.00 | 2.00 | 10 | 12000.00 |" in text
-    assert "| vco | 4.0 | 4.0 |" in text
-    assert "| fault_bank: vco | 2.0 | 2.0 |" in text
+    assert "| vco | 2 | 4.0 | 4.0 | 20 | 12000.00 |" in text
+    assert "| fault_bank: vco | 1 | 2.0 | 2.0 | 10 | 12000.00 |" in text
     assert "6.0 run-minutes, 6.0 core-minutes" in text
     # the larger bench first
-    assert text.index("| vco | 4.0") < text.index("| fault_bank: vco | 2.0")
+    assert text.index("| vco | 2 | 4.0") < text.index("| fault_bank: vco | 1 | 2.0")
 
 
 def test_missing_folder_fails(tmp_path):
     sys.argv = ["bench_times.py", str(tmp_path / "absent")]
+    assert bench_times.main() == 1
+
+
+def test_tables_go_between_the_markers(tmp_path):
+    write(tmp_path / "spec" / "cp" / "tt" / "run.log", "No. of Data Rows : 100\n", 0.0)
+    write(tmp_path / "spec" / "cp" / "tt" / "run.sp", "deck\n", 60.0)
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n\n{bench_times.BEGIN}\nold\n{bench_times.END}\n\nafter\n")
+    sys.argv = ["bench_times.py", str(tmp_path), "--label", "a test run", "--brief", str(readme)]
+    assert bench_times.main() == 0
+    text = readme.read_text()
+    assert "old" not in text and text.endswith("after\n")
+    assert "from a test run" in text
+    assert "| cp | 1 | 1.0 | 1.0 | 100 | 600.00 |" in text
+    assert "| cp | tt |" not in text
+
+
+def test_a_file_without_markers_fails(tmp_path):
+    write(tmp_path / "spec" / "cp" / "tt" / "run.sp", "deck\n", 60.0)
+    readme = tmp_path / "README.md"
+    readme.write_text("# x\n")
+    sys.argv = ["bench_times.py", str(tmp_path), "--label", "a test run", "--full", str(readme)]
     assert bench_times.main() == 1

@@ -50,7 +50,8 @@ def record(trend, words=None, supply_ma=5.0):
     for k in range(len(divider)):
         error = LOCK + (STEP + trend(k - lead) if k >= lead else 0.0)
         reference.append(divider[k] - mash_phase[k] + error)
-    step_time = (reference[lead - 1] + reference[lead]) / 2
+    # The logic prints the step where the reference would have come without it
+    step_time = reference[lead] - STEP - 1e-12
     data = {"time": time_axis, "v(ref)": VDD * square(time_axis, reference, 4e-9),
             "v(div)": VDD * square(time_axis, divider, 2.2e-9),
             "v(xpll.ip)": 0.9 + 0.2 * iclock, "v(xpll.in)": 0.9 - 0.2 * iclock,
@@ -197,12 +198,10 @@ def test_preset_at_another_ratio_crosses_into_16():
     assert mash.crossings_into_16(periods) >= 2
 
 
-def test_the_preset_at_14_4_enters_16_twice_in_the_compared_cycles():
+def test_the_preset_at_14_4_enters_16_twice_in_the_counted_periods():
     cycles = loop_plan.TRANSISTOR_LEAD_CYCLES + loop_plan.TRANSISTOR_CYCLES
     periods = mash.mmd_periods(mash.mash_sequence(loop_plan.FRAC, 14, cycles, True, loop_plan.ACC1_PRESET, loop_plan.ACC2_PRESET))
-    # Period k runs from divider edge k to k + 1, and compared edge k is reached through period k - 1
-    compared = periods[loop_plan.TRANSISTOR_LEAD_CYCLES - 1:cycles - 1]
-    assert list(compared).count(16) >= 2
+    assert list(periods[:cycles]).count(16) >= 2
 
 
 # MASH-corrected error
@@ -493,3 +492,10 @@ def test_neighbour_toward_mid():
     assert loop_fit.neighbour_toward_mid(near, 0.57) is None
     edge = loop_fit.Fit(7, [0] * 8, vtune, loop_plan.TARGET + 240e6 * (0.695 - vtune))
     assert loop_fit.neighbour_toward_mid(edge, 0.57) is None
+
+
+def test_the_second_pair_runs_only_where_power_is_read():
+    for name, level in (("tt", VDD), ("slow", 0)):
+        corner = spicerun.Corner(name, VDD, 27, Path("header.spice"), Path("cells.spice"), Path("."))
+        deck = loop_decks.pll_deck(corner, 3, "cycles.vvp", {"vtune": 0.6}, 100e-9, "cycles", "v(ref)")
+        assert re.search(rf"(?m)^vpair2 pair2 0 {level}$", deck)

@@ -101,6 +101,14 @@ The project's own rows (`signoff/pll.toml`):
 
 <!-- results: end -->
 
+## Time
+
+Cost of each bench in the sign-off run of the results above, summed over its corners, samples and fault reruns
+(`make bench-times`; every run is listed in [doc/design.md](doc/design.md#time)).
+
+<!-- bench-times: begin -->
+<!-- bench-times: end -->
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the build machine and is the project's sign-off.

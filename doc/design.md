@@ -137,11 +137,13 @@ The `loop` bench (`scripts/loop.py`, judged by `scripts/loop_judge.py`) runs at 
    transistors from the warm-up's last instant: its operating point holds every VCO and divider node where the
    warm-up left it and the filter at the same state, moved by the fit's slope to where the warmed VCO meets the
    channel, and a current source of 1 fs sets the coil's current. ngspice refuses an initial condition on the
-   nodes inside the kit's device models, so a plain uic start would drop the tank's swing. The run takes a 3 ns
-   step after two lead cycles and ten cycles after it, with both output pairs on, and prints the VCO frequency
-   over the lead and compared cycles. It gives `loop.count_errors` (every MMD period against the word
+   nodes inside the kit's device models, so a plain uic start would drop the tank's swing. The reference comes
+   3 ns late on its first edge, and the run takes the ten cycles after it. The second pair's output stages run at
+   tt alone, where the power row is read, and pair2 stops only those stages, so the divider's load is the same at
+   every corner. The VCO's frequency before the step is read from the I clock between 2 ns and the first
+   reference edge, before the pump acts, and the frequency over each of the first compared cycles is printed. It gives `loop.count_errors` (every MMD period against the word
    registered at its start), `loop.sign_ok` and `loop.power_mw`.
-4. The model runs from each run's start state with the same MASH preset, seed, lead and step. `loop.model_err_pct` is the
+4. The model runs from each run's start state with the same MASH preset, seed, lead cycles and step. `loop.model_err_pct` is the
    larger of the two comparisons on the MASH-corrected phase error: the largest deviation of the model from the
    run, in percent of the correction that the run makes over the compared cycles. Each comparison is printed with
    its own figure, the correction and the residual of the corrected error about its trend, so the step can be seen
@@ -150,9 +152,10 @@ The `loop` bench (`scripts/loop.py`, judged by `scripts/loop_judge.py`) runs at 
 Every figure that the bench prints is followed by a `FIGURE_run:` line naming its run: settling run, ten transistor
 cycles, or model. 
 
-The figures below come from the loop bench run once at each corner with the cells of d522131 and the loop script
-of 4085932 (`signoff sim`, schematic blocks with the drawn cells extracted, against the model; logs in
-`doc/runs/loop_tt.log`, `loop_slow.log` and `loop_fast.log`).
+The figures below come from the loop bench run once at each corner on dff419f with no lead cycles and the second
+pair on at tt alone, the three corners at once with two workers each beside the flow bench (`signoff sim`,
+schematic blocks with the drawn cells extracted, against the model; logs in `doc/runs/loop_tt.log`,
+`loop_slow.log` and `loop_fast.log`).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -160,16 +163,17 @@ of 4085932 (`signoff sim`, schematic blocks with the drawn cells extracted, agai
 | locked | 1 | 1 | 1 | settling run |
 | count_errors | 0 | 0 | 0 | ten transistor cycles |
 | sign_ok | 1 | 1 | 1 | ten transistor cycles |
-| power_mw | 13.06 | 11.95 | 14.91 | ten transistor cycles |
+| power_mw (second pair on) | 13.06 (on) | 10.11 (off) | 12.71 (off) | ten transistor cycles |
 | model_err_pct on the settling run (correction, residual) | 3.99 (1481, 0.15 ps) | 0.87 (1487, 0.11 ps) | 2.50 (1491, 0.18 ps) | model against the settling run |
-| model_err_pct on the ten cycles (correction, residual) | 4.38 (246, 1.54 ps) | 11.01 (170, 1.67 ps) | 2.91 (256, 1.15 ps) | model against the ten transistor cycles |
-| bench minutes, core-minutes | 25.1, 34.5 | 15.5, 27.0 | 30.2, 39.4 | |
+| model_err_pct on the ten cycles (correction, residual) | 2.54 (238, 1.13 ps) | 10.55 (180, 2.86 ps) | 3.23 (248, 1.08 ps) | model against the ten transistor cycles |
+| bench minutes, core-minutes | 21.8, 37.4 | 16.6, 30.2 | 26.5, 43.3 | |
 
 Continued from its own state, the transistor loop matches the model at every corner. The last residual at slow
 was the MMD's delay, which moved 23 ps over the first compared cycles while its replica-biased converter settled.
 With the differential converter it holds within 4 ps, and the settled VCO's tuning, some 4% below the fit's
-curve there, is what is left (`doc/notes/loop-continued-oscillator.md`). The tt and fast runs took one ngspice
-process at a time (BQ_WORKERS=1), the slow run three.
+curve there, is what is left (`doc/notes/loop-continued-oscillator.md`). The minutes are those of three loop
+benches and the flow bench sharing 8 cores. The cuts of the lead cycles and the second pair are in
+`doc/notes/loop-bench-steps-and-lead.md`.
 
 ![Settling run at tt](plots/lock_tt.png)
 
@@ -283,117 +287,18 @@ the divider's layout and must fail LVS.
 
 ## Time
 
-`make bench-times` prints the minutes and ms a point of every bench run from the run folders that `signoff run`
-leaves, and `.ci/run` calls it after the sign-off. The tables below are its output for the `.ci/run` at 4e2f71d on 8
-cores, first for `signoff/pll.toml`, then for `signoff/iq.toml`. Minutes are wall time from a run's first file to its
-last, and ms a point divides them by the ngspice points in the run's logs. The loop, model and vco_pn benches run
-two or three processes, so their core-minutes are higher: the loop bench took 52.8, 44.3 and 54.1 core-minutes at
-tt, slow and fast, and the model bench 10.9, 10.4 and 14.2. The flow bench runs OpenROAD on two threads.
+`make bench-times` prints the wall minutes, core-minutes and ms a point of every bench run and every fault's rerun
+from the folders that `signoff run` leaves, and `.ci/run` calls it after the sign-off. `make results` writes its
+tables here and into the README. Minutes are wall time from a run's first file to its last. A command bench (loop,
+model, vco_pn, logic, flow) prints the CPU seconds of its own processes (bench_cpu_seconds), and a deck's run is one
+ngspice process on one thread, so its core-minutes are its minutes. ms a point divides the wall time by the ngspice
+points in the run's logs. Each bench's core-minutes are its runs times its points times the ms a point, which is how
+the plan's table of bench costs reads.
 
-| Bench | Corner | Minutes | ngspice points | ms a point |
-|---|---|---|---|---|
-| bias | fast | 0.05 | 3520 | 0.79 |
-| bias | slow | 0.05 | 3519 | 0.84 |
-| bias | tt | 0.05 | 3520 | 0.84 |
-| cp | fast | 1.85 | 2727 | 40.79 |
-| cp | slow | 1.43 | 2727 | 31.43 |
-| cp | tt | 1.46 | 2727 | 32.06 |
-| flow | tt | 14.30 | 0 | no ngspice points |
-| iq | fast_sample_1 | 0.86 | 2800 | 18.51 |
-| iq | fast_sample_2 | 1.01 | 2800 | 21.74 |
-| iq | fast_sample_3 | 0.86 | 2800 | 18.42 |
-| iq | fast_sample_4 | 0.73 | 2800 | 15.69 |
-| iq | fast_sample_5 | 0.74 | 2800 | 15.83 |
-| iq | fast_sample_6 | 0.64 | 2800 | 13.67 |
-| iq | fast_sample_7 | 0.67 | 2800 | 14.32 |
-| iq | fast_sample_8 | 0.61 | 2800 | 13.15 |
-| iq | slow_sample_1 | 0.62 | 2800 | 13.25 |
-| iq | slow_sample_2 | 0.68 | 2800 | 14.64 |
-| iq | slow_sample_3 | 0.67 | 2800 | 14.43 |
-| iq | slow_sample_4 | 0.65 | 2800 | 13.88 |
-| iq | slow_sample_5 | 0.57 | 2800 | 12.14 |
-| iq | slow_sample_6 | 0.61 | 2800 | 13.07 |
-| iq | slow_sample_7 | 0.89 | 2800 | 19.05 |
-| iq | slow_sample_8 | 0.88 | 2800 | 18.82 |
-| iq | tt_sample_1 | 0.71 | 2800 | 15.23 |
-| iq | tt_sample_2 | 0.74 | 2800 | 15.77 |
-| iq | tt_sample_3 | 0.56 | 2800 | 12.06 |
-| iq | tt_sample_4 | 0.57 | 2800 | 12.12 |
-| iq | tt_sample_5 | 0.53 | 2800 | 11.42 |
-| iq | tt_sample_6 | 0.55 | 2800 | 11.77 |
-| iq | tt_sample_7 | 0.67 | 2800 | 14.46 |
-| iq | tt_sample_8 | 0.71 | 2800 | 15.16 |
-| logic | tt | 2.65 | 0 | no ngspice points |
-| loop | fast | 35.15 | 343524 | 6.14 |
-| loop | slow | 25.84 | 272785 | 5.68 |
-| loop | tt | 32.53 | 319375 | 6.11 |
-| lpf | fast | 0.00 | 3003 | 0.07 |
-| lpf | slow | 0.00 | 3003 | 0.08 |
-| lpf | tt | 0.00 | 3003 | 0.09 |
-| mmd | fast | 2.46 | 14676 | 10.06 |
-| mmd | slow | 2.41 | 14626 | 9.88 |
-| mmd | tt | 2.71 | 14653 | 11.09 |
-| model | fast | 10.99 | 188650 | 3.50 |
-| model | slow | 8.35 | 148985 | 3.36 |
-| model | tt | 9.12 | 152387 | 3.59 |
-| monitor | fast_sample_1 | 2.37 | 48156 | 2.96 |
-| monitor | fast_sample_2 | 1.72 | 33819 | 3.05 |
-| monitor | fast_sample_3 | 1.80 | 37764 | 2.86 |
-| monitor | fast_sample_4 | 2.14 | 48097 | 2.67 |
-| monitor | fast_sample_5 | 1.89 | 42098 | 2.69 |
-| monitor | fast_sample_6 | 1.60 | 35929 | 2.67 |
-| monitor | fast_sample_7 | 2.17 | 48180 | 2.70 |
-| monitor | fast_sample_8 | 2.36 | 52999 | 2.67 |
-| monitor | slow_sample_1 | 3.47 | 58051 | 3.58 |
-| monitor | slow_sample_2 | 2.87 | 46913 | 3.66 |
-| monitor | slow_sample_3 | 4.17 | 65104 | 3.84 |
-| monitor | slow_sample_4 | 3.87 | 66188 | 3.51 |
-| monitor | slow_sample_5 | 3.06 | 50134 | 3.66 |
-| monitor | slow_sample_6 | 2.38 | 40924 | 3.50 |
-| monitor | slow_sample_7 | 4.29 | 79215 | 3.25 |
-| monitor | slow_sample_8 | 2.89 | 59003 | 2.94 |
-| monitor | tt_sample_1 | 3.22 | 49256 | 3.92 |
-| monitor | tt_sample_2 | 2.13 | 32840 | 3.90 |
-| monitor | tt_sample_3 | 2.77 | 41996 | 3.96 |
-| monitor | tt_sample_4 | 3.43 | 55217 | 3.73 |
-| monitor | tt_sample_5 | 2.59 | 40946 | 3.79 |
-| monitor | tt_sample_6 | 2.58 | 33707 | 4.60 |
-| monitor | tt_sample_7 | 3.29 | 50002 | 3.95 |
-| monitor | tt_sample_8 | 2.92 | 49959 | 3.51 |
-| obuf | fast | 1.43 | 11232 | 7.64 |
-| obuf | slow | 1.44 | 11232 | 7.71 |
-| obuf | tt | 1.59 | 11232 | 8.49 |
-| pfd | fast | 0.81 | 9122 | 5.35 |
-| pfd | slow | 1.06 | 9116 | 6.97 |
-| pfd | tt | 1.02 | 9116 | 6.72 |
-| vco | fast | 4.67 | 35864 | 7.81 |
-| vco | slow | 3.39 | 24577 | 8.28 |
-| vco | tt | 4.50 | 30075 | 8.99 |
-| vco_drift | fast | 1.07 | 18166 | 3.53 |
-| vco_drift | slow | 1.15 | 17430 | 3.95 |
-| vco_drift | tt | 1.05 | 17656 | 3.55 |
-| vco_pn | slow | 4.71 | 81598 | 3.46 |
+<!-- bench-times: begin -->
+<!-- bench-times: end -->
 
-Run minutes summed over every bench and corner: 262.0
-
-| Bench | Corner | Minutes | ngspice points | ms a point |
-|---|---|---|---|---|
-| div2 | fast | 1.21 | 4359 | 16.60 |
-| div2 | slow | 1.43 | 4359 | 19.73 |
-| div2 | tt | 1.50 | 4359 | 20.64 |
-| obuf | fast | 0.60 | 2800 | 12.90 |
-| obuf | slow | 0.73 | 2800 | 15.56 |
-| obuf | tt | 0.67 | 2800 | 14.26 |
-
-Run minutes summed over every bench and corner: 6.1
-
-That run took 50.7 minutes and 315.5 CPU-minutes, the sign-off's rows 39.7 minutes and the three planted faults 10.2
-more. It is over the 30 minutes and 240 core-minutes that CI must keep, and `signoff/pending` lists the budget. The
-loop bench at a corner is the long pole, and its ten transistor cycles (1127 to 1434 s a corner) the longest run in
-it. The cuts of this round (the settling run on a 1 ns step for 600 cycles, five lead cycles, the loop model's VCO
-from the bench's own fit, full VCO curves only for the bands that the band search visits, shorter block benches)
-are in `doc/notes/model-bench-cost.md` and `doc/notes/block-bench-cost.md`. The monitor bench (some 65
-core-minutes) is over its share of 20, and the duty bench, some 200 to 250 core-minutes, runs outside CI.
+The whole run's minutes and core-minutes, and what they mean for a machine of two cores, are in ci_time_budget in `signoff/pending`.
 
 The Python measurements, fits and the noise budget have tests in `tests/` with signals of known answer, worst-case
 picks in both orders and garbled inputs. `tests/test_mash.py` runs the RTL in Icarus against the model and the

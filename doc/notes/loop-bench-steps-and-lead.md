@@ -54,12 +54,38 @@ The decks and points are the same, so the seconds differ only with the machine's
 used this tree's scripts/spicerun.py, which also prints bench_cpu_seconds and sets its worker count from the cores;
 with BQ_WORKERS=3 given, its decks are the same as before.
 
-## Cuts still to run
+## No lead cycles, and the second pair at tt alone
 
-Two cuts follow from this split and have not been run yet. The ten transistor cycles would lose their two lead
-cycles (TRANSISTOR_LEAD_CYCLES in scripts/loop_plan.py), since the oscillator already continues its warm-up. The
-VCO's frequency before the step, which the model starts from, would then be read from the I clock between the run's
-start and the MMD's first edge, and the model would run with no lead cycles either, so that both compare the same
-ten cycles. In bq_pll, pair2 is the enable of the second pair's buffers (xobi2, xobq2) and stops only their output
-stages, so that the divider keeps its load. The deck in scripts/loop_decks.py would drive pair2 high only at tt,
-where the power row is read.
+The ten transistor cycles had two lead cycles before their step, for the PFD's first edges and the MASH preset.
+The oscillator and div2 already continue their warm-up, so the reference now comes 3 ns late on its first edge
+(TRANSISTOR_LEAD_CYCLES = 0 in scripts/loop_plan.py), and the model runs with no lead cycles either, so that both
+compare the same ten cycles. The VCO's frequency before the step, which the model starts from, is read from the I
+clock between 2 ns and the first reference edge, before the pump acts. The preset at 14.4 still puts two periods
+of 16 among the run's MMD periods, and every one of them is counted. In bq_pll, pair2 stops only the second
+pair's output stages, so the deck now drives it high at tt alone, where the power row is read, and the divider
+keeps its load at every corner. The bench prints pair2_on.
+
+We ran the bench at all three corners after the change, at the same time and beside the flow bench
+(`BQ_WORKERS=2 signoff sim signoff/pll.toml loop --corner CORNER -j 1 --out build/h_loop/nolead_CORNER`), and
+compared with the logs of the runs before it (doc/runs/loop_*.log as they stood at dff419f, the same decks as
+today's but for the two changes). The logs in doc/runs are now these runs'.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| model_err_pct (limit 20) | 4.38 | 3.99 | 11.01 | 10.55 | 2.91 | 3.23 |
+| cycles_model_err_pct | 4.38 | 2.54 | 11.01 | 10.55 | 2.91 | 3.23 |
+| count_errors, sign_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| power_mw (row at tt, at most 90) | 13.061 | 13.059 | 11.951 | 10.114 | 14.909 | 12.711 |
+| cycles_start_vco_ghz | 3.60122 | 3.60079 | 3.60176 | 3.60178 | 3.60180 | 3.60184 |
+| cycles_correction_ps | 246.3 | 237.7 | 169.5 | 179.9 | 256.2 | 247.8 |
+| points of the ten cycles | 34279 | 29419 | 27254 | 23653 | 42142 | 36501 |
+
+model_err_pct moves by 0.46 at most, against a tenth of its margin of 9 at slow, and power at tt by 2 uW. At
+slow and fast power_mw is now that of one pair and no row reads it. The cycles run has 13 to 14% fewer points.
+Its seconds are not compared, since the three runs after shared the machine with each other and the flow bench.
+
+To price the second pair alone, the cycles deck of the slow run was run by ngspice twice at once, as the bench
+wrote it and with pair2 high, in build/h_loop/pair2_off and pair2_on. Off, it took 647.9 s for 23650 points (27.4
+ms a point); on, 670.4 s for 23617 points (28.4 ms a point). The second pair's output stages cost some 3.5% of the
+run, and the lead cycles some 13% of its points.
+
