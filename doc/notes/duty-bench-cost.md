@@ -54,8 +54,27 @@ start-up dip still shows at the first decision, which moves by 0.015 to 0.018% a
 against 0.009 to 0.012% with the start at the fourth edge, all under 0.05%. Codes and trimmed_pct at tt agree
 with the run before within 0.021%.
 
+## Solver
+
+The KLU solver was checked on a slice at tt before (doc/notes/duty-bench-time-step.md). The whole deck was now
+run at sample 1 at all three corners with the default sparse solver and with `.option klu`, all six runs at once
+by ngspice alone in build/h_duty/runs/klu_sparse_CORNER_s1 and klu_klu_CORNER_s1 (build/h_duty/klu_launch.sh,
+the same cells and headers as the runs above, with a fast header of the same form).
+
+| Corner | Points | Sparse s (ms a point) | KLU s (ms a point) | Saved |
+|---|---|---|---|---|
+| tt | 65130 | 1267.9 (19.43) | 1199.1 (18.36) | 5.4% |
+| slow | 64961 | 1206.7 (18.53) | 1093.1 (16.79) | 9.4% |
+| fast | 66312 and 66314 | 1444.2 (21.74) | 1318.6 (19.83) | 8.7% |
+
+Codes, trimmed_pct, decisions and settle_pct are the same to every printed digit at tt and slow. At fast the
+codes (12, 14, 17, 13) and trimmed_pct (49.18, 49.38, 49.14, 49.13%) are the same, untrimmed_pct moves by 0.003%
+at most and settle_pct by 0.00004% of vdd. The deck now uses KLU. These runs are also the first at fast with
+the search from the second reference edge: ten decisions, none unsettled, and a worst settle move of 0.018% of
+vdd against 0.05%.
+
 ## Left open
 
-The cut saves 2.3% of the points. The fast corner has not been run with the new start. A step of 16.2 ps
+The start cut saves 2.3% of the points. A step of 16.2 ps
 would save about 30% of the points if the settle check were made less sensitive to step noise, for example by
 averaging over more output periods, but that changes the check and was left out.

@@ -17,5 +17,5 @@ averagers' voltages within 0.01% of vdd against the 10.8 ps sparse run.
 
 A coarser step moves the outputs' duty itself, and the averagers follow it, so 16.2 ps fails the averager check
 and 21.6 ps fails both. KLU gave the same figures to every printed digit. A repeat of the pair (build/duty/slice_ref_b,
-build/duty/slice_klu_b) gave 12.18 and 11.54 ms a point, so KLU saves 5 to 6% at this step, but it was checked
-at tt only and the deck still uses the sparse solver.
+build/duty/slice_klu_b) gave 12.18 and 11.54 ms a point, so KLU saves 5 to 6% at this step. The whole deck at
+three corners later saved 5 to 9% with the same figures, and the deck now uses KLU (doc/notes/duty-bench-cost.md).
