@@ -69,5 +69,8 @@ echo start_ok = $&ok
 echo supply_ua = $&supply_ua
 echo off_ua = $&off_ua
 echo meas_ok = $&measok
+* CPU seconds of this run (scripts/deck_cpu.py), for the CI log's table of bench times
+set deck_cpu = `python3 $ROOT/scripts/deck_cpu.py`
+echo deck_cpu_seconds = $deck_cpu
 .endc
 .end

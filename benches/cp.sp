@@ -253,5 +253,8 @@ if dumpmax < 0 | dumpmin > 1.5
 else
   echo meas_ok = 1
 end
+* CPU seconds of this run (scripts/deck_cpu.py), for the CI log's table of bench times
+set deck_cpu = `python3 $ROOT/scripts/deck_cpu.py`
+echo deck_cpu_seconds = $deck_cpu
 .endc
 .end

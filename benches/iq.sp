@@ -168,5 +168,8 @@ else
   echo iq bench: an output edge was not found
 end
 echo ms_per_point = $&ms_per_point
+* CPU seconds of this run (scripts/deck_cpu.py), for the CI log's table of bench times
+set deck_cpu = `python3 $ROOT/scripts/deck_cpu.py`
+echo deck_cpu_seconds = $deck_cpu
 .endc
 .end

@@ -144,5 +144,8 @@ foreach run $runs
     end
   end
 end
+* CPU seconds of this run (scripts/deck_cpu.py), for the CI log's table of bench times
+set deck_cpu = `python3 $ROOT/scripts/deck_cpu.py`
+echo deck_cpu_seconds = $deck_cpu
 .endc
 .end

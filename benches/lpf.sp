@@ -36,5 +36,8 @@ let zero_khz_high = zero[2] / 1e3
 let shift = 100 * vecmax(abs(zero - zero[1])) / zero[1]
 print zero_khz_low zero_khz_mid zero_khz_high
 echo zero_shift_pct = $&shift
+* CPU seconds of this run (scripts/deck_cpu.py), for the CI log's table of bench times
+set deck_cpu = `python3 $ROOT/scripts/deck_cpu.py`
+echo deck_cpu_seconds = $deck_cpu
 .endc
 .end

@@ -322,5 +322,8 @@ end
 let setup_ns = setup_ps / 1000
 echo setup_bounded = $&setup_bounded
 echo setup_ns = $&setup_ns
+* CPU seconds of this run (scripts/deck_cpu.py), for the CI log's table of bench times
+set deck_cpu = `python3 $ROOT/scripts/deck_cpu.py`
+echo deck_cpu_seconds = $deck_cpu
 .endc
 .end

@@ -121,5 +121,8 @@ echo duty_mid_pct = $duty_16
 echo duty_low_pct = $duty_0
 echo duty_high_pct = $duty_31
 echo step_pct = $&step_pct
+* CPU seconds of this run (scripts/deck_cpu.py), for the CI log's table of bench times
+set deck_cpu = `python3 $ROOT/scripts/deck_cpu.py`
+echo deck_cpu_seconds = $deck_cpu
 .endc
 .end

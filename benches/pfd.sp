@@ -193,5 +193,8 @@ end
 let ms_per_point = 1000 * $spent / $points
 echo ms_per_point = $&ms_per_point
 echo meas_ok = $meas_ok
+* CPU seconds of this run (scripts/deck_cpu.py), for the CI log's table of bench times
+set deck_cpu = `python3 $ROOT/scripts/deck_cpu.py`
+echo deck_cpu_seconds = $deck_cpu
 .endc
 .end

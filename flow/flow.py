@@ -11,7 +11,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-THREADS = 2
+# The flow runs last among the sign-off's benches, where the other benches have left most cores free, so it takes
+# every core of the machine. The routed layout and its figures are the same on two threads and on eight.
+THREADS = len(os.sched_getaffinity(0))
 
 
 class ReportError(RuntimeError):

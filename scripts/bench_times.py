@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)", re.MULTILINE)
 CPU = re.compile(r"^bench_cpu_seconds\s*=\s*(\S+)\s*$", re.MULTILINE)
+DECK_CPU = re.compile(r"^deck_cpu_seconds\s*=\s*(\S*)\s*$", re.MULTILINE)
 BEGIN = "<!-- bench-times: begin -->"
 END = "<!-- bench-times: end -->"
 
@@ -16,30 +17,42 @@ class TimeError(RuntimeError):
     pass
 
 
+def number(text, source, name):
+    try:
+        return float(text)
+    except ValueError:
+        raise TimeError(f"{source}: {name} {text!r} is not a number") from None
+
+
 def run_time(folder):
     """(wall seconds, core seconds, ngspice points) of one run folder, or None for an empty one.
 
-    Wall time runs from the first file written to the last. A command bench prints the CPU seconds of its own
-    processes last (bench_cpu_seconds), and the last such line counts, since a script that starts another prints
-    after it. A deck's run is one ngspice process on one thread, so its core seconds are its wall seconds."""
+    Wall time runs from the first file written to the last. Core seconds are CPU seconds that the kernel counted.
+    A command bench prints those of its own processes last (bench_cpu_seconds), and the last such line counts,
+    since a script that starts another prints after it. A deck prints those of its ngspice process at its end
+    (deck_cpu_seconds, from scripts/deck_cpu.py). Wall time is no measure of them, since signoff runs more
+    processes than the machine has cores."""
     files = [path for path in folder.rglob("*") if path.is_file()]
     if not files:
         return None
     times = [path.stat().st_mtime for path in files]
     wall = max(times) - min(times)
     points = 0
+    decks = []
     for log in folder.rglob("*.log"):
-        points += sum(int(count) for count in ROWS.findall(log.read_text(errors="replace")))
-    core = wall
+        text = log.read_text(errors="replace")
+        points += sum(int(count) for count in ROWS.findall(text))
+        decks += [number(value, log, "deck_cpu_seconds") for value in DECK_CPU.findall(text)]
     command = folder / "command.log"
     if command.is_file():
         printed = CPU.findall(command.read_text(errors="replace"))
         if not printed:
             raise TimeError(f"{command} has no bench_cpu_seconds line")
-        try:
-            core = float(printed[-1])
-        except ValueError:
-            raise TimeError(f"{command}: bench_cpu_seconds {printed[-1]!r} is not a number") from None
+        core = number(printed[-1], command, "bench_cpu_seconds")
+    elif decks:
+        core = sum(decks)
+    else:
+        raise TimeError(f"{folder} has neither a command.log with bench_cpu_seconds nor a deck_cpu_seconds line")
     return wall, core, points
 
 
@@ -68,10 +81,10 @@ def per_bench(runs):
 
 
 def bench_table(runs):
-    lines = ["| Bench | Runs | Minutes, all runs | Core-minutes, all runs | ngspice points | ms a point |",
+    lines = ["| Bench | Runs | Minutes, all runs | Core-minutes, all runs | ngspice points | CPU ms a point |",
              "|---|---|---|---|---|---|"]
     for bench, count, wall, core, points in per_bench(runs):
-        per_point = f"{wall * 1e3 / points:.2f}" if points else "no ngspice points"
+        per_point = f"{core * 1e3 / points:.2f}" if points else "no ngspice points"
         lines.append(f"| {bench} | {count} | {wall / 60:.1f} | {core / 60:.1f} | {points} | {per_point} |")
     wall = sum(run[2] for run in runs) / 60
     core = sum(run[3] for run in runs) / 60
@@ -80,9 +93,9 @@ def bench_table(runs):
 
 
 def table(runs):
-    lines = ["| Bench | Corner | Minutes | Core-minutes | ngspice points | ms a point |", "|---|---|---|---|---|---|"]
+    lines = ["| Bench | Corner | Minutes | Core-minutes | ngspice points | CPU ms a point |", "|---|---|---|---|---|---|"]
     for bench, corner, wall, core, points in runs:
-        per_point = f"{wall * 1e3 / points:.2f}" if points else "no ngspice points"
+        per_point = f"{core * 1e3 / points:.2f}" if points else "no ngspice points"
         lines.append(f"| {bench} | {corner} | {wall / 60:.2f} | {core / 60:.2f} | {points} | {per_point} |")
     return "\n".join(lines) + "\n\n" + bench_table(runs)
 
