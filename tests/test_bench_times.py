@@ -25,18 +25,13 @@ def test_deck_minutes_cpu_and_points(tmp_path):
     assert "| cp | tt | 2.00 | 1.00 | 1000 | 60.00 |" in text
 
 
-def test_deck_without_cpu_line_fails(tmp_path):
-    run = tmp_path / "spec" / "cp" / "tt"
-    write(run / "run.sp", "deck\n", 1000.0)
-    write(run / "run.log", "No. of Data Rows : 400\n", 1120.0)
-    with pytest.raises(bench_times.TimeError):
-        bench_times.collect(tmp_path / "spec")
-
-
-def test_deck_with_empty_cpu_line_fails(tmp_path):
+@pytest.mark.parametrize("log", [
+    "No. of Data Rows : 400\n",
     # what the deck echoes when scripts/deck_cpu.py could not run
-    run = tmp_path / "spec" / "cp" / "tt"
-    write(run / "run.log", "No. of Data Rows : 400\ndeck_cpu_seconds = \n", 1120.0)
+    "No. of Data Rows : 400\ndeck_cpu_seconds = \n",
+])
+def test_deck_without_a_cpu_figure_fails(tmp_path, log):
+    write(tmp_path / "spec" / "cp" / "tt" / "run.log", log, 1120.0)
     with pytest.raises(bench_times.TimeError):
         bench_times.collect(tmp_path / "spec")
 

@@ -40,3 +40,7 @@ The figures are the same to the last digit, and the detailed router's passes tak
 runs did not share the machine in the same way (after beside another flow run, t8 alone), so the CPU seconds are
 not compared. A list-scheduling estimate over the runs of that CI (each run's CPU minutes, in the rows' order, on
 8 cores) puts the spec check's end at 80 minutes with two threads, as measured, and at 73.5 with eight.
+
+In the `.ci/run` at 97ef392 (build/ci_97ef392) the flow started 63 minutes in, beside the last monitor and block
+runs, and took 7.4 minutes and 26.9 core-minutes with the same four figures; the spec check ended with it, 69.7
+minutes in, against 80.5 at 1d89216.
