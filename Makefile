@@ -5,7 +5,7 @@ CORNER ?= tt
 # the commit a run starts from, taken once when make starts
 COMMIT := $(shell git describe --always --dirty)
 
-.PHONY: all loop loop-record check layout layout-plots signoff ci bench-times results gmid loop-full loop-ratios tuning crossings clean
+.PHONY: all loop loop-record check layout layout-plots signoff ci bench-times results gmid loop-full loop-ratios tuning crossings kvco-attempts clean
 # Python with the klayout module, for the drawn cells and their plots
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUTS := bq_div2 bq_obuf
@@ -70,6 +70,11 @@ results:
 tuning:
 	signoff sim $(CONFIG) vco --corner tt,slow,fast -j 3 --out build/signoff/vco_plot
 	$(PYTHON) scripts/plot_tuning.py build/signoff/vco_plot/spec doc/plots/tuning.png
+
+# The records of the three best Kvco-flatness attempts that vco_kvco_flatness names as out of reach, in doc/runs/:
+# the vco bench at tt, slow and fast on attempts 2 and 4 (from 68c33de) and 11 (this tree)
+kvco-attempts: layout
+	$(PYTHON) scripts/kvco_attempts.py
 
 gmid:
 	$(PYTHON) scripts/gmid.py --corner slow
