@@ -76,3 +76,21 @@ at mid + 0.05 V, the shape that attempt 2 had there. The window's centre moves u
 glo stays near 15 mV, which would leave the low half's peak lower against mid than at tt, but this was not checked
 apart. Both bias nodes follow the same ladder, so moving one half against the other moves it at all three corners.
 A third half, or bias nodes that follow the supply by different amounts, would be the next step.
+
+## Records of the three best attempts
+
+The locked row names three records of attempts as out of reach: doc/runs/vco_kvco_attempt_2.log, _4.log and
+_11.log, written by `make kvco-attempts` (scripts/kvco_attempts.py) at 9c8f867. Each is the vco bench at tt, slow
+and fast, schematic: attempt 2 on the tree at 68c33de, which held its cell; attempt 4 on that tree with the low
+half's two devices at m = 28 and its coupling capacitors at 19 x 19 um, which is how 0.55 pF is read here, since
+the sweep's deck was not kept; attempt 11 on the tree as it stands. Each tree runs its own vco bench of the time.
+
+| Attempt | tt | slow | fast |
+|---|---|---|---|
+| 2 | 21.49% | 29.57% | 35.31% |
+| 4 | 13.59% | 16.05% | 35.35% |
+| 11 (the cell) | 8.17% | 12.34% | 23.71% |
+
+Attempt 2 reads the table's bench figures above to 0.1%. Attempt 4 on the bench differs from its sweep (14.1, 22.3
+and 30.8%), since the bench takes the code that holds 3.6 GHz at each corner where the sweep held codes 3, 4 and 2,
+and its capacitors are sized here from the note's words. Attempt 11 is the same as in the `.ci/run` at 97ef392.
