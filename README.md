@@ -133,5 +133,6 @@ ms a point of every bench run and fault rerun, for the CI log). Other targets:
 | `make duty` | The duty bench alone at tt, slow and fast |
 | `make results` | The results tables of this README and of `doc/datasheet.md` from the last sign-off run |
 | `make gmid` | The VCO sizing script at slow |
+| `make kvco-attempts` | The vco bench on the three best Kvco-flatness attempts, the records in `doc/runs/` that vco_kvco_flatness names |
 | `make loop-full` | The whole transistor loop at tt, several hours |
 
