@@ -39,6 +39,7 @@ its ngspice process (scripts/deck_cpu.py), and the command benches print those o
 | `.ci/run` at 5476813 | 95 | 85 minutes for the rows and 10 for the faults | 10 | 787, decks counted by wall time | the plan's table |
 | `.ci/run` at 1d89216 (build/ci_1d89216) | 84 | 80.5 | 3.5 | 638.8, decks counted by wall time | the flow ran alone for its last 8 minutes |
 | `.ci/run` at 97ef392 (build/ci_97ef392) | 73 | 69.7 | 3.1 | 549.9 of CPU time | the flow on 8 threads |
+| `.ci/run` at a293e42 | 74 | 70.6 | 3.1 | 558.2 of CPU time | the same benches; records of the Kvco attempts and documents added |
 
 Both runs at 1d89216 and 97ef392 were on this machine's 8 cores with nothing else running, from `env -i` with an
 empty HOME, and both ended in SIGNOFF OPEN for signoff/pll.toml (iq_spacing and vco_kvco_flatness pending, the
