@@ -80,12 +80,16 @@ def per_bench(runs):
     return sorted(((bench, *total) for bench, total in benches.items()), key=lambda row: -row[3])
 
 
+def per_point(core, points):
+    """CPU milliseconds a ngspice point, for both tables."""
+    return f"{core * 1e3 / points:.2f}" if points else "no ngspice points"
+
+
 def bench_table(runs):
     lines = ["| Bench | Runs | Minutes, all runs | Core-minutes, all runs | ngspice points | CPU ms a point |",
              "|---|---|---|---|---|---|"]
     for bench, count, wall, core, points in per_bench(runs):
-        per_point = f"{core * 1e3 / points:.2f}" if points else "no ngspice points"
-        lines.append(f"| {bench} | {count} | {wall / 60:.1f} | {core / 60:.1f} | {points} | {per_point} |")
+        lines.append(f"| {bench} | {count} | {wall / 60:.1f} | {core / 60:.1f} | {points} | {per_point(core, points)} |")
     wall = sum(run[2] for run in runs) / 60
     core = sum(run[3] for run in runs) / 60
     lines.append(f"\nSummed over every run: {wall:.1f} run-minutes, {core:.1f} core-minutes")
@@ -95,8 +99,7 @@ def bench_table(runs):
 def table(runs):
     lines = ["| Bench | Corner | Minutes | Core-minutes | ngspice points | CPU ms a point |", "|---|---|---|---|---|---|"]
     for bench, corner, wall, core, points in runs:
-        per_point = f"{core * 1e3 / points:.2f}" if points else "no ngspice points"
-        lines.append(f"| {bench} | {corner} | {wall / 60:.2f} | {core / 60:.2f} | {points} | {per_point} |")
+        lines.append(f"| {bench} | {corner} | {wall / 60:.2f} | {core / 60:.2f} | {points} | {per_point(core, points)} |")
     return "\n".join(lines) + "\n\n" + bench_table(runs)
 
 

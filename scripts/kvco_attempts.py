@@ -52,12 +52,17 @@ def git(*args, cwd=ROOT):
     return subprocess.run(["git", *args], cwd=cwd, check=True, capture_output=True, text=True).stdout.strip()
 
 
+def drop(tree):
+    """Remove a work tree of an old commit, if there is one."""
+    subprocess.run(["git", "worktree", "remove", "--force", str(tree)], cwd=ROOT, capture_output=True)
+
+
 def record(attempt):
     commit, change, words = ATTEMPTS[attempt]
     tree = ROOT
     if commit:
         tree = WORK / f"attempt_{attempt}"
-        subprocess.run(["git", "worktree", "remove", "--force", str(tree)], cwd=ROOT, capture_output=True)
+        drop(tree)
         git("worktree", "add", "--detach", str(tree), commit)
         if change:
             cell = tree / "cells" / "bq_vco.sp"
@@ -69,7 +74,7 @@ def record(attempt):
                                str(len(CORNERS)), "--out", str(out)], cwd=tree, capture_output=True, text=True)
     finally:
         if commit:
-            subprocess.run(["git", "worktree", "remove", "--force", str(tree)], cwd=ROOT, capture_output=True)
+            drop(tree)
     printed = done.stdout + done.stderr
     # signoff sim exits 1 while a row is missed, as this one is
     if done.returncode not in (0, 1):
