@@ -145,31 +145,43 @@ def drifted_lock(params, band, frequency, celsius):
     return vtune, slope
 
 
-def loop_at(params, code, kvco, vtune, scale=1.0, ratio=2 * RATIO):
-    """(bandwidth in Hz, phase margin in degrees) with the pump and varactor at vtune."""
-    lpf = model_params.loop_filter(params, c_load=model_params.varactor_at(params, vtune))
+def loop_at(params, code, kvco, vtune, scale=1.0, ratio=2 * RATIO, lpf=None):
+    """(bandwidth in Hz, phase margin in degrees) with the pump and varactor at vtune. lpf gives the filter's
+    fitted values at another temperature in place of the set's own."""
+    filtered = params if lpf is None else {**params, "lpf": lpf}
+    lpf = model_params.loop_filter(filtered, c_load=model_params.varactor_at(params, vtune))
     icp = model_params.pump_current(params, code, vtune) * scale
     margin, _ = loopfilter.phase_margin(lpf, icp, abs(kvco), ratio)
     return loopfilter.bandwidth(lpf, icp, abs(kvco), ratio), margin
 
 
+def drifted_blocks(params, celsius):
+    """(pump scale, filter values) at a drift temperature, as the fit measured them."""
+    drift = params.get("drift")
+    if not drift or celsius not in drift["temperatures"]:
+        raise BenchError(f"the parameter set holds no pump and filter at {celsius:g} C")
+    where = drift["temperatures"].index(celsius)
+    return drift["pump_scale"][where], drift["lpf"][where]
+
+
 def loop_figures(params, calibration):
-    """Rows at the lock point, at the drifted lock points and at mid-window plus and minus WINDOW_SHIFT."""
+    """Rows at the lock point, at the drifted lock points and at mid-window plus and minus WINDOW_SHIFT. At a
+    drifted point the pump and the filter are those measured at that temperature, with the code held."""
     band, code, vtune = calibration["band"], calibration["icp"], calibration["vtune"]
     kvco = model_params.kvco(params, band, vtune)
     locked = model_params.frequency(params, band, vtune)
-    points = [("lock", vtune, kvco)]
+    points = [("lock", vtune, kvco, 1.0, None)]
     for celsius in DRIFT_ENDS:
         moved, slope = drifted_lock(params, band, locked, celsius)
-        points.append((f"drift_{celsius:+.0f}c", moved, slope))
+        points.append((f"drift_{celsius:+.0f}c", moved, slope, *drifted_blocks(params, celsius)))
     middle = params["vdd"] / 2
     for shift in (-WINDOW_SHIFT, WINDOW_SHIFT):
         point = middle + shift
-        points.append((f"mid{shift:+.2f}v", point, model_params.kvco(params, band, point)))
+        points.append((f"mid{shift:+.2f}v", point, model_params.kvco(params, band, point), 1.0, None))
     result = []
-    for name, point, slope in points:
-        bandwidth, margin = loop_at(params, code, slope, point)
-        result.append((name, point, slope, bandwidth, margin))
+    for name, point, slope, scale, lpf in points:
+        bandwidth, margin = loop_at(params, code, slope, point, scale=scale, lpf=lpf)
+        result.append((name, point, slope, bandwidth, margin, scale, lpf))
     return result, gain_errors(params, code, kvco, vtune)
 
 
@@ -182,11 +194,14 @@ def gain_errors(params, code, kvco, vtune):
     return 100 * (gain / gain_target() - 1), 100 * (product / gain_target() - 1)
 
 
-def jitter(params, code, kvco, vtune, vco, pump, corner):
+def jitter(params, code, kvco, vtune, vco, pump, corner, scale=1.0, lpf=None):
     """The noise budget of the trimmed loop with the pump and varactor at vtune. The VCO's and the pump's noise
-    are those measured at the corner, so at a moved point only the loop's transfer moves."""
-    loop = noise_budget.Loop(icp=model_params.pump_current(params, code, vtune), kvco=float(kvco), ratio=2 * RATIO,
-                             lpf=model_params.loop_filter(params, c_load=model_params.varactor_at(params, vtune)))
+    are those measured at the corner, so at a moved point only the loop's transfer moves, with the pump scaled
+    and the filter given as at loop_at."""
+    filtered = params if lpf is None else {**params, "lpf": lpf}
+    loop = noise_budget.Loop(icp=model_params.pump_current(params, code, vtune) * scale, kvco=float(kvco),
+                             ratio=2 * RATIO,
+                             lpf=model_params.loop_filter(filtered, c_load=model_params.varactor_at(params, vtune)))
     return noise_budget.budget(loop, vco.noise, pump, corner.temp + 273.15)
 
 
@@ -262,8 +277,9 @@ def main():
         print(f"# loop after the gain trim at {corner.name}: fitted pump, VCO curve and filter with the varactor "
               f"load, exact impedance")
         points, (gain_error, product_error) = loop_figures(params, calibration)
-        for name, vtune, kvco, bandwidth, margin in points:
-            print(f"# {name}: vtune {vtune:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V")
+        for name, vtune, kvco, bandwidth, margin, scale, _ in points:
+            moved = f", pump x{scale:.4f} and the filter at that temperature" if name.startswith("drift") else ""
+            print(f"# {name}: vtune {vtune:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V{moved}")
             print(f"bw_mhz = {bandwidth / 1e6:.4f}")
             print(f"pm_deg = {margin:.2f}")
         print(f"product_error_pct = {product_error:.2f}")
@@ -272,8 +288,8 @@ def main():
               f"pump noise at code {calibration['icp']}, the loop above at its lock point")
         print(f"vco_pn_1mhz_dbc = {vco.pn_1mhz_dbc:.2f}")
         pump = pump_noise.measure(corner, calibration["icp"], params["pfd"]["reset"])
-        for number, (name, vtune, kvco, bandwidth, _) in enumerate(points):
-            result = jitter(params, calibration["icp"], kvco, vtune, vco, pump, corner)
+        for number, (name, vtune, kvco, bandwidth, _, scale, lpf) in enumerate(points):
+            result = jitter(params, calibration["icp"], kvco, vtune, vco, pump, corner, scale, lpf)
             if number == 0:
                 print("\n".join(result.lines()))
             else:

@@ -126,10 +126,11 @@ def fit(raw, corner_name):
     curves = np.asarray(raw["curves"], dtype=float)
     bands = list(raw.get("bands", range(model_params.BANDS)))
     from_file = bool(raw.get("curve_file"))
-    if from_file:
-        per_degree, drift_poly = [], [0.0, 0.0, 0.0]
-    else:
+    drifted = not from_file and "drift_cold" in raw
+    if drifted:
         per_degree, drift_poly = fit_drift(raw["drift_vtune"], raw["drift_cold"], raw["drift_hot"])
+    else:
+        per_degree, drift_poly = [], [0.0, 0.0, 0.0]
     whole = list(raw.get("whole_bands", bands))
     if len(bands) == model_params.BANDS:
         # Only a band measured whole may be the channel band; the scan's bands lie farther from it
@@ -181,19 +182,41 @@ def fit(raw, corner_name):
         "obuf": {"codes": list(raw.get("obuf_codes", UNMEASURED_OBUF["codes"])),
                  "duty": list(raw.get("obuf_duty", UNMEASURED_OBUF["duty"]))},
     }
+    if drifted:
+        params["drift"] = fit_block_drift(raw, source, sink)
     if len(bands) != model_params.BANDS:
         params["vco"]["measured_bands"] = [int(value) for value in bands]
     if len(whole) != len(bands):
         params["vco"]["whole_bands"] = [int(value) for value in whole]
         params["vco"]["scan_hz"] = [float(value) for value in raw["scan"]]
         params["vco"]["scan_offset_hz"] = float(raw["scan_offset"])
+    # The loop bench's model runs at the corner's own temperature with its output buffers at a fixed trim, and a
+    # calibration at a moved temperature needs neither, so such sets leave them out and say so
     if from_file:
-        # The loop model runs at the corner's own temperature with its output buffers at a fixed trim, so neither
-        # is measured; the set says so, and the model bench never takes such a set
         params["vco"]["curve_from"] = str(raw.get("curve_from", "a file"))
-        params["unmeasured"] = ["vco.drift_poly", "obuf"]
+    unmeasured = [] if drifted else ["vco.drift_poly"]
+    if "obuf_codes" not in raw:
+        unmeasured.append("obuf")
+    if unmeasured:
+        params["unmeasured"] = unmeasured
     check(params)
     return params
+
+
+def fit_block_drift(raw, source, sink):
+    """Pump and filter at the drift temperatures: the pump's current at mid-window and DRIFT_CODE over its value at
+    the corner's own temperature, which every code follows, and the filter fitted again."""
+    code = model_measure.DRIFT_CODE
+    own = 0.5 * (source[code][1] + sink[code][1])
+    result = {"temperatures": [float(value) for value in raw["drift_temperatures"]], "pump_scale": [], "lpf": []}
+    for temperature in raw["drift_temperatures"]:
+        label = model_measure.drift_label(temperature)
+        moved_source, moved_sink = (np.asarray(values, dtype=float) for values in raw[f"drift_pump_{label}"])
+        if np.any(moved_source <= 0) or np.any(moved_sink <= 0):
+            raise FitError(f"the pump gave no source or sink current at {temperature:g} C")
+        result["pump_scale"].append(float(0.5 * (moved_source[1] + moved_sink[1]) / own))
+        result["lpf"].append(fit_filter(*raw[f"drift_filter_{label}"]))
+    return result
 
 
 def measure_and_fit(corner, bands=None, curve=None, **options):
@@ -238,6 +261,9 @@ def report(params):
     unmeasured = params.get("unmeasured", [])
     if "vco.drift_poly" not in unmeasured:
         lines.append(f"drift_mhz = {(vco['drift_hot'][1] - vco['drift_cold'][1]) / 1e6:.2f}")
+    drift = params.get("drift", {})
+    for temperature, scale in zip(drift.get("temperatures", []), drift.get("pump_scale", [])):
+        lines.append(f"pump_scale_{model_measure.drift_label(temperature)} = {scale:.4f}")
     lines.append(f"varactor_pf = {params['varactor_c'] * 1e12:.3f}")
     lines.append(f"icp_code0_ua = {model_params.pump_current(params, 0) * 1e6:.2f}")
     lines.append(f"icp_code8_ua = {model_params.pump_current(params, 8) * 1e6:.2f}")
@@ -257,7 +283,8 @@ def report(params):
         lines.append(f"# bands measured whole: {' '.join(map(str, vco['whole_bands']))}; the rest from the scan at "
                      f"mid-window, moved by its offset of {vco['scan_offset_hz'] / 1e6:+.2f} MHz")
     if unmeasured:
-        lines.append(f"# curve of band {band} from {vco['curve_from']}; not measured: {', '.join(unmeasured)}")
+        origin = f"curve of band {band} from {vco['curve_from']}; " if "curve_from" in vco else ""
+        lines.append(f"# {origin}not measured: {', '.join(unmeasured)}")
     return lines
 
 

@@ -24,6 +24,8 @@ DRIFT_TEMPERATURES = (-40, 125)
 # vtune of the drift runs either side of the channel's lock point
 DRIFT_SPAN = 0.15
 TRIM_CODES = (0, 16, 31)
+# Pump code of the drift runs; the reference moves every code alike
+DRIFT_CODE = 8
 # The band scan at mid-window: short runs that settle to within some 12 MHz, low by about as much in every band,
 # which is enough to find the two bands around the channel. Those two get the whole curve.
 SCAN_LENGTH = 8e-9
@@ -151,18 +153,21 @@ def scan_deck(netlist, vdd, bands, name):
     return oscillator_circuit(netlist, vdd, bands[0], f"vtune vtune 0 {vdd / 2:.4f}") + "\n".join(control) + "\n.endc\n"
 
 
-def pump_deck(netlist, vdd, name, codes=range(CODES), taps=True):
+def pump_deck(netlist, vdd, name, codes=range(CODES), taps=True, temperature=None, prefix="pump"):
     """bq_cp at the given codes, source, sink and idle over the window, and the preset taps. The inputs are plain
     sources changed by alter, because a reset between sweeps costs about a second each. Each sweep still starts
-    with gmin stepping, about a second, so the codes are split over decks that run side by side."""
+    with gmin stepping, about a second, so the codes are split over decks that run side by side. The tables are
+    PREFIX_STATECODE.txt."""
     middle = vdd / 2
     sweep = f"dc vforce 0.3 {vdd - 0.3:.4f} {(vdd - 0.6) / 2:.4f}"
     control = ["set wr_singlescale", "set wr_vecnames"]
+    if temperature is not None:
+        control.append(f"option temp = {temperature}")
     for code in codes:
         control += [f"alter vicp{bit} dc = {vdd * (code >> bit & 1)}" for bit in range(4)]
         for state, (source, sink) in (("idle", (0, 0)), ("src", (1, 0)), ("snk", (0, 1))):
             control += [f"alter vsin dc = {source * vdd}", f"alter vkin dc = {sink * vdd}", sweep,
-                        f"wrdata pump_{state}{code}.txt i(vforce)"]
+                        f"wrdata {prefix}_{state}{code}.txt i(vforce)"]
     control += ["alter vsin dc = 0", "alter vkin dc = 0", f"alter vpre dc = {vdd}"]
     for tap, (p0, p1) in (("mid", (0, 0)), ("low", (1, 0)), ("high", (0, 1))) if taps else ():
         control += [f"alter vpt0 dc = {p0 * vdd}", f"alter vpt1 dc = {p1 * vdd}",
@@ -226,8 +231,9 @@ write {name}.raw v(up) v(dn)
 """
 
 
-def filter_deck(netlist, vdd, name):
+def filter_deck(netlist, vdd, name, temperature=None):
     """.ac of bq_lpf alone, driven by a current at mid-window."""
+    moved = f"option temp = {temperature}\n" if temperature is not None else ""
     return f"""
 iac 0 in dc 0 ac 1
 rbias in vb 1g
@@ -236,7 +242,7 @@ vb vb 0 {vdd / 2:.4f}
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 20 1k 100meg
+{moved}ac dec 20 1k 100meg
 wrdata {name}.txt real(v(in)) imag(v(in)) real(v(out)) imag(v(out))
 .endc
 """
@@ -461,7 +467,11 @@ def derived_curves(vtune, scan, whole, offset):
     return curves
 
 
-def measure(corner, bands=None, curve=None, pool=None, on_channel=None):
+def drift_label(temperature):
+    return "cold" if temperature < 0 else "hot"
+
+
+def measure(corner, bands=None, curve=None, pool=None, on_channel=None, drift=True, obuf=True):
     """Runs the decks and returns the raw figures that the fit needs.
 
     With neither bands nor curve, a short scan at mid-window finds the bands that the logic's band search runs
@@ -470,7 +480,8 @@ def measure(corner, bands=None, curve=None, pool=None, on_channel=None):
     frequencies) is called then, so that a caller can queue its own runs on the same pool.
     bands limits the whole curves to those bands with no scan (the loop's own band), and the drift runs then sit
     in the first of them. curve = {"band", "vtune", "vco_hz"} is a band's curve measured elsewhere: only the
-    varactor's step charge is taken in that band, and neither drift nor output buffer is measured."""
+    varactor's step charge is taken in that band, and neither drift nor output buffer is measured. Without drift
+    or obuf the drift runs or the output buffer are left out as well."""
     netlist = corner.netlist.read_text()
     vdd = corner.vdd
     vtune = curve_vtune(vdd)
@@ -480,8 +491,9 @@ def measure(corner, bands=None, curve=None, pool=None, on_channel=None):
     futures = []
     scanned = None
 
-    def blocks(obuf=True):
-        """The block decks beside the oscillator, the longest first."""
+    def blocks(obuf=True, drift=False):
+        """The block decks beside the oscillator, the longest first. With drift, the pump at one code and the
+        filter at both drift temperatures too."""
         started = []
         if obuf:
             started += [run(f"obuf{code}", obuf_deck(netlist, vdd, f"obuf{code}", [code])) for code in TRIM_CODES]
@@ -489,6 +501,11 @@ def measure(corner, bands=None, curve=None, pool=None, on_channel=None):
         started.append(run("pump1", pump_deck(netlist, vdd, "pump1", range(CODES // 2, CODES), taps=False)))
         started += [run("mmd", mmd_deck(netlist, vdd, "mmd")), run("pfd", pfd_deck(netlist, vdd, "pfd")),
                     run("filter", filter_deck(netlist, vdd, "filter"))]
+        for temperature in DRIFT_TEMPERATURES if drift else ():
+            label = drift_label(temperature)
+            started.append(run(f"pump_{label}", pump_deck(netlist, vdd, f"pump_{label}", [DRIFT_CODE], taps=False,
+                                                          temperature=temperature, prefix=f"pump_{label}")))
+            started.append(run(f"filter_{label}", filter_deck(netlist, vdd, f"filter_{label}", temperature)))
         return started
 
     def whole_curve(band):
@@ -509,7 +526,7 @@ def measure(corner, bands=None, curve=None, pool=None, on_channel=None):
         if bands is not None:
             bands = sorted(set(bands))
             curves = [whole_curve(band) for band in bands]
-            futures += blocks()
+            futures += blocks(obuf, drift)
             for future in curves:
                 future.result()
             measured = [curve_of(band) for band in bands]
@@ -535,7 +552,7 @@ def measure(corner, bands=None, curve=None, pool=None, on_channel=None):
                 if not pending:
                     break
                 if not futures:
-                    futures += blocks()
+                    futures += blocks(obuf, drift)
                 for band, future in pending.items():
                     future.result()
                     whole[band] = curve_of(band)
@@ -546,8 +563,8 @@ def measure(corner, bands=None, curve=None, pool=None, on_channel=None):
             scanned = scan, offset
             if on_channel is not None:
                 on_channel(band, vtune, whole[band])
-        for temperature in DRIFT_TEMPERATURES:
-            name = f"vco_drift{'cold' if temperature < 0 else 'hot'}"
+        for temperature in DRIFT_TEMPERATURES if drift else ():
+            name = f"vco_drift{drift_label(temperature)}"
             futures.append(run(name, oscillator_deck(netlist, vdd, band, points, name, temperature)))
         for future in futures:
             future.result()
@@ -557,7 +574,7 @@ def measure(corner, bands=None, curve=None, pool=None, on_channel=None):
             future.cancel()
         if own:
             pool.shutdown(wait=True, cancel_futures=True)
-    result = read_results(corner.folder, vdd, corner.temp, band, points, bands)
+    result = read_results(corner.folder, vdd, corner.temp, band, points if drift else None, bands, obuf)
     if scanned is not None:
         scan, offset = scanned
         result.update(whole_bands=bands, scan=scan, scan_offset=offset, bands=list(range(BANDS)),
@@ -570,13 +587,13 @@ def scan_frequency(data):
                              SCAN_LENGTH)
 
 
-def read_results(folder, vdd, temperature, drift_band, drift_vtune, bands=None):
-    """The figures of the decks that measure() ran in folder. Row k of the curves is band bands[k]."""
+def read_results(folder, vdd, temperature, drift_band, drift_vtune, bands=None, obuf=True):
+    """The figures of the decks that measure() ran in folder. Row k of the curves is band bands[k]. With
+    drift_vtune None no drift was run."""
     folder = Path(folder)
     vtune = curve_vtune(vdd)
     bands = list(range(BANDS)) if bands is None else list(bands)
-    result = {"vdd": vdd, "temp": temperature, "vtune": vtune, "drift_band": drift_band,
-              "drift_vtune": np.asarray(drift_vtune, dtype=float), "bands": bands}
+    result = {"vdd": vdd, "temp": temperature, "vtune": vtune, "drift_band": drift_band, "bands": bands}
     curves, loads = [], []
     for band in bands:
         data = rawfile.read(folder / f"vco_band{band}.raw")
@@ -584,11 +601,30 @@ def read_results(folder, vdd, temperature, drift_band, drift_vtune, bands=None):
         loads.append(step_capacitance(data, vtune))
     result["curves"] = np.array(curves)
     result["step_capacitance"] = np.array(loads)
-    for label in ("cold", "hot"):
-        data = rawfile.read(folder / f"vco_drift{label}.raw")
-        result[f"drift_{label}"] = curve_from_record(data, len(drift_vtune))
-    result.update(read_blocks(folder, vdd))
+    if drift_vtune is not None:
+        result["drift_vtune"] = np.asarray(drift_vtune, dtype=float)
+        result["drift_temperatures"] = list(DRIFT_TEMPERATURES)
+        for temperature in DRIFT_TEMPERATURES:
+            label = drift_label(temperature)
+            data = rawfile.read(folder / f"vco_drift{label}.raw")
+            result[f"drift_{label}"] = curve_from_record(data, len(drift_vtune))
+            result[f"drift_pump_{label}"] = read_pump(folder, f"pump_{label}", DRIFT_CODE)
+            table = read_table(folder / f"filter_{label}.txt", 4)
+            result[f"drift_filter_{label}"] = (table[:, 0], table[:, 1] + 1j * table[:, 2],
+                                               table[:, 3] + 1j * table[:, 4])
+    result.update(read_blocks(folder, vdd, obuf))
     return result
+
+
+def read_pump(folder, prefix, code):
+    """(source, sink) at the three output voltages of one code's tables."""
+    states = {}
+    for state in ("idle", "src", "snk"):
+        table = read_table(Path(folder) / f"{prefix}_{state}{code}.txt", 1)
+        if len(table) != 3:
+            raise MeasureError(f"{prefix}_{state}{code}.txt holds {len(table)} points, not 3")
+        states[state] = table[:, 1]
+    return states["src"] - states["idle"], states["idle"] - states["snk"]
 
 
 def read_curve_results(folder, vdd, temperature, curve):

@@ -24,6 +24,8 @@ def synthetic(kvco=KVCO, pump_scale=1.0, c2=300e-12):
                "taps": [0.6, 0.45, 0.75]},
         "pfd": {"reset": 250e-12},
         "lpf": {"r2": 5.5e3, "c2": c2, "c1": 15e-12, "r3": 2e3, "c3": 2e-12},
+        "drift": {"temperatures": [-40.0, 125.0], "pump_scale": [1.0, 1.0],
+                  "lpf": [{"r2": 5.5e3, "c2": c2, "c1": 15e-12, "r3": 2e3, "c3": 2e-12}] * 2},
         "varactor_c": 1e-12,
         "mmd": {"delay": 300e-12, "high": 6},
         "obuf": {"codes": [0, 8, 16, 24, 31], "duty": [43.6, 46.8, 50.0, 53.2, 56.4]},

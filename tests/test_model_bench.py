@@ -62,6 +62,26 @@ def test_gain_error_and_loop_points():
     assert vtunes["mid-0.25v"] == pytest.approx(0.35)
 
 
+def test_drifted_points_take_the_pump_and_filter_of_their_temperature():
+    params = synthetic()
+    calibration = {"band": 3, "icp": 8, "vtune": 0.6}
+    held = dict((point[0], point[3]) for point in model_bench.loop_figures(params, calibration)[0])
+    params["drift"]["pump_scale"] = [0.8, 1.3]
+    moved = dict((point[0], point[3]) for point in model_bench.loop_figures(params, calibration)[0])
+    assert moved["drift_+125c"] > 1.2 * held["drift_+125c"]
+    assert moved["drift_-40c"] < 0.9 * held["drift_-40c"]
+    assert moved["lock"] == held["lock"] and moved["mid-0.25v"] == held["mid-0.25v"]
+    # R2 10% low at 125 C takes loop gain off that point alone
+    params["drift"]["pump_scale"] = [1.0, 1.0]
+    params["drift"]["lpf"] = [params["lpf"], {**params["lpf"], "r2": 0.9 * params["lpf"]["r2"]}]
+    lower = dict((point[0], point[3]) for point in model_bench.loop_figures(params, calibration)[0])
+    assert lower["drift_+125c"] < 0.95 * held["drift_+125c"]
+    assert lower["drift_-40c"] == pytest.approx(held["drift_-40c"])
+    del params["drift"]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.loop_figures(params, calibration)
+
+
 def test_loop_at_doubles_bandwidth_roughly_with_double_gain():
     params = synthetic()
     low = model_bench.loop_at(params, 8, KVCO, 0.6, scale=1.0)

@@ -257,12 +257,20 @@ def raw_measurements():
     sweep = np.arange(0.3, 0.91, 0.01)
     drift_vtune = np.array([0.45, 0.6, 0.75])
     cold = np.array([3.62e9, 3.60e9, 3.58e9])
+    v_out = v_in / (1 + 2j * np.pi * frequency * tau3)
+    # The pump 10% lower cold and 20% higher hot, the filter's R2 2% higher hot
+    v_hot = 1 / model_fit.filter_admittance(frequency, 15e-12, 5.61e3, 300e-12, 2e-12, tau3)
     return {"vdd": vdd, "temp": 27.0, "vtune": vtune, "curves": curves,
             "step_capacitance": np.array([[1.4e-12 + 0.01e-12 * band * k for k in range(4)] for band in range(8)]),
             "drift_band": 4, "drift_vtune": drift_vtune, "drift_cold": cold, "drift_hot": cold - 33e6,
+            "drift_temperatures": [-40, 125],
+            "drift_pump_cold": (0.9 * source[8], 0.9 * 0.99 * source[8]),
+            "drift_pump_hot": (1.2 * source[8], 1.2 * 0.99 * source[8]),
+            "drift_filter_cold": (frequency, v_in, v_out),
+            "drift_filter_hot": (frequency, v_hot, v_hot / (1 + 2j * np.pi * frequency * tau3)),
             "cp_volts": volts, "cp_source": source, "cp_sink": source * 0.99, "cp_bleed": np.full(16, 0.4e-6),
             "preset_sweeps": [np.c_[sweep, -(sweep - tap) / 4.7e3] for tap in (0.6, 0.45, 0.75)],
-            "filter_frequency": frequency, "filter_in": v_in, "filter_out": v_in / (1 + 2j * np.pi * frequency * tau3),
+            "filter_frequency": frequency, "filter_in": v_in, "filter_out": v_out,
             "pfd_reset": 180e-12, "mmd_delay": 140e-12, "mmd_high": 5.9,
             "obuf_codes": [0, 16, 31], "obuf_duty": [44.0, 50.0, 57.0]}
 
@@ -282,6 +290,32 @@ def test_loop_fit_matches_the_full_fit_in_the_measured_band():
     for key in ("cp", "pfd", "lpf", "mmd", "obuf"):
         assert loop[key] == full[key]
     assert loop["vco"]["drift_poly"] == pytest.approx(full["vco"]["drift_poly"])
+
+
+def test_pump_and_filter_at_the_drift_temperatures():
+    params = model_fit.fit(raw_measurements(), "tt")
+    drift = params["drift"]
+    assert drift["temperatures"] == [-40, 125]
+    assert drift["pump_scale"] == pytest.approx([0.9, 1.2], rel=1e-9)
+    assert drift["lpf"][0]["r2"] == pytest.approx(params["lpf"]["r2"], rel=1e-3)
+    assert drift["lpf"][1]["r2"] == pytest.approx(5.61e3, rel=1e-3)
+    assert "unmeasured" not in params
+
+
+def test_fit_without_drift_or_buffer_says_so():
+    raw = {key: value for key, value in raw_measurements().items()
+           if not key.startswith("drift_") and not key.startswith("obuf_")}
+    params = model_fit.fit(raw, "tt")
+    assert params["unmeasured"] == ["vco.drift_poly", "obuf"]
+    assert "drift" not in params and params["vco"]["drift_poly"] == [0.0, 0.0, 0.0]
+    assert "# not measured: vco.drift_poly, obuf" in model_fit.report(params)
+
+
+def test_drift_pump_that_gives_no_current_fails():
+    raw = raw_measurements()
+    raw["drift_pump_hot"] = (np.zeros(3), raw["drift_pump_hot"][1])
+    with pytest.raises(model_fit.FitError, match="125 C"):
+        model_fit.fit(raw, "tt")
 
 
 def test_loop_fit_of_another_band_than_the_nearest():
