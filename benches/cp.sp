@@ -38,7 +38,9 @@ vpre pre 0 pwl(0 {vp*vdd} 3n {vp*vdd} 3.05n 0)
 vpt0 pt0 0 {p0*vdd}
 vpt1 pt1 0 {p1*vdd}
 
-xcp vdd 0 src srcb snk snkb ibcp i0 i1 i2 i3 pre pt0 pt1 out bq_cp
+* meter on the pump's reference, for the tap span over ib
+vibcp ibpump ibcp 0
+xcp vdd 0 src srcb snk snkb ibpump i0 i1 i2 i3 pre pt0 pt1 out bq_cp
 
 * loop filter with 1 pF of varactor, and a probe that can force out
 vmeas out lpfin 0
@@ -208,25 +210,28 @@ alterparam c2 = 0
 alterparam vp = 1
 set names = ( mid low high )
 set p0s = ( 0 1 0 )
-set fractions = ( 0.5 0.375 0.625 )
-set taperr = 0
 foreach p1 0 0 1
   set name = $names[1]
-  set fraction = $fractions[1]
   alterparam p0 = $p0s[1]
   shift names
   shift p0s
-  shift fractions
   alterparam p1 = $p1
   reset
   op
   let tap = v(out)
-  let err = 1000 * abs(tap - $fraction * v(vdd))
-  let worst = max(err, $taperr)
-  set taperr = "$&worst"
+  let reference = i(vibcp)
+  set tap_$name = "$&tap"
+  set ib_$name = "$&reference"
   echo tap_$name = $&tap
 end
-echo tap_err_mv = $taperr
+let tap_mid_err_mv = 1000 * ($tap_mid - v(vdd) / 2)
+let tap_span_mv = 1000 * ($tap_high - $tap_low)
+let tap_ib_ua = 1e6 * ($ib_low + $ib_high) / 2
+let tap_span_kohm = tap_span_mv / tap_ib_ua
+echo tap_mid_err_mv = $&tap_mid_err_mv
+echo tap_span_mv = $&tap_span_mv
+echo tap_ib_ua = $&tap_ib_ua
+echo tap_span_kohm = $&tap_span_kohm
 
 * lock-like switching from mid, src 950 ps and snk 150 ps a cycle with the bleed on, two cycles from 10 ns
 alterparam p1 = 0

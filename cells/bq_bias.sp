@@ -1,4 +1,4 @@
-* bq_bias: constant-gm core and a supply-over-rppd leg
+* bq_bias: constant-gm core, a supply-over-rppd leg and a pump leg
 .subckt bq_bias vdd vss en ib_cp ib_vco ib_div2 ib_mmd ib_obi ib_obq ib_obi2 ib_obq2
 
 * enable
@@ -77,9 +77,37 @@ xmnb nc gv vdd vdd sg13_lv_pmos w=2u l=2u               $ 5 uA copy of mf
 xmnc nc nc vss vss sg13_lv_nmos w=1u l=5u               $ five times the mirror current density
 xmd5 ng enb vss vss sg13_lv_nmos w=0.5u l=0.13u         $ switch
 
+* pump leg, vdd/4 across rhigh and rppd in series
+* The rhigh share sets how fast ib_cp rises with temperature, against the fall of
+* Kvco. Move it by resizing xrh_cp and xrp_cp together, keeping 30 kohm at 27 C.
+xrh_cp s_cp rm_cp vss rhigh w=1u l=12.56u               $ 18.6 kohm, a 62% share gives x1.26 from -40 to 125 C
+xrp_cp rm_cp vss vss rppd w=1u l=44.39u                 $ 11.4 kohm, 30 kohm in all at 27 C
+
+* pump leg amplifier, a copy of the leg amplifier
+xmat_cp tail_cp pb vdd vdd sg13_lv_pmos w=4u l=1u       $ 5 uA tail
+xmai1_cp ad_cp tap tail_cp tail_cp sg13_lv_pmos w=4u l=1u $ pMOS pair for the 0.3 V input
+xmai2_cp o1_cp s_cp tail_cp tail_cp sg13_lv_pmos w=4u l=1u $ pMOS pair
+xmal1_cp ad_cp ad_cp vss vss sg13_lv_nmos w=1u l=2u     $ load
+xmal2_cp o1_cp ad_cp vss vss sg13_lv_nmos w=1u l=2u     $ load
+xma2n_cp gv_cp o1_cp vss vss sg13_lv_nmos w=4u l=2u     $ four loads at twice the load current
+xma2p_cp gv_cp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2   $ 10 uA
+xrz_cp gv_cp cz_cp vss rppd w=0.5u l=20u                $ moves the Miller zero
+xcc_cp cz_cp o1_cp cap_cmim w=30u l=30u                 $ Miller
+xmf_cp s_cp gv_cp vdd vdd sg13_lv_pmos w=4u l=2u        $ leg device, long for the copies
+xmd8 gv_cp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u       $ switch
+xmd9 o1_cp enb vss vss sg13_lv_nmos w=0.5u l=0.13u      $ switch
+
+* pump sink reference, low-voltage cascode
+xmr1_cp ng_cp gv_cp vdd vdd sg13_lv_pmos w=4u l=2u      $ 10 uA copy of mf_cp
+xmrc_cp ng_cp nc_cp nx_cp vss sg13_lv_nmos w=4u l=2u    $ cascode
+xmr_cp nx_cp ng_cp vss vss sg13_lv_nmos w=4u l=2u       $ reference of xmocp
+xmnb_cp nc_cp gv_cp vdd vdd sg13_lv_pmos w=2u l=2u      $ 5 uA copy of mf_cp
+xmnc_cp nc_cp nc_cp vss vss sg13_lv_nmos w=1u l=5u      $ five times the mirror current density
+xmd10 ng_cp enb vss vss sg13_lv_nmos w=0.5u l=0.13u     $ switch
+
 * sunk outputs
-xmocp ny1 ng vss vss sg13_lv_nmos w=4u l=2u             $ 10 uA
-xmocpc ib_cp nc ny1 vss sg13_lv_nmos w=4u l=2u          $ cascode
+xmocp ny1 ng_cp vss vss sg13_lv_nmos w=4u l=2u          $ 10 uA
+xmocpc ib_cp nc_cp ny1 vss sg13_lv_nmos w=4u l=2u       $ cascode
 xmovco ny2 ng vss vss sg13_lv_nmos w=20u l=2u ng=5      $ 50 uA, five units
 xmovcoc ib_vco nc ny2 vss sg13_lv_nmos w=20u l=2u ng=5  $ cascode
 
@@ -88,4 +116,6 @@ cw_pb pb vss 20f                                        $ wire estimate
 cw_pc pc vss 20f                                        $ wire estimate
 cw_ng ng vss 10f                                        $ wire estimate
 cw_nc nc vss 10f                                        $ wire estimate
+cw_ng_cp ng_cp vss 10f                                  $ wire estimate
+cw_nc_cp nc_cp vss 10f                                  $ wire estimate
 .ends bq_bias

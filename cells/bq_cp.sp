@@ -164,17 +164,62 @@ xrz ag az vss rppd w=1u l=3u                                $ about 1 kohm again
 xcc az dump cap_cmim w=26u l=26u                            $ 1 pF Miller cap, a step of out overshoots 9% at most
 xcd dump vss cap_cmim w=51u l=51u                           $ holds the dump node through each switch edge
 
-* preset ladder, eight units across the supply
-xmlt lt presetb vdd vdd sg13_lv_pmos w=16u l=0.13u          $ top switch, matches the bottom one
-xrl0 l1 lb vss rppd w=2u l=15u                              $ 2 kohm unit, settles the filter in about 1.5 us
-xrl1 l2 l1 vss rppd w=2u l=15u                              $ 2 kohm unit, settles the filter in about 1.5 us
-xrl2 l3 l2 vss rppd w=2u l=15u                              $ 2 kohm unit, settles the filter in about 1.5 us
-xrl3 l4 l3 vss rppd w=2u l=15u                              $ 2 kohm unit, settles the filter in about 1.5 us
-xrl4 l5 l4 vss rppd w=2u l=15u                              $ 2 kohm unit, settles the filter in about 1.5 us
-xrl5 l6 l5 vss rppd w=2u l=15u                              $ 2 kohm unit, settles the filter in about 1.5 us
-xrl6 l7 l6 vss rppd w=2u l=15u                              $ 2 kohm unit, settles the filter in about 1.5 us
-xrl7 lt l7 vss rppd w=2u l=15u                              $ 2 kohm unit, settles the filter in about 1.5 us
-xmlb lb preset vss vss sg13_lv_nmos w=6u l=0.13u            $ bottom switch
+* preset taps
+* Mid is half the supply from its own divider. Low and high sit Is Rt below and above it, with Is a copy of ib and
+* Rt an rppd like R2, so that the span follows the pump reference and the trim measures Icp R2 |Kvco|.
+xmlt ht presetb vdd vdd sg13_lv_pmos w=128u l=0.13u         $ top switch, wide so that its drop tracks the bottom one's
+xrht half ht vss rppd w=2u l=15u                            $ 2 kohm, half sits behind 1 kohm
+xrhb hb half vss rppd w=2u l=15u                            $ 2 kohm
+xmlb hb preset vss vss sg13_lv_nmos w=20u l=0.13u           $ bottom switch
+xrmid tapmid half vss rppd w=2u l=24u                       $ Rt and 130 ohm, gives mid the outer taps' source resistance
+xrhigh taphigh half vss rppd w=2u l=23u                     $ Rt, 3 kohm, 2 Is Rt = 0.3 V at 10 uA
+xrlow half taplow vss rppd w=2u l=23u                       $ Rt
+
+* gates of the copies of ib
+* The copies take their gates from ib through a transmission gate in preset and sit off at vdd outside it. Wired
+* to ib directly, their gates kicked ib by 32 mV as preset fell, just when the pump's gate filters close.
+xmibn ib preset ibtap vss sg13_lv_nmos w=0.5u l=0.13u       $ carries no current, only charges the gates
+xmibp ib presetb ibtap vdd sg13_lv_pmos w=0.5u l=0.13u      $ carries no current, only charges the gates
+xmiboff ibtap preset vdd vdd sg13_lv_pmos w=0.3u l=2u       $ weak, so that ibtap rises after the gate has opened
+
+* source into high and its match into low
+* The sink takes 2 Is from low and a copy of the high source returns Is to it. The span then rests on the sink
+* and on the match of the two sources, and the sources' own error only moves half.
+xmsh hs ibtap vdd vdd sg13_lv_pmos w=73u l=2u ng=73         $ 73 of xmin's fingers, 5 ib at 0.2 V under vdd
+xmshc taphigh pcas hs vdd sg13_lv_pmos w=40u l=1u ng=20     $ cascode, wide for room under a high tap near 0.8 V
+xmsl ls ibtap vdd vdd sg13_lv_pmos w=73u l=2u ng=73         $ same as xmsh
+xmslc taplow pcas ls vdd sg13_lv_pmos w=40u l=1u ng=20      $ same as xmshc, holds ls where hs is
+xmpcb pcb pcb vdd vdd sg13_lv_pmos w=8u l=1u ng=4           $ the cascodes' density
+xrpc pcb pcas vss rppd w=0.5u l=48u                         $ 25 kohm at 10 uA, the sources' drain voltage
+xmpcn pcas sg vss vss sg13_lv_nmos w=4u l=2u ng=2           $ one reference unit, 10 uA
+
+* copy of the reference with its drain at ib
+* A pMOS copy of xmin still moves about 0.5% for 100 mV of drain voltage. xmrep and xmlev put cg one cascode gate
+* voltage below ib, and xmcpc then holds cd at ib, where xmin's drain is.
+xmcp cd ibtap vdd vdd sg13_lv_pmos w=14u l=2u ng=14         $ same as xmin, 10 uA
+xmcpc rd cg cd cd sg13_lv_pmos w=32u l=1u ng=4              $ wide, so that it stays saturated with rd at low
+xmrep rep rep vdd vdd sg13_lv_pmos w=14u l=2u ng=14         $ same as xmin, puts rep at ib
+xmlev cg cg rep rep sg13_lv_pmos w=32u l=1u ng=4            $ same as xmcpc
+xmlevn cg sg vss vss sg13_lv_nmos w=4u l=2u ng=2            $ one reference unit
+
+* sink, 2 Is from low
+* The nMOS current moves about 1% for 10 mV of drain voltage near 0.2 V, more than a cascode holds here. The
+* amplifier instead sets the gate at which xmref's drain sits at low, where xmsink's drain is.
+xmref rd sg vss vss sg13_lv_nmos w=4u l=2u ng=2             $ reference unit, 10 uA
+xmsink taplow sg vss vss sg13_lv_nmos w=40u l=2u ng=20      $ ten reference units, 2 Is
+xcsg sz rd cap_cmim w=26u l=26u                             $ 1 pF Miller cap around xmref
+xrsz sg sz vss rppd w=0.5u l=19u                            $ 10 kohm, moves the Miller zero into the left half plane
+xmrdon rd preset vdd vdd sg13_lv_pmos w=1u l=0.13u          $ rd starts above low, so that the amplifier starts up
+xmsgoff sg presetb vss vss sg13_lv_nmos w=1u l=0.13u        $ sink off outside preset
+xmat at ibtap vdd vdd sg13_lv_pmos w=7u l=2u ng=7           $ tail, 5 uA
+xmai ad rd at at sg13_lv_pmos w=8u l=1u                     $ pMOS pair for inputs near 0.4 V
+xmao sg lowf at at sg13_lv_pmos w=8u l=1u                   $ pMOS pair
+xmal ad ad vss vss sg13_lv_nmos w=2u l=2u                   $ mirror load
+xmalo sg ad vss vss sg13_lv_nmos w=2u l=2u                  $ mirror load
+* xmsink also moves low, a positive feedback path with a fast pole while no tap gate loads low. The amplifier
+* therefore sees low through a 200 ns low-pass.
+xrlf taplow lowf vss rhigh w=0.5u l=74u                     $ about 220 kohm, carries no current
+xclf lowf vss cap_cmim w=26u l=26u                          $ 1 pF
 
 * tap select, 11 falls back to mid
 xipt0n pt0b pt0 vss vss sg13_lv_nmos w=0.3u l=0.13u         $ logic inverter
@@ -199,24 +244,24 @@ xtelowp0 enlowb preset vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ tap enable
 xtelowp1 enlowb sellow vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ tap enable
 xitelown enlow enlowb vss vss sg13_lv_nmos w=0.3u l=0.13u   $ logic inverter
 xitelowp enlow enlowb vdd vdd sg13_lv_pmos w=0.6u l=0.13u   $ logic inverter
-xmtnlow out enlow l3 vss sg13_lv_nmos w=2u l=0.13u          $ tap gate, about 1 kohm
-xmtplow out enlowb l3 vdd sg13_lv_pmos w=4u l=0.13u         $ tap gate
+xmtnlow out enlow taplow vss sg13_lv_nmos w=4u l=0.13u      $ tap gate, small against Rt
+xmtplow out enlowb taplow vdd sg13_lv_pmos w=8u l=0.13u     $ tap gate
 xtemidn0 temids selmid vss vss sg13_lv_nmos w=0.5u l=0.13u  $ tap enable
 xtemidn1 enmidb preset temids vss sg13_lv_nmos w=0.5u l=0.13u $ tap enable
 xtemidp0 enmidb preset vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ tap enable
 xtemidp1 enmidb selmid vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ tap enable
 xitemidn enmid enmidb vss vss sg13_lv_nmos w=0.3u l=0.13u   $ logic inverter
 xitemidp enmid enmidb vdd vdd sg13_lv_pmos w=0.6u l=0.13u   $ logic inverter
-xmtnmid out enmid l4 vss sg13_lv_nmos w=2u l=0.13u          $ tap gate, about 1 kohm
-xmtpmid out enmidb l4 vdd sg13_lv_pmos w=4u l=0.13u         $ tap gate
+xmtnmid out enmid tapmid vss sg13_lv_nmos w=8u l=0.13u      $ tap gate, twice the outer ones for mid's lower gate drive
+xmtpmid out enmidb tapmid vdd sg13_lv_pmos w=16u l=0.13u    $ tap gate
 xtehighn0 tehighs selhigh vss vss sg13_lv_nmos w=0.5u l=0.13u $ tap enable
 xtehighn1 enhighb preset tehighs vss sg13_lv_nmos w=0.5u l=0.13u $ tap enable
 xtehighp0 enhighb preset vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ tap enable
 xtehighp1 enhighb selhigh vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ tap enable
 xitehighn enhigh enhighb vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic inverter
 xitehighp enhigh enhighb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ logic inverter
-xmtnhigh out enhigh l5 vss sg13_lv_nmos w=2u l=0.13u        $ tap gate, about 1 kohm
-xmtphigh out enhighb l5 vdd sg13_lv_pmos w=4u l=0.13u       $ tap gate
+xmtnhigh out enhigh taphigh vss sg13_lv_nmos w=4u l=0.13u   $ tap gate, small against Rt
+xmtphigh out enhighb taphigh vdd sg13_lv_pmos w=8u l=0.13u  $ tap gate
 
 * wire estimates
 cw_out out vss 20f

@@ -33,9 +33,9 @@ module bq_gain #(
 
     // The product compared is the slope, as a count difference between the outer taps, times the MMD ratio in
     // 1/256 steps. One count at ratio R is 2 R f_ref / LENGTH of VCO frequency over the tap span.
-    // The taps span vdd/4 and the pump's reference is vdd/4 across an rppd like R2, so this product times the
-    // code's mirror ratio follows Icp R2 |Kvco| at every corner. TAP_SPAN and the code table therefore stay at
-    // their values for 1.2 V and typical resistors.
+    // The taps span twice a copy of the pump's reference across an rppd like R2, so this product times the
+    // code's mirror ratio follows Icp R2 |Kvco| at every corner and temperature. TAP_SPAN and the code table
+    // therefore stay at their values for the reference's 10 uA at 27 C and typical resistors.
     localparam real SCALE    = 256.0 * TAP_SPAN * LENGTH / (2.0 * REFERENCE_MHZ);
     localparam real STEP     = (ICP_MAX / ICP_MIN) ** (1.0 / 15.0);
     localparam int  PRODUCT  = 2 * WIDTH + 1;
