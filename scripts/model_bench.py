@@ -217,6 +217,11 @@ def vco_noise_at(corner, band, vtune, frequencies, pool):
     return band, expected, vco_noise.measure(corner, band, expected, carrier, kvco, pool)
 
 
+# What stops a bench built on the block fits: a failed run, fit or model, or an unreadable record
+FAILURES = (SimulationError, model_fit.FitError, model_params.ParameterError, BenchError, ValueError,
+            rawfile.RawFileError, lockmeasure.RecordError)
+
+
 def main():
     started = time.monotonic()
     corner = Corner.from_environment()
@@ -302,8 +307,7 @@ def main():
         level, offset = spur_dbc(*read_phase(corner.folder / "hold.txt"))
         print(f"spur_offset_mhz = {offset / 1e6:.3f}")
         print(f"spur_dbc = {level:.1f}")
-    except (SimulationError, model_fit.FitError, model_params.ParameterError, BenchError, ValueError,
-            rawfile.RawFileError, lockmeasure.RecordError) as error:
+    except FAILURES as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     print(f"total_minutes = {(time.monotonic() - started) / 60:.2f}")

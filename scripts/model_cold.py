@@ -12,13 +12,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lockmeasure  # noqa: E402
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
 import model_measure  # noqa: E402
 import model_params  # noqa: E402
 import rawfile  # noqa: E402
-from spicerun import WORKERS, Corner, SimulationError, ngspice_many  # noqa: E402
+from spicerun import WORKERS, Corner, ngspice_many  # noqa: E402
 
 CALIBRATION_TEMP = -40.0
 RUN_TEMP = 125.0
@@ -124,11 +123,11 @@ def main():
         bandwidth, margin = model_bench.loop_at(held, code, hot_kvco, hot_vtune)
         print(f"# at {RUN_TEMP:g} C: vtune {hot_vtune:.4f} V, Kvco {hot_kvco / 1e6:.1f} MHz/V, pump "
               f"{hot_icp * 1e6:.2f} uA, R2 {held['lpf']['r2'] / 1e3:.3f} kohm")
-        print(f"gain_change_pct = {100 * (hot_icp * held['lpf']['r2'] * abs(hot_kvco) / (cold_icp * params['lpf']['r2'] * abs(cold_kvco)) - 1):.2f}")
+        change = hot_icp * held["lpf"]["r2"] * abs(hot_kvco) / (cold_icp * params["lpf"]["r2"] * abs(cold_kvco))
+        print(f"gain_change_pct = {100 * (change - 1):.2f}")
         print(f"bw_mhz = {bandwidth / 1e6:.4f}")
         print(f"pm_deg = {margin:.2f}")
-    except (SimulationError, model_fit.FitError, model_params.ParameterError, model_bench.BenchError, ValueError,
-            rawfile.RawFileError, lockmeasure.RecordError) as error:
+    except model_bench.FAILURES as error:
         print(f"cold calibration bench failed: {error}", file=sys.stderr)
         return 1
     print(f"total_minutes = {(time.monotonic() - started) / 60:.2f}")
