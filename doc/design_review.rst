@@ -370,3 +370,8 @@ findings. Each finding is answered below with the runs that cover it, and what i
      - medium
      - Divider 0.5 degrees, drawn divider 0.5, buffers 2 degrees, so at most 0.9 ps sigma a buffer.
      - Open with R20. The drawn divider reads 89.92 degrees in ``signoff/iq.toml``.
+   * - R29 drawn cells against the rules' text
+     - The kit's deck passes a 30.7 um active tied at one end (LU.b) and plates 0.5 um apart (M5.f).
+     - high
+     - Ties at both ends; plates 0.6 um apart.
+     - Rows ``drawn_tie_reach`` and ``drawn_wide_metal_space``, ``signoff/iq.toml``.

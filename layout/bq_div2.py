@@ -313,8 +313,11 @@ for contact in (gate_p[1], gate_n[0]):
 top.rect("m4", gate_p[1][0], IB_Y, gate_n[0][2], IB_Y + 0.4)
 top.label("m4", "ib", gate_p[1][0], IB_Y, gate_p[1][2], IB_Y + 0.4)
 
-# clock coupling capacitors, ckp over latch I and ckn over latch Q
-for net, x in (("ckp", -13.45), ("ckn", 0.25)):
+# clock coupling capacitors, ckp over latch I and ckn over latch Q. A 12 um cap_cmim has a 13.2 um Metal5
+# plate, and the two face each other over 13.2 um, so they stand 0.6 um apart, the least space beside a line
+# over 10 um wide (M5.f).
+PLATE, PLATE_GAP = 13.2, 0.6
+for net, x in (("ckp", -PLATE_GAP / 2 - PLATE), ("ckn", PLATE_GAP / 2)):
     top.place("cmim", {"w": "12u", "l": "12u"}, x + 0.6, CAP_Y + 0.6)
     top.label("tm1", net, x + 0.93, CAP_Y + 0.93, x + 12.27, CAP_Y + 12.27)
 

@@ -115,6 +115,10 @@ class Slot:
         self.height = 0.0
 
 
+# Substrate tie of an nMOS slot: a 0.78 um ptap1, 0.45 um from the device, reaching 20 um (LU.b)
+TIE_SIDE, TIE_GAP, TIE_REACH = 0.78, 0.45, 20.0
+
+
 def mos_slot(name, model, nodes, params):
     drain, gate, source, _ = nodes
     fingers = int(params.get("ng", 1))
@@ -122,7 +126,14 @@ def mos_slot(name, model, nodes, params):
     slot = Slot(name)
     device = pcell("nmos" if "nmos" in model else "pmos",
                    {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers})
-    left = 0.9
+    # An nMOS longer than 19 um gets a substrate tie at its left end as well as at its right, so that every
+    # part of its N+ active lies within 20 um of a tie (LU.b). Two end ties reach 39 um; a longer one would
+    # need a tie inside it, which this slot does not draw.
+    span = device.bbox().width() / 1000
+    if "nmos" in model and span > 2 * TIE_REACH - 1.0:
+        raise SystemExit(f"bq_obuf: {name} is {span:g} um long, beyond the reach of a tie at each end (LU.b)")
+    two_ties = "nmos" in model and span > TIE_REACH - 1.0
+    left = 0.9 + TIE_SIDE + TIE_GAP if two_ties else 0.9
     slot.cell.insert(db.CellInstArray(device.cell_index(), db.Trans(um(left), 0)))
     finger = width / fingers
     stripes = [b for b in shapes_of(device, "M1") if b.height() >= um(finger) - 1]
@@ -143,9 +154,10 @@ def mos_slot(name, model, nodes, params):
     # substrate or well tie on the right
     right = left + device.bbox().right / 1000
     if "nmos" in model:
-        tie = pcell("ptap1", {"w": "0.78u", "l": "0.78u"})
-        slot.cell.insert(db.CellInstArray(tie.cell_index(), db.Trans(um(right + 0.45), 0)))
-        slot.risers.append(("vss", right + 0.84, 0.39))
+        tie = pcell("ptap1", {"w": f"{TIE_SIDE:g}u", "l": f"{TIE_SIDE:g}u"})
+        for tie_x in [right + TIE_GAP] + ([left - TIE_GAP - TIE_SIDE] if two_ties else []):
+            slot.cell.insert(db.CellInstArray(tie.cell_index(), db.Trans(um(tie_x), 0)))
+            slot.risers.append(("vss", tie_x + TIE_SIDE / 2, TIE_SIDE / 2))
         slot.width = right + 1.5
     else:
         # The well tie is drawn here, because ntap1 brings its own nBuLay, which

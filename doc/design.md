@@ -33,7 +33,12 @@ with the kit's own PCells for every transistor, rppd and cap_cmim and the wiring
 `signoff/pll.toml` names their layouts, so every bench and the loop simulate the netlists that signoff extracts
 from them (capacitance only), and the drawn cells carry no wire estimates of their own. `signoff/iq.toml` signs the
 two off as drawn blocks: DRC in the kit's deck, LVS, extraction, and its two locked rows, each block alone on its
-extracted netlist at tt, slow and fast.
+extracted netlist at tt, slow and fast. The deck checks two of the kit's rules in a narrower form than their text,
+so the bench layout_rules of `signoff/iq.toml` measures them as written (doc/notes/layout-rules-beyond-the-deck.md):
+every part of an N+ active in PWell lies within 20 um of a substrate tie (LU.b, row drawn_tie_reach), so bq_obuf's
+30.7 um tail mirror has a tie at each end, and a Metal1 to Metal5 line over 10 um wide keeps 0.6 um of space along
+a run over 10 um (M5.f, row drawn_wide_metal_space), so bq_div2's two 13.2 um clock-capacitor plates stand 0.6 um
+apart.
 
 | Cell | Size | Layout |
 |---|---|---|
