@@ -63,7 +63,14 @@ signoff: layout
 	wait $$iq; drawn=$$?; cat build/iq_signoff.log; \
 	test $$pll -eq 0 && test $$drawn -eq 0
 
-ci: check synth signoff bench-times
+# The tests and synthesis take a few minutes on one core, so they run beside the sign-off rather than before it
+ci:
+	mkdir -p build
+	$(MAKE) check synth > build/checks.log 2>&1 & checks=$$!; \
+	$(MAKE) signoff; signed=$$?; \
+	wait $$checks; checked=$$?; cat build/checks.log; \
+	test $$signed -eq 0 && test $$checked -eq 0
+	$(MAKE) bench-times
 
 # Minutes and ms a point of every bench run of the last signoff runs, for the CI log
 bench-times:

@@ -8,6 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import spicerun
 from spicerun import WORKERS, cpu_seconds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -103,14 +104,13 @@ def compile_bench(folder, top, sources):
 
 
 def run(folder, binary, name, args, corner=None):
-    started = time.monotonic()
     if corner:
         args = [parameters(corner), *args]
-    done = subprocess.run(["vvp", "-n", str(binary), *args], cwd=folder, capture_output=True, text=True)
+    done = spicerun.run(["vvp", "-n", str(binary), *args], folder)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise BenchError(f"{name}: vvp exited with {done.returncode}")
-    return done.stdout, time.monotonic() - started
+    return done.stdout, spicerun.last_seconds()
 
 
 def main():

@@ -3,7 +3,6 @@
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mash  # noqa: E402
 import model_params  # noqa: E402
+import spicerun  # noqa: E402
 from spicerun import ROOT, SimulationError  # noqa: E402
 
 MODELS = ["model/bq_model_pkg.sv", "model/bq_pfd_model.sv", "model/bq_cp_model.sv", "model/bq_lpf_model.sv",
@@ -43,10 +43,8 @@ ASSERTION = re.compile(r"bq_(cp|mmd|dcm)_model: |bq_pll_model: ratio ")
 def run_model(folder, vvp, plusargs, timeout=600, count_assertions=False):
     """vvp with the given plusargs; any error line of the models or the bench fails the run, except, when
     count_assertions is set, those of the block models' assertions, which the bench then reports."""
-    started = time.monotonic()
     try:
-        done = subprocess.run(["vvp", "-n", str(vvp)] + plusargs, cwd=folder, capture_output=True, text=True,
-                              timeout=timeout)
+        done = spicerun.run(["vvp", "-n", str(vvp)] + plusargs, folder, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise ModelError(f"{Path(vvp).name} ran past {timeout} s") from None
     log = done.stdout + done.stderr
@@ -56,7 +54,7 @@ def run_model(folder, vvp, plusargs, timeout=600, count_assertions=False):
         lines = [line for line in lines if not (line.startswith("ERROR:") and ASSERTION.search(line))]
     if done.returncode or lines:
         raise ModelError(f"{Path(vvp).name} failed: {' | '.join(lines[:3]) or done.returncode}")
-    return log, time.monotonic() - started
+    return log, spicerun.last_seconds()
 
 
 def read_record(path):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lockmeasure  # noqa: E402
-from spicerun import ngspice  # noqa: E402
+from spicerun import last_seconds, ngspice  # noqa: E402
 
 
 # Simulator time of the bench's runs, for its core minutes and ms a point
@@ -20,9 +20,8 @@ TALLY_LOCK = threading.Lock()
 
 def run_deck(corner, name, deck, every_point=True):
     """ngspice on one deck, counted in TALLY."""
-    started = time.monotonic()
     log = ngspice(corner, name, deck, every_point=every_point)
-    seconds = time.monotonic() - started
+    seconds = last_seconds()
     rows = sum(map(int, re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log)))
     with TALLY_LOCK:
         TALLY["seconds"] += seconds
