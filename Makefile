@@ -41,14 +41,11 @@ layout:
 	for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/$$cell.py build/layout/$$cell.gds || exit 1; done
 
 # LU.b and Mn.f as the kit's rule text has them: the command of the bench layout_rules in signoff/iq.toml. Each cell
-# of the netlist that signoff hands the bench is drawn afresh from its script into the run's folder and measured
-# there. TMPDIR is the run's folder because the kit's PCell library writes a module under a fixed name in the temp
-# folder and removes it, so two drawings that start together elsewhere can remove each other's.
+# of the netlist that signoff hands the bench is drawn afresh from its script into the run's folder and measured there.
 layout-rules:
 	test -n "$$SIGNOFF_DIR" && test -s "$$SIGNOFF_NETLIST"
 	cells=$$(sed -n 's/^\.subckt \([a-z0-9_]*\) .*/\1/p' "$$SIGNOFF_NETLIST"); test -n "$$cells"; \
-	for cell in $$cells; do TMPDIR=$$SIGNOFF_DIR $(KLAYOUT_PYTHON) layout/$$cell.py $$SIGNOFF_DIR/$$cell.gds || exit 1; done; \
-	$(KLAYOUT_PYTHON) scripts/layout_rules.py $$(for cell in $$cells; do echo $$SIGNOFF_DIR/$$cell.gds; done)
+	$(KLAYOUT_PYTHON) scripts/layout_rules.py --draw "$$SIGNOFF_DIR" $$cells
 
 layout-plots: layout
 	for cell in $(LAYOUTS); do \

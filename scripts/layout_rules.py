@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """LU.b and Mn.f of the kit's layout rules, measured as their text has them, on drawn cells.
 
-    $KLAYOUT_PYTHON scripts/layout_rules.py CELL.gds ...
+    $KLAYOUT_PYTHON scripts/layout_rules.py CELL.gds ...          measures the given layouts
+    $KLAYOUT_PYTHON scripts/layout_rules.py --draw DIR CELL ...   draws each cell with layout/CELL.py into DIR first
 
 The kit's KLayout deck checks both rules in a narrower form (doc/notes/layout-rules-beyond-the-deck.md), so the
 bench layout_rules of signoff/iq.toml measures them here, on each cell's top cell, and prints two figures a cell:
@@ -15,12 +16,16 @@ bench layout_rules of signoff/iq.toml measures them here, on each cell's top cel
 
 Layers and derivations follow the kit's deck (ihp-sg13g2.drc, General Derivations): PWell is the cell's extent
 outside NWell and PWell:block, N+ active is Activ outside pSD and nSD:block, and a substrate tie is Activ with pSD
-in PWell.
+in PWell. With --draw, the last line is bench_cpu_seconds, the CPU time of this process and of the drawings, for
+scripts/bench_times.py.
 """
 
 import math
 import os
+import resource
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import klayout.db as db
@@ -108,9 +113,38 @@ def wide_space(layout, cell):
     return least
 
 
-def main(paths):
-    if not paths:
+def draw(folder, cells):
+    """Each cell drawn afresh by its script, as `make layout` draws it, into folder; the GDS paths. TMPDIR is the
+    folder, since the kit's PCell library writes a module under a fixed name in the temp folder and removes it, so
+    two drawings that start together elsewhere can remove each other's."""
+    root = Path(__file__).resolve().parents[1]
+    paths = []
+    for cell in cells:
+        path = Path(folder) / f"{cell}.gds"
+        subprocess.run([sys.executable, str(root / "layout" / f"{cell}.py"), str(path)], check=True,
+                       env={**os.environ, "TMPDIR": str(folder)})
+        paths.append(str(path))
+    return paths
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every process that it waited for (the drawings)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(arguments):
+    if arguments[:1] == ["--draw"] and len(arguments) > 2:
+        measure(draw(arguments[1], arguments[2:]))
+        print(f"bench_cpu_seconds = {cpu_seconds():.1f}")
+    elif arguments and not arguments[0].startswith("-"):
+        measure(arguments)
+    else:
         raise SystemExit(__doc__)
+    return 0
+
+
+def measure(paths):
     for path in paths:
         layout = db.Layout()
         layout.read(path)
@@ -132,7 +166,6 @@ def main(paths):
             print(f"{cell.name}: the least space beside a {name} line over {WIDE:g} um wide along a run over {RUN:g} um "
                   f"is {least:.3f} um, in ({x1:.2f}, {y1:.2f}) to ({x2:.2f}, {y2:.2f}) (Mn.f: at least {SPACE})")
             print(f"wide_space_um = {least:.3f}")
-    return 0
 
 
 if __name__ == "__main__":
