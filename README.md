@@ -116,9 +116,9 @@ bash .ci/run      # sets up Python (numpy, scipy, pytest, matplotlib), runs the 
 make              # the closed loop at typical, with its lock and step plots in doc/plots/
 ```
 
-`.ci/run` calls the test command `make ci`, which is `make check` (pytest), `make synth` (the logic through Yosys,
-failing on a latch, a warning or an undriven net), `make signoff` and `make bench-times` (wall minutes, core-minutes and
-ms a point of every bench run and fault rerun, for the CI log). Other targets:
+`.ci/run` calls the test command `make ci`, which runs `make check` (pytest) and `make synth` (the logic through Yosys,
+failing on a latch, a warning or an undriven net) beside `make signoff`, then `make bench-times` (wall minutes,
+core-minutes and ms a point of every bench run and fault rerun, for the CI log). Other targets:
 
 | Target | What it does |
 |---|---|
@@ -135,4 +135,6 @@ ms a point of every bench run and fault rerun, for the CI log). Other targets:
 | `make gmid` | The VCO sizing script at slow |
 | `make kvco-attempts` | The vco bench on the three best Kvco-flatness attempts, the records in `doc/runs/` that vco_kvco_flatness names |
 | `make loop-full` | The whole transistor loop at tt, several hours |
+| `make layout`, `make layout-plots` | The drawn cells into `build/layout`, and their pictures in `doc/plots/` |
+| `signoff sim signoff/iq.toml layout_rules` | LU.b and Mn.f as the kit's rule text has them, on both drawn cells drawn afresh (`make layout-rules`, which signoff runs) |
 

@@ -283,12 +283,14 @@ written by `make model-cases`).
 | registers_and_clamp | tt | Register access, the ratio clamp and its flag |
 | kvco_150_seed11, kvco_150_seed12, kvco_250_seed13 | tt | Kvco of 150 and 250 MHz/V with random count phase, gain within 13% after the trim |
 
-Four planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug, must
+Six planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug, must
 turn a passing check into a failing one. Three are in `signoff/pll.toml`: `tests/faults/filter_capacitor.patch` (C2 a
 decade low, phase_margin through the model bench), `tests/faults/bank_capacitor.patch` (one bank unit at twice its
 size, vco_band_overlap) and `tests/faults/mash_carry.patch` (the MASH's second carry without its difference,
-logic_bench). The fourth, `tests/faults/crossed_clock.patch` in `signoff/iq.toml`, crosses a latch's clock pair in
-the divider's layout and must fail LVS.
+logic_bench). Three are in `signoff/iq.toml`: `tests/faults/crossed_clock.patch` crosses a latch's clock pair in
+the divider's layout and must fail LVS, `tests/faults/plates_close.patch` draws the divider's capacitor plates 0.5 um
+apart (drawn_wide_metal_space) and `tests/faults/one_tie.patch` ties the buffer's nMOS at one end only
+(drawn_tie_reach).
 
 ## Time
 
