@@ -335,9 +335,9 @@ findings. Each finding is answered below with the runs that cover it, and what i
      - medium
      - A pump reference whose temperature coefficient offsets Kvco's, or a centred trim target.
      - ``bq_gain``'s target is 21270 (was 20320). The ``model`` bench prints bandwidth and jitter at the lock point
-       and the four moved points, and the loop_bandwidth and jitter rows judge all five. Least margins 6.9% on the
-       bandwidth floor (slow, mid-window -0.25 V) and 8.7% on jitter (fast), model fitted to the schematic blocks
-       (``.ci/run`` at d257b96, ``doc/notes/loop-gain-target-drift.md``). The Kvco 150 MHz/V case of the ``logic`` bench keeps -11.3%
+       and the four moved points, and the loop_bandwidth and jitter rows judge all five. Least margins 0.4% on the
+       bandwidth floor (slow, mid-window -0.25 V) and 6.0% on jitter (fast), model fitted to the schematic blocks
+       (``.ci/run`` at 7bdbe59; 6.9% and 8.7% at d257b96, ``doc/notes/loop-gain-target-drift.md``). The Kvco 150 MHz/V case of the ``logic`` bench keeps -11.3%
        against 13%, so the target has a window near 1% wide.
    * - R24 CI set by assignment
      - The first fix set 200 core-minutes, while the runs cost near 400.
@@ -369,7 +369,8 @@ findings. Each finding is answered below with the runs that cover it, and what i
      - One buffer sigma of 1 ps sums to 3.9 to 4.3 degrees at the worst of 48 pairs.
      - medium
      - Divider 0.5 degrees, drawn divider 0.5, buffers 2 degrees, so at most 0.9 ps sigma a buffer.
-     - Open with R20. The drawn divider reads 89.92 degrees in ``signoff/iq.toml``.
+     - Open with R20. The drawn divider reads 89.91 to 89.93 degrees over tt, slow and fast in ``signoff/iq.toml``
+       (``.ci/run`` at 7bdbe59, extracted).
    * - R29 drawn cells against the rules' text
      - The kit's deck passes a 30.7 um active tied at one end (LU.b) and plates 0.5 um apart (M5.f).
      - high

@@ -47,6 +47,8 @@ its ngspice process (scripts/deck_cpu.py), and the command benches print those o
 | `.ci/run` at 57d750d (a clone in /tmp/x, outside the project, since reused) | 120 | 112.3 | 6.9 | 906.2 of CPU time | the same benches |
 | `.ci/run` at a1b1967 (a clone in /tmp/x, outside the project) | 174 | 168.0 | 6.3 | 1319.6 of CPU time | the same benches, with every cut above; the duty decks at tt took 2277 to 2379 s of CPU each against 1558 to 1702 at 57d750d |
 | `.ci/run` at 42294c5 (a clone in /tmp/y, outside the project) | 155 | 149.7 | 6.1 | 1200.8 of CPU time | the same benches with spicerun's gate; all 435 values of the spec check as at a1b1967; one-minute load average 8 to 11, and 12 to 14 over the flow's 15 minutes beside seven decks (sampled each minute); the duty decks at tt took 1950 to 2033 s of CPU each |
+| `.ci/run` at 4d50a8c (a clone in /tmp/y, outside the project, since reused) | 100 to its end | 95.0 | 4.7 | not printed | the benches of 42294c5 with the layout_rules bench of signoff/iq.toml, whose command printed no bench_cpu_seconds line, so make bench-times and the run failed at the end; 62 of 64 spec items passed, with the same two pending, and the three faults were caught |
+| `.ci/run` at 7bdbe59 (a clone in /tmp/y, outside the project) | 102 | 97.3 | 5.2 | 786.4 of CPU time | the same benches, with layout_rules printing its CPU seconds; the duty decks at tt took 1333 to 1398 s of CPU each; one-minute load average 8 to 10, and 12 to 14 while the flow ran |
 
 5d49d08, 57d750d, a1b1967 and 42294c5 were commits of this work that never reached main, because CI stopped them
 at 120 minutes; they held the drawn cells of e551c6d, and a1b1967 and 42294c5 the two versions of spicerun's
@@ -101,7 +103,9 @@ from its own processes, and the gate in scripts/spicerun.py now keeps a bench's 
 With it, `.ci/run` at 42294c5 took 155 minutes and 1201 core-minutes, with every figure of a1b1967's: the model
 bench 70 core-minutes against 92, the loop 180 against 222, the vco decks 158 to 211 s of CPU against 238 to 358.
 The duty decks at tt, at 1950 to 2033 s against 1540 to 1635 at 5d49d08, and the monitor decks, 520 s on average
-against 456, show the machine itself 14 to 25% slower than on the evening of 2026-12-26.
+against 456, show the machine itself 14 to 25% slower than on the evening of 2026-12-26. Some eight hours later
+`.ci/run` at 7bdbe59, with the same decks and the gate, took 102 minutes and 786 core-minutes: its duty decks at tt
+took 1333 to 1398 s of CPU each and the pfd deck at tt, run alone before it, 57.5 s against 75.7 that morning.
 
 What was tried on the cost of a point, none of it kept:
 
