@@ -1,5 +1,6 @@
 # Layout of bq_obuf, written as GDS: $PYTHON_EXE layout/bq_obuf.py OUT.gds
 import importlib
+import math
 import os
 import re
 import sys
@@ -126,13 +127,14 @@ def mos_slot(name, model, nodes, params):
     slot = Slot(name)
     device = pcell("nmos" if "nmos" in model else "pmos",
                    {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers})
-    # An nMOS longer than 19 um gets a substrate tie at its left end as well as at its right, so that every
-    # part of its N+ active lies within 20 um of a tie (LU.b). Two end ties reach 39 um; a longer one would
-    # need a tie inside it, which this slot does not draw.
-    span = device.bbox().width() / 1000
-    if "nmos" in model and span > 2 * TIE_REACH - 1.0:
+    # An nMOS has a substrate tie at its right end, and one at its left end as well where its far top corner would
+    # lie beyond 20 um of the right one (LU.b). The ties sit at the device's foot, so with two the farthest point
+    # is the middle of its top edge; a device that two end ties don't reach would need a tie inside it, which this
+    # slot does not draw.
+    span, rise = device.bbox().width() / 1000, device.bbox().height() / 1000 - TIE_SIDE
+    two_ties = "nmos" in model and math.hypot(span + TIE_GAP, rise) > TIE_REACH
+    if two_ties and math.hypot(span / 2 + TIE_GAP, rise) > TIE_REACH:
         raise SystemExit(f"bq_obuf: {name} is {span:g} um long, beyond the reach of a tie at each end (LU.b)")
-    two_ties = "nmos" in model and span > TIE_REACH - 1.0
     left = 0.9 + TIE_SIDE + TIE_GAP if two_ties else 0.9
     slot.cell.insert(db.CellInstArray(device.cell_index(), db.Trans(um(left), 0)))
     finger = width / fingers

@@ -16,19 +16,20 @@ bench layout_rules of signoff/iq.toml measures them here, on each cell's top cel
 
 Layers and derivations follow the kit's deck (ihp-sg13g2.drc, General Derivations): PWell is the cell's extent
 outside NWell and PWell:block, N+ active is Activ outside pSD and nSD:block, and a substrate tie is Activ with pSD
-in PWell. With --draw, the last line is bench_cpu_seconds, the CPU time of this process and of the drawings, for
-scripts/bench_times.py.
+in PWell. With --draw, the last line is bench_cpu_seconds (spicerun.print_cpu_seconds), the CPU time of this process and
+of the drawings, for scripts/bench_times.py.
 """
 
 import math
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import klayout.db as db
+
+from spicerun import print_cpu_seconds
 
 ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 21), (31, 0), (46, 21)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
@@ -127,16 +128,10 @@ def draw(folder, cells):
     return paths
 
 
-def cpu_seconds():
-    """CPU seconds of this process and of every process that it waited for (the drawings)."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(arguments):
     if arguments[:1] == ["--draw"] and len(arguments) > 2:
         measure(draw(arguments[1], arguments[2:]))
-        print(f"bench_cpu_seconds = {cpu_seconds():.1f}")
+        print_cpu_seconds()
     elif arguments and not arguments[0].startswith("-"):
         measure(arguments)
     else:

@@ -25,9 +25,9 @@ rules in a narrower form than their text:
 
 ## Fix
 
-- layout/bq_obuf.py gives an nMOS whose device is longer than 19 um a ptap1 at its left end as well as at its right,
-  0.45 um from the device on both sides, and stops with an error for one longer than two ties reach. Only xmt is that
-  long. The cell stays 121.9 x 44.2 um.
+- layout/bq_obuf.py gives an nMOS a ptap1 at its left end as well as at its right, 0.45 um from the device on both
+  sides, where the device's far top corner would lie beyond 20 um of the right one, and stops with an error for a
+  device whose top middle two end ties would not reach. Only xmt is that long. The cell stays 121.9 x 44.2 um.
 - layout/bq_div2.py places the two clock capacitors so that their Metal5 plates stand 0.6 um apart.
 - The bench layout_rules of signoff/iq.toml (`make layout-rules`, scripts/layout_rules.py) draws both cells afresh
   and measures the two rules as written, in rows drawn_tie_reach and drawn_wide_metal_space; the faults
